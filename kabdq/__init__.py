@@ -1,0 +1,1 @@
+"""kabdq lane benches, measurements and code handling."""

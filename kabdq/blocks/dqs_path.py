@@ -1,0 +1,635 @@
+"""Block bench of the DQS receive path (dqs_rx, dqs_gate, delay_line, dqs_buf)."""
+
+import argparse
+import sys
+
+import numpy
+
+from kabdq.measure.sampler import crossings
+from kabdq.measure.taps import assemble_codes, assembly_error
+from kabdq.measure.tables import largest_step, nearest_code, reversals, span
+from kabdq.measure.timing import delays_to_next, first_within, unmatched_windows, window_delays
+from kabdq.spice import ROOT, Session, SimulationError, read_columns
+
+UI_PS = 781.25
+CK_PS = 2 * UI_PS
+WORD_PS = 8 * UI_PS
+# every transient starts from zero while the supply ramps up, and settles within this time
+SETTLE = 3e-9
+POD_LOW = 0.55
+STAGES = 32
+CODES = 4 * STAGES
+CELLS = ["dqs_rx", "dqs_gate", "delay_line", "dqs_buf", "slicer", "deser"]
+
+# A direct run of all 128 codes costs about 20 CPU minutes a corner, far more than the blocks
+# bench has. The bench therefore simulates codes 0 to 11 and 127 directly and builds every other
+# code from the stage arrival times of the code-127 run. Code 64, simulated too, only checks that
+# table. The direct sweep of all codes is an entry point of its own (--full-sweep).
+DIRECT_CODES = list(range(12)) + [CODES - 1]
+CHECK_CODES = [64]
+LONG_CODE = CODES - 1
+FINE_SOURCE = 2
+# Skew codes: both return inputs of stage 0 with every fine load, and the longest code, whose
+# line output edge comes down the whole return chain.
+SKEW_CODES = list(range(8)) + [CODES - 1]
+
+# the lane's rule: the code whose pad-to-clock delay is nearest half a UI
+TARGET_PS = UI_PS / 2
+LANE_FIRST_BATCH = 4
+LANE_BATCH_LIMIT = 16
+FULL_SWEEP_CHUNK = 16
+
+
+def pwl(points, edge):
+    """PWL text for a two-level signal given as (time s, level V) steps with ramps of edge s."""
+    parts = [f"0 {points[0][1]:.6g}"]
+    level = points[0][1]
+    for time, value in points[1:]:
+        if value == level:
+            continue
+        parts.append(f"{time:.6g} {level:.6g}")
+        parts.append(f"{time + edge:.6g} {value:.6g}")
+        level = value
+    return "pwl(" + " ".join(parts) + ")"
+
+
+def clock_loads(session, names):
+    """Slicer and deserialiser loads on the slicer clocks, real devices when the netlist has them."""
+    text = session.netlist.read_text()
+    lines = []
+    if ".subckt slicer " in text and ".subckt deser_clkinv " in text:
+        for name in names:
+            # the deserialiser sees each clock through one clock inverter driving another
+            lines += [
+                f"xslicer_{name} load_inp load_inn {name} vss vss vss vss vss vss "
+                f"load_{name}_p load_{name}_n vdd vss slicer",
+                f"xdeser_{name}_p load_{name}_p load_{name}_pb vdd vss deser_ininv",
+                f"xdeser_{name}_n load_{name}_n load_{name}_nb vdd vss deser_ininv",
+                f"xdeser_{name}_1 {name} load_{name}_ck_b vdd vss deser_clkinv",
+                f"xdeser_{name}_2 load_{name}_ck_b load_{name}_ck vdd vss deser_clkinv",
+            ]
+        lines += ["vload_inn load_inn 0 {vref_level}", "vload_inp load_inp 0 {vref_level+0.02}"]
+    else:
+        for name in names:
+            lines.append(f"xcl_{name} {name} vss cparasitic c=25f")
+    for name in names:
+        # to the slicer pair and the deserialiser, about 50 um
+        lines.append(f"xcw_{name} {name} vss cparasitic c=7.5f")
+    return "\n".join(lines) + "\n"
+
+
+def common(session, title, reference=True, precise=True):
+    deck = session.deck_prelude(title)
+    if precise:
+        # default step control lets crossings drift by several ps, trtol=1 keeps them near 1 ps
+        deck += ".option trtol=1\n"
+    # the supply ramps up over 2 ns, which settles the start from zero in fewer steps
+    deck += (f".param vref_level={{(vdd+{POD_LOW})/2}}\n"
+             "vdd vdd 0 pwl(0 0 2n {vdd})\n"
+             "vss vss 0 0\n")
+    if reference:
+        deck += "iref vdd iref 50u\n"
+    return deck
+
+
+def code_sources(schedule, vdd, edge=100e-12):
+    """Code inputs from logic, through 500 ohm, following a list of (time s, code)."""
+    lines = []
+    for bit in range(7):
+        points = [(time, vdd if (code >> bit) & 1 else 0.0) for time, code in schedule]
+        lines.append(f"vcode{bit} code{bit}_src 0 {pwl(points, edge)}")
+        lines.append(f"rcode{bit} code{bit}_src c{bit} 500")
+    return "\n".join(lines) + "\n"
+
+
+def wave_path(session, name):
+    return session.dir / f"{name}.txt"
+
+
+def write_control(stop, name, vectors, step="100p", max_step=None):
+    limit = f" 0 {max_step}" if max_step else ""
+    return (".control\n"
+            f"tran {step} {stop:.6g}{limit} uic\n"
+            "set wr_singlescale\n"
+            "set wr_vecnames\n"
+            f"wrdata {name}.txt {' '.join(vectors)}\n"
+            "echo \"RESULT done 1\"\n"
+            ".endc\n.end\n")
+
+
+def edges(data, column, level, rising):
+    return crossings(data["time"], data[column], level, "rise" if rising else "fall")
+
+
+# receiver duty cycle
+
+
+RX_CASES = [(0.80, 80), (0.80, 150), (0.95, 80), (0.95, 150)]
+
+
+def rx_deck(session):
+    vdd = session.corner.vdd
+    deck = common(session, "dqs_rx duty cycle", reference=False)
+    periods = 3
+    for index, (vref, edge_ps) in enumerate(RX_CASES):
+        # 20 to 80 percent edge, so the linear ramp runs edge / 0.6
+        ramp = edge_ps / 0.6 * 1e-12
+        points = [(0.0, vdd)]
+        for period in range(periods):
+            start = SETTLE + period * CK_PS * 1e-12
+            points += [(start, POD_LOW), (start + UI_PS * 1e-12, vdd)]
+        deck += (f"vpad{index} pad{index}_src 0 {pwl(points, ramp)}\n"
+                 f"rpad{index} pad{index}_src pad{index} 50\n"
+                 f"vvref{index} vref{index} 0 {vref}\n"
+                 f"iref{index} vdd iref{index} 50u\n"
+                 f"xrx{index} pad{index} vref{index} iref{index} en rx{index} vdd vss dqs_rx\n"
+                 f"xgate{index} rx{index} vss vss vss gated{index} vdd vss dqs_gate\n"
+                 f"xcw_rx{index} rx{index} vss cparasitic c=3f\n")
+    # a powered-down copy, whose output must idle at the DQS-high level
+    deck += ("vpad_off pad_off 0 {vref_level}\n"
+             "xrx_off pad_off vref_off iref_off vss rx_off vdd vss dqs_rx\n"
+             "iref_off vdd iref_off 50u\n"
+             "vvref_off vref_off 0 {vref_level}\n"
+             "xgate_off rx_off vss vss vss gated_off vdd vss dqs_gate\n"
+             "ven en 0 {vdd}\n")
+    stop = SETTLE + periods * CK_PS * 1e-12 + 0.5e-9
+    vectors = []
+    for index in range(len(RX_CASES)):
+        vectors += [f"v(pad{index})", f"v(rx{index})"]
+    vectors.append("v(rx_off)")
+    return deck + write_control(stop, "dqs_rx", vectors), stop
+
+
+def rx_figures(session):
+    """Pad to receiver output delays; the output falls while the pad rises."""
+    deck, stop = rx_deck(session)
+    session.run("dqs_rx", deck, expect=["done"])
+    names = []
+    for index in range(len(RX_CASES)):
+        names += [f"v(pad{index})", f"v(rx{index})"]
+    data = read_columns(wave_path(session, "dqs_rx"), ["time"] + names + ["v(rx_off)"])
+    vdd = session.corner.vdd
+    if data["v(rx_off)"][-1] > 0.1 * vdd:
+        raise SimulationError("dqs_rx: output does not idle at the DQS-high level with en low")
+    worst_dcd = 0.0
+    delays = []
+    for index, (vref, _) in enumerate(RX_CASES):
+        pad, out = f"v(pad{index})", f"v(rx{index})"
+        means = []
+        for rising in (True, False):
+            pad_edges = edges(data, pad, vref, rising)
+            pad_edges = pad_edges[pad_edges > SETTLE]
+            if pad_edges.size == 0:
+                raise SimulationError(f"dqs_rx: case {index} has no pad edges to compare")
+            delay = delays_to_next(pad_edges, edges(data, out, vdd / 2, not rising))
+            means.append(delay.mean())
+            delays += list(delay)
+        worst_dcd = max(worst_dcd, abs(means[0] - means[1]))
+    return {"dqs_rx_dcd_ps": worst_dcd * 1e12, "dqs_rx_delay_ps": max(delays) * 1e12}
+
+
+# read gate
+
+
+def read_pattern(start):
+    """DQS levels for a one-word read: preamble at start, 4 cycles, then the postamble."""
+    steps = [(start, 0)]
+    time = start + CK_PS
+    burst = []
+    for _ in range(4):
+        steps.append((time, 1))
+        burst.append((time, True))
+        time += UI_PS
+        steps.append((time, 0))
+        burst.append((time, False))
+        time += UI_PS
+    time += UI_PS
+    steps.append((time, 1))
+    return steps, burst, time
+
+
+def gate_schedule():
+    """Isolated reads with arm swept over one word before the preamble, then gapped pairs."""
+    dqs = [(0.0, 1)]
+    arm = [(0.0, 0)]
+    checks = []
+    time = 10000.0
+    for step in range(9):
+        offset = -WORD_PS + step * WORD_PS / 8
+        steps, burst, end = read_pattern(time)
+        dqs += steps
+        arm += [(time + offset, 1), (burst[0][0] + 3500.0, 0)]
+        checks.append(("arm", end + 1000.0, burst))
+        time = end + WORD_PS + 1500.0
+    # arm for the second read may rise from 0.6 ns after the first read's last falling edge
+    for step in range(5):
+        first_steps, first_burst, _ = read_pattern(time)
+        arm += [(time - 3000.0, 1), (first_burst[0][0] + 3500.0, 0)]
+        last_fall = first_burst[-1][0]
+        second = last_fall + 600.0 + WORD_PS
+        second_steps, second_burst, second_end = read_pattern(second)
+        arm += [(last_fall + 600.0 + step * WORD_PS / 4, 1), (second_burst[0][0] + 3500.0, 0)]
+        dqs += first_steps + second_steps
+        checks.append(("gapped", second_end + 1000.0, first_burst + second_burst))
+        time = second_end + 5000.0
+    # windows tile the run, so an edge between reads counts against the read that follows
+    tiled = []
+    start = SETTLE * 1e12
+    for kind, stop, burst in checks:
+        tiled.append((kind, start, stop, burst))
+        start = stop
+    return dqs, sorted(arm), tiled, time
+
+
+def gate_deck(session):
+    vdd = session.corner.vdd
+    dqs, arm, checks, stop_ps = gate_schedule()
+    pad_points = [(t * 1e-12, vdd if level else POD_LOW) for t, level in dqs]
+    arm_points = [(t * 1e-12, vdd if level else 0.0) for t, level in arm]
+    deck = common(session, "dqs_gate read windows", precise=False)
+    # 80 ps from 20 to 80 percent
+    deck += (f"vpad pad_src 0 {pwl(pad_points, 133e-12)}\n"
+             "rpad pad_src pad 50\n"
+             "vvref vref 0 {vref_level}\n"
+             "ven en 0 {vdd}\n"
+             f"varm arm_src 0 {pwl(arm_points, 100e-12)}\n"
+             "rarm arm_src arm 500\n"
+             # ring_en clears the gate after power-up, and ring_in rests high as clk_r would
+             # after a ring run that ended with the gate output low
+             f"vring ring_src 0 {pwl([(0.0, vdd), (SETTLE, 0.0)], 100e-12)}\n"
+             "rring ring_src ring_en 500\n"
+             "xrx pad vref iref en dqs_in vdd vss dqs_rx\n"
+             "xgate dqs_in arm ring_en vdd gated vdd vss dqs_gate\n"
+             "xcw_dqs_in dqs_in vss cparasitic c=3f\n"
+             "xcw_gated gated vss cparasitic c=3f\n"
+             # the delay line input devices, stage 0 selected as at code 0
+             "xline_in gated line_f1 vdd line_r0 vdd vdd vss vdd vss delay_line_stage\n")
+    stop = stop_ps * 1e-12
+    # only edge counts are taken here, so the quiet stretches may take long steps
+    return deck + write_control(stop, "dqs_gate", ["v(pad)", "v(gated)"], step="1n"), checks
+
+
+def gate_figures(session):
+    deck, checks = gate_deck(session)
+    session.run("dqs_gate", deck, expect=["done"])
+    data = read_columns(wave_path(session, "dqs_gate"), ["time", "v(gated)"])
+    level = session.corner.vdd / 2
+    rising, falling = edges(data, "v(gated)", level, True), edges(data, "v(gated)", level, False)
+    figures = {}
+    for kind in ("arm", "gapped"):
+        windows = [(start * 1e-12, stop * 1e-12, [(t * 1e-12, up) for t, up in burst])
+                   for name, start, stop, burst in checks if name == kind]
+        figures[f"gate_{kind}_errors"] = unmatched_windows(rising, falling, windows, 1.5e-9)
+    return figures
+
+
+# delay sweep
+
+
+def estimate_delay_ps(code):
+    """Generous gate-to-clock delay guess for laying out the sweep, slow corner included."""
+    return 520.0 + 95.0 * (code // 4)
+
+
+def sweep_schedule(codes):
+    """Code changes and DQS levels: one rising and one falling edge per code slot.
+
+    After a change of the coarse code the newly enabled stages take about one line delay
+    to settle, so such a slot waits that long before its first edge. A change of the fine
+    code only switches the output load.
+    """
+    levels = [(0.0, 1), (6000.0, 0)]
+    code_steps = [(0.0, codes[0])]
+    slots = []
+    change = 6000.0
+    for index, code in enumerate(codes):
+        settle = estimate_delay_ps(code)
+        if index:
+            code_steps.append((change, code))
+            if code // 4 == codes[index - 1] // 4:
+                settle = 300.0
+        rise = max(change + settle, 6000.0 + CK_PS)
+        fall = rise + UI_PS
+        levels += [(rise, 1), (fall, 0)]
+        change = fall + estimate_delay_ps(code) + 300.0
+        slots.append((code, rise - 200.0, change))
+    return levels, code_steps, slots, change
+
+
+def path_deck(session, title, precise=True):
+    deck = common(session, title, precise=precise)
+    deck += (f".include {ROOT / 'circuits' / 'levels' / 'dqs_path.sp'}\n"
+             "xpath pad vref iref en arm ring_en c0 c1 c2 c3 c4 c5 c6 clk_r clk_f ring_out "
+             "vdd vss dqs_path\n"
+             "vvref vref 0 {vref_level}\n"
+             "ven en 0 {vdd}\n"
+             # ring_out runs to the word-clock logic, one gate input there
+             "xring_out_load ring_out ring_out_b vdd vss dqs_gate_inv\n")
+    return deck + clock_loads(session, ["clk_r", "clk_f"])
+
+
+# dqs_in is the receiver output, low while DQS is high
+SWEEP_NODES = {"pad": "v(pad)", "dqs_in": "v(xpath.dqs_rx_out)", "dqs_gated": "v(xpath.dqs_gated)",
+               "line_out": "v(xpath.line_out)", "clk_r": "v(clk_r)", "clk_f": "v(clk_f)"}
+STAGE_NODES = [f"v(xpath.xline.f{i})" for i in range(1, STAGES)] \
+    + [f"v(xpath.xline.r{i})" for i in range(1, STAGES)]
+
+
+def sweep_deck(session, codes, name, stage_probes=False):
+    vdd = session.corner.vdd
+    levels, code_steps, slots, stop_ps = sweep_schedule(codes)
+    deck = path_deck(session, f"dqs_path code sweep {name}")
+    points = [(t * 1e-12, vdd if level else POD_LOW) for t, level in levels]
+    deck += (f"vpad pad_src 0 {pwl(points, 133e-12)}\n"
+             "rpad pad_src pad 50\n"
+             f"varm arm_src 0 {pwl([(0.0, 0.0), (4e-9, vdd)], 100e-12)}\n"
+             "rarm arm_src arm 500\n"
+             f"vring ring_src 0 {pwl([(0.0, vdd), (SETTLE, 0.0)], 100e-12)}\n"
+             "rring ring_src ring_en 500\n")
+    deck += code_sources([(t * 1e-12, code) for t, code in code_steps], vdd)
+    vectors = list(SWEEP_NODES.values()) + (STAGE_NODES if stage_probes else [])
+    return deck + write_control(stop_ps * 1e-12, name, vectors), slots
+
+
+def run_sweep(session, codes, name, stage_probes=False):
+    """Simulate the codes in one transient and return the waveforms with the slot windows in s."""
+    deck, slots = sweep_deck(session, codes, name, stage_probes)
+    session.run(name, deck, expect=["done"])
+    vectors = list(SWEEP_NODES.values()) + (STAGE_NODES if stage_probes else [])
+    data = read_columns(wave_path(session, name), ["time"] + vectors)
+    return data, [(code, start * 1e-12, stop * 1e-12) for code, start, stop in slots]
+
+
+def slot_delays(data, slots, vdd):
+    """Per slot and DQS edge, in s: pad to clock, gate input to clock, and line output to clock.
+
+    clk_r rises on the DQS rising edge and clk_f on the falling one. The receiver output moves
+    the other way, and the gate output and the line output move with DQS.
+    """
+    vref = (vdd + POD_LOW) / 2
+    windows = [(start, stop) for _, start, stop in slots]
+    result = {code: {} for code, _, _ in slots}
+    for rising in (True, False):
+        clock = edges(data, SWEEP_NODES["clk_r" if rising else "clk_f"], vdd / 2, True)
+        pad = window_delays(edges(data, SWEEP_NODES["pad"], vref, rising), clock, windows)
+        total = window_delays(edges(data, SWEEP_NODES["dqs_in"], vdd / 2, not rising), clock, windows)
+        buf = window_delays(edges(data, SWEEP_NODES["line_out"], vdd / 2, rising), clock, windows)
+        for index, (code, _, _) in enumerate(slots):
+            result[code][rising] = {"pad": pad[index], "total": total[index], "buf": buf[index]}
+    return result
+
+
+def stage_times(data, slot, vdd, rising):
+    """Forward and return arrival times at every stage in the long code's traversal."""
+    _, start, stop = slot
+    level = vdd / 2
+    gated = first_within(edges(data, SWEEP_NODES["dqs_gated"], level, rising), start, stop)
+    forward = {0: gated}
+    back = {0: first_within(edges(data, SWEEP_NODES["line_out"], level, rising), gated, stop)}
+    for stage in range(1, STAGES):
+        direction = rising if stage % 2 == 0 else not rising
+        forward[stage] = first_within(
+            edges(data, f"v(xpath.xline.f{stage})", level, direction), gated, stop)
+        back[stage] = first_within(
+            edges(data, f"v(xpath.xline.r{stage})", level, direction), forward[stage], stop)
+    return forward, back
+
+
+def code_figures(delays_rise, delays_fall):
+    """Range, largest step and reversals over all codes, worst of the two DQS edges."""
+    tables = [numpy.array([delays[code] for code in range(CODES)]) for delays in (delays_rise, delays_fall)]
+    return {"dqs_range_ns": min(span(table) for table in tables) * 1e9,
+            "dqs_step_ps": max(largest_step(table) for table in tables) * 1e12,
+            "dqs_reversals": max(reversals(table) for table in tables)}
+
+
+def lane_code(pad_delays):
+    """The code whose mean pad-to-clock delay in s comes nearest half a UI, searched from code 0 up."""
+    codes = sorted(pad_delays)
+    if codes != list(range(len(codes))):
+        raise SimulationError("the pad-to-clock delays must start at code 0 with no code missing")
+    return nearest_code([pad_delays[code] for code in codes], TARGET_PS * 1e-12)
+
+
+def sweep_figures(session):
+    vdd = session.corner.vdd
+    data, slots = run_sweep(session, sorted(DIRECT_CODES + CHECK_CODES), "dqs_sweep", stage_probes=True)
+    measured = slot_delays(data, slots, vdd)
+    long_slot = next(slot for slot in slots if slot[0] == LONG_CODE)
+    delays = {}
+    errors = []
+    for rising in (True, False):
+        direct = {code: measured[code][rising]["total"] for code in DIRECT_CODES}
+        checks = {code: measured[code][rising]["total"] for code in CHECK_CODES}
+        forward, back = stage_times(data, long_slot, vdd, rising)
+        delays[rising] = assemble_codes(direct, forward, back, STAGES, FINE_SOURCE)
+        errors.append(assembly_error(delays[rising], checks))
+    figures = code_figures(delays[True], delays[False])
+
+    # pad to slicer clock at code 0, clk_r on the DQS rising edge and clk_f on the falling one
+    to_clk_r, to_clk_f = measured[0][True]["pad"], measured[0][False]["pad"]
+    figures["dqs_insertion_ps"] = max(to_clk_r, to_clk_f) * 1e12
+    figures["dqs_path_dcd_ps"] = abs(to_clk_r - to_clk_f) * 1e12
+
+    # pad-to-clock delay of every code, the receiver's share taken from the direct codes
+    receiver = numpy.mean([(entry[True]["pad"] - entry[True]["total"]
+                            + entry[False]["pad"] - entry[False]["total"]) / 2
+                           for entry in measured.values()])
+    mean = {code: (delays[True][code] + delays[False][code]) / 2 for code in range(CODES)}
+    pad_delays = {code: mean[code] + receiver for code in range(CODES)}
+    for code in DIRECT_CODES:
+        pad_delays[code] = (measured[code][True]["pad"] + measured[code][False]["pad"]) / 2
+    figures["dqs_delay_code_rule"] = lane_code(pad_delays)
+
+    figures["dqs_buf_skew_ps"] = max(abs(entry[True]["buf"] - entry[False]["buf"])
+                                     for entry in measured.values()) * 1e12
+    figures["dqs_line_dcd_ps"] = max(abs(delays[True][code] - delays[False][code])
+                                     for code in range(CODES)) * 1e12
+    figures["dqs_assembly_error_ps"] = max(errors) * 1e12
+    return figures, mean
+
+
+# slicer clock skew
+
+
+def skew_figures(session):
+    """Largest rise-to-fall skew of the slicer clocks behind the line output, over SKEW_CODES."""
+    data, slots = run_sweep(session, SKEW_CODES, "dqs_skew")
+    measured = slot_delays(data, slots, session.corner.vdd)
+    skew = max(abs(entry[True]["buf"] - entry[False]["buf"]) for entry in measured.values())
+    return {"dqs_buf_skew_ps": skew * 1e12}
+
+
+# ring mode
+
+
+RING_CODES = [0, 64, 127]
+
+
+def ring_deck(session, windows):
+    """Ring mode at each code in turn. The code only changes while ring_en is low, because a
+    change in a running loop leaves several edges circulating in it."""
+    vdd = session.corner.vdd
+    # A 20 ps step limit keeps the periods within 0.2 percent of a run with trtol=1 at half its
+    # cost. Default step control alone ran the line 13 percent slow at ss.
+    deck = path_deck(session, "dqs_path ring mode", precise=False)
+    codes, ring = [], [(0.0, 0.0)]
+    time = SETTLE
+    starts = []
+    for code, (settle, length) in zip(RING_CODES, windows):
+        codes.append((time, code))
+        time += settle
+        ring.append((time, vdd))
+        starts.append(time)
+        time += length
+        ring.append((time, 0.0))
+    # DQS idles high at the pad
+    deck += ("vpad pad 0 {vdd}\n"
+             "varm arm 0 0\n"
+             f"vring ring_src 0 {pwl(ring, 100e-12)}\n"
+             "rring ring_src ring_en 500\n")
+    deck += code_sources(codes, vdd)
+    vectors = ["v(clk_r)", "v(ring_out)", "v(xpath.xline.ring_clock)"]
+    return deck + write_control(time, "dqs_ring", vectors, max_step="20p"), starts, time
+
+
+def ring_figures(session, mean):
+    """Ring periods at three codes, and how well two of them predict the line delays."""
+    # A period is taken between the first two rising clk_r edges, the first about one path
+    # delay after ring_en and the second two more later. At code 0 the run lasts until the
+    # divider output first rises, 8 loop periods and the ripple through four stages. Both
+    # leave room for the ring running 25 and 15 percent slower than the DQS path.
+    lengths = [1.25 * 16 * mean[0] + 1e-9, 1.15 * 3 * mean[64] + 0.5e-9, 1.15 * 3 * mean[127] + 0.5e-9]
+    windows = [(mean[code] + 0.5e-9, length) for code, length in zip(RING_CODES, lengths)]
+    deck, starts, stop = ring_deck(session, windows)
+    session.run("dqs_ring", deck, expect=["done"])
+    data = read_columns(wave_path(session, "dqs_ring"),
+                        ["time", "v(clk_r)", "v(ring_out)", "v(xpath.xline.ring_clock)"])
+    vdd = session.corner.vdd
+    rises = edges(data, "v(clk_r)", vdd / 2, True)
+    periods = {}
+    for index, code in enumerate(RING_CODES):
+        stop_window = starts[index] + windows[index][1]
+        first = first_within(rises, starts[index], stop_window)
+        periods[code] = first_within(rises, first, stop_window) - first
+    # ring_out must rise on the eighth divider clock edge after ring_en, a division by 16
+    out_rise = first_within(edges(data, "v(ring_out)", vdd / 2, True), starts[0], starts[1])
+    clocks = edges(data, "v(xpath.xline.ring_clock)", vdd / 2, True)
+    counted = int(((clocks > starts[0]) & (clocks < out_rise)).sum())
+    per_code = (periods[127] - periods[0]) / (2 * 127)
+    code0 = periods[0] / 2
+    error = max(abs(code0 + code * per_code - mean[code]) for code in mean)
+    return {
+        "ring_period_code0_ns": periods[0] * 1e9,
+        "ring_period_code64_ns": periods[64] * 1e9,
+        "ring_period_code127_ns": periods[127] * 1e9,
+        "ring_ps_per_code": per_code * 1e12,
+        "ring_code0_ps": code0 * 1e12,
+        "ring_delay_error_ps": error * 1e12,
+        "ring_divide_ratio": 2 * counted,
+    }
+
+
+# entry points
+
+
+def run(session):
+    """The blocks bench: code table, insertion, lane code and ring mode."""
+    try:
+        figures, mean = sweep_figures(session)
+        figures.update(ring_figures(session, mean))
+    except ValueError as error:
+        raise SimulationError(f"dqs_path: {error}") from error
+    return figures
+
+
+def cases(session):
+    """The design-review cases: receiver duty cycle at both Vref ends, read gate and clock skew."""
+    figures = {}
+    try:
+        figures.update(rx_figures(session))
+        figures.update(gate_figures(session))
+        figures.update(skew_figures(session))
+    except ValueError as error:
+        raise SimulationError(f"dqs_path cases: {error}") from error
+    return figures
+
+
+def codes(session):
+    """What the lane needs: the delay code by the lane's rule and the insertion, from direct runs only.
+
+    Codes are simulated from 0 upwards in small batches until one lies past half a UI. The direct
+    pad-to-clock delays, mean of both DQS edges, go to session.tables["dqs_delay_ps"].
+    """
+    vdd = session.corner.vdd
+    pad_delays = {}
+    insertion = None
+    batch = list(range(LANE_FIRST_BATCH))
+    try:
+        for number in range(LANE_BATCH_LIMIT):
+            data, slots = run_sweep(session, batch, f"dqs_codes{number}")
+            measured = slot_delays(data, slots, vdd)
+            for code in batch:
+                pad_delays[code] = (measured[code][True]["pad"] + measured[code][False]["pad"]) / 2
+            if insertion is None:
+                insertion = max(measured[0][True]["pad"], measured[0][False]["pad"])
+            last = batch[-1]
+            if pad_delays[last] > TARGET_PS * 1e-12 or last == CODES - 1:
+                break
+            # the next batch reaches just past half a UI at the slope seen so far, at least 4 codes
+            slope = max((pad_delays[last] - pad_delays[0]) / last, 1e-12)
+            needed = int(numpy.ceil((TARGET_PS * 1e-12 - pad_delays[last]) / slope)) + 1
+            batch = list(range(last + 1, min(CODES, last + 1 + max(needed, 4))))
+        else:
+            raise SimulationError("dqs_path codes: no code reached half a UI within the batch limit")
+    except ValueError as error:
+        raise SimulationError(f"dqs_path codes: {error}") from error
+    session.tables["dqs_delay_ps"] = {code: value * 1e12 for code, value in sorted(pad_delays.items())}
+    return {"dqs_delay_code_rule": lane_code(pad_delays), "dqs_insertion_ps": insertion * 1e12}
+
+
+def full_sweep(session):
+    """Range, step and reversals from direct runs of all 128 codes, in transients of 16 codes."""
+    vdd = session.corner.vdd
+    delays = {True: {}, False: {}}
+    try:
+        for first in range(0, CODES, FULL_SWEEP_CHUNK):
+            chunk = list(range(first, first + FULL_SWEEP_CHUNK))
+            data, slots = run_sweep(session, chunk, f"dqs_full{first:03d}")
+            measured = slot_delays(data, slots, vdd)
+            for rising in (True, False):
+                for code in chunk:
+                    delays[rising][code] = measured[code][rising]["total"]
+    except ValueError as error:
+        raise SimulationError(f"dqs_path full sweep: {error}") from error
+    figures = code_figures(delays[True], delays[False])
+    session.tables["dqs_full_sweep_ps"] = {
+        code: (delays[True][code] + delays[False][code]) / 2 * 1e12 for code in range(CODES)}
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="DQS path bench outside signoff")
+    mode = parser.add_mutually_exclusive_group(required=True)
+    mode.add_argument("--full-sweep", action="store_true", help="direct runs of all 128 codes")
+    mode.add_argument("--lane-codes", action="store_true", help="the codes entry point of the lane")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--dir", default=None)
+    args = parser.parse_args(argv)
+
+    session = Session.from_environment(args.dir, args.corner, CELLS)
+    try:
+        figures = full_sweep(session) if args.full_sweep else codes(session)
+    except SimulationError as error:
+        print(f"simulation failed: {error}", file=sys.stderr)
+        return 1
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+    for name, table in session.tables.items():
+        print(f"{name} = " + " ".join(f"{code}:{value:.1f}" for code, value in table.items()))
+    print(f"cpu_s = {session.cpu_seconds:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,543 @@
+"""Slicer and deserialiser benches."""
+
+import numpy
+
+from kabdq.measure.banks import bank_errors, capture_setup, johnson_index, read_sweep
+from kabdq.measure.decisions import calibration_flip, decision_wrong
+from kabdq.measure.prbs import prbs7
+from kabdq.measure.sampler import crossings
+from kabdq.measure.tables import largest_step, reach_either_side, reversals
+from kabdq.spice import SimulationError, read_columns
+
+UI = 781.25e-12
+CK = 2 * UI
+WORD = 8 * UI
+
+# POD pin levels as shares of VDDQ, 34 ohm against 40 ohm to VDDQ
+POD_LOW = 34 / 74
+VREF_SHARE = (1 + POD_LOW) / 2
+
+# Vref source, an estimate of the ladder's output resistance, and its decoupling
+VREF_OHM = 2000
+VREF_FARAD = 2e-12
+
+TRIM_CODES = 32
+
+# bisection windows in volts
+FULL_WINDOW = 0.128
+FULL_STEPS = 11
+NEXT_BELOW = 0.002
+NEXT_ABOVE = 0.008
+NEXT_STEPS = 6
+
+# Both clocks are low at the operating point, where a StrongARM solves reliably. The fall clock
+# then rises to its idle level, and reads start once its kickback on Vref has settled, to 0.1 mV
+# for the decisions and to about 1 mV for the deserialiser, whose inputs are 300 mV from Vref.
+FALL_START = 0.1e-9
+IDLE_SETTLE = 20e-9
+DESER_IDLE = 8e-9
+
+# read phase sweep
+READ_STEP = 0.5e-9
+READ_SPAN = 12.5e-9
+READ_GUARD = 1e-9
+
+DESER_OUTPUTS = [f"q{bank}_{bit}" for bank in range(4) for bit in range(8)]
+
+# Words after the first six, bit 0 first. Each flips bits 6 and 7 of the bank it loads, and the
+# burst and the single words each give every pair (bit 5, bit 7) and (bit 4, bit 6) once, because
+# a bank flop can only lose a race against the latch that feeds it when that latch changes.
+RACE_BURST = [
+    [0, 1, 1, 1, 0, 0, 1, 1],
+    [1, 1, 0, 1, 0, 1, 0, 1],
+    [0, 0, 0, 0, 1, 0, 1, 1],
+    [1, 1, 1, 0, 1, 1, 0, 1],
+    [0, 0, 1, 0, 1, 0, 0, 0],
+    [0, 1, 0, 0, 0, 1, 1, 0],
+]
+RACE_SINGLES = [
+    [1, 1, 0, 1, 0, 0, 0, 0],
+    [1, 0, 1, 0, 0, 1, 1, 0],
+    [1, 1, 0, 1, 1, 0, 1, 1],
+    [1, 1, 1, 0, 1, 1, 0, 1],
+]
+
+# bit 7 flop clock inside each bank
+BIT7_CLOCK = "late"
+
+BENCH_CELLS = """\
+.subckt slicer_bench_inv a y vdd vss
+xn y a vss vss sg13_lv_nmos w=1u l=0.13u
+xp y a vdd vdd sg13_lv_pmos w=2u l=0.13u
+.ends slicer_bench_inv
+
+.subckt slicer_bench_clock a y vdd vss
+xn1 mid a vss vss sg13_lv_nmos w=1u l=0.13u
+xp1 mid a vdd vdd sg13_lv_pmos w=2u l=0.13u
+xn2 y mid vss vss sg13_lv_nmos w=4u l=0.13u
+xp2 y mid vdd vdd sg13_lv_pmos w=8u l=0.13u
+.ends slicer_bench_clock
+
+* the deserialiser's input gates on one slicer, with the done gate of the fall side
+.subckt slicer_bench_load outp outn vdd vss
+xin_p outp outp_b vdd vss deser_ininv
+xin_n outn outn_b vdd vss deser_ininv
+xdone outp outn done vdd vss deser_clknand
+xdone_inv done done_b vdd vss deser_inv
+.ends slicer_bench_load
+"""
+
+
+def run(session):
+    """Offset against trim code, for the block figures and the lane's trim codes."""
+    return guarded(session, trim_sweep)
+
+
+def cases(session):
+    """Calibration switches, common-mode range, kickback and the deserialiser's timing cases."""
+    return guarded(session, calibration_sweep, decisions, deserialiser)
+
+
+def guarded(session, *benches):
+    # A measurement that cannot be made fails the bench the way a failed simulation does.
+    vdd = session.corner.vdd
+    figures = {}
+    try:
+        for bench in benches:
+            figures.update(bench(session, vdd))
+    except ValueError as error:
+        raise SimulationError(f"slicer_deser: {error}") from error
+    return figures
+
+
+def pwl(points):
+    return " ".join(f"{time * 1e12:.3f}p {value:.5f}" for time, value in points)
+
+
+def code_bits(code):
+    return [(code >> bit) & 1 for bit in range(5)]
+
+
+# trim sweep
+
+def trim_sweep(session, vdd):
+    deck = session.deck_prelude("slicer offset against trim code")
+    deck += BENCH_CELLS
+    deck += f"""
+vdd vdd 0 {{vdd}}
+vclock clock_source 0 pulse(0 {{vdd}} 0.1n 40p 40p 1n 2n)
+xclock clock_source clk vdd 0 slicer_bench_clock
+vref vref_source 0 {{{VREF_SHARE}*vdd}}
+rref vref_source vref {VREF_OHM}
+cref vref 0 {VREF_FARAD}
+vdiff pad_source vref_source 0
+rpad pad_source pad 50
+vcal cal_en 0 0
+"""
+    for bit in range(5):
+        deck += f"vt{bit} t{bit} 0 0\n"
+    deck += "xslicer pad vref clk t0 t1 t2 t3 t4 cal_en outp outn vdd 0 slicer\n"
+    deck += "xload outp outn vdd 0 slicer_bench_load\n"
+    # precharged start values let every step's operating point converge without gmin stepping
+    precharged = ["outp", "outn", "xslicer.int_p", "xslicer.int_n"]
+    precharged += [f"xslicer.trim_{side}{weight}" for side in "pn" for weight in "01234x"]
+    deck += ".nodeset " + " ".join(f"v({node})={vdd:g}" for node in precharged)
+    deck += f" v(xslicer.tail)={VREF_SHARE * vdd - 0.08:g} v(xload.done_b)={vdd:g} "
+    deck += " ".join(f"v(xload.{node})=0" for node in ("outp_b", "outn_b", "done", "xdone.mid")) + "\n"
+
+    # One transient per bisection step. The window for each code starts from the previous
+    # code's offset, and any result pinned at a window edge is searched again over the full span.
+    control = [".control", f"let vdd_level = {vdd}", "let code = 0", "let previous = 0",
+               f"while code lt {TRIM_CODES}"]
+    for bit in range(5):
+        control += [f"let level = vdd_level * (floor(code / {2 ** bit}) - 2 * floor(code / {2 ** (bit + 1)}))",
+                    f"alter vt{bit} dc = $&level"]
+    control += [
+        f"let low = previous - {NEXT_BELOW}",
+        f"let high = previous + {NEXT_ABOVE}",
+        f"let steps = {NEXT_STEPS}",
+        "if code eq 0",
+        f"let low = -{FULL_WINDOW}",
+        f"let high = {FULL_WINDOW}",
+        f"let steps = {FULL_STEPS}",
+        "end",
+        "let pass = 0",
+        "while pass lt 2",
+        "let low_start = low",
+        "let high_start = high",
+        "let step = 0",
+        "while step lt steps",
+        "let middle = (low + high) / 2",
+        "alter vdiff dc = $&middle",
+        "tran 20p 0.55n",
+        "let last = length(v(outp)) - 1",
+        "let split = v(outp)[last] - v(outn)[last]",
+        "if split gt 0",
+        "let high = middle",
+        "else",
+        "let low = middle",
+        "end",
+        "destroy all",
+        "let step = step + 1",
+        "end",
+        "let pinned = ((high_start - high) lt 1e-9) or ((low - low_start) lt 1e-9)",
+        "if (pinned ne 0) and (pass eq 0) and (code gt 0)",
+        f"let low = -{FULL_WINDOW}",
+        f"let high = {FULL_WINDOW}",
+        f"let steps = {FULL_STEPS}",
+        "let pass = 1",
+        "else",
+        "let pass = 2",
+        "end",
+        "end",
+        "let previous = (low + high) / 2",
+        "let offset_mv = previous * 1000",
+        "let edge = ((high_start - high) lt 1e-9) or ((low - low_start) lt 1e-9)",
+        'echo "RESULT offset_$&code $&offset_mv"',
+        'echo "RESULT pinned_$&code $&edge"',
+        "let code = code + 1",
+        "end",
+        ".endc",
+        ".end",
+    ]
+    deck += "\n".join(control) + "\n"
+    names = [f"offset_{code}" for code in range(TRIM_CODES)]
+    pinned = [f"pinned_{code}" for code in range(TRIM_CODES)]
+    results = session.run("slicer_trim", deck, expect=names + pinned)
+    stuck = [code for code in range(TRIM_CODES) if results[f"pinned_{code}"]]
+    if stuck:
+        raise SimulationError(f"slicer_trim: offset outside the search span at codes {stuck}")
+    offsets = [results[name] for name in names]
+    figures = trim_figures(offsets)
+    for code, offset in enumerate(offsets):
+        figures[f"slicer_trim_offset_{code:02d}_mv"] = offset
+    return figures
+
+
+def trim_figures(offsets):
+    """Step, range and reversals of an offset table in mV indexed by code."""
+    return {
+        "slicer_trim_step_mv": largest_step(offsets),
+        "slicer_trim_range_mv": reach_either_side(offsets),
+        "slicer_trim_reversals": reversals(offsets),
+    }
+
+
+# offset calibration mode
+
+def calibration_sweep(session, vdd):
+    """Every trim code once with cal_en high while the pad swings 300 mV either side of Vref."""
+    first_edge = 0.6e-9
+    clock_edge = 40e-12
+    stop = first_edge + TRIM_CODES * CK
+    deck = session.deck_prelude("slicer decisions in calibration mode over every trim code")
+    deck += BENCH_CELLS
+    trims = [[(0, code_bits(0)[bit] * vdd)] for bit in range(5)]
+    pad = [(0, VREF_SHARE * vdd + 0.3)]
+    for code in range(1, TRIM_CODES):
+        # codes and pad move while the slicer is reset
+        moment = first_edge + code * CK - UI / 2
+        for bit in range(5):
+            level = code_bits(code)[bit] * vdd
+            trims[bit] += [(moment, trims[bit][-1][1]), (moment + clock_edge, level)]
+        level = VREF_SHARE * vdd + (0.3 if code % 2 == 0 else -0.3)
+        pad += [(moment, pad[-1][1]), (moment + 100e-12, level)]
+    deck += f"""
+vdd vdd 0 {{vdd}}
+vclock clock_source 0 pulse(0 {{vdd}} {first_edge} {clock_edge} {clock_edge} {UI - clock_edge} {CK})
+xclock clock_source clk vdd 0 slicer_bench_clock
+vpad pad_source 0 pwl({pwl(pad)})
+rpad pad_source pad 50
+vref vref_source 0 {{{VREF_SHARE}*vdd}}
+rref vref_source vref {VREF_OHM}
+cref vref 0 {VREF_FARAD}
+vcal cal_en 0 {{vdd}}
+"""
+    for bit in range(5):
+        deck += f"vt{bit} t{bit} 0 pwl({pwl(trims[bit])})\n"
+    deck += "xslicer pad vref clk t0 t1 t2 t3 t4 cal_en outp outn vdd 0 slicer\n"
+    deck += "xload outp outn vdd 0 slicer_bench_load\n"
+    control = [".control", f"tran 10p {stop * 1e9:.4f}n", "let split = v(outp) - v(outn)"]
+    for code in range(TRIM_CODES):
+        moment = first_edge + code * CK + UI - 60e-12
+        control += [f"meas tran split_{code} find split at={moment:.5e}",
+                    f'echo "RESULT split_{code} $&split_{code}"']
+    control += [".endc", ".end"]
+    deck += "\n".join(control) + "\n"
+    results = session.run("slicer_calibration", deck, expect=[f"split_{code}" for code in range(TRIM_CODES)])
+    errors, flip = calibration_flip([results[f"split_{code}"] for code in range(TRIM_CODES)], vdd)
+    return {"slicer_cal_errors": errors, "slicer_cal_flip_code": flip}
+
+
+# decisions at both ends of the common-mode range
+
+def decisions(session, vdd):
+    """Decisions of 10 mV at 0.80 V and 0.95 V, with both slicers of a pair on one Vref node.
+
+    Each 10 mV decision follows a large opposite one on the same slicer. A third Vref node
+    carries a slicer alone, for the kickback of one slicer without its partner.
+    """
+    # pad minus Vref for each bit, rise slicer on even bits, fall slicer on odd bits
+    sequence = [0.3, -0.3, -0.01, 0.01, -0.3, 0.3, 0.01, -0.01]
+    first_edge = IDLE_SETTLE + UI / 2
+    data_edge = 100e-12
+    clock_edge = 40e-12
+    stop = first_edge + len(sequence) * UI
+    rise_clock = [(0, 0)]
+    fall_clock = [(0, 0), (FALL_START, 0), (FALL_START + clock_edge, vdd)]
+    for index in range(len(sequence)):
+        moment = first_edge + index * UI
+        level = vdd if index % 2 == 0 else 0
+        rise_clock += [(moment, vdd - level), (moment + clock_edge, level)]
+        fall_clock += [(moment, level), (moment + clock_edge, vdd - level)]
+    deck = session.deck_prelude("slicer decisions at both ends of the common-mode range")
+    deck += BENCH_CELLS
+    deck += f"""
+vdd vdd 0 {{vdd}}
+vclock_rise rise_source 0 pwl({pwl(rise_clock)})
+vclock_fall fall_source 0 pwl({pwl(fall_clock)})
+xclock_rise rise_source clk_r vdd 0 slicer_bench_clock
+xclock_fall fall_source clk_f vdd 0 slicer_bench_clock
+vlow t_low 0 0
+vhigh t_high 0 {{vdd}}
+"""
+    pairs = (("low", 0.80), ("high", 0.95))
+    for name, common in pairs:
+        points = [(0, common + sequence[0])]
+        for index, value in enumerate(sequence[1:], start=1):
+            boundary = first_edge + (index - 0.5) * UI
+            points += [(boundary, points[-1][1]), (boundary + data_edge, common + value)]
+        deck += f"""
+vpad_{name} pad_source_{name} 0 pwl({pwl(points)})
+rpad_{name} pad_source_{name} pad_{name} 50
+vref_{name} vref_source_{name} 0 {common}
+rref_{name} vref_source_{name} vref_{name} {VREF_OHM}
+cref_{name} vref_{name} 0 {VREF_FARAD}
+xrise_{name} pad_{name} vref_{name} clk_r t_low t_low t_low t_low t_high t_low rise_p_{name} rise_n_{name} vdd 0 slicer
+xfall_{name} pad_{name} vref_{name} clk_f t_low t_low t_low t_low t_high t_low fall_p_{name} fall_n_{name} vdd 0 slicer
+xload_rise_{name} rise_p_{name} rise_n_{name} vdd 0 slicer_bench_load
+xload_fall_{name} fall_p_{name} fall_n_{name} vdd 0 slicer_bench_load
+"""
+    alone = [(0, VREF_SHARE * vdd + sequence[0])]
+    for index, value in enumerate(sequence[1:], start=1):
+        boundary = first_edge + (index - 0.5) * UI
+        alone += [(boundary, alone[-1][1]), (boundary + data_edge, VREF_SHARE * vdd + value)]
+    deck += f"""
+vpad_alone pad_source_alone 0 pwl({pwl(alone)})
+rpad_alone pad_source_alone pad_alone 50
+vref_alone vref_source_alone 0 {{{VREF_SHARE}*vdd}}
+rref_alone vref_source_alone vref_alone {VREF_OHM}
+cref_alone vref_alone 0 {VREF_FARAD}
+xalone pad_alone vref_alone clk_r t_low t_low t_low t_low t_high t_low alone_p alone_n vdd 0 slicer
+xload_alone alone_p alone_n vdd 0 slicer_bench_load
+"""
+    control = [".control", f"tran 5p {stop * 1e9:.4f}n 0 50p", f"let half = {vdd / 2}"]
+    checks = []
+    for name, _ in pairs:
+        for side, clock in (("rise", "clk_r"), ("fall", "clk_f")):
+            control.append(f"let split_{side}_{name} = v({side}_p_{name}) - v({side}_n_{name})")
+            for index, value in enumerate(sequence):
+                if (index % 2 == 0) != (side == "rise"):
+                    continue
+                label = f"{side}_{name}_{index}"
+                edge = first_edge + index * UI
+                control += [f"meas tran split_{label} find split_{side}_{name} at={edge + UI - 60e-12:.5e}",
+                            f'echo "RESULT split_{label} $&split_{label}"']
+                checks.append((label, value))
+                if abs(value) < 0.05:
+                    sign = "" if value > 0 else "-"
+                    control += [
+                        f"meas tran clock_{label} when v({clock})=half rise=1 from={edge - UI / 4:.5e}",
+                        f"meas tran decided_{label} when split_{side}_{name}={sign}half cross=1 "
+                        f"from={edge - 50e-12:.5e}",
+                        f"let delay_{label} = decided_{label} - clock_{label}",
+                        f'echo "RESULT delay_{label} $&delay_{label}"',
+                    ]
+    for name in ("low", "high", "alone"):
+        control += [
+            f"meas tran rest_{name} find v(vref_{name}) at={first_edge - UI / 2:.5e}",
+            f"meas tran top_{name} max v(vref_{name}) from={first_edge - UI / 2:.5e} to={stop:.5e}",
+            f"meas tran bottom_{name} min v(vref_{name}) from={first_edge - UI / 2:.5e} to={stop:.5e}",
+            f"let kick_{name} = max(top_{name} - rest_{name}, rest_{name} - bottom_{name})",
+            f'echo "RESULT kick_{name} $&kick_{name}"',
+        ]
+    control += [".endc", ".end"]
+    deck += "\n".join(control) + "\n"
+    expect = [f"split_{label}" for label, _ in checks]
+    expect += [f"delay_{label}" for label, value in checks if abs(value) < 0.05]
+    expect += ["kick_low", "kick_high", "kick_alone"]
+    results = session.run("slicer_decisions", deck, expect=expect)
+
+    small = [(label, value) for label, value in checks if abs(value) < 0.05]
+    errors = sum(decision_wrong(results[f"split_{label}"], value, vdd) for label, value in small)
+    delays = [results[f"delay_{label}"] for label, _ in small]
+    return {
+        "slicer_cm_errors": errors,
+        "slicer_decision_ps": max(delays) * 1e12,
+        "slicer_kickback_mv": max(results["kick_low"], results["kick_high"]) * 1e3,
+        "slicer_kickback_alone_mv": results["kick_alone"] * 1e3,
+    }
+
+
+# deserialiser
+
+def read_schedule():
+    """Word start times: four words back to back, two single words one word apart, then the
+    race words as a burst of six and four single words."""
+    first = numpy.ceil(DESER_IDLE / UI) * UI
+    starts = [first + index * WORD for index in range(4)]
+    single = starts[-1] + WORD + 2 * CK
+    starts += [single, single + 2 * WORD]
+    burst = starts[-1] + WORD + 2 * CK
+    starts += [burst + index * WORD for index in range(len(RACE_BURST))]
+    single = starts[-1] + WORD + 2 * CK
+    starts += [single + index * 2 * WORD for index in range(len(RACE_SINGLES))]
+    return starts
+
+
+def read_words():
+    """PRBS7 for the first six words, then the race words, checked to flip bits 6 and 7 of their banks."""
+    bits = prbs7(48).tolist()
+    words = [bits[8 * index:8 * index + 8] for index in range(6)] + RACE_BURST + RACE_SINGLES
+    for index in range(6, len(words)):
+        before = words[index - 4]
+        if words[index][6] == before[6] or words[index][7] == before[7]:
+            raise ValueError(f"word {index} leaves bit 6 or 7 of bank {index % 4} unchanged")
+    for group in (RACE_BURST, RACE_SINGLES):
+        for earlier, later in ((5, 7), (4, 6)):
+            if len({(word[earlier], word[later]) for word in group}) != 4:
+                raise ValueError(f"race words miss a pair of bits {earlier} and {later}")
+    return words
+
+
+def deserialiser(session, vdd):
+    starts = read_schedule()
+    words = read_words()
+    low = POD_LOW * vdd
+    data_edge = 100e-12
+    clock_edge = 40e-12
+
+    # pad data, terminated high between reads
+    slots = {}
+    for start, word in zip(starts, words):
+        for index, bit in enumerate(word):
+            slots[round(start / UI) + index] = bit
+    data = [(0, vdd)]
+    for slot in range(round(starts[-1] / UI) + 9):
+        level = vdd if slots.get(slot, 1) else low
+        if level != data[-1][1]:
+            moment = slot * UI
+            data += [(moment, data[-1][1]), (moment + data_edge, level)]
+
+    # gated strobe after the delay line, low between reads, rising at each even bit centre
+    strobe = [(0, 0)]
+    strobe_b = [(0, 0), (FALL_START, 0), (FALL_START + clock_edge, vdd)]
+    for start in starts:
+        for index in range(8):
+            moment = start + (index + 0.5) * UI
+            level = vdd if index % 2 == 0 else 0
+            strobe += [(moment, vdd - level), (moment + clock_edge, level)]
+            strobe_b += [(moment, level), (moment + clock_edge, vdd - level)]
+    stop = starts[-1] + WORD + 1.5e-9
+
+    outputs = " ".join(DESER_OUTPUTS)
+    deck = session.deck_prelude("deserialiser with both slicers")
+    deck += BENCH_CELLS
+    deck += f"""
+* Relaxed from 1e-3 because this deck only needs bank timing to a few picoseconds,
+* and it cuts the transient's CPU time by a third.
+.option reltol=3e-3
+
+vdd vdd 0 {{vdd}}
+vstrobe strobe_source 0 pwl({pwl(strobe)})
+vstrobe_b strobe_b_source 0 pwl({pwl(strobe_b)})
+xclock_rise strobe_source clk_r vdd 0 slicer_bench_clock
+xclock_fall strobe_b_source clk_f vdd 0 slicer_bench_clock
+vpad pad_source 0 pwl({pwl(data)})
+rpad pad_source pad 50
+vref vref_source 0 {{{VREF_SHARE}*vdd}}
+rref vref_source vref {VREF_OHM}
+cref vref 0 {VREF_FARAD}
+vreset ptr_rst 0 pwl(0 {{vdd}} 2n {{vdd}} 2.05n 0)
+vlow t_low 0 0
+vhigh t_high 0 {{vdd}}
+xslicer_rise pad vref clk_r t_low t_low t_low t_low t_high t_low rise_p rise_n vdd 0 slicer
+xslicer_fall pad vref clk_f t_low t_low t_low t_low t_high t_low fall_p fall_n vdd 0 slicer
+xdeser rise_p rise_n fall_p fall_n clk_r clk_f ptr_rst {outputs} sr_rise sr_fall vdd 0 deser
+xsync_rise sr_rise sync_rise vdd 0 slicer_bench_inv
+xsync_fall sr_fall sync_fall vdd 0 slicer_bench_inv
+"""
+    for name in DESER_OUTPUTS:
+        deck += f"xread_{name} {name} read_{name} vdd 0 slicer_bench_inv\n"
+    probes = " ".join(f"v({name})" for name in DESER_OUTPUTS)
+    probes += " v(xdeser.wp0) v(xdeser.wp1)"
+    probes += " " + " ".join(f"v(xdeser.bank{bank}_ck)" for bank in range(4))
+    probes += " v(clk_r) v(clk_f) v(sr_rise) v(xdeser.fall_q)"
+    probes += " " + " ".join(f"v(xdeser.xbank{bank}.{BIT7_CLOCK})" for bank in range(4))
+    deck += f"""
+.control
+set wr_singlescale
+set wr_vecnames
+tran 100p {stop * 1e9:.4f}n 0 100p
+wrdata deser_waves.dat {probes}
+echo "RESULT deser_stop {stop:.6e}"
+.endc
+.end
+"""
+    session.run("deser", deck, expect=["deser_stop"])
+    names = [f"v({name})" for name in DESER_OUTPUTS]
+    pointer_names = ["v(xdeser.wp0)", "v(xdeser.wp1)"]
+    clock_names = [f"v(xdeser.bank{bank}_ck)" for bank in range(4)]
+    late_names = [f"v(xdeser.xbank{bank}.{BIT7_CLOCK})" for bank in range(4)]
+    race_names = ["v(clk_r)", "v(clk_f)", "v(sr_rise)", "v(xdeser.fall_q)"]
+    columns = read_columns(session.dir / "deser_waves.dat",
+                           ["time"] + names + pointer_names + clock_names + late_names + race_names)
+    time = columns["time"]
+    threshold = vdd / 2
+    banks = [numpy.vstack([columns[f"v(q{bank}_{bit})"] for bit in range(8)]) > threshold
+             for bank in range(4)]
+    pointer = johnson_index(columns["v(xdeser.wp0)"] > threshold, columns["v(xdeser.wp1)"] > threshold)
+    loads = [crossings(time, columns[name], threshold, "rise") for name in clock_names]
+
+    # continuous reads, each checked after its last load
+    after_burst = starts[3] + WORD + 2 * CK - 0.3e-9
+    burst_errors = bank_errors(time, banks, after_burst, words[:4])
+    after_burst = starts[11] + WORD + 2 * CK - 0.3e-9
+    burst_errors += bank_errors(time, banks, after_burst, words[8:12])
+
+    # single words, and the two older words kept through the first two
+    after_single = starts[5] + WORD + 1.4e-9
+    gapped_errors = bank_errors(time, banks, after_single, [words[4], words[5], words[2], words[3]])
+    gapped_errors += bank_errors(time, banks, stop - 0.1e-9, words[12:16])
+
+    # Bits 6 and 7 come straight from the SR latches, launched by the strobe edge before the load.
+    # A flop input counts as settled at 90 % of its swing, since the master follows it through a
+    # small transmission gate.
+    def settled(name):
+        rising = crossings(time, columns[name], 0.9 * vdd, "rise")
+        falling = crossings(time, columns[name], 0.1 * vdd, "fall")
+        return numpy.sort(numpy.concatenate([rising, falling]))
+
+    def rising(name):
+        return crossings(time, columns[name], threshold, "rise")
+
+    bank_clocks = numpy.sort(numpy.concatenate(loads))
+    late_clocks = numpy.sort(numpy.concatenate([rising(name) for name in late_names]))
+    bit6_setup = capture_setup(bank_clocks, settled("v(sr_rise)"), rising("v(clk_r)"))
+    bit7_setup = capture_setup(late_clocks, settled("v(xdeser.fall_q)"), rising("v(clk_f)"))
+
+    # Word-clock reads two words behind the pointer, swept over two word periods. The sweep
+    # starts once the pointer has reached the third word, as it would have in a long read, and
+    # ends before the fifth word moves it on, so only banks 0 and 1 may be read.
+    phases = numpy.arange(0, READ_SPAN - 1e-15, READ_STEP)
+    reads = starts[2] + UI / 2 + READ_GUARD + phases
+    phase_errors, margin = read_sweep(time, banks, pointer, loads, reads, [words[0], words[1], None, None],
+                                      lag=2, guard=READ_GUARD)
+    return {
+        "deser_bit_errors": burst_errors,
+        "deser_gapped_errors": gapped_errors,
+        "deser_phase_errors": phase_errors,
+        "deser_margin_ns": margin * 1e9,
+        "deser_bit6_setup_ps": bit6_setup * 1e12,
+        "deser_bit7_setup_ps": bit7_setup * 1e12,
+    }

@@ -1,0 +1,348 @@
+"""The whole transistor lane at the corner: one PRBS7 period written and read through pads and channel."""
+
+import math
+import os
+import time
+from dataclasses import dataclass, field
+
+import numpy
+
+from kabdq import codes as codebook
+from kabdq import dram
+from kabdq.measure import energy, eye, prbs, sampler
+from kabdq.spice import ROOT, SimulationError, read_columns
+
+UI = 781.25e-12
+TCK = 2 * UI
+WORD = 8 * UI
+FIRST_EDGE = 1e-9
+CLOCK_EDGE = 40e-12
+LOGIC_EDGE = 50e-12
+LOGIC_DELAY = 150e-12
+# Every source starts at 0 V and the supplies ramp up, so the operating point at time 0 is trivial.
+POWER_UP = (0.1e-9, 0.6e-9)
+CLOCK_SOURCE_OHM = 100
+LOGIC_SOURCE_OHM = 200
+CODE_SOURCE_OHM = 1000
+WORDS = 8
+BITS = 8 * WORDS
+# POD edge delay of the channel part at its midpoint; the logic finds it by read-gate training
+CHANNEL_DELAY = 3.85e-9
+DRAM_VREF_SHARE = 0.5 + 34 / (2 * (34 + 40))
+
+CODE_WIDTHS = {"drv_pu": 6, "drv_pd": 6, "vref": 6, "dqs_delay": 7, "trim_rise": 5, "trim_fall": 5}
+CODE_NETS = {
+    "drv_pu": [f"pu{index}" for index in range(6)],
+    "drv_pd": [f"pd{index}" for index in range(6)],
+    "vref": [f"vr{index}" for index in range(6)],
+    "dqs_delay": [f"dl{index}" for index in range(7)],
+    "trim_rise": [f"tr{index}" for index in range(5)],
+    "trim_fall": [f"tf{index}" for index in range(5)],
+}
+SUPPLIES_DQ = ["vdd_dq", "vddq_dq", "vterm_dq"]
+SUPPLIES_DQS = ["vdd_dqs", "vddq_dqs", "vterm_dqs"]
+
+
+def edge(index):
+    """Time of word-clock rising edge `index`; CK_I rises with it."""
+    return FIRST_EDGE + index * WORD
+
+
+def logic_edge(index):
+    return edge(index) + LOGIC_DELAY
+
+
+def pwl(points):
+    """PWL text from (time, level) steps, each change taking LOGIC_EDGE; a level at time 0 rises with the supplies."""
+    level = points[0][1]
+    text = [f"0 0 {POWER_UP[0]:.3e} 0 {POWER_UP[1]:.3e} {level:.4g}"]
+    for when, value in points[1:]:
+        if value == level:
+            continue
+        text.append(f"{when:.6e} {level:.4g} {when + LOGIC_EDGE:.6e} {value:.4g}")
+        level = value
+    return "pwl(" + " ".join(text) + ")"
+
+
+def edge_after(when):
+    """Index of the first word-clock edge at or after a time."""
+    return math.ceil((when - FIRST_EDGE) / WORD - 1e-9)
+
+
+@dataclass
+class Plan:
+    """Times of the run, in seconds, from the block runs at this corner.
+
+    The word-clock logic changes its outputs LOGIC_DELAY after a word-clock edge. The reset is
+    released after edge 0 and the eight words are presented at edges 1 to 8.
+    """
+    vdd: float
+    ser_latency: float
+    channel_delay: float
+    dqs_insertion: float
+    first_word: int = 1
+    windows: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        self.write_first_bit = edge(self.first_word) + self.ser_latency
+        write_last_bit = self.write_first_bit + BITS * UI
+
+        # write: drivers on with the first word, so DQS idles low as its preamble
+        write_off = edge_after(write_last_bit + UI)
+        self.windows["rst_n"] = (logic_edge(0), None)
+        self.windows["wen"] = (logic_edge(self.first_word), logic_edge(self.first_word + WORDS))
+        self.windows["oe_dq"] = (logic_edge(self.first_word), logic_edge(write_off))
+        self.windows["oe_dqs"] = self.windows["oe_dq"]
+
+        # turnaround: our termination a word after the drivers let go, never together with them
+        self.windows["odt_dq"] = (logic_edge(write_off + 1), None)
+        self.windows["odt_dqs"] = self.windows["odt_dq"]
+        self.windows["dram_odt"] = (0.0, logic_edge(write_off) + self.channel_delay + 1e-9)
+
+        # read: the gate is armed a word after the drivers let go, while DQS idles high, and the
+        # preamble reaches the pad at least a word later, at a phase no word-clock edge shares
+        arm_index = write_off + 1
+        self.read_first_edge_pad = edge(arm_index + 1) + 0.37 * WORD + TCK
+        self.read_first_edge_dram = self.read_first_edge_pad - self.channel_delay
+        self.windows["dram_drive"] = (self.read_first_edge_dram - TCK - 0.5e-9,
+                                      self.read_first_edge_dram + (BITS + 2) * UI)
+        self.windows["ptr_rst"] = (0.0, logic_edge(arm_index - 1))
+        self.windows["arm"] = (logic_edge(arm_index), self.arm_drop())
+        self.stop = self.read_first_edge_pad + self.dqs_insertion + (WORDS + 2) * WORD + 1e-9
+
+    def arm_drop(self):
+        """Arm falls inside the last word, on the word-clock edge or mid-period time nearest its middle."""
+        middle = self.read_first_edge_pad + self.dqs_insertion + (WORDS - 0.5) * WORD
+        half_periods = round((middle - FIRST_EDGE) / (WORD / 2))
+        return FIRST_EDGE + half_periods * WORD / 2 + LOGIC_DELAY
+
+
+def trim_rule(figures):
+    """The slicer trim code whose offset at zero mismatch lies nearest zero."""
+    offsets = {code: figures[f"slicer_trim_offset_{code:02d}_mv"] for code in range(32)}
+    return min(offsets, key=lambda code: (abs(offsets[code]), code))
+
+
+def lane_codes(session, figures):
+    """The lane's codes from this corner's block runs, by the rules of the README, with their tags."""
+    corner = session.corner
+    conditions = codebook.Conditions.present("full", corner.temp, corner.vdd)
+    tag = codebook.Tag(conditions, f"blocks {corner.name} {session.dir.name}")
+    rule = {
+        "drv_pu": figures["drv_pu_code_rule"],
+        "drv_pd": figures["drv_pd_code_rule"],
+        "vref": figures["vref_code_rule"],
+        "dqs_delay": figures["dqs_delay_code_rule"],
+        "trim_rise": trim_rule(figures),
+        "trim_fall": trim_rule(figures),
+    }
+    return codebook.CodeSet(
+        codebook.Code(name, int(round(value)), CODE_WIDTHS[name], tag) for name, value in rule.items())
+
+
+def deck(session, plan, code_set):
+    vdd = plan.vdd
+    high = f"{vdd:.4g}"
+    lines = [session.deck_prelude("kabdq lane, one PRBS7 period written and read"),
+             f".include {ROOT}/circuits/levels/io_pin.sp",
+             f".include {ROOT}/circuits/levels/dqs_path.sp",
+             f".include {ROOT}/benches/parts/channel.sp",
+             f".include {ROOT}/benches/parts/dram.sp", ""]
+
+    lines.append("* supplies, DQ and DQS apart so DQS energy can be counted at one eighth")
+    for name in SUPPLIES_DQ + SUPPLIES_DQS:
+        lines.append(f"v{name} {name} 0 {pwl([(0.0, vdd)])}")
+    lines.append(f"iiref vdd_dqs iref {pwl([(0.0, 50e-6)])}")
+
+    lines.append("\n* clocks through a clock buffer's impedance")
+    half = TCK / 2 - CLOCK_EDGE
+    for name, delay, period in (("ck_i", FIRST_EDGE, TCK), ("ck_q", FIRST_EDGE + TCK / 4, TCK),
+                                ("wclk", FIRST_EDGE, WORD)):
+        width = period / 2 - CLOCK_EDGE
+        lines.append(f"v{name} {name}_src 0 pulse(0 {high} {delay - CLOCK_EDGE / 2:.6e} "
+                     f"{CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {width:.6e} {period:.6e})")
+        lines.append(f"r{name} {name}_src {name} {CLOCK_SOURCE_OHM}")
+    del half
+
+    lines.append("\n* word-clock logic outputs")
+    bits = prbs.period()
+    write_bits = bits[:BITS]
+    for bit in range(8):
+        steps = [(0.0, 0.0)]
+        for word in range(WORDS):
+            steps.append((logic_edge(plan.first_word + word), vdd * write_bits[8 * word + bit]))
+        steps.append((logic_edge(plan.first_word + WORDS), 0.0))
+        lines.append(f"vd{bit} d{bit}_src 0 {pwl(steps)}")
+        lines.append(f"rd{bit} d{bit}_src d{bit} {LOGIC_SOURCE_OHM}")
+    controls = {"rx_en": [(0.0, vdd)], "ring_en": [(0.0, 0.0)], "cal_en": [(0.0, 0.0)]}
+    for name in ("rst_n", "wen", "oe_dq", "oe_dqs", "odt_dq", "odt_dqs", "arm", "ptr_rst"):
+        start, stop = plan.windows[name]
+        steps = [(0.0, vdd)] if start <= 0 else [(0.0, 0.0), (start, vdd)]
+        if stop is not None:
+            steps.append((stop, 0.0))
+        controls[name] = steps
+    for name, steps in controls.items():
+        lines.append(f"v{name} {name}_src 0 {pwl(steps)}")
+        lines.append(f"r{name} {name}_src {name} {LOGIC_SOURCE_OHM}")
+
+    lines.append("\n* codes, static register outputs")
+    for code in code_set:
+        for net, bit in zip(CODE_NETS[code.name], code.bits()):
+            lines.append(f"v{net} {net}_src 0 {pwl([(0.0, vdd * bit)])}")
+            lines.append(f"r{net} {net}_src {net} {CODE_SOURCE_OHM}")
+
+    lines.append("\n* write path")
+    words = " ".join(f"d{bit}" for bit in range(8))
+    lines.append(f"xclkdiv ck_i wclk rst_n ck2 ck2_b ck4 ck4_b vdd_dq 0 clkdiv")
+    lines.append(f"xser {words} ck_i ck2 ck2_b ck4 ck4_b dq_dout vdd_dq 0 ser")
+    lines.append("xser_dqs ck_q wen dqs_dout vdd_dqs 0 ser_dqs")
+    pu = " ".join(CODE_NETS["drv_pu"])
+    pd = " ".join(CODE_NETS["drv_pd"])
+    lines.append(f"xpin_dq dq_dout oe_dq odt_dq {pu} {pd} dq_pad vddq_dq 0 io_pin")
+    lines.append(f"xpin_dqs dqs_dout oe_dqs odt_dqs {pu} {pd} dqs_pad vddq_dqs 0 io_pin")
+
+    lines.append("\n* read path")
+    lines.append(f"xvref {' '.join(CODE_NETS['vref'])} vref vddq_dq 0 vref_ladder")
+    delay = " ".join(CODE_NETS["dqs_delay"])
+    lines.append(f"xdqs dqs_pad vref iref rx_en arm ring_en {delay} clk_r clk_f ring_out vdd_dqs 0 dqs_path")
+    rise = " ".join(CODE_NETS["trim_rise"])
+    fall = " ".join(CODE_NETS["trim_fall"])
+    lines.append(f"xslicer_rise dq_pad vref clk_r {rise} cal_en rise_p rise_n vdd_dq 0 slicer")
+    lines.append(f"xslicer_fall dq_pad vref clk_f {fall} cal_en fall_p fall_n vdd_dq 0 slicer")
+    banks = " ".join(f"q{word}_{bit}" for word in range(4) for bit in range(8))
+    lines.append(f"xdeser rise_p rise_n fall_p fall_n clk_r clk_f ptr_rst {banks} sr_rise sr_fall vdd_dq 0 deser")
+    lines.append("* pad to slicers and receiver, about 150 um")
+    lines.append("xcw_dq_pad dq_pad 0 cparasitic c=25f")
+    lines.append("xcw_vref vref 0 cparasitic c=25f")
+
+    lines.append("\n* channels and DRAM")
+    lines.append("xchannel_dq dq_pad dq_dram channel")
+    lines.append("xchannel_dqs dqs_pad dqs_dram channel")
+    read_bits = list(bits[BITS:]) + [bits[0]]
+    dq_points, dqs_points = dram.read_burst_pwl(read_bits, plan.read_first_edge_dram, UI, vdd)
+    lines.append(f"vdram_dq dram_dq_drive 0 {dram.pwl_text(dq_points)}")
+    lines.append(f"vdram_dqs dram_dqs_drive 0 {dram.pwl_text(dqs_points)}")
+    start, stop = plan.windows["dram_drive"]
+    lines.append(f"vdram_drive dram_drive 0 {dram.pwl_text(dram.control_pwl([(start, stop)]))}")
+    lines.append(f"vdram_odt dram_odt 0 {pwl([(0.0, vdd), (plan.windows['dram_odt'][1], 0.0)])}")
+    lines.append("xdram_dq dq_dram dram_dqs_idle_dq vterm_dq 0 dram_dq_drive 0 dram_drive dram_odt dram_model")
+    lines.append("xdram_dqs dram_dq_idle_dqs dqs_dram vterm_dqs 0 0 dram_dqs_drive dram_drive dram_odt dram_model")
+
+    vectors = " ".join(probe_names())
+    lines += [
+        "",
+        f".tran 2p {plan.stop:.6e} 0 20p",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        f"wrdata lane.dat {vectors}",
+        "echo \"RESULT lane_done 1\"",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def probe_names():
+    probes = ["dq_pad", "dqs_pad", "dq_dram", "dqs_dram", "vref", "clk_r", "clk_f", "wclk",
+              "sr_rise", "sr_fall"]
+    probes += [f"q{word}_{bit}" for word in range(4) for bit in range(8)]
+    probes += [net for nets in CODE_NETS.values() for net in nets]
+    return [f"v({net})" for net in probes] + [f"i(v{name})" for name in SUPPLIES_DQ + SUPPLIES_DQS]
+
+
+def analyse(session, plan, code_set, started_cpu):
+    columns = read_columns(session.dir / "lane.dat", ["time"] + probe_names())
+    t = columns["time"]
+    vdd = plan.vdd
+    figures = {}
+
+    # code read-back at the block inputs, early, middle and late in the run
+    readback_errors = 0
+    for code in code_set:
+        for when in (5e-9, plan.stop / 2, plan.stop - 1e-9):
+            volts = [float(numpy.interp(when, t, columns[f"v({net})"])) for net in CODE_NETS[code.name]]
+            try:
+                value = codebook.read_back(volts, vdd)
+            except ValueError:
+                value = None
+            if value != code.value:
+                readback_errors += 1
+    figures["code_readback_errors"] = readback_errors
+
+    bits = prbs.period()
+    write_bits = list(bits[:BITS])
+    read_bits = list(bits[BITS:]) + [bits[0]]
+
+    # write check at the DRAM pin, on its DQS edges
+    dram_vref = DRAM_VREF_SHARE * vdd
+    try:
+        written = sampler.strobe_sample(t, columns["v(dq_dram)"], columns["v(dqs_dram)"], dram_vref,
+                                        dram_vref, plan.write_first_bit + plan.channel_delay, count=BITS)
+        write_errors, write_compared = prbs.compare(write_bits, written)
+    except ValueError:
+        # fewer strobe edges than bits: every bit of the burst counts as an error
+        write_errors, write_compared = BITS, BITS
+    figures["write_bit_errors"] = write_errors
+
+    # read check after the deserialiser: the logic reads each bank on the word-clock edge nearest
+    # two words after the word's first strobe edge
+    rise_edges = sampler.crossings(t, columns["v(clk_r)"], vdd / 2, "rise")
+    rise_edges = rise_edges[rise_edges > plan.read_first_edge_pad - UI]
+    if len(rise_edges) >= 4 * WORDS:
+        received = []
+        for word in range(WORDS):
+            when = edge(round((rise_edges[4 * word] + 2 * WORD - FIRST_EDGE) / WORD))
+            received += [int(sampler.sample(t, columns[f"v(q{word % 4}_{bit})"], [when], vdd / 2)[0])
+                         for bit in range(8)]
+        read_errors, read_compared = prbs.compare(read_bits, received)
+    else:
+        read_errors, read_compared = BITS, BITS
+    figures["read_bit_errors"] = read_errors
+    figures["read_strobe_edges"] = len(rise_edges)
+    if readback_errors == 0:
+        figures["bit_errors"] = write_errors + read_errors
+        figures["bits_compared"] = write_compared + read_compared
+
+    # read eye at the slicer input against Vref, bits starting on the strobe edges at the pad;
+    # write eye at the DRAM pin, bits centred on its strobe edges
+    vref_level = float(numpy.interp(plan.read_first_edge_pad, t, columns["v(vref)"]))
+    read_strobe = sampler.crossings(t, columns["v(dqs_pad)"], vref_level, "rise")
+    read_strobe = read_strobe[read_strobe > plan.read_first_edge_pad - UI]
+    write_strobe = sampler.crossings(t, columns["v(dqs_dram)"], dram_vref, "rise")
+    write_strobe = write_strobe[write_strobe > plan.write_first_bit + plan.channel_delay]
+    if len(read_strobe) == 0 or len(write_strobe) == 0:
+        raise SimulationError("lane: no strobe edge to place the eyes on")
+    read_eye = eye.eye_opening(t, columns["v(dq_pad)"], read_bits, read_strobe[0], UI, vref_level)
+    figures["read_eye_mv"] = 1e3 * read_eye["height"]
+    figures["read_eye_ui"] = read_eye["width"] / UI
+    write_eye = eye.eye_opening(t, columns["v(dq_dram)"], write_bits, write_strobe[0] - UI / 2, UI, dram_vref)
+    figures["write_eye_mv"] = 1e3 * write_eye["height"]
+    figures["write_eye_ui"] = write_eye["width"] / UI
+
+    # energy from the first written bit to the last read bit
+    start = plan.write_first_bit
+    stop = plan.read_first_edge_pad + BITS * UI
+    dq = []
+    dqs = []
+    for name in SUPPLIES_DQ + SUPPLIES_DQS:
+        joules = energy.supply_energy(t, numpy.full_like(t, vdd), columns[f"i(v{name})"], start, stop)
+        (dq if name in SUPPLIES_DQ else dqs).append(joules)
+    figures["energy_pj"] = 1e12 * energy.energy_per_dq_bit(dq, dqs, 2 * BITS)
+    figures["cpu_s_per_bit"] = (session.cpu_seconds - started_cpu) / (2 * BITS)
+    return figures
+
+
+def run(session, figures):
+    corner = session.corner
+    plan = Plan(vdd=corner.vdd, ser_latency=1e-12 * figures["ser_latency_ps"],
+                channel_delay=CHANNEL_DELAY, dqs_insertion=1e-12 * figures["dqs_insertion_ps"])
+    code_set = lane_codes(session, figures)
+    present = codebook.Conditions.present("full", corner.temp, corner.vdd)
+    stale = code_set.stale(present)
+    if stale:
+        raise SimulationError(f"lane: codes {', '.join(stale)} carry a tag of other conditions")
+    started = session.cpu_seconds
+    session.run("lane", deck(session, plan, code_set), expect=["lane_done"], timeout=8400)
+    return analyse(session, plan, code_set, started)

@@ -1,0 +1,14 @@
+# Eye with 200 ps rises and 100 ps falls centred on the bit boundaries, where the weak 1 (1.0 V) comes before the weak 0 (0.70 V)
+ui = 781.25e-12
+t_first = 2.0e-9
+threshold = 0.8
+bits = [0, 1, 1, 0, 1, 0, 0, 1, 0, 1, 1, 1, 0, 1, 0, 0]
+time = [0.0, 2.68125e-09, 2.88125e-09, 4.293750000000001e-09, 4.39375e-09, 5.0249999999999995e-09, 5.225e-09, 5.856250000000001e-09, 5.95625e-09, 7.36875e-09, 7.56875e-09, 8.199999999999999e-09, 8.3e-09, 8.931250000000001e-09, 9.13125e-09, 1.1324999999999999e-08, 1.1425e-08, 1.205625e-08, 1.2256249999999998e-08, 1.2887499999999999e-08, 1.29875e-08, 1.4799999999999999e-08]
+volts = [0.55, 0.55, 1.2, 1.2, 0.55, 0.55, 1.0, 1.0, 0.55, 0.55, 1.2, 1.2, 0.7, 0.7, 1.2, 1.2, 0.55, 0.55, 1.2, 1.2, 0.55, 0.55]
+
+# The height is 1.0 - 0.70 V from phase 100 ps to UI - 100 ps. The weak 0 sets both
+# width edges, falling through 0.8 V at 30 ps and rising through it at UI - 60 ps.
+[expect]
+height = 0.3
+width = 691.25e-12
+phase = 390.625e-12
