@@ -3,6 +3,8 @@
 import math
 from dataclasses import dataclass
 
+from kabdq.sources import code_bits
+
 # Bands of the provenance tag. A tag matches only inside the band it was trained in; the
 # scheduler's hysteresis guard comes with the logic and is not applied here.
 TEMPERATURE_EDGES_C = (-40.0, -10.0, 20.0, 50.0, 80.0, 105.0)
@@ -66,7 +68,7 @@ class Code:
 
     def bits(self):
         """Bits of the code, least significant first."""
-        return [(self.value >> index) & 1 for index in range(self.width)]
+        return code_bits(self.value, self.width)
 
 
 class CodeSet:

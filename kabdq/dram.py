@@ -3,27 +3,14 @@
 import math
 import numbers
 
+from kabdq.sources import ramps
+
 
 def _check_time(name, value, positive=True):
     if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
         raise ValueError(f"{name} must be a finite number, not {value!r}")
     if positive and value <= 0:
         raise ValueError(f"{name} must be positive, not {value!r}")
-
-
-def _ramps(transitions, start_level, edge):
-    """PWL points from (time, level) transitions, each edge centred on its time."""
-    points = [(0.0, start_level)]
-    level = start_level
-    for time, new_level in transitions:
-        if new_level == level:
-            continue
-        if time - edge / 2 < points[-1][0]:
-            raise ValueError(f"edge at {time:.6g} s overlaps the one before it")
-        points.append((time - edge / 2, level))
-        points.append((time + edge / 2, new_level))
-        level = new_level
-    return points
 
 
 def read_burst_pwl(bits, t_first_edge, ui, vddq, edge=80e-12):
@@ -61,7 +48,7 @@ def read_burst_pwl(bits, t_first_edge, ui, vddq, edge=80e-12):
     dqs.append((end, 0.0))
     dqs.append((end + ui, vddq))
 
-    return _ramps(dq, vddq, edge), _ramps(dqs, vddq, edge)
+    return ramps(vddq, dq, edge), ramps(vddq, dqs, edge)
 
 
 def control_pwl(windows, high=1.2, edge=80e-12):
@@ -82,9 +69,4 @@ def control_pwl(windows, high=1.2, edge=80e-12):
         transitions += [(start, high), (stop, 0.0)]
     if not transitions:
         raise ValueError("no control window")
-    return _ramps(transitions, 0.0, edge)
-
-
-def pwl_text(points):
-    """Format PWL points as an ngspice pwl() argument list."""
-    return "pwl(" + " ".join(f"{time:.9e} {level:.6g}" for time, level in points) + ")"
+    return ramps(0.0, transitions, edge)

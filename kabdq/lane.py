@@ -8,27 +8,21 @@ from dataclasses import dataclass, field
 import numpy
 
 from kabdq import codes as codebook
-from kabdq import dram
+from kabdq import channel_check, channel_fit, dram
+from kabdq.interface import CK, POD_MID_SHARE, UI, WORD
 from kabdq.measure import energy, eye, prbs, sampler
+from kabdq.sources import pwl_text, powered
 from kabdq.spice import ROOT, SimulationError, read_columns
 
-UI = 781.25e-12
-TCK = 2 * UI
-WORD = 8 * UI
 FIRST_EDGE = 1e-9
 CLOCK_EDGE = 40e-12
 LOGIC_EDGE = 50e-12
 LOGIC_DELAY = 150e-12
-# Every source starts at 0 V and the supplies ramp up, so the operating point at time 0 is trivial.
-POWER_UP = (0.1e-9, 0.6e-9)
 CLOCK_SOURCE_OHM = 100
 LOGIC_SOURCE_OHM = 200
 CODE_SOURCE_OHM = 1000
 WORDS = 8
 BITS = 8 * WORDS
-# POD edge delay of the channel part at its midpoint; the logic finds it by read-gate training
-CHANNEL_DELAY = 3.85e-9
-DRAM_VREF_SHARE = 0.5 + 34 / (2 * (34 + 40))
 
 CODE_WIDTHS = {"drv_pu": 6, "drv_pd": 6, "vref": 6, "dqs_delay": 7, "trim_rise": 5, "trim_fall": 5}
 CODE_NETS = {
@@ -54,19 +48,18 @@ def logic_edge(index):
 
 def pwl(points):
     """PWL text from (time, level) steps, each change taking LOGIC_EDGE; a level at time 0 rises with the supplies."""
-    level = points[0][1]
-    text = [f"0 0 {POWER_UP[0]:.3e} 0 {POWER_UP[1]:.3e} {level:.4g}"]
-    for when, value in points[1:]:
-        if value == level:
-            continue
-        text.append(f"{when:.6e} {level:.4g} {when + LOGIC_EDGE:.6e} {value:.4g}")
-        level = value
-    return "pwl(" + " ".join(text) + ")"
+    return pwl_text(powered(points, LOGIC_EDGE))
 
 
 def edge_after(when):
     """Index of the first word-clock edge at or after a time."""
     return math.ceil((when - FIRST_EDGE) / WORD - 1e-9)
+
+
+def channel_delay(vdd):
+    """Near-to-far delay of a POD write edge at its midpoint, from the model the channel netlist is
+    written from. The logic finds the same by read-gate training."""
+    return channel_check.channel_delay(channel_fit.pod_write(channel_fit.LumpedChannel().abcd, vdd))
 
 
 @dataclass
@@ -102,9 +95,9 @@ class Plan:
         # read: the gate is armed a word after the drivers let go, while DQS idles high, and the
         # preamble reaches the pad at least a word later, at a phase no word-clock edge shares
         arm_index = write_off + 1
-        self.read_first_edge_pad = edge(arm_index + 1) + 0.37 * WORD + TCK
+        self.read_first_edge_pad = edge(arm_index + 1) + 0.37 * WORD + CK
         self.read_first_edge_dram = self.read_first_edge_pad - self.channel_delay
-        self.windows["dram_drive"] = (self.read_first_edge_dram - TCK - 0.5e-9,
+        self.windows["dram_drive"] = (self.read_first_edge_dram - CK - 0.5e-9,
                                       self.read_first_edge_dram + (BITS + 2) * UI)
         self.windows["ptr_rst"] = (0.0, logic_edge(arm_index - 1))
         self.windows["arm"] = (logic_edge(arm_index), self.arm_drop())
@@ -155,14 +148,12 @@ def deck(session, plan, code_set):
     lines.append(f"iiref vdd_dqs iref {pwl([(0.0, 50e-6)])}")
 
     lines.append("\n* clocks through a clock buffer's impedance")
-    half = TCK / 2 - CLOCK_EDGE
-    for name, delay, period in (("ck_i", FIRST_EDGE, TCK), ("ck_q", FIRST_EDGE + TCK / 4, TCK),
+    for name, delay, period in (("ck_i", FIRST_EDGE, CK), ("ck_q", FIRST_EDGE + CK / 4, CK),
                                 ("wclk", FIRST_EDGE, WORD)):
         width = period / 2 - CLOCK_EDGE
         lines.append(f"v{name} {name}_src 0 pulse(0 {high} {delay - CLOCK_EDGE / 2:.6e} "
                      f"{CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {width:.6e} {period:.6e})")
         lines.append(f"r{name} {name}_src {name} {CLOCK_SOURCE_OHM}")
-    del half
 
     lines.append("\n* word-clock logic outputs")
     bits = prbs.period()
@@ -220,10 +211,10 @@ def deck(session, plan, code_set):
     lines.append("xchannel_dqs dqs_pad dqs_dram channel")
     read_bits = list(bits[BITS:]) + [bits[0]]
     dq_points, dqs_points = dram.read_burst_pwl(read_bits, plan.read_first_edge_dram, UI, vdd)
-    lines.append(f"vdram_dq dram_dq_drive 0 {dram.pwl_text(dq_points)}")
-    lines.append(f"vdram_dqs dram_dqs_drive 0 {dram.pwl_text(dqs_points)}")
+    lines.append(f"vdram_dq dram_dq_drive 0 {pwl_text(dq_points)}")
+    lines.append(f"vdram_dqs dram_dqs_drive 0 {pwl_text(dqs_points)}")
     start, stop = plan.windows["dram_drive"]
-    lines.append(f"vdram_drive dram_drive 0 {dram.pwl_text(dram.control_pwl([(start, stop)]))}")
+    lines.append(f"vdram_drive dram_drive 0 {pwl_text(dram.control_pwl([(start, stop)]))}")
     lines.append(f"vdram_odt dram_odt 0 {pwl([(0.0, vdd), (plan.windows['dram_odt'][1], 0.0)])}")
     lines.append("xdram_dq dq_dram dram_dqs_idle_dq vterm_dq 0 dram_dq_drive 0 dram_drive dram_odt dram_model")
     lines.append("xdram_dqs dram_dq_idle_dqs dqs_dram vterm_dqs 0 0 dram_dqs_drive dram_drive dram_odt dram_model")
@@ -276,7 +267,7 @@ def analyse(session, plan, code_set, started_cpu):
     read_bits = list(bits[BITS:]) + [bits[0]]
 
     # write check at the DRAM pin, on its DQS edges
-    dram_vref = DRAM_VREF_SHARE * vdd
+    dram_vref = POD_MID_SHARE * vdd
     try:
         written = sampler.strobe_sample(t, columns["v(dq_dram)"], columns["v(dqs_dram)"], dram_vref,
                                         dram_vref, plan.write_first_bit + plan.channel_delay, count=BITS)
@@ -337,7 +328,7 @@ def analyse(session, plan, code_set, started_cpu):
 def run(session, figures):
     corner = session.corner
     plan = Plan(vdd=corner.vdd, ser_latency=1e-12 * figures["ser_latency_ps"],
-                channel_delay=CHANNEL_DELAY, dqs_insertion=1e-12 * figures["dqs_insertion_ps"])
+                channel_delay=channel_delay(corner.vdd), dqs_insertion=1e-12 * figures["dqs_insertion_ps"])
     code_set = lane_codes(session, figures)
     present = codebook.Conditions.present("full", corner.temp, corner.vdd)
     stale = code_set.stale(present)

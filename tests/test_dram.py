@@ -6,7 +6,8 @@ import tomllib
 import unittest
 from pathlib import Path
 
-from kabdq.dram import control_pwl, pwl_text, read_burst_pwl
+from kabdq.dram import control_pwl, read_burst_pwl
+from kabdq.sources import pwl_text
 from kabdq.spice import parse_results
 
 ROOT = Path(__file__).resolve().parent.parent

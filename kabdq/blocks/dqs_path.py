@@ -5,15 +5,17 @@ import sys
 
 import numpy
 
+from kabdq.interface import CK, UI, WORD
 from kabdq.measure.sampler import crossings
-from kabdq.measure.taps import assemble_codes, assembly_error
 from kabdq.measure.tables import largest_step, nearest_code, reversals, span
+from kabdq.measure.taps import assemble_codes, assembly_error
 from kabdq.measure.timing import delays_to_next, first_within, unmatched_windows, window_delays
+from kabdq.sources import pwl_text, ramps
 from kabdq.spice import ROOT, Session, SimulationError, read_columns
 
-UI_PS = 781.25
-CK_PS = 2 * UI_PS
-WORD_PS = 8 * UI_PS
+UI_PS = UI * 1e12
+CK_PS = CK * 1e12
+WORD_PS = WORD * 1e12
 # every transient starts from zero while the supply ramps up, and settles within this time
 SETTLE = 3e-9
 POD_LOW = 0.55
@@ -42,15 +44,7 @@ FULL_SWEEP_CHUNK = 16
 
 def pwl(points, edge):
     """PWL text for a two-level signal given as (time s, level V) steps with ramps of edge s."""
-    parts = [f"0 {points[0][1]:.6g}"]
-    level = points[0][1]
-    for time, value in points[1:]:
-        if value == level:
-            continue
-        parts.append(f"{time:.6g} {level:.6g}")
-        parts.append(f"{time + edge:.6g} {value:.6g}")
-        level = value
-    return "pwl(" + " ".join(parts) + ")"
+    return pwl_text(ramps(points[0][1], points[1:], edge, centred=False))
 
 
 def clock_loads(session, names):

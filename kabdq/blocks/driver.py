@@ -3,14 +3,15 @@
 import numpy
 
 from kabdq.codes import read_back
+from kabdq.interface import UI
 from kabdq.measure.levels import settled_levels, settling_time
 from kabdq.measure.resistance import pull_down_ohm, pull_up_ohm
 from kabdq.measure.sampler import crossings
 from kabdq.measure.tables import largest_step, lsb_percent, mean_step, nearest_code, reversals
 from kabdq.measure.timing import delays_to_next, duty_cycle_distortion, first_after
+from kabdq.sources import code_bits
 from kabdq.spice import ROOT, SimulationError, read_columns
 
-UI = 781.25e-12
 CODES = 64
 LEGS = 6
 # code 0 turns every leg off, so the tables start at code 1
@@ -56,12 +57,8 @@ x2 m y vdd vss bench_inv wp=4u wn=2u
 """
 
 
-def bits(code):
-    return [(code >> k) & 1 for k in range(LEGS)]
-
-
 def code_nets(code, one="vddq", zero="0"):
-    return " ".join(one if bit else zero for bit in bits(code))
+    return " ".join(one if bit else zero for bit in code_bits(code, LEGS))
 
 
 def pwl(points):

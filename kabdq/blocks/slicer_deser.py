@@ -2,20 +2,17 @@
 
 import numpy
 
+from kabdq.interface import CK, POD_LOW_SHARE, POD_MID_SHARE, UI, WORD
 from kabdq.measure.banks import bank_errors, capture_setup, johnson_index, read_sweep
 from kabdq.measure.decisions import calibration_flip, decision_wrong
 from kabdq.measure.prbs import prbs7
 from kabdq.measure.sampler import crossings
 from kabdq.measure.tables import largest_step, reach_either_side, reversals
+from kabdq.sources import code_bits, pwl_text
 from kabdq.spice import SimulationError, read_columns
 
-UI = 781.25e-12
-CK = 2 * UI
-WORD = 8 * UI
 
 # POD pin levels as shares of VDDQ, 34 ohm against 40 ohm to VDDQ
-POD_LOW = 34 / 74
-VREF_SHARE = (1 + POD_LOW) / 2
 
 # Vref source, an estimate of the ladder's output resistance, and its decoupling
 VREF_OHM = 2000
@@ -110,14 +107,6 @@ def guarded(session, *benches):
     return figures
 
 
-def pwl(points):
-    return " ".join(f"{time * 1e12:.3f}p {value:.5f}" for time, value in points)
-
-
-def code_bits(code):
-    return [(code >> bit) & 1 for bit in range(5)]
-
-
 # trim sweep
 
 def trim_sweep(session, vdd):
@@ -127,7 +116,7 @@ def trim_sweep(session, vdd):
 vdd vdd 0 {{vdd}}
 vclock clock_source 0 pulse(0 {{vdd}} 0.1n 40p 40p 1n 2n)
 xclock clock_source clk vdd 0 slicer_bench_clock
-vref vref_source 0 {{{VREF_SHARE}*vdd}}
+vref vref_source 0 {{{POD_MID_SHARE}*vdd}}
 rref vref_source vref {VREF_OHM}
 cref vref 0 {VREF_FARAD}
 vdiff pad_source vref_source 0
@@ -142,7 +131,7 @@ vcal cal_en 0 0
     precharged = ["outp", "outn", "xslicer.int_p", "xslicer.int_n"]
     precharged += [f"xslicer.trim_{side}{weight}" for side in "pn" for weight in "01234x"]
     deck += ".nodeset " + " ".join(f"v({node})={vdd:g}" for node in precharged)
-    deck += f" v(xslicer.tail)={VREF_SHARE * vdd - 0.08:g} v(xload.done_b)={vdd:g} "
+    deck += f" v(xslicer.tail)={POD_MID_SHARE * vdd - 0.08:g} v(xload.done_b)={vdd:g} "
     deck += " ".join(f"v(xload.{node})=0" for node in ("outp_b", "outn_b", "done", "xdone.mid")) + "\n"
 
     # One transient per bisection step. The window for each code starts from the previous
@@ -232,29 +221,29 @@ def calibration_sweep(session, vdd):
     stop = first_edge + TRIM_CODES * CK
     deck = session.deck_prelude("slicer decisions in calibration mode over every trim code")
     deck += BENCH_CELLS
-    trims = [[(0, code_bits(0)[bit] * vdd)] for bit in range(5)]
-    pad = [(0, VREF_SHARE * vdd + 0.3)]
+    trims = [[(0, code_bits(0, 5)[bit] * vdd)] for bit in range(5)]
+    pad = [(0, POD_MID_SHARE * vdd + 0.3)]
     for code in range(1, TRIM_CODES):
         # codes and pad move while the slicer is reset
         moment = first_edge + code * CK - UI / 2
         for bit in range(5):
-            level = code_bits(code)[bit] * vdd
+            level = code_bits(code, 5)[bit] * vdd
             trims[bit] += [(moment, trims[bit][-1][1]), (moment + clock_edge, level)]
-        level = VREF_SHARE * vdd + (0.3 if code % 2 == 0 else -0.3)
+        level = POD_MID_SHARE * vdd + (0.3 if code % 2 == 0 else -0.3)
         pad += [(moment, pad[-1][1]), (moment + 100e-12, level)]
     deck += f"""
 vdd vdd 0 {{vdd}}
 vclock clock_source 0 pulse(0 {{vdd}} {first_edge} {clock_edge} {clock_edge} {UI - clock_edge} {CK})
 xclock clock_source clk vdd 0 slicer_bench_clock
-vpad pad_source 0 pwl({pwl(pad)})
+vpad pad_source 0 {pwl_text(pad)}
 rpad pad_source pad 50
-vref vref_source 0 {{{VREF_SHARE}*vdd}}
+vref vref_source 0 {{{POD_MID_SHARE}*vdd}}
 rref vref_source vref {VREF_OHM}
 cref vref 0 {VREF_FARAD}
 vcal cal_en 0 {{vdd}}
 """
     for bit in range(5):
-        deck += f"vt{bit} t{bit} 0 pwl({pwl(trims[bit])})\n"
+        deck += f"vt{bit} t{bit} 0 {pwl_text(trims[bit])}\n"
     deck += "xslicer pad vref clk t0 t1 t2 t3 t4 cal_en outp outn vdd 0 slicer\n"
     deck += "xload outp outn vdd 0 slicer_bench_load\n"
     control = [".control", f"tran 10p {stop * 1e9:.4f}n", "let split = v(outp) - v(outn)"]
@@ -294,8 +283,8 @@ def decisions(session, vdd):
     deck += BENCH_CELLS
     deck += f"""
 vdd vdd 0 {{vdd}}
-vclock_rise rise_source 0 pwl({pwl(rise_clock)})
-vclock_fall fall_source 0 pwl({pwl(fall_clock)})
+vclock_rise rise_source 0 {pwl_text(rise_clock)}
+vclock_fall fall_source 0 {pwl_text(fall_clock)}
 xclock_rise rise_source clk_r vdd 0 slicer_bench_clock
 xclock_fall fall_source clk_f vdd 0 slicer_bench_clock
 vlow t_low 0 0
@@ -308,7 +297,7 @@ vhigh t_high 0 {{vdd}}
             boundary = first_edge + (index - 0.5) * UI
             points += [(boundary, points[-1][1]), (boundary + data_edge, common + value)]
         deck += f"""
-vpad_{name} pad_source_{name} 0 pwl({pwl(points)})
+vpad_{name} pad_source_{name} 0 {pwl_text(points)}
 rpad_{name} pad_source_{name} pad_{name} 50
 vref_{name} vref_source_{name} 0 {common}
 rref_{name} vref_source_{name} vref_{name} {VREF_OHM}
@@ -318,14 +307,14 @@ xfall_{name} pad_{name} vref_{name} clk_f t_low t_low t_low t_low t_high t_low f
 xload_rise_{name} rise_p_{name} rise_n_{name} vdd 0 slicer_bench_load
 xload_fall_{name} fall_p_{name} fall_n_{name} vdd 0 slicer_bench_load
 """
-    alone = [(0, VREF_SHARE * vdd + sequence[0])]
+    alone = [(0, POD_MID_SHARE * vdd + sequence[0])]
     for index, value in enumerate(sequence[1:], start=1):
         boundary = first_edge + (index - 0.5) * UI
-        alone += [(boundary, alone[-1][1]), (boundary + data_edge, VREF_SHARE * vdd + value)]
+        alone += [(boundary, alone[-1][1]), (boundary + data_edge, POD_MID_SHARE * vdd + value)]
     deck += f"""
-vpad_alone pad_source_alone 0 pwl({pwl(alone)})
+vpad_alone pad_source_alone 0 {pwl_text(alone)}
 rpad_alone pad_source_alone pad_alone 50
-vref_alone vref_source_alone 0 {{{VREF_SHARE}*vdd}}
+vref_alone vref_source_alone 0 {{{POD_MID_SHARE}*vdd}}
 rref_alone vref_source_alone vref_alone {VREF_OHM}
 cref_alone vref_alone 0 {VREF_FARAD}
 xalone pad_alone vref_alone clk_r t_low t_low t_low t_low t_high t_low alone_p alone_n vdd 0 slicer
@@ -413,7 +402,7 @@ def read_words():
 def deserialiser(session, vdd):
     starts = read_schedule()
     words = read_words()
-    low = POD_LOW * vdd
+    low = POD_LOW_SHARE * vdd
     data_edge = 100e-12
     clock_edge = 40e-12
 
@@ -449,13 +438,13 @@ def deserialiser(session, vdd):
 .option reltol=3e-3
 
 vdd vdd 0 {{vdd}}
-vstrobe strobe_source 0 pwl({pwl(strobe)})
-vstrobe_b strobe_b_source 0 pwl({pwl(strobe_b)})
+vstrobe strobe_source 0 {pwl_text(strobe)}
+vstrobe_b strobe_b_source 0 {pwl_text(strobe_b)}
 xclock_rise strobe_source clk_r vdd 0 slicer_bench_clock
 xclock_fall strobe_b_source clk_f vdd 0 slicer_bench_clock
-vpad pad_source 0 pwl({pwl(data)})
+vpad pad_source 0 {pwl_text(data)}
 rpad pad_source pad 50
-vref vref_source 0 {{{VREF_SHARE}*vdd}}
+vref vref_source 0 {{{POD_MID_SHARE}*vdd}}
 rref vref_source vref {VREF_OHM}
 cref vref 0 {VREF_FARAD}
 vreset ptr_rst 0 pwl(0 {{vdd}} 2n {{vdd}} 2.05n 0)

@@ -2,12 +2,12 @@
 
 import numpy
 
+from kabdq.interface import WORD
 from kabdq.measure.sampler import crossings, sample
+from kabdq.sources import code_bits, powered, pwl_text
 from kabdq.spice import ROOT, SimulationError, read_columns
 
-WORD = 6.25e-9
 FIRST_EDGE = 1e-9
-POWER_UP = (0.1e-9, 0.6e-9)
 STOP = 45e-9
 
 # ring_en clears the gate at power-up, then drops for longer than the line's delay so the loop
@@ -29,13 +29,13 @@ READS = 3
 
 
 def ramp(level):
-    return f"pwl(0 0 {POWER_UP[0]:.3e} 0 {POWER_UP[1]:.3e} {level:.4g})"
+    return pwl_text(powered([(0.0, level)], 50e-12))
 
 
 def code_lines(prefix, value, width, vdd):
     lines = []
-    for bit in range(width):
-        level = vdd * ((value >> bit) & 1)
+    for bit, set_bit in enumerate(code_bits(value, width)):
+        level = vdd * set_bit
         lines.append(f"v{prefix}{bit} {prefix}{bit}_src 0 {ramp(level)}")
         lines.append(f"r{prefix}{bit} {prefix}{bit}_src {prefix}{bit} 1k")
     return lines
@@ -49,8 +49,8 @@ def deck(session):
 
     lines.append("\n* logic outputs: ring on, calibration switches closed, pointers held")
     low, high = RING_RESTART
-    lines.append(f"vring_en ring_en_src 0 pwl(0 0 {POWER_UP[0]:.3e} 0 {POWER_UP[1]:.3e} {vdd:.4g} "
-                 f"{low:.4e} {vdd:.4g} {low + 50e-12:.4e} 0 {high:.4e} 0 {high + 50e-12:.4e} {vdd:.4g})")
+    ring_en = powered([(0.0, vdd), (low, 0.0), (high, vdd)], 50e-12)
+    lines.append(f"vring_en ring_en_src 0 {pwl_text(ring_en)}")
     lines.append("rring_en ring_en_src ring_en 200")
     for name, level in (("cal_en", vdd), ("rx_en", vdd), ("arm", 0.0), ("ptr_rst", vdd)):
         lines.append(f"v{name} {name}_src 0 {ramp(level)}")

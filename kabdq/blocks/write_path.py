@@ -2,17 +2,16 @@
 
 import numpy
 
+from kabdq.interface import CK, UI, WORD
 from kabdq.measure.energy import supply_energy
 from kabdq.measure.levels import rail_excursion
 from kabdq.measure.prbs import compare, prbs7
 from kabdq.measure.sampler import crossings, sample
 from kabdq.measure.timing import (bit_centre, complement_skew, delays_to_next, duty_cycle_distortion,
                                   grid_offsets, hold_time, setup_time, signed_worst, single_edge)
+from kabdq.sources import pwl_text, ramps
 from kabdq.spice import SimulationError, read_columns
 
-UI = 781.25e-12
-CK = 2 * UI
-WORD = 4 * CK
 EDGE = 40e-12
 SOURCE_OHM = 100
 LOGIC_DELAY = 150e-12
@@ -49,14 +48,7 @@ def slot_start(n, k):
 
 def pwl(levels, times, vdd):
     """Piecewise-linear source text for a logic level changing at the given edge midpoints."""
-    points = [(0.0, levels[0] * vdd)]
-    for level, time in zip(levels[1:], times):
-        previous = points[-1][1]
-        if level * vdd == previous:
-            continue
-        points.append((time - EDGE / 2, previous))
-        points.append((time + EDGE / 2, level * vdd))
-    return "pwl(" + " ".join(f"{t:.5e} {v:.4g}" for t, v in points) + ")"
+    return pwl_text(ramps(levels[0] * vdd, [(time, level * vdd) for level, time in zip(levels[1:], times)], EDGE))
 
 
 def clock(name, node, period, delay, vdd):

@@ -93,7 +93,8 @@ The deck takes 14 CPU seconds by hand at each corner.
 
 `delay_ns` is the mean over every edge of the POD write of the time from the near end's crossing
 of the midpoint of its own swing to the far end's crossing of its own. The group delay at 640 MHz
-is 3.79 ns. The lane's timing uses 3.86 ns, which is 8 ps from this figure.
+is 3.79 ns. The lane takes its flight time from the same model, computed afresh in each run
+(`lane.channel_delay`).
 
 ### POD write
 
