@@ -6,12 +6,40 @@ RUN ?= build/run/$(CORNER)
 
 CONFIGS = $(patsubst signoff/%.toml,signoff-%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
-.PHONY: all build lane blocks cases unit test signoff $(CONFIGS) plots dqs-sweep clean
+RTL = rtl/phy_pkg.sv $(filter-out rtl/phy_pkg.sv,$(wildcard rtl/*.sv))
+MODEL_TOPS = model_check lane_train byte_lane
+
+.PHONY: all build python synth lint model logic-build lane blocks cases unit test signoff $(CONFIGS) \
+	plots dqs-sweep dqs-static crossed clean
 
 all: build
 
+# everything from source, the logic's synthesis and simulators side by side
 build:
+	$(MAKE) --no-print-directory -j4 python synth model logic-build
+
+python:
 	$(PYTHON) -m compileall -q kabdq
+
+# phy_ctrl with DQ_BITS = 8 through Yosys, and Verilator's lint of both widths
+synth: build/rtl/synth.log
+
+build/rtl/synth.log: $(RTL) rtl/synth.ys
+	mkdir -p build/rtl
+	yosys -q -l $@.tmp -s rtl/synth.ys && mv $@.tmp $@
+
+lint:
+	verilator --lint-only -Wall -GDQ_BITS=8 --top-module phy_ctrl $(RTL)
+	verilator --lint-only -Wall -GDQ_BITS=1 --top-module phy_ctrl $(RTL)
+
+# the model tops (byte lane, lane training, model check) and the logic bench with its reset test
+model: $(addprefix model-,$(MODEL_TOPS))
+
+model-%:
+	$(PYTHON) -m kabdq.model build --tops $*
+
+logic-build:
+	$(PYTHON) -m kabdq.logic --build
 
 lane: build
 	$(PYTHON) -m kabdq.bench lane --corner $(CORNER) --dir $(RUN)
@@ -35,6 +63,14 @@ signoff: $(CONFIGS)
 
 $(CONFIGS): signoff-%:
 	signoff run signoff/$*.toml
+
+# each block's shortest bench at the crossed corners, outside CI; figures in doc/notes/crossed-corners.md
+crossed: python
+	$(PYTHON) -m kabdq.crossed --jobs 2
+
+# the DQS step from static stage-boundary codes, too long for CI; figures in doc/notes/dqs-static-steps.md
+dqs-static:
+	$(PYTHON) -m kabdq.blocks.dqs_path --static --corner $(CORNER) --dir build/dqs-static/$(CORNER)
 
 # the direct 128-code DQS delay sweep, too long for CI; its figures are recorded in doc/notes
 dqs-sweep:

@@ -26,8 +26,9 @@ the project's own configuration, ``signoff/cases.toml``, at every corner.
        divide-by-16 output the logic counts at two or more codes, giving delay per code and
        code-0 delay in picoseconds in either bin with no traffic.
      - ``blocks`` prints the ring period at codes 0, 64 and 127 and the error of the derived
-       delay against the direct measurement at every corner. The logic bench case (1.05 ns
-       range, 0.2 ns insertion) and the model ramp come with the logic and the model.
+       delay against the direct measurement at every corner. Logic bench case
+       ``r1_range_1050ps`` (1.05 ns range, 0.2 ns insertion). The byte-lane run retrains in the
+       half bin over the temperature ramp at every corner.
    * - R2
      - Moving the DQS delay by half the UI difference at a bin switch samples on a data edge at
        ss (1172 ps + 391 ps is exactly a half-bin transition).
@@ -35,8 +36,8 @@ the project's own configuration, ``signoff/cases.toml``, at every corner.
      - The sample point is stored as a strobe-to-sample time with its bit index k, and the
        other bin's target is (k' + 1/2) UI of that bin with the word alignment moved by k' - k. An
        out-of-range conversion is a counted failure.
-     - Comes with the logic (bench cases with k = 0 and k = 1 and a switch both ways) and the
-       model ramp (``bin_switch_errors``).
+     - Logic bench cases ``r2_k0_switch`` and ``r2_k1_switch`` (centre at k = 0 and k = 1, each
+       followed by a switch both ways). Byte-lane run, ``bin_switch_errors`` at every corner.
    * - R3
      - The code-0 DQS path can exceed half a UI at ss, so bit 0 of a read has no strobe edge and
        training locks one UI late.
@@ -54,16 +55,18 @@ the project's own configuration, ``signoff/cases.toml``, at every corner.
      - Bands with hysteresis. The trigger fires at the raw edge, the tag stays matched until the
        reading passes the edge by a guard. A bin switch aborts a running pass, loads the other
        bin's set and reruns the pass there.
-     - Comes with the logic and the model ramp (bin switches right after each crossing and inside
-       each pass, a dithering supply reading).
+     - Byte-lane run at every corner (bin switches right after each crossing, inside each pass
+       and inside each rerun, a supply reading dithering on an edge): ``bin_switch_searches``,
+       ``bin_switch_clocks``, ``model_assert_failures``. Logic bench ``r4_crossing_request``.
    * - R5
      - The ZQ comparator is untrimmed and works at VDDQ/2. A 3 sigma offset moves the pull-up by
        11 %, so at ff both driver and termination leave their rows.
      - major
      - Each ZQ search runs with the comparator inputs straight and swapped and takes the mean
        code. The comparator is sized for 0.55 to 0.65 V.
-     - Comes with ``zq_cal`` and the ``mismatch`` bench (``drv_pu_ohm_mismatch``,
-       ``drv_pd_ohm_mismatch``, ``odt_ohm_mismatch``).
+     - ``mismatch`` bench, 30 samples at tt, each a transistor ZQ search with the chopped
+       comparator (``drv_pu_ohm_mismatch``, ``drv_pd_ohm_mismatch``, ``odt_ohm_mismatch``).
+       ``blocks`` prints the trip codes straight and swapped at every corner.
    * - R6
      - The read gate has no margin against a one-cycle preamble on a word-clock grid. A flight
        time of 3.14 ns clips bit 0, one of 3.10 ns opens on the falling slope.
@@ -72,8 +75,9 @@ the project's own configuration, ``signoff/cases.toml``, at every corner.
        is transparent only while DQS is low. A DQS-domain counter closes the gate after the
        burst's last falling edge.
      - ``cases`` prints ``gate_arm_errors``, the preamble with the arm time swept over one word
-       cycle, at every corner. The model's latency sweep and the logic's fractional flight-time
-       cases come with those parts.
+       cycle, at every corner. Model flight sweep over one word in 50 ps steps in both bins
+       (``python3 -m kabdq.model flight-sweep``). Logic bench cases ``r6_near_zero_full``,
+       ``r6_near_zero_half``, ``r6_near_one_full`` and ``r6_near_one_half``. See L16.
    * - R7
      - Two alternating deserialiser banks cannot give 6 ns of margin at every phase, because a
        bank fills in exactly one word period.
@@ -89,8 +93,9 @@ the project's own configuration, ``signoff/cases.toml``, at every corner.
      - major
      - The margin subtracts random jitter, the largest delay step, DQS duty-cycle distortion,
        buffer skew, slicer aperture and in-band drift. The eye target at ss is 0.635 UI.
-     - Comes with the model and the budget script (a known-answer test that fails when a term is
-       dropped, and ``timing_margin_ui`` at ss).
+     - ``tests/test_margin.py``, a known answer that fails when any term is dropped or doubled.
+       ``blocks`` prints ``timing_margin_ui`` at every corner (model). The budget script comes
+       later.
    * - R9
      - The slicer and DQS receiver common-mode range of 0.83 to 0.92 V is too narrow. Vref lies
        between 0.818 V (ss, 44 ohm termination) and 0.936 V (ff, 36 ohm).
@@ -137,4 +142,143 @@ the project's own configuration, ``signoff/cases.toml``, at every corner.
      - major
      - Size the guard for two deferral bounds plus two longest passes, allow one abort per
        trigger and hold further switch requests until the rerun commits.
-     - Comes with the logic's scheduler and the model ramp. Listed in ``signoff/pending``.
+     - Logic bench case ``s4_request_in_pass``. Byte-lane run with requests inside every pass and
+       rerun at every corner (``bin_switch_clocks``, ``model_assert_failures``).
+
+Review of the first lane
+------------------------
+
+The first transistor lane was read again before the logic and the model were built: netlists,
+bench generators, the lane deck and the measurement code, with short decks of single blocks at
+tt, ss, ss at -40 C and ss with bcs capacitors, and known answers fed to the measurements. A
+reading of the revised plan added L11 to L15. Building the logic added L16.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 28 31
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - At delay code 0 the slicer clock came after the centre of the data eye at the slicer
+       gates, 30 ps at tt and 177 ps at ss, so the left edge of bit 0's eye could not be reached
+       and centring landed late.
+     - critical
+     - A matched rppd and cmim section ahead of both slicer inputs, which is also their secondary
+       protection, holds the data back against the strobe (``doc/notes/code0-early.md``).
+     - ``cases`` prints ``code0_early_ps`` at every corner (row of ``signoff/cases.toml``, at least
+       0 ps). ``lane`` prints ``read_sample_offset_ui``.
+   * - L2
+     - DQS step and monotonicity were judged on a table assembled from one traversal, which
+       carries the settling of each code change (25.9 ps for code 3 to 4 at ss against 11.2 and
+       15.0 ps static).
+     - major
+     - Stage-boundary codes are simulated with codes held static in parallel copies, and the step
+       is the larger of the direct and assembled steps.
+     - ``make dqs-static CORNER=ss`` prints the static step beside the assembled one (20.7 ps
+       against 26.3 ps at ss, ``doc/notes/dqs-static-steps.md``). It runs outside CI for its CPU
+       time, listed in ``signoff/pending``; ``blocks`` prints the assembled step.
+   * - L3
+     - The DQS receiver compared against the trained DQ Vref, so each Vref code of the search
+       moved clk_r against clk_f by about 9.5 ps.
+     - major
+     - The receiver takes its own fixed POD-midpoint reference, ``dqs_ref`` (an rppd divider with
+       its own cmim).
+     - ``cases`` prints ``dqs_vref_skew_ps``, the change of clk_r against clk_f over Vref codes
+       10 below to 10 above the trained one, at most 5 ps.
+   * - L4
+     - The receiver inputs had no secondary protection, so a charged-device discharge reached
+       1.2 V gate oxide behind the primary diodes alone.
+     - major
+     - An rppd in series and a local clamp pair at each receiver input, as the kit's input cell
+       has (``doc/notes/read-input-protection.md``). The pad stays at 200 fF.
+     - The lane and the cases run with the protection in place.
+   * - L5
+     - The receiver's tail mirrors ran at low drain voltage, 516 uA against 800 uA at ss and
+       477 uA at ss -40 C.
+     - minor
+     - Mirror drain voltages matched (``doc/notes/dqs-rx-tails.md``).
+     - ``cases`` at ss. The crossed-corner record holds ss at -40 C.
+   * - L6
+     - The read eye was measured in front of the slicer's input switch, which is 17 kohm at the
+       POD low at ss -40 C.
+     - minor
+     - The switch is widened (``doc/notes/slicer-input-switch.md``), and the lane measures the
+       read eye differentially at the rise slicer's gates.
+     - ``lane`` ``read_eye_mv`` and ``read_eye_ui`` at the gates. Crossed-corner record.
+   * - L7
+     - The lane's read check was given the answer: arm and bank reads came from edges found in
+       the simulation.
+     - minor
+     - The lane runs on the codes, arm cycle and word alignment that the logic found on the model
+       at the same corner, and reads the banks the logic names.
+     - ``lane`` (``bit_errors``, ``logic_arm_cycle``, ``logic_word0_edge``).
+   * - L8
+     - The lane left out wire loads that the block benches carry.
+     - minor
+     - The lane carries 7.5 fF on each slicer clock, the DQS pad-to-receiver route and the
+       ring-output gate load, as the block benches do.
+     - ``lane`` deck.
+   * - L9
+     - ``eye_opening`` reported a misaligned eye as one that never closes, and
+       ``energy_per_dq_bit`` accepted a supply with negative energy.
+     - minor
+     - The eye says which case it met, and a negative supply term fails unless that supply is
+       named as one that can absorb energy.
+     - ``tests/test_eye.py`` and ``tests/test_energy.py``.
+   * - L10
+     - CI time grew past its aim.
+     - minor
+     - Budget of 300 CPU minutes and 60 minutes of wall time on 8 cores. The lane's read command
+       goes out with the drivers' release, which takes a word off the turnaround, and the
+       transient ends at the logic's last bank read.
+     - CI wall and CPU time in each closing note.
+   * - L11
+     - A held bin switch could not hold the bench's clocks, so the lane could run at 1.28 Gb/s on
+       the half-bin set.
+     - critical
+     - Bin handshake: ``bin_req`` in, ``bin_ack`` and ``bin`` out. The bench changes its clocks
+       only after ``bin_ack``.
+     - Byte-lane run (``bin_switch_clocks``, ``bin_switch_errors``, the bench's assertion that
+       clocks change only with ``bin_ack``). Logic bench cases ``r4_crossing_request``,
+       ``s4_request_in_pass`` and ``l11_request_in_rerun``.
+   * - L12
+     - A reading dithering on a band edge started passes without end.
+     - major
+     - The trigger fires only once the reading has passed the committed tag's band edge by 2 LSB.
+     - Logic bench cases ``l12_dither_1lsb`` and ``l12_dither_2lsb``. The byte-lane run dithers
+       the supply reading on an edge by 1 and 2 LSB.
+   * - L13
+     - The model's read channel ended at the pad while the lane's eye is at the slicer gates.
+     - major
+     - The step responses are measured at the slicer gates, through the protection, the matched
+       delay and the switch, with both slicers loading.
+     - ``lane`` prints ``model_eye_error_pct`` at every corner.
+   * - L14
+     - Centring on the middle of the passing codes lands 0.22 UI late when code 0 sits on the eye
+       centre.
+     - major
+     - The sample point is the right edge of the first eye less half the width of the next eye.
+     - Logic bench cases ``l14_code0_at_centre`` and ``l14_code0_early``; ``timing_margin_ui``
+       at every corner; lane ``read_sample_offset_ui``.
+   * - L15
+     - The CI budget left out the lane's own block runs and the cost of static delay codes.
+     - major
+     - Budget of 300 CPU minutes and 60 minutes of wall time.
+     - ``blocks`` prints ``blocks_cpu_min``. CI CPU and wall time in each closing note.
+   * - L16
+     - The read-gate flight time cannot be measured below one word: ``arm``, ``cmd_rd`` and the
+       bank reads all move on the word clock, so an arm sweep only brackets the flight,
+       w Tw + CK <= F < (w + 1) Tw + CK. The middle of that bracket armed the gate one word late
+       in the half bin for a quarter of the flights.
+     - major
+     - The logic stores the lower end of the bracket, so arm is never late in either bin, and
+       rounds it up per bin in one unit (``phy_pkg::latency_ck``). The arm fall lands inside the
+       last word only for part of the bracket, and the rounding cannot be checked against the
+       true flight, so both stay open (``doc/notes/logic-gate-flight.md``).
+     - Model flight sweep over one word in 50 ps steps in both bins (``python3 -m kabdq.model
+       flight-sweep``). Logic bench cases ``gate_rounding`` (the rounding unit alone),
+       ``r6_near_zero_*`` and ``r6_near_one_*``. Listed in ``signoff/pending``.

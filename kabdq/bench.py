@@ -1,8 +1,11 @@
-"""The lane's command benches: `blocks` measures every block at the corner, `cases` runs the
-design-review cases, and `lane` finds its codes and runs the whole transistor lane."""
+"""The lane's command benches: `blocks` measures every block at the corner and trains the logic on
+the byte-lane model, `cases` runs the design-review cases, and `lane` runs the whole transistor
+lane on the codes the logic found."""
 
 import argparse
+import concurrent.futures
 import importlib
+import resource
 import sys
 import time
 
@@ -10,7 +13,15 @@ from kabdq.spice import Session, SimulationError
 
 # Block benches for the leaf blocks' figures; the design-review cases have their own
 # configuration, and the lane runs only what its codes and timing need.
-BLOCK_BENCHES = ["write_path", "driver", "slicer_deser", "dqs_path"]
+BLOCK_BENCHES = ["write_path", "driver", "slicer_deser", "dqs_path", "zq"]
+
+# the lane trains on the model, so it needs the tables' block runs but not the ZQ block's
+LANE_BENCHES = [name for name in BLOCK_BENCHES if name != "zq"]
+
+# rows of the byte-lane run that blocks prints as they come from the model
+MODEL_ROWS = ["training_converged", "bin_switch_clocks", "bin_switch_searches", "bin_switch_errors",
+              "model_assert_failures", "timing_margin_ui", "training_time_us", "model_eye_mv",
+              "sample_point_ps", "sample_k", "drift_ps", "read_bits_checked"]
 CASE_BENCHES = ["write_path", "slicer_deser", "dqs_path", "trim_path"]
 
 
@@ -23,19 +34,56 @@ def print_figures(figures, stream=sys.stdout):
 
 
 def run_blocks(session, mode, only=None):
-    """Figures of the block benches: `run` for blocks, `cases` for the cases, `codes` for the lane."""
-    figures = {}
-    names = only if only is not None else CASE_BENCHES if mode == "cases" else BLOCK_BENCHES
-    entry_name = {"blocks": "run", "cases": "cases", "lane": "codes"}[mode]
-    for module_name in names:
-        if module_name == "none":
-            continue
+    """Figures of the block benches: `run` for blocks and the lane, `cases` for the cases.
+
+    The benches write decks of their own names into the run folder and share no results, so
+    they run side by side, one ngspice each.
+    """
+    names = only if only is not None else CASE_BENCHES if mode == "cases" else BLOCK_BENCHES \
+        if mode == "blocks" else LANE_BENCHES
+    names = [name for name in names if name != "none"]
+    entry_name = {"blocks": "run", "cases": "cases", "lane": "run"}[mode]
+
+    def one(module_name):
         module = importlib.import_module(f"kabdq.blocks.{module_name}")
         started = time.time()
-        entry = getattr(module, entry_name, module.run)
-        figures.update(entry(session))
+        found = getattr(module, entry_name, module.run)(session)
         print(f"# {module_name}: {time.time() - started:.1f} s", file=sys.stderr)
+        return found
+
+    figures = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, len(names))) as pool:
+        results = [pool.submit(one, name) for name in names]
+        for result in results:
+            figures.update(result.result())
     return figures
+
+
+def cpu_minutes():
+    """CPU time of this bench and every simulator it waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
+def run_model(session, figures):
+    """Tables from this corner's block runs, the logic trained on the byte-lane model, then driver
+    and termination on transistors at the full-bin codes the logic found."""
+    from kabdq import model
+    from kabdq.blocks import tables, zq
+
+    started = time.time()
+    path = tables.write_file(session, figures)
+    print(f"# tables: {time.time() - started:.1f} s", file=sys.stderr)
+    started = time.time()
+    run = model.run_byte_lane(path, session.dir / "byte_lane")
+    print(f"# byte lane: {time.time() - started:.1f} s", file=sys.stderr)
+    found = {name: run[name] for name in MODEL_ROWS}
+    for bin_name in ("full", "half"):
+        for code in model.BIN_CODES:
+            found[f"{bin_name}_{code}"] = int(round(run[f"{bin_name}_{code}"]))
+    found.update(zq.pin_ohms(session, found["full_pu"], found["full_pd"], name="logic_io_pin"))
+    return found
 
 
 def main(argv=None):
@@ -50,6 +98,9 @@ def main(argv=None):
     session = Session.from_environment(args.dir, args.corner, args.cells)
     try:
         figures = run_blocks(session, args.mode, args.only)
+        if args.mode == "blocks" and args.only is None:
+            figures.update(run_model(session, figures))
+            figures["blocks_cpu_min"] = cpu_minutes()
         if args.mode == "lane":
             from kabdq import lane
             figures.update(lane.run(session, figures))

@@ -33,6 +33,9 @@ CODE_NETS = {
     "trim_rise": [f"tr{index}" for index in range(5)],
     "trim_fall": [f"tf{index}" for index in range(5)],
 }
+# the rise slicer's input gates, behind its switch, where the read eye is taken
+GATE_P = "xslicer_rise.gate_p"
+GATE_N = "xslicer_rise.gate_n"
 SUPPLIES_DQ = ["vdd_dq", "vddq_dq", "vterm_dq"]
 SUPPLIES_DQS = ["vdd_dqs", "vddq_dqs", "vterm_dqs"]
 
@@ -64,17 +67,21 @@ def channel_delay(vdd):
 
 @dataclass
 class Plan:
-    """Times of the run, in seconds, from the block runs at this corner.
+    """Times of the run, in seconds, from the block runs at this corner and the logic's training.
 
     The word-clock logic changes its outputs LOGIC_DELAY after a word-clock edge. The reset is
-    released after edge 0 and the eight words are presented at edges 1 to 8.
+    released after edge 0 and the eight words are presented at edges 1 to 8. The read command is
+    sampled on edge `command`, and arm, the word alignment and the bank of each word are the
+    logic's, counted from that edge as the model's DRAM counts them.
     """
     vdd: float
     ser_latency: float
     channel_delay: float
-    dqs_insertion: float
+    training: dict
+    dram_read_latency: float
     first_word: int = 1
     windows: dict = field(default_factory=dict)
+    bank_reads: list = field(default_factory=list)
 
     def __post_init__(self):
         self.write_first_bit = edge(self.first_word) + self.ser_latency
@@ -90,47 +97,47 @@ class Plan:
         # turnaround: our termination a word after the drivers let go, never together with them
         self.windows["odt_dq"] = (logic_edge(write_off + 1), None)
         self.windows["odt_dqs"] = self.windows["odt_dq"]
-        self.windows["dram_odt"] = (0.0, logic_edge(write_off) + self.channel_delay + 1e-9)
 
-        # read: the gate is armed a word after the drivers let go, while DQS idles high, and the
-        # preamble reaches the pad at least a word later, at a phase no word-clock edge shares
-        arm_index = write_off + 1
-        self.read_first_edge_pad = edge(arm_index + 1) + 0.37 * WORD + CK
-        self.read_first_edge_dram = self.read_first_edge_pad - self.channel_delay
-        self.windows["dram_drive"] = (self.read_first_edge_dram - CK - 0.5e-9,
-                                      self.read_first_edge_dram + (BITS + 2) * UI)
-        self.windows["ptr_rst"] = (0.0, logic_edge(arm_index - 1))
-        self.windows["arm"] = (logic_edge(arm_index), self.arm_drop())
-        self.stop = self.read_first_edge_pad + self.dqs_insertion + (WORDS + 2) * WORD + 1e-9
+        # read: the command goes out with the drivers' release, so the preamble reaches the pad
+        # more than a cycle after our termination is on
+        self.command = write_off
+        preamble_dram = edge(self.command) + self.dram_read_latency
+        self.read_first_edge_dram = preamble_dram + CK
+        self.read_first_edge_pad = self.read_first_edge_dram + self.channel_delay
+        drive_on = preamble_dram - 0.5e-9
+        self.windows["dram_drive"] = (drive_on, self.read_first_edge_dram + (BITS + 2) * UI)
+        self.windows["dram_odt"] = (0.0, drive_on - 0.1e-9)
+        self.windows["ptr_rst"] = (0.0, logic_edge(self.command - 2))
+        self.windows["arm"] = (logic_edge(self.command + self.training["arm_cycle"]),
+                               logic_edge(self.command + self.training["arm_fall_cycle"]))
+        self.bank_reads = [(edge(self.command + self.training["word0_edge"] + word),
+                            (self.training["word0_bank"] + word) % 4) for word in range(WORDS)]
+        self.stop = self.bank_reads[-1][0] + 0.3e-9
+        self.check()
 
-    def arm_drop(self):
-        """Arm falls inside the last word, on the word-clock edge or mid-period time nearest its middle."""
-        middle = self.read_first_edge_pad + self.dqs_insertion + (WORDS - 0.5) * WORD
-        half_periods = round((middle - FIRST_EDGE) / (WORD / 2))
-        return FIRST_EDGE + half_periods * WORD / 2 + LOGIC_DELAY
+    def check(self):
+        """Refuse a plan whose turnaround or read timing would make the bench, not the IP, fail."""
+        last_write_at_dram = self.write_first_bit + BITS * UI + self.channel_delay
+        if self.windows["dram_odt"][1] < last_write_at_dram:
+            raise SimulationError("lane: the DRAM termination would end inside the write burst")
+        preamble_pad = self.read_first_edge_pad - CK
+        if self.windows["odt_dq"][0] > preamble_pad - CK:
+            raise SimulationError("lane: our termination would come on less than a cycle before the preamble")
+        if self.windows["arm"][0] > preamble_pad - CK:
+            raise SimulationError("lane: the logic arms the gate less than a cycle before the preamble")
+        if self.bank_reads[0][0] < self.read_first_edge_pad + WORD:
+            raise SimulationError("lane: the logic reads word 0 before its bank can be loaded")
 
 
-def trim_rule(figures):
-    """The slicer trim code whose offset at zero mismatch lies nearest zero."""
-    offsets = {code: figures[f"slicer_trim_offset_{code:02d}_mv"] for code in range(32)}
-    return min(offsets, key=lambda code: (abs(offsets[code]), code))
-
-
-def lane_codes(session, figures):
-    """The lane's codes from this corner's block runs, by the rules of the README, with their tags."""
-    corner = session.corner
-    conditions = codebook.Conditions.present("full", corner.temp, corner.vdd)
-    tag = codebook.Tag(conditions, f"blocks {corner.name} {session.dir.name}")
-    rule = {
-        "drv_pu": figures["drv_pu_code_rule"],
-        "drv_pd": figures["drv_pd_code_rule"],
-        "vref": figures["vref_code_rule"],
-        "dqs_delay": figures["dqs_delay_code_rule"],
-        "trim_rise": trim_rule(figures),
-        "trim_fall": trim_rule(figures),
-    }
+def trained_codes(session, training):
+    """The codes the logic found on the model at this corner, with the tag they were found under."""
+    bin_name = {0: "full", 1: "half"}[training["tag_bin"]]
+    conditions = codebook.Conditions(bin_name, training["tag_temperature_band"], training["tag_supply_band"])
+    tag = codebook.Tag(conditions, f"lane_train {session.corner.name} {session.dir.name}")
     return codebook.CodeSet(
-        codebook.Code(name, int(round(value)), CODE_WIDTHS[name], tag) for name, value in rule.items())
+        codebook.Code(name, int(training[key]), CODE_WIDTHS[name], tag)
+        for name, key in (("drv_pu", "pu"), ("drv_pd", "pd"), ("vref", "vref"), ("dqs_delay", "dqs_delay"),
+                          ("trim_rise", "trim_rise"), ("trim_fall", "trim_fall")))
 
 
 def deck(session, plan, code_set):
@@ -195,16 +202,22 @@ def deck(session, plan, code_set):
     lines.append("\n* read path")
     lines.append(f"xvref {' '.join(CODE_NETS['vref'])} vref vddq_dq 0 vref_ladder")
     delay = " ".join(CODE_NETS["dqs_delay"])
-    lines.append(f"xdqs dqs_pad vref iref rx_en arm ring_en {delay} clk_r clk_f ring_out vdd_dqs 0 dqs_path")
+    lines.append(f"xdqs dqs_pad iref rx_en arm ring_en {delay} clk_r clk_f ring_out vdd_dqs 0 dqs_path")
+    lines.append("* ring_out runs to the word-clock logic, one gate input there")
+    lines.append("xring_out_load ring_out ring_out_b vdd_dqs 0 dqs_gate_inv")
     rise = " ".join(CODE_NETS["trim_rise"])
     fall = " ".join(CODE_NETS["trim_fall"])
     lines.append(f"xslicer_rise dq_pad vref clk_r {rise} cal_en rise_p rise_n vdd_dq 0 slicer")
     lines.append(f"xslicer_fall dq_pad vref clk_f {fall} cal_en fall_p fall_n vdd_dq 0 slicer")
     banks = " ".join(f"q{word}_{bit}" for word in range(4) for bit in range(8))
     lines.append(f"xdeser rise_p rise_n fall_p fall_n clk_r clk_f ptr_rst {banks} sr_rise sr_fall vdd_dq 0 deser")
-    lines.append("* pad to slicers and receiver, about 150 um")
+    lines.append("* pad to slicers and pad to receiver, about 150 um each")
     lines.append("xcw_dq_pad dq_pad 0 cparasitic c=25f")
+    lines.append("xcw_dqs_pad dqs_pad 0 cparasitic c=25f")
     lines.append("xcw_vref vref 0 cparasitic c=25f")
+    lines.append("* slicer clocks to the slicer pair and the deserialiser, about 50 um each, as in the block benches")
+    lines.append("xcw_clk_r clk_r 0 cparasitic c=7.5f")
+    lines.append("xcw_clk_f clk_f 0 cparasitic c=7.5f")
 
     lines.append("\n* channels and DRAM")
     lines.append("xchannel_dq dq_pad dq_dram channel")
@@ -240,10 +253,11 @@ def probe_names():
               "sr_rise", "sr_fall"]
     probes += [f"q{word}_{bit}" for word in range(4) for bit in range(8)]
     probes += [net for nets in CODE_NETS.values() for net in nets]
+    probes += [GATE_P, GATE_N]
     return [f"v({net})" for net in probes] + [f"i(v{name})" for name in SUPPLIES_DQ + SUPPLIES_DQS]
 
 
-def analyse(session, plan, code_set, started_cpu):
+def analyse(session, plan, code_set, started_cpu, training):
     columns = read_columns(session.dir / "lane.dat", ["time"] + probe_names())
     t = columns["time"]
     vdd = plan.vdd
@@ -277,37 +291,49 @@ def analyse(session, plan, code_set, started_cpu):
         write_errors, write_compared = BITS, BITS
     figures["write_bit_errors"] = write_errors
 
-    # read check after the deserialiser: the logic reads each bank on the word-clock edge nearest
-    # two words after the word's first strobe edge
+    # read check after the deserialiser, on the banks and word-clock edges the logic named
+    received = []
+    for when, bank in plan.bank_reads:
+        received += [int(sampler.sample(t, columns[f"v(q{bank}_{bit})"], [when], vdd / 2)[0]) for bit in range(8)]
+    read_errors, read_compared = prbs.compare(read_bits, received)
     rise_edges = sampler.crossings(t, columns["v(clk_r)"], vdd / 2, "rise")
     rise_edges = rise_edges[rise_edges > plan.read_first_edge_pad - UI]
-    if len(rise_edges) >= 4 * WORDS:
-        received = []
-        for word in range(WORDS):
-            when = edge(round((rise_edges[4 * word] + 2 * WORD - FIRST_EDGE) / WORD))
-            received += [int(sampler.sample(t, columns[f"v(q{word % 4}_{bit})"], [when], vdd / 2)[0])
-                         for bit in range(8)]
-        read_errors, read_compared = prbs.compare(read_bits, received)
-    else:
-        read_errors, read_compared = BITS, BITS
     figures["read_bit_errors"] = read_errors
     figures["read_strobe_edges"] = len(rise_edges)
     if readback_errors == 0:
         figures["bit_errors"] = write_errors + read_errors
         figures["bits_compared"] = write_compared + read_compared
 
-    # read eye at the slicer input against Vref, bits starting on the strobe edges at the pad;
+    # read eye at the slicer gates, differential, bits placed by the data's own delay from the pad;
     # write eye at the DRAM pin, bits centred on its strobe edges
     vref_level = float(numpy.interp(plan.read_first_edge_pad, t, columns["v(vref)"]))
     read_strobe = sampler.crossings(t, columns["v(dqs_pad)"], vref_level, "rise")
     read_strobe = read_strobe[read_strobe > plan.read_first_edge_pad - UI]
     write_strobe = sampler.crossings(t, columns["v(dqs_dram)"], dram_vref, "rise")
     write_strobe = write_strobe[write_strobe > plan.write_first_bit + plan.channel_delay]
-    if len(read_strobe) == 0 or len(write_strobe) == 0:
+    if len(read_strobe) == 0 or len(write_strobe) == 0 or len(rise_edges) == 0:
         raise SimulationError("lane: no strobe edge to place the eyes on")
-    read_eye = eye.eye_opening(t, columns["v(dq_pad)"], read_bits, read_strobe[0], UI, vref_level)
+    gates = columns[f"v({GATE_P})"] - columns[f"v({GATE_N})"]
+    pad_fall = sampler.crossings(t, columns["v(dq_pad)"], vref_level, "fall")
+    pad_fall = pad_fall[pad_fall > read_strobe[0] - UI / 2]
+    gate_fall = sampler.crossings(t, gates, 0.0, "fall")
+    if len(pad_fall) == 0:
+        raise SimulationError("lane: the read data never fall at the pad")
+    gate_fall = gate_fall[gate_fall > pad_fall[0]]
+    if len(gate_fall) == 0:
+        raise SimulationError("lane: the read data never fall at the slicer gates")
+    gate_first = read_strobe[0] + gate_fall[0] - pad_fall[0]
+    read_eye = eye.differential_eye_opening(t, columns[f"v({GATE_P})"], columns[f"v({GATE_N})"], read_bits,
+                                            gate_first, UI)
     figures["read_eye_mv"] = 1e3 * read_eye["height"]
     figures["read_eye_ui"] = read_eye["width"] / UI
+    figures["read_pad_to_gate_ps"] = 1e12 * (gate_fall[0] - pad_fall[0])
+    # the clk_r edge that samples bit k of the burst against that bit's eye centre at the gates
+    centre = gate_first + read_eye["phase"] + training["sample_k"] * UI
+    figures["read_sample_offset_ui"] = (rise_edges[0] - centre) / UI
+    figures["model_eye_mv"] = training["model_eye_mv"]
+    figures["model_eye_error_pct"] = 100 * abs(training["model_eye_mv"] - figures["read_eye_mv"]) \
+        / figures["read_eye_mv"]
     write_eye = eye.eye_opening(t, columns["v(dq_dram)"], write_bits, write_strobe[0] - UI / 2, UI, dram_vref)
     figures["write_eye_mv"] = 1e3 * write_eye["height"]
     figures["write_eye_ui"] = write_eye["width"] / UI
@@ -320,20 +346,35 @@ def analyse(session, plan, code_set, started_cpu):
     for name in SUPPLIES_DQ + SUPPLIES_DQS:
         joules = energy.supply_energy(t, numpy.full_like(t, vdd), columns[f"i(v{name})"], start, stop)
         (dq if name in SUPPLIES_DQ else dqs).append(joules)
-    figures["energy_pj"] = 1e12 * energy.energy_per_dq_bit(dq, dqs, 2 * BITS)
+    figures["energy_pj"] = 1e12 * energy.energy_per_dq_bit(dict(zip(SUPPLIES_DQ, dq)),
+                                                            dict(zip(SUPPLIES_DQS, dqs)), 2 * BITS)
     figures["cpu_s_per_bit"] = (session.cpu_seconds - started_cpu) / (2 * BITS)
     return figures
 
 
 def run(session, figures):
+    """Tables from this corner's block runs, the logic's boot training on the model, then the
+    transistor lane on the codes, arm cycle and word alignment it found."""
+    from kabdq import model
+    from kabdq.blocks import tables
+
     corner = session.corner
+    path = tables.write_file(session, figures, generator="python3 -m kabdq.bench lane")
+    try:
+        training = model.run_lane_train(path, session.dir / "lane_train", corner.temp, 1e3 * corner.vdd)
+    except model.ModelError as error:
+        raise SimulationError(f"lane: {error}") from error
     plan = Plan(vdd=corner.vdd, ser_latency=1e-12 * figures["ser_latency_ps"],
-                channel_delay=channel_delay(corner.vdd), dqs_insertion=1e-12 * figures["dqs_insertion_ps"])
-    code_set = lane_codes(session, figures)
+                channel_delay=channel_delay(corner.vdd), training=training,
+                dram_read_latency=1e-12 * model.DRAM_RL_PS)
+    code_set = trained_codes(session, training)
     present = codebook.Conditions.present("full", corner.temp, corner.vdd)
     stale = code_set.stale(present)
     if stale:
         raise SimulationError(f"lane: codes {', '.join(stale)} carry a tag of other conditions")
     started = session.cpu_seconds
     session.run("lane", deck(session, plan, code_set), expect=["lane_done"], timeout=8400)
-    return analyse(session, plan, code_set, started)
+    found = analyse(session, plan, code_set, started, training)
+    for name in ("pu", "pd", "vref", "dqs_delay", "trim_rise", "trim_fall", "arm_cycle", "word0_edge", "word0_bank"):
+        found[f"logic_{name}"] = training[name]
+    return found

@@ -72,6 +72,48 @@ class EnergyPerBitTest(unittest.TestCase):
     def test_single_values(self):
         self.assertAlmostEqual(energy_per_dq_bit(8e-12, 8e-12, 1), 9e-12, delta=1e-24)
 
+    def test_named_supplies_match_the_lists(self):
+        dq = {"vdd_dq": 3e-12, "vddq_dq": 5e-12}
+        dqs = {"vdd_dqs": 8e-12, "vddq_dqs": 0.8e-12}
+        self.assertAlmostEqual(energy_per_dq_bit(dq, dqs, 2), 4.55e-12, delta=1e-24)
+
+    def test_flipped_supply_fails_while_the_total_stays_positive(self):
+        dq = {"vdd_dq": 0.4e-12, "vddq_dq": -3.4e-12, "vterm_dq": 5e-12}
+        dqs = {"vdd_dqs": 0.2e-12, "vddq_dqs": 1.1e-12, "vterm_dqs": 2.3e-12}
+        flipped_dqs = {"vdd_dqs": 0.2e-12, "vddq_dqs": -1.1e-12, "vterm_dqs": 2.3e-12}
+        unflipped = {"vdd_dq": 0.4e-12, "vddq_dq": 3.4e-12, "vterm_dq": 5e-12}
+        for first, second, culprit in ((dq, dqs, "vddq_dq"), (unflipped, flipped_dqs, "vddq_dqs"),
+                                       (list(dq.values()), list(dqs.values()), "dq_joules[1]"),
+                                       (list(unflipped.values()), list(flipped_dqs.values()), "dqs_joules[1]")):
+            with self.subTest(culprit=culprit), self.assertRaises(ValueError) as caught:
+                energy_per_dq_bit(first, second, 2)
+            self.assertTrue(str(caught.exception).startswith(f"{culprit} delivered"), caught.exception)
+        with self.assertRaises(ValueError):
+            energy_per_dq_bit(dq, dqs, 2, absorbing=["vterm_dq"])
+
+    def test_absorbing_supply_may_go_negative(self):
+        dq = {"vdd_dq": 3e-12, "vddq_dq": 5e-12, "vterm_dq": -0.5e-12}
+        dqs = {"vdd_dqs": 8e-12, "vterm_dqs": 0.8e-12}
+        self.assertAlmostEqual(energy_per_dq_bit(dq, dqs, 2, absorbing=("vterm_dq",)), 4.3e-12, delta=1e-24)
+        dqs = {"vdd_dqs": 8e-12, "vterm_dqs": -0.8e-12}
+        self.assertAlmostEqual(energy_per_dq_bit(dq, dqs, 2, absorbing=["vterm_dqs", "vterm_dq"]), 4.2e-12,
+                               delta=1e-24)
+
+    def test_absorbing_total_at_zero_still_fails(self):
+        with self.assertRaises(ValueError):
+            energy_per_dq_bit({"vdd_dq": 1e-12, "vterm_dq": -1e-12}, {"vdd_dqs": 0.0}, 1, absorbing=["vterm_dq"])
+
+    def test_bad_supply_names_fail(self):
+        dq = {"vdd_dq": 3e-12, "vterm_dq": -0.5e-12}
+        dqs = {"vdd_dqs": 8e-12}
+        for first, second, absorbing in ((dq, dqs, "vterm_dq"), (dq, dqs, ["vterm_dqs"]), (dq, dqs, None),
+                                         (dq, dqs, [None]), (dq, dqs, 1), ([3e-12, -0.5e-12], dqs, ["dq_joules[1]"]),
+                                         ({"vdd_dq": 3e-12, 7: 1e-12}, dqs, ()), ({"": 3e-12}, dqs, ()),
+                                         ({"vdd": 3e-12}, {"vdd": 1e-12}, ()), ({}, dqs, ()),
+                                         ({"vdd_dq": None}, dqs, ()), ({"vdd_dq": float("nan")}, dqs, ())):
+            with self.subTest(dq=first, dqs=second, absorbing=absorbing), self.assertRaises(ValueError):
+                energy_per_dq_bit(first, second, 1, absorbing=absorbing)
+
     def test_bad_input_fails(self):
         for dq, dqs, bits in (([1e-12], [1e-12], 0), ([1e-12], [1e-12], -2), ([1e-12], [1e-12], 1.5),
                               ([1e-12], [1e-12], None), ([1e-12], [1e-12], True), ([], [1e-12], 1),

@@ -1,13 +1,15 @@
+import re
 import tomllib
 import unittest
 from pathlib import Path
 
 import numpy
 
-from kabdq.measure.eye import eye_opening
+from kabdq.measure.eye import differential_eye_opening, eye_opening
 
 CASES = Path(__file__).resolve().parent / "cases"
 NAMES = ("eye_weak_one_first", "eye_weak_zero_first")
+PS = 1e-12
 
 
 def load(name):
@@ -83,6 +85,92 @@ class EyeKnownAnswerTest(unittest.TestCase):
                 self.assertEqual(eye["bits"], 14)
                 self.assertAlmostEqual(eye["height"], case["expect"]["height"], delta=1e-9)
                 self.assertAlmostEqual(eye["width"], case["expect"]["width"], delta=0.05e-12)
+
+
+class EyeAlignmentTest(unittest.TestCase):
+
+    # The open eye of both cases runs from 30 ps to UI - 60 ps after a bit start, so its middle is
+    # 15 ps before the middle of the true window, and a t_first moved by d puts it at -d - 15 ps.
+
+    def offset_in_error(self, case, moved):
+        with self.assertRaises(ValueError) as caught:
+            eye_opening(**arguments(case, t_first=case["t_first"] + moved))
+        message = str(caught.exception)
+        self.assertIn("misaligned", message)
+        found = re.search(r"centred about ([-+]\d+\.\d+) ps", message)
+        self.assertIsNotNone(found, message)
+        return float(found.group(1)), message
+
+    def test_late_and_early_reference_give_the_offset(self):
+        for name in NAMES:
+            case = load(name)
+            for moved, offset, crossings in ((600 * PS, -615.0, "from 121.25 to 211.25 ps"),
+                                             (-600 * PS, 585.0, "from 540.00 to 630.00 ps"),
+                                             (1000 * PS, -1015.0, "from 502.50 to 592.50 ps")):
+                with self.subTest(case=name, moved=moved):
+                    found, message = self.offset_in_error(case, moved)
+                    self.assertAlmostEqual(found, offset, delta=0.5)
+                    self.assertIn(crossings, message)
+
+    def test_half_ui_limit(self):
+        for name in NAMES:
+            case = load(name)
+            for moved in (370 * PS, -400 * PS):
+                with self.subTest(case=name, moved=moved):
+                    eye = eye_opening(**arguments(case, t_first=case["t_first"] + moved))
+                    self.assertAlmostEqual(eye["width"], case["expect"]["width"], delta=0.05e-12)
+                    self.assertAlmostEqual(eye["phase"], case["expect"]["phase"] - moved, delta=1e-12)
+            for moved, offset in ((400 * PS, -415.0), (-420 * PS, 405.0)):
+                with self.subTest(case=name, moved=moved):
+                    self.assertAlmostEqual(self.offset_in_error(case, moved)[0], offset, delta=0.5)
+
+    def test_one_instant_eye_says_so(self):
+        case = load("eye_one_instant")
+        for moved in (0.0, -50 * PS, 250 * PS):
+            with self.subTest(moved=moved), self.assertRaises(ValueError) as caught:
+                eye_opening(**arguments(case, t_first=case["t_first"] + moved))
+            message = str(caught.exception)
+            self.assertIn("zero width", message)
+            self.assertIn("one instant", message)
+            phase = (case["expect"]["crossing_ps"] - moved / PS) % (case["ui"] / PS)
+            self.assertIn(f"{phase:.2f} ps into the bit windows", message)
+
+
+class DifferentialEyeTest(unittest.TestCase):
+
+    # The plus gate carries the weak-one case and the minus gate its mirror about 0.8 V, both with
+    # a common-mode swing of 0.15 V that must cancel, so the eye is twice the single-ended one.
+
+    def setUp(self):
+        self.case = load(NAMES[0])
+        time = numpy.array(self.case["time"])
+        volts = numpy.array(self.case["volts"])
+        common = 0.15 * numpy.sin(2 * numpy.pi * time / 3.3e-9)
+        self.positive = volts + common
+        self.negative = 1.6 - volts + common
+
+    def differential(self, positive, negative):
+        case = self.case
+        return differential_eye_opening(case["time"], positive, negative, case["bits"], case["t_first"], case["ui"])
+
+    def test_gate_eye(self):
+        expect = self.case["expect"]
+        single = eye_opening(**arguments(self.case, volts=self.positive - self.negative, threshold=0.0))
+        for eye in (self.differential(self.positive, self.negative), single):
+            self.assertAlmostEqual(eye["height"], 2 * expect["height"], delta=1e-9)
+            self.assertAlmostEqual(eye["width"], expect["width"], delta=0.05e-12)
+            self.assertAlmostEqual(eye["phase"], expect["phase"], delta=1e-12)
+
+    def test_swapped_gates_close_the_eye(self):
+        eye = self.differential(self.negative, self.positive)
+        self.assertAlmostEqual(eye["height"], 2 * (0.55 - 1.2), delta=1e-9)
+        self.assertEqual(eye["width"], 0.0)
+
+    def test_garbled_gates_fail(self):
+        for positive, negative in ((self.positive, self.negative[:-1]), (self.positive, None),
+                                   (None, self.negative), (self.positive, [self.negative, self.negative])):
+            with self.assertRaises(ValueError):
+                self.differential(positive, negative)
 
 
 class EyeInputTest(unittest.TestCase):

@@ -1,11 +1,16 @@
 """Block bench of the DQS receive path (dqs_rx, dqs_gate, delay_line, dqs_buf)."""
 
 import argparse
+import concurrent.futures
 import sys
 
 import numpy
 
-from kabdq.interface import CK, UI, WORD
+from kabdq import dram
+from kabdq.interface import CK, POD_MID_SHARE, UI, WORD
+from kabdq.measure import bit_array, edge_times, positive_scalar
+from kabdq.measure.eye import eye_opening
+from kabdq.measure.prbs import prbs7
 from kabdq.measure.sampler import crossings
 from kabdq.measure.tables import largest_step, nearest_code, reversals, span
 from kabdq.measure.taps import assemble_codes, assembly_error
@@ -37,6 +42,9 @@ SKEW_CODES = list(range(8)) + [CODES - 1]
 
 # the lane's rule: the code whose pad-to-clock delay is nearest half a UI
 TARGET_PS = UI_PS / 2
+# Decks that share no results run side by side, one ngspice each, at most this many at once.
+DECK_WORKERS = 3
+
 LANE_FIRST_BATCH = 4
 LANE_BATCH_LIMIT = 16
 FULL_SWEEP_CHUNK = 16
@@ -289,15 +297,15 @@ def sweep_schedule(codes):
     """Code changes and DQS levels: one rising and one falling edge per code slot.
 
     After a change of the coarse code the newly enabled stages take about one line delay
-    to settle, so such a slot waits that long before its first edge. A change of the fine
-    code only switches the output load.
+    to settle, so such a slot waits twice that long before its first edge. A change of the
+    fine code only switches the output load.
     """
     levels = [(0.0, 1), (6000.0, 0)]
     code_steps = [(0.0, codes[0])]
     slots = []
     change = 6000.0
     for index, code in enumerate(codes):
-        settle = estimate_delay_ps(code)
+        settle = 2 * estimate_delay_ps(code)
         if index:
             code_steps.append((change, code))
             if code // 4 == codes[index - 1] // 4:
@@ -313,9 +321,8 @@ def sweep_schedule(codes):
 def path_deck(session, title, precise=True):
     deck = common(session, title, precise=precise)
     deck += (f".include {ROOT / 'circuits' / 'levels' / 'dqs_path.sp'}\n"
-             "xpath pad vref iref en arm ring_en c0 c1 c2 c3 c4 c5 c6 clk_r clk_f ring_out "
+             "xpath pad iref en arm ring_en c0 c1 c2 c3 c4 c5 c6 clk_r clk_f ring_out "
              "vdd vss dqs_path\n"
-             "vvref vref 0 {vref_level}\n"
              "ven en 0 {vdd}\n"
              # ring_out runs to the word-clock logic, one gate input there
              "xring_out_load ring_out ring_out_b vdd vss dqs_gate_inv\n")
@@ -443,6 +450,194 @@ def sweep_figures(session):
     return figures, mean
 
 
+# stage boundaries on static codes
+
+
+# Codes 4k+3 and 4k+4 at stage boundaries 0, 1, 2, 7, 15, 23 and 30, each held static in its
+# own copy of the path. Every copy of a run sees the same pad edges, so a pair compares like for
+# like. The pairs run in three transients of their own length, because a copy costs as much
+# while it idles as while its edge travels.
+STATIC_GROUPS = [[0, 1, 2], [7, 15], [23, 30]]
+STATIC_SUPPLY = 0.5e-9
+STATIC_CLEAR = 1.0e-9
+STATIC_ARM = 1.1e-9
+STATIC_PREAMBLE = 1.3e-9
+STATIC_FIRST_RISE = STATIC_PREAMBLE + CK
+
+
+def boundary_codes(boundaries):
+    return [4 * boundary + offset for boundary in boundaries for offset in (3, 4)]
+
+
+def quick_start(session, title, cycles, first_rise=STATIC_FIRST_RISE):
+    """A short start for decks of several path copies: supplies, the gate cleared and armed, and
+    a pad that gives a one-cycle preamble and `cycles` DQS cycles from first_rise."""
+    vdd = session.corner.vdd
+    deck = session.deck_prelude(title)
+    deck += (".option trtol=1\n"
+             f".param vref_level={{(vdd+{POD_LOW})/2}}\n"
+             f"vdd vdd 0 pwl(0 0 {STATIC_SUPPLY:.3e} {{vdd}})\n"
+             "vss vss 0 0\n"
+             f".include {ROOT / 'circuits' / 'levels' / 'dqs_path.sp'}\n")
+    # DQS idles high after the last cycle, as after a postamble
+    levels = [(0.0, 1), (first_rise - CK, 0)]
+    for cycle in range(cycles):
+        start = first_rise + cycle * CK
+        levels += [(start, 1), (start + UI, 0)]
+    levels.append((first_rise + cycles * CK, 1))
+    points = [(t, vdd if level else POD_LOW) for t, level in levels]
+    deck += (f"vpad pad_src 0 {pwl(points, 133e-12)}\n"
+             "rpad pad_src pad 50\n"
+             "ven en 0 {vdd}\n"
+             f"varm arm_src 0 {pwl([(0.0, 0.0), (STATIC_ARM, vdd)], 100e-12)}\n"
+             "rarm arm_src arm 500\n"
+             f"vring ring_src 0 {pwl([(0.0, vdd), (STATIC_CLEAR, 0.0)], 100e-12)}\n"
+             "rring ring_src ring_en 500\n")
+    return deck
+
+
+def static_deck(session, codes, name, stop, first_rise):
+    deck = quick_start(session, f"dqs_path stage boundaries on static codes, {name}", 1, first_rise)
+    names = []
+    for code in codes:
+        bits = " ".join("vdd" if (code >> bit) & 1 else "vss" for bit in range(7))
+        deck += (f"iref{code} vdd iref{code} 50u\n"
+                 f"xpath{code} pad iref{code} en arm ring_en {bits} clk_r{code} clk_f{code} "
+                 f"ring_out{code} vdd vss dqs_path\n"
+                 f"xring_out_load{code} ring_out{code} ring_out_b{code} vdd vss dqs_gate_inv\n")
+        names += [f"clk_r{code}", f"clk_f{code}"]
+    deck += clock_loads(session, names)
+    vectors = ["v(pad)"] + [f"v({name})" for name in names]
+    return deck + write_control(stop, name, vectors), vectors
+
+
+def boundary_steps(delays, codes):
+    """Largest step and reversal count over the 4k+3 to 4k+4 pairs of {code: delay}."""
+    steps = []
+    for low in codes:
+        if low % 4 == 3:
+            if low + 1 not in delays or low not in delays:
+                raise ValueError(f"codes {low} and {low + 1} must both be simulated")
+            steps.append(delays[low + 1] - delays[low])
+    if not steps:
+        raise ValueError("no stage-boundary pair among the codes")
+    steps = numpy.array(steps)
+    return float(numpy.abs(steps).max()), int(numpy.count_nonzero(steps <= 0))
+
+
+def static_group(session, index, mean=None):
+    """Pad-to-clock delays in s of one group's static codes, {rising: {code: delay}}."""
+    vdd = session.corner.vdd
+    level = (vdd + POD_LOW) / 2
+    codes = boundary_codes(STATIC_GROUPS[index])
+    longest = max(codes)
+    line = 1.2 * mean[longest] if mean else estimate_delay_ps(longest) * 1e-12
+    # Edges launched while ring_en clears the gate must leave a long line before the first
+    # DQS rise, or they come out as clock edges after it.
+    first_rise = max(STATIC_FIRST_RISE, STATIC_CLEAR + line + 1e-9)
+    # the line delay, the receiver and gate ahead of it, and the fall one UI after the rise
+    stop = first_rise + UI + line + 0.6e-9
+    name = f"dqs_static{index}"
+    deck, vectors = static_deck(session, codes, name, stop, first_rise)
+    session.run(name, deck, expect=["done"])
+    data = read_columns(wave_path(session, name), ["time"] + vectors)
+    rise = first_within(edges(data, "v(pad)", level, True), first_rise - 0.5e-9, first_rise + 0.5e-9)
+    fall = first_within(edges(data, "v(pad)", level, False), rise, rise + 2 * UI)
+    delays = {True: {}, False: {}}
+    for code in codes:
+        delays[True][code] = first_within(edges(data, f"v(clk_r{code})", vdd / 2, True), rise, stop) - rise
+        delays[False][code] = first_within(edges(data, f"v(clk_f{code})", vdd / 2, True), fall, stop) - fall
+    return delays
+
+
+def static_summary(groups):
+    """Boundary figures from the delays of every static group."""
+    delays = {True: {}, False: {}}
+    for group in groups:
+        for rising in (True, False):
+            delays[rising].update(group[rising])
+    codes = sorted(delays[True])
+    worst, reversed_pairs = 0.0, 0
+    for rising in (True, False):
+        step, count = boundary_steps(delays[rising], codes)
+        worst = max(worst, step)
+        reversed_pairs += count
+    figures = {"dqs_static_step_ps": worst * 1e12, "dqs_static_reversals": reversed_pairs}
+    for code in codes:
+        figures[f"dqs_static_{code:03d}_ps"] = (delays[True][code] + delays[False][code]) / 2 * 1e12
+    return figures
+
+
+def static_figures(session, mean=None):
+    """Boundary steps on static codes; `mean` (line delays in s by code) sets each run's length."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=DECK_WORKERS) as pool:
+        groups = [pool.submit(static_group, session, index, mean) for index in range(len(STATIC_GROUPS))]
+        return static_summary([group.result() for group in groups])
+
+
+# DQ Vref against the strobe
+
+
+# the POD midpoint lies near Vref code 29 at every corner
+VREF_TRAINED = 29
+VREF_EXCURSION = 10
+VREF_CYCLES = 2
+
+
+def vref_share(code):
+    """Vref ladder tap as a share of VDDQ: 107 units below tap 0 and 186 in all."""
+    return (107 + code) / 186
+
+
+def vref_deck(session):
+    deck = quick_start(session, "dqs_path against the DQ Vref code", VREF_CYCLES)
+    deck += "vload_inp load_inp 0 {vref_level+0.02}\n"
+    vectors = ["v(pad)"]
+    for name, code in vref_codes().items():
+        # the DQ Vref of the slicers on this copy's clocks, ladder output resistance and decoupling
+        deck += (f"iref_{name} vdd iref_{name} 50u\n"
+                 f"xpath_{name} pad iref_{name} en arm ring_en vss vss vss vss vss vss vss "
+                 f"clk_r_{name} clk_f_{name} ring_out_{name} vdd vss dqs_path\n"
+                 f"xring_out_load_{name} ring_out_{name} ring_out_b_{name} vdd vss dqs_gate_inv\n"
+                 f"vvref_{name} vref_src_{name} 0 {{{vref_share(code)}*vdd}}\n"
+                 f"rvref_{name} vref_src_{name} vref_{name} 2k\n"
+                 f"cvref_{name} vref_{name} 0 2p\n")
+        for clock in ("clk_r", "clk_f"):
+            deck += (f"xslicer_{clock}_{name} load_inp vref_{name} {clock}_{name} vss vss vss vss vdd vss "
+                     f"out_{clock}_{name}_p out_{clock}_{name}_n vdd vss slicer\n"
+                     f"xdeser_{clock}_{name}_1 {clock}_{name} {clock}_{name}_b vdd vss deser_clkinv\n"
+                     f"xdeser_{clock}_{name}_2 {clock}_{name}_b {clock}_{name}_ck vdd vss deser_clkinv\n"
+                     f"xcw_{clock}_{name} {clock}_{name} vss cparasitic c=7.5f\n")
+        vectors += [f"v(clk_r_{name})", f"v(clk_f_{name})"]
+    stop = STATIC_FIRST_RISE + VREF_CYCLES * CK + 1e-9
+    return deck + write_control(stop, "dqs_vref", vectors), vectors
+
+
+def vref_codes():
+    return {"low": VREF_TRAINED - VREF_EXCURSION, "trained": VREF_TRAINED,
+            "high": VREF_TRAINED + VREF_EXCURSION}
+
+
+def clock_skew(pad_rises, pad_falls, clock_r, clock_f):
+    """Mean delay from pad rise to clk_r less mean delay from pad fall to clk_f, in s."""
+    return float(numpy.mean(delays_to_next(pad_rises, clock_r)) - numpy.mean(delays_to_next(pad_falls, clock_f)))
+
+
+def vref_figures(session):
+    deck, vectors = vref_deck(session)
+    session.run("dqs_vref", deck, expect=["done"])
+    data = read_columns(wave_path(session, "dqs_vref"), ["time"] + vectors)
+    vdd = session.corner.vdd
+    level = (vdd + POD_LOW) / 2
+    rises = edges(data, "v(pad)", level, True)
+    falls = edges(data, "v(pad)", level, False)
+    rises = rises[rises > STATIC_FIRST_RISE - 0.5e-9]
+    falls = falls[falls > rises[0]]
+    skews = [clock_skew(rises, falls, edges(data, f"v(clk_r_{name})", vdd / 2, True),
+                        edges(data, f"v(clk_f_{name})", vdd / 2, True)) for name in vref_codes()]
+    return {"dqs_vref_skew_ps": (max(skews) - min(skews)) * 1e12}
+
+
 # slicer clock skew
 
 
@@ -524,16 +719,196 @@ def ring_figures(session, mean):
     }
 
 
+# read timing at code 0
+
+
+# 24 bits of PRBS7 from the one before its run of seven ones, so the longest run and the lone
+# bits around it are all in the read
+CODE0_BITS = 24
+CODE0_OFFSET = 0
+TERMINATION_OHM = 40
+# generous bound of the channel's delay, for laying out the run only
+CHANNEL_FLIGHT = 4.2e-9
+
+
+def code0_early(boundaries, bits, data_edges, clock_r, clock_f, ui):
+    """Data eye centre at the slicer gates less the slicer clock, worst bit, in s.
+
+    Bit k starts at DQS pad crossing k (rising for even k), and its clock is the first clk_r
+    (even k) or clk_f (odd k) rise after that crossing. The data enter bit k through one edge at
+    the gates whenever bits[k] differs from the bit before it, the line idling high before bit 0.
+    The eye's left edge is the latest of those entries and its right edge one UI after the
+    earliest, both taken from their own crossing.
+    """
+    bits = bit_array("bits", bits)
+    boundaries = edge_times("boundaries", boundaries)
+    data_edges = edge_times("data_edges", data_edges)
+    clock_r = edge_times("clock_r", clock_r)
+    clock_f = edge_times("clock_f", clock_f)
+    ui = positive_scalar("ui", ui)
+    if boundaries.size < bits.size:
+        raise ValueError(f"{boundaries.size} DQS crossings for {bits.size} bits")
+    boundaries = boundaries[:bits.size]
+    spacing = numpy.diff(boundaries)
+    if spacing.size and (spacing.min() < 0.5 * ui or spacing.max() > 1.5 * ui):
+        raise ValueError("DQS crossings are not one UI apart, so edges are missing or extra")
+
+    previous = numpy.concatenate([[1], bits[:-1]])
+    entries = numpy.flatnonzero(bits != previous)
+    if entries.size < 2:
+        raise ValueError("the bits need at least two transitions to place an eye")
+    # The data may cross before their own DQS crossing, so each transition takes the data edges
+    # in order within half a UI either side of its crossing.
+    window = data_edges[(data_edges > boundaries[0] - 0.5 * ui) & (data_edges < boundaries[-1] + 0.5 * ui)]
+    if window.size != entries.size:
+        raise ValueError(f"{window.size} data edges for {entries.size} transitions")
+    delays = window - boundaries[entries]
+    if numpy.abs(delays).max() >= 0.5 * ui:
+        raise ValueError("a data edge lies half a UI or more from its DQS crossing")
+    delays = numpy.array(delays)
+    centre = 0.5 * (delays.max() + delays.min() + ui)
+
+    clocks = []
+    for index, start in enumerate(boundaries):
+        edges_after = (clock_r if index % 2 == 0 else clock_f)
+        edges_after = edges_after[edges_after > start]
+        if edges_after.size == 0:
+            raise ValueError(f"no slicer clock after DQS crossing {index}")
+        clocks.append(edges_after[0] - start)
+    clocks = numpy.array(clocks)
+    return {"early": float(centre - clocks.max()), "centre": float(centre),
+            "clock": float(clocks.max()), "data_spread": float(delays.max() - delays.min())}
+
+
+def code0_bits():
+    sequence = prbs7(127 + CODE0_BITS)
+    run = next(index for index in range(127) if sequence[index:index + 7].all())
+    start = max(run - 1, 0) + CODE0_OFFSET
+    return [int(bit) for bit in sequence[start:start + CODE0_BITS]]
+
+
+def code0_deck(session):
+    """DQ and DQS of one read from the bench DRAM through equal channels to terminated pads, the DQS
+    path at code 0 and both slicers with their deserialiser inputs."""
+    vdd = session.corner.vdd
+    bits = code0_bits()
+    # The channel starts uncharged, so the DRAM's preamble waits about one flight for both lines to
+    # reach their idle level. It then reaches the pads long after the gate is armed.
+    dram_first = CHANNEL_FLIGHT + 2 * UI
+    dq_points, dqs_points = dram.read_burst_pwl(bits, dram_first, UI, vdd)
+    deck = session.deck_prelude("dqs_path and slicers, read timing at code 0")
+    deck += (".option trtol=1\n"
+             f"vdd vdd 0 pwl(0 0 {STATIC_SUPPLY:.3e} {{vdd}})\n"
+             "vss vss 0 0\n"
+             "iref vdd iref 50u\n"
+             f".include {ROOT / 'circuits' / 'levels' / 'dqs_path.sp'}\n"
+             f".include {ROOT / 'benches' / 'parts' / 'channel.sp'}\n"
+             f".include {ROOT / 'benches' / 'parts' / 'dram.sp'}\n"
+             f"vdram_dq dram_dq_drive 0 {pwl_text(dq_points)}\n"
+             f"vdram_dqs dram_dqs_drive 0 {pwl_text(dqs_points)}\n"
+             "vdram_on dram_on 0 {vdd}\n"
+             "xdram dq_dram dqs_dram vdd vss dram_dq_drive dram_dqs_drive dram_on vss dram_model\n"
+             "xchannel_dq dq_pad dq_dram channel\n"
+             "xchannel_dqs dqs_pad dqs_dram channel\n")
+    for pin in ("dq_pad", "dqs_pad"):
+        # the pin's termination at about its rule code, and its pad cell and route
+        deck += (f"rterm_{pin} vdd {pin} {TERMINATION_OHM}\n"
+                 f"xpad_{pin} {pin} vdd vss pad\n"
+                 f"xcw_{pin} {pin} vss cparasitic c=25f\n")
+    deck += ("xpath dqs_pad iref en arm ring_en vss vss vss vss vss vss vss clk_r clk_f ring_out "
+             "vdd vss dqs_path\n"
+             "ven en 0 {vdd}\n"
+             "xring_out_load ring_out ring_out_b vdd vss dqs_gate_inv\n"
+             f"varm arm_src 0 {pwl([(0.0, 0.0), (STATIC_ARM, vdd)], 100e-12)}\n"
+             "rarm arm_src arm 500\n"
+             f"vring ring_src 0 {pwl([(0.0, vdd), (STATIC_CLEAR, 0.0)], 100e-12)}\n"
+             "rring ring_src ring_en 500\n"
+             f"vvref vref_src 0 {{{POD_MID_SHARE}*vdd}}\n"
+             "rvref vref_src vref 2k\n"
+             "cvref vref 0 2p\n"
+             "vtrim_high trim_high 0 {vdd}\n")
+    for name in ("clk_r", "clk_f"):
+        deck += (f"xslicer_{name} dq_pad vref {name} vss vss vss vss trim_high vss "
+                 f"out_{name}_p out_{name}_n vdd vss slicer\n"
+                 f"xdeser_{name}_p out_{name}_p out_{name}_pb vdd vss deser_ininv\n"
+                 f"xdeser_{name}_n out_{name}_n out_{name}_nb vdd vss deser_ininv\n"
+                 f"xdeser_{name}_1 {name} {name}_ck_b vdd vss deser_clkinv\n"
+                 f"xdeser_{name}_2 {name}_ck_b {name}_ck vdd vss deser_clkinv\n"
+                 f"xcw_{name} {name} vss cparasitic c=7.5f\n")
+    stop = dram_first + CHANNEL_FLIGHT + (CODE0_BITS + 1) * UI + 0.8e-9
+    return deck + write_control(stop, "dqs_code0", CODE0_VECTORS), bits
+
+
+CODE0_VECTORS = ["v(dqs_pad)", "v(dq_pad)", "v(vref)", "v(xpath.vref_dqs)", "v(clk_r)", "v(clk_f)",
+                 "v(xslicer_clk_r.gate_p)", "v(xslicer_clk_r.gate_n)"]
+
+
+def code0_figures(session):
+    deck, bits = code0_deck(session)
+    session.run("dqs_code0", deck, expect=["done"])
+    return code0_analysis(session, bits)
+
+
+def code0_analysis(session, bits):
+    data = read_columns(wave_path(session, "dqs_code0"), ["time"] + CODE0_VECTORS)
+    vdd = session.corner.vdd
+    time = data["time"]
+    # bit 0 starts at the first rise after the preamble's fall, both against the receiver's own reference
+    reference = float(data["v(xpath.vref_dqs)"][-1])
+    falls = crossings(time, data["v(dqs_pad)"], reference, "fall")
+    if falls.size == 0:
+        raise ValueError("no DQS preamble at the pad")
+    boundaries = crossings(time, data["v(dqs_pad)"], reference, "both")
+    boundaries = boundaries[boundaries > falls[0] + 0.5 * UI]
+    split = data["v(xslicer_clk_r.gate_p)"] - data["v(xslicer_clk_r.gate_n)"]
+    data_edges = crossings(time, split, 0.0, "both")
+    timing = code0_early(boundaries, bits, data_edges, edges(data, "v(clk_r)", vdd / 2, True),
+                         edges(data, "v(clk_f)", vdd / 2, True), UI)
+    figures = {"code0_early_ps": timing["early"] * 1e12,
+               "code0_clock_ps": timing["clock"] * 1e12,
+               "code0_data_centre_ps": timing["centre"] * 1e12,
+               "code0_data_spread_ps": timing["data_spread"] * 1e12}
+
+    # the same bits' eye at the pad and at the gates, for the cost of the input sections
+    pad_eye = eye_opening(time, data["v(dq_pad)"] - data["v(vref)"], bits, boundaries[0], UI, 0.0)
+    gate_eye = eye_opening(time, split, bits, boundaries[0], UI, 0.0)
+    figures.update({"code0_pad_eye_mv": pad_eye["height"] * 1e3, "code0_pad_eye_ui": pad_eye["width"] / UI,
+                    "code0_gate_eye_mv": gate_eye["height"] * 1e3, "code0_gate_eye_ui": gate_eye["width"] / UI})
+    return figures
+
+
 # entry points
 
 
 def run(session):
-    """The blocks bench: code table, insertion, lane code and ring mode."""
+    """The blocks bench: code table, insertion, lane code and ring mode.
+
+    The static stage-boundary copies cost about ten CPU minutes a corner, which the blocks bench
+    and its two fault reruns cannot carry in CI, so they run as `make dqs-static` (static_run).
+    """
     try:
         figures, mean = sweep_figures(session)
+        figures["dqs_assembled_step_ps"] = figures["dqs_step_ps"]
+        session.tables["dqs_line_ps"] = {code: value * 1e12 for code, value in mean.items()}
         figures.update(ring_figures(session, mean))
     except ValueError as error:
         raise SimulationError(f"dqs_path: {error}") from error
+    return figures
+
+
+def static_run(session):
+    """The sweep, then the static boundary copies beside it: step and reversals from both."""
+    try:
+        figures, mean = sweep_figures(session)
+        figures["dqs_assembled_step_ps"] = figures["dqs_step_ps"]
+        with concurrent.futures.ThreadPoolExecutor(max_workers=DECK_WORKERS) as pool:
+            groups = [pool.submit(static_group, session, index, mean) for index in range(len(STATIC_GROUPS))]
+            static = static_summary([group.result() for group in groups])
+        figures.update(static)
+        figures["dqs_step_ps"] = max(figures["dqs_step_ps"], figures["dqs_static_step_ps"])
+        figures["dqs_reversals"] += figures["dqs_static_reversals"]
+    except ValueError as error:
+        raise SimulationError(f"dqs_path static: {error}") from error
     return figures
 
 
@@ -541,9 +916,13 @@ def cases(session):
     """The design-review cases: receiver duty cycle at both Vref ends, read gate and clock skew."""
     figures = {}
     try:
-        figures.update(rx_figures(session))
-        figures.update(gate_figures(session))
-        figures.update(skew_figures(session))
+        # longest decks first, so the short ones fill in beside them
+        order = [rx_figures, gate_figures, skew_figures, code0_figures, vref_figures]
+        with concurrent.futures.ThreadPoolExecutor(max_workers=DECK_WORKERS) as pool:
+            parts = {bench: pool.submit(bench, session) for bench in
+                     (code0_figures, vref_figures, skew_figures, gate_figures, rx_figures)}
+            for bench in order:
+                figures.update(parts[bench].result())
     except ValueError as error:
         raise SimulationError(f"dqs_path cases: {error}") from error
     return figures
@@ -607,13 +986,15 @@ def main(argv=None):
     mode = parser.add_mutually_exclusive_group(required=True)
     mode.add_argument("--full-sweep", action="store_true", help="direct runs of all 128 codes")
     mode.add_argument("--lane-codes", action="store_true", help="the codes entry point of the lane")
+    mode.add_argument("--static", action="store_true", help="the sweep and the static boundary copies")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir", default=None)
     args = parser.parse_args(argv)
 
     session = Session.from_environment(args.dir, args.corner, CELLS)
     try:
-        figures = full_sweep(session) if args.full_sweep else codes(session)
+        figures = full_sweep(session) if args.full_sweep else static_run(session) if args.static \
+            else codes(session)
     except SimulationError as error:
         print(f"simulation failed: {error}", file=sys.stderr)
         return 1

@@ -308,7 +308,8 @@ def vref_settle_deck(session):
     return "".join(lines)
 
 
-def vref_figures(session):
+def vref_table(session):
+    """Vref in V at every code from one DC sweep, with the supply it was taken on."""
     session.run("vref_dc", vref_dc_deck(session), ["vref_dc_done"])
     names = [f"v(c{k})" for k in range(LEGS)]
     columns = read_columns(session.dir / "vref_dc.txt", ["v(code)", "v(vref)", "v(vddq)"] + names)
@@ -323,6 +324,11 @@ def vref_figures(session):
         raise SimulationError("vref_ladder: code inputs do not follow the Gray sweep")
     vref = numpy.empty(CODES)
     vref[seen] = columns["v(vref)"]
+    return vref, rail
+
+
+def vref_figures(session):
+    vref, rail = vref_table(session)
     lsb = mean_step(vref)
 
     session.run("vref_settle", vref_settle_deck(session), ["settle_done"])
@@ -353,6 +359,7 @@ def measure(session):
     figures = {}
 
     pull_up, pull_down = slice_sweep(session)
+    session.tables["slice_ohm"] = (pull_up, pull_down)
     target = SLICE_OHM / DRIVE_SLICES
     pu_code = nearest_code(pull_up / DRIVE_SLICES, target, first=FIRST_CODE)
     pd_code = nearest_code(pull_down / DRIVE_SLICES, target, first=FIRST_CODE)
@@ -367,6 +374,7 @@ def measure(session):
     figures.update(edge_figures(session, pu_code, pd_code))
 
     vref, rail, found = vref_figures(session)
+    session.tables["vref_v"] = (vref, rail)
     figures.update(found)
     pull_down_rule, termination_rule = figures["drv_pd_ohm_rule"], figures["odt_ohm_rule"]
     low = rail * pull_down_rule / (pull_down_rule + termination_rule)

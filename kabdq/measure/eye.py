@@ -5,6 +5,7 @@ import math
 import numpy
 
 from kabdq.measure import bit_array, finite_scalar, waveform
+from kabdq.measure.sampler import crossings
 
 MAX_PHASES = 100_000
 
@@ -49,9 +50,10 @@ def eye_opening(time, volts, bits, t_first, ui, threshold, skip_ends=False, step
         return values[used == 1].min(axis=0), values[used == 0].max(axis=0)
 
     # The UI window is centred on the open eye, found over two UI around t_first, so a t_first
-    # within half a UI of the bit transitions gives the same eye. The end bits are left out of that
-    # search because their windows may reach into the idle line. The phase is still reported from
-    # the t_first given.
+    # within half a UI of the bit transitions gives the same eye. An open eye centred further off
+    # lies nearer a neighbouring bit's window, which means the bits are misaligned, so it fails.
+    # The end bits are left out of that search because their windows may reach into the idle line.
+    # The phase is still reported from the t_first given.
     inner = index[1:-1] if index.size >= 3 else index
     around = numpy.linspace(-0.5 * ui, 1.5 * ui, 2 * count + 1)
     values = numpy.interp(t_first + inner[:, None] * ui + around[None, :], time, volts)
@@ -66,6 +68,9 @@ def eye_opening(time, volts, bits, t_first, ui, threshold, skip_ends=False, step
         inside = margin > 0 if margin.max() > 0 else (low - high) == (low - high).max()
         first, last = _run(inside, int(numpy.argmax(numpy.where(inside, low - high, -numpy.inf))))
         shift = 0.5 * (around[first] + around[last]) - 0.5 * ui
+        if margin.max() > 0 and abs(shift) > 0.5 * ui + step:
+            span = (t_first + index[0] * ui, t_first + (index[-1] + 1) * ui)
+            raise ValueError(_misaligned(time, volts, threshold, span, t_first, ui, shift))
     ones_low, zeros_high = levels(t_first + shift)
     opening = ones_low - zeros_high
 
@@ -86,7 +91,8 @@ def eye_opening(time, volts, bits, t_first, ui, threshold, skip_ends=False, step
         before = closed[closed < centre]
         after = closed[closed > centre]
         if before.size == 0 or after.size == 0:
-            raise ValueError("the eye never closes across the UI, so no bit transition was found")
+            span = (t_first + shift + index[0] * ui, t_first + shift + (index[-1] + 1) * ui)
+            raise ValueError(_unclosed(time, volts, threshold, span, t_first, ui, step))
         left = before[-1]
         right = after[0]
         left_edge = phases[left] + (phases[left + 1] - phases[left]) \
@@ -96,6 +102,68 @@ def eye_opening(time, volts, bits, t_first, ui, threshold, skip_ends=False, step
         width = right_edge - left_edge
     return {"height": float(height), "width": float(width), "phase": float(phase + shift),
             "bits": int(used.size)}
+
+
+def differential_eye_opening(time, positive, negative, bits, t_first, ui, skip_ends=False, step=1e-12):
+    """Return the eye of positive - negative against 0 V, as eye_opening does."""
+    time, positive = waveform("positive", time, positive)
+    time, negative = waveform("negative", time, negative)
+    return eye_opening(time, positive - negative, bits, t_first, ui, 0.0, skip_ends, step)
+
+
+def _crossing_phases(time, volts, threshold, span, t_first, ui):
+    """Return the crossings within span and the first and last of their phases from t_first, as one cluster."""
+    found = crossings(time, volts, threshold, "both")
+    found = found[(found >= span[0]) & (found <= span[1])]
+    if found.size == 0:
+        return found, None, None
+
+    # phases modulo the UI, cut open at their widest gap
+    phases = numpy.sort(numpy.mod(found - t_first, ui))
+    gaps = numpy.diff(numpy.concatenate((phases, [phases[0] + ui])))
+    widest = int(numpy.argmax(gaps))
+    earliest = phases[(widest + 1) % phases.size]
+    latest = earliest + ui - gaps[widest]
+    if latest > ui:
+        earliest -= ui
+        latest -= ui
+    return found, earliest, latest
+
+
+def _misaligned(time, volts, threshold, span, t_first, ui, shift):
+    """Explain an open eye centred more than half a UI from the window at t_first."""
+    found, earliest, latest = _crossing_phases(time, volts, threshold, span, t_first, ui)
+    offset = shift
+    where = ""
+    if found.size:
+        # The offset is the crossing phase plus whole UI. The search gives only the whole UI,
+        # because an eye that runs past the end of the search range is cut short.
+        middle = 0.5 * (earliest + latest)
+        offset = middle + ui * numpy.round((shift - middle) / ui)
+        where = (f"the {found.size} threshold crossings fall from {_ps(earliest)} to "
+                 f"{_ps(latest)} ps into the bit windows from t_first, and ")
+    return (f"the bits are misaligned with the strobe reference: {where}the eye of these bits is centred about "
+            f"{_ps(offset, '+')} ps ({offset / ui:+.3f} UI) from the middle of the window at t_first, "
+            "more than half a UI")
+
+
+def _unclosed(time, volts, threshold, span, t_first, ui, step):
+    """Explain an eye that finds no closing point on one side of its centre within the UI."""
+    found, earliest, latest = _crossing_phases(time, volts, threshold, span, t_first, ui)
+    if found.size == 0:
+        return (f"the eye never closes across the UI and the waveform never crosses {threshold:.6g} V "
+                f"from {span[0]:.6g} to {span[1]:.6g} s")
+    if latest - earliest <= step:
+        return (f"the eye has zero width to measure: all {found.size} threshold crossings fall on one "
+                f"instant, {_ps(earliest)} ps into the bit windows from t_first, so the eye never "
+                "closes on the phase grid")
+    return (f"the eye never closes across the UI although the {found.size} threshold crossings spread from "
+            f"{_ps(earliest)} to {_ps(latest)} ps into the bit windows from t_first")
+
+
+def _ps(seconds, sign=""):
+    """Format seconds as picoseconds to two places, without a negative zero."""
+    return f"{round(1e12 * seconds, 2) + 0.0:{sign}.2f}"
 
 
 def _run(mask, start):

@@ -1,0 +1,779 @@
+"""Model tables of the corner at three temperatures, from the block runs and the read step bench."""
+
+import argparse
+import concurrent.futures
+import dataclasses
+import math
+import re
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy
+
+from kabdq import model
+from kabdq.blocks import driver, dqs_path, slicer_deser
+from kabdq.interface import CK, POD_LOW_SHARE, UI
+from kabdq.lane import channel_delay
+from kabdq.measure import finite_array, finite_scalar, positive_scalar, waveform, whole_number
+from kabdq.measure.sampler import crossings
+from kabdq.model import temperature_rows
+from kabdq.sources import POWER_UP
+from kabdq.spice import ROOT, Session, SimulationError, read_columns
+
+TRIM_CODES = 32
+DELAY_CODES = 128
+RING_CODES = (0, 64, 127)
+OFF_OHM = 1e9
+
+# read step bench
+STEP_DT = 10e-12
+STEP_SPAN = 16e-9
+STEP_EDGE = 80e-12
+STEP_MAX_STEP = 20e-12
+# A run from the operating point needs only two clock periods of kickback ahead of the edge's
+# arrival. Where the operating point fails (ss at -40 C did), the run starts from zero with the
+# supplies ramping, and the power-up wave needs two round trips of the line (15.4 ns) to settle.
+DRIVER_EDGE_AT = {"operating": 2e-9, "ramp": 16e-9}
+CLOCK_START = {"operating": 0.5e-9, "ramp": 1e-9}
+CLOCK_EDGE = 40e-12
+# kickback ripple, one clock period ending this far ahead of an edge's arrival at the pad
+RIPPLE_GUARD = 0.3e-9
+RIPPLE_POINTS = 1024
+RIPPLE_PASSES = 4
+
+# aperture bench
+APERTURE_AMPLITUDES = (0.1, 0.2)
+APERTURE_CLOCK = 1.0e-9
+# The flip lies about 300 ps ahead of the clock behind the slicer's input section, and up to
+# 100 ps after it without one.
+APERTURE_WINDOW = (APERTURE_CLOCK - 0.5e-9, APERTURE_CLOCK + 0.3e-9)
+APERTURE_STEPS = 10
+APERTURE_DATA_EDGE = 30e-12
+
+# The mismatch bench does not hand its sigma over yet, so the slicer's own offset sigma is
+# the design value of the input pair until it does.
+OFFSET_SIGMA_MV = 5.0
+
+STEP_STARTS = {"operating": "from its operating point",
+               "ramp": "from zero with the supplies ramping, because its operating point failed"}
+
+SCALARS = ("temp_c", "vddq_v", "zq_offset_mv", "offset_sigma_mv", "dqs_pad_ps", "dqs_insertion_ps",
+           "step_dt_ps", "rx_dcd_ps", "buf_skew_ps", "aperture_ps", "max_step_ps")
+STEP_TABLES = ("step_rise_mv", "step_fall_mv")
+NAMES = SCALARS[:2] + ("rpu_ohm", "rpd_ohm", "vref_share", "trim_offset_mv") + SCALARS[2:6] \
+    + ("dqs_delay_ps", "ring_period_ps", "step_dt_ps") + STEP_TABLES + SCALARS[7:]
+
+
+# temperature rows
+
+TEMP_LINE = re.compile(r"^\s*\.temp\b(.*)$", re.IGNORECASE)
+OPTION_TEMP = re.compile(r"^\s*\.options?\b.*\btemp\s*=", re.IGNORECASE)
+
+
+def header_at(text, celsius):
+    """The corner's model header with its one `.temp` line set to celsius; anything else is kept."""
+    celsius = finite_scalar("temperature", celsius)
+    lines = text.splitlines()
+    found = [index for index, line in enumerate(lines) if TEMP_LINE.match(line)]
+    if len(found) != 1:
+        raise ValueError(f"the header holds {len(found)} .temp lines, not exactly one")
+    if any(OPTION_TEMP.match(line) for line in lines):
+        raise ValueError("the header sets the temperature in an .option line too")
+    value = TEMP_LINE.match(lines[found[0]]).group(1).split()
+    try:
+        if len(value) != 1:
+            raise ValueError
+        float(value[0])
+    except ValueError:
+        raise ValueError(f"unreadable temperature line {lines[found[0]].strip()!r}") from None
+    lines[found[0]] = f".temp {celsius:g}"
+    return "\n".join(lines) + "\n"
+
+
+def session_at(session, celsius):
+    """A session in its own subfolder that runs the same decks at another temperature."""
+    folder = session.dir / f"temp_{celsius:g}".replace("-", "m")
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(header_at(session.header.read_text(), celsius))
+    corner = dataclasses.replace(session.corner, temp=celsius)
+    return Session(folder, corner, header, session.netlist)
+
+
+# driver, Vref and trim
+
+def driver_tables(session):
+    """Slice and Vref tables, from the driver block run of the same session where it left them."""
+    if "slice_ohm" in session.tables and "vref_v" in session.tables:
+        (pull_up, pull_down), (vref, rail) = session.tables["slice_ohm"], session.tables["vref_v"]
+    else:
+        pull_up, pull_down = driver.slice_sweep(session)
+        vref, rail = driver.vref_table(session)
+    return {
+        "rpu_ohm": [OFF_OHM] + [float(value) for value in pull_up],
+        "rpd_ohm": [OFF_OHM] + [float(value) for value in pull_down],
+        "vref_share": [float(value) / rail for value in vref],
+    }
+
+
+def trim_table(session, figures=None):
+    if figures is None:
+        figures = slicer_deser.trim_sweep(session, session.corner.vdd)
+    return [figures[f"slicer_trim_offset_{code:02d}_mv"] for code in range(TRIM_CODES)]
+
+
+# DQS path
+
+def delay_tables(path_figures, line_delays, ring_ns):
+    """Insertion, added delay per code, ring period per code and timing terms, all in ps.
+
+    path_figures holds the dqs_path block figures, line_delays the line delay in s of every
+    code (mean of both DQS edges) and ring_ns the ring periods in ns at RING_CODES.
+    """
+    line = finite_array("line delays", [line_delays[code] for code in range(DELAY_CODES)]) * 1e12
+    added = line - line[0]
+    periods = {code: 1e3 * positive_scalar(f"ring period at code {code}", ring_ns[code]) for code in RING_CODES}
+    insertion = path_figures["dqs_insertion_ps"] - path_figures["dqs_path_dcd_ps"] / 2
+    return {
+        "dqs_insertion_ps": insertion,
+        "dqs_delay_ps": [float(value) for value in added],
+        "ring_period_ps": ring_table(periods, added),
+        "rx_dcd_ps": max(path_figures["dqs_path_dcd_ps"], path_figures["dqs_line_dcd_ps"]),
+        "buf_skew_ps": path_figures["dqs_buf_skew_ps"],
+        "max_step_ps": path_figures["dqs_step_ps"],
+    }
+
+
+def ring_table(periods, added):
+    """Ring period in ps of every code from the ring runs at a few codes and the added delays in ps.
+
+    A ring period is twice the loop delay, so it follows P(0) + 2 d(c). What the ring runs find
+    beyond that is spread linearly in code between the measured codes.
+    """
+    added = finite_array("added delays", added)
+    codes = sorted(periods)
+    if len(codes) < 2 or codes[0] != 0 or codes[-1] != added.size - 1:
+        raise ValueError(f"ring periods at codes {codes} do not span codes 0 to {added.size - 1}")
+    base = positive_scalar("ring period at code 0", periods[0])
+    residual = [positive_scalar(f"ring period at code {code}", periods[code]) - base - 2 * added[code]
+                for code in codes]
+    correction = numpy.interp(numpy.arange(added.size), codes, residual)
+    return [float(value) for value in base + 2 * added + correction]
+
+
+# read step response
+
+def subckt_ports(path, name):
+    """Port names of subcircuit `name` in a SPICE file, continuation lines included."""
+    lines = Path(path).read_text().splitlines()
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == name:
+            for more in lines[index + 1:]:
+                if not more.startswith("+"):
+                    break
+                fields += more[1:].split()
+            return [field for field in fields[2:] if "=" not in field]
+    raise ValueError(f"no subcircuit {name} in {path}")
+
+
+def instance(name, cell, ports, nets):
+    """An instance line that connects every port of `cell` by name; a port left out is an error."""
+    missing = [port for port in ports if port not in nets]
+    extra = [port for port in nets if port not in ports]
+    if missing or extra:
+        raise ValueError(f"{cell}: ports {missing} have no net and nets {extra} have no port")
+    return f"{name} {' '.join(nets[port] for port in ports)} {cell}"
+
+
+def bits(code, width, high):
+    return {index: high if (code >> index) & 1 else "0" for index in range(width)}
+
+
+def read_step_deck(session, termination_code, pull_down_code, vref_code, trim_code, direction,
+                   start="operating"):
+    """A rising or falling step (direction "rise" or "fall") from the bench DRAM to both slicers,
+    from its DC level.
+
+    The deck holds what the lane has between the DRAM and the slicer gates: the channel, the pin
+    with its termination on, the Vref ladder and the slicer pair, clocked as in a read. The run
+    starts from its operating point, or with start="ramp" from zero with the supplies ramping up.
+    """
+    vdd = session.corner.vdd
+    edge_at = DRIVER_EDGE_AT[start]
+    clock_start = CLOCK_START[start]
+    stop = edge_at + STEP_SPAN
+    ramp = start == "ramp"
+
+    def supplied(level):
+        return pwl(powered(level)) if ramp else f"{level:g}"
+
+    def held(level):
+        return powered(level) if ramp else [(0.0, level)]
+    slicer_ports = subckt_ports(session.netlist, "slicer")
+    reference_ports = subckt_ports(session.netlist, "dqs_ref")
+    lines = [session.deck_prelude("read channel step response at the slicer gates"),
+             f".include {ROOT / 'circuits' / 'levels' / 'io_pin.sp'}",
+             f".include {ROOT / 'benches' / 'parts' / 'channel.sp'}",
+             f".include {ROOT / 'benches' / 'parts' / 'dram.sp'}",
+             slicer_deser.BENCH_CELLS,
+             f"vdd vdd 0 {supplied(vdd)}",
+             f"vddq vddq 0 {supplied(vdd)}"]
+
+    # The DQS channel and pin equal the DQ ones, and the strobe receiver adds about 1 ps of
+    # loading there, so the DQS pad crossing is taken on the DQ pad against the receiver's own
+    # reference. That leaves a whole DQS pin and path out of the run.
+    lines.append(instance("xreference", "dqs_ref", reference_ports, {"vref_dqs": "vref_dqs", "vdd": "vdd", "vss": "0"}))
+
+    # Slicer clocks run from the start so kickback is periodic before the edge arrives.
+    # Their edges sit half a UI after the expected data edges at the pad, as after training.
+    arrival = edge_at + channel_delay(vdd)
+    first = arrival + UI / 2 - math.ceil((arrival + UI / 2 - clock_start - UI) / (2 * UI)) * 2 * UI
+    rise_clock, fall_clock = [(0.0, 0.0)], [(0.0, 0.0), (clock_start, 0.0), (clock_start + CLOCK_EDGE, vdd)]
+    moment, high = first, True
+    while moment < stop:
+        level = vdd if high else 0.0
+        rise_clock += [(moment, vdd - level), (moment + CLOCK_EDGE, level)]
+        fall_clock += [(moment, level), (moment + CLOCK_EDGE, vdd - level)]
+        moment, high = moment + UI, not high
+    lines += [f"vclock_rise clock_rise_src 0 {pwl(rise_clock)}",
+              f"vclock_fall clock_fall_src 0 {pwl(fall_clock)}"]
+
+    pull_up = driver.code_nets(termination_code)
+    pull_down = driver.code_nets(pull_down_code)
+    vref_bits = driver.code_nets(vref_code, one="vdd")
+    trim = {f"t{index}": net for index, net in bits(trim_code, 5, "vdd").items()}
+    if direction not in ("rise", "fall"):
+        raise ValueError(f"unknown step direction {direction!r}")
+    name = direction
+    begin, end = (0.0, vdd) if direction == "rise" else (vdd, 0.0)
+    edge = held(begin) + [(edge_at - STEP_EDGE / 2, begin), (edge_at + STEP_EDGE / 2, end)]
+    lines += [
+        f"\n* {name} step",
+        f"vdrive_{name} drive_{name} 0 {pwl(edge)}",
+        f"xdram_{name} dq_dram_{name} dqs_idle_{name} vddq 0 drive_{name} 0 vdd 0 dram_model",
+        f"xchannel_{name} dq_pad_{name} dq_dram_{name} channel",
+        f"xpin_{name} 0 0 vddq {pull_up} {pull_down} dq_pad_{name} vddq 0 io_pin",
+        f"xvref_{name} {vref_bits} vref_{name} vddq 0 vref_ladder",
+        f"xclock_rise_{name} clock_rise_src clk_r_{name} vdd 0 slicer_bench_clock",
+        f"xclock_fall_{name} clock_fall_src clk_f_{name} vdd 0 slicer_bench_clock"]
+    for side in ("rise", "fall"):
+        nets = {"inp": f"dq_pad_{name}", "inn": f"vref_{name}", "clk": f"clk_{side[0]}_{name}",
+                "cal_en": "0", "outp": f"{side}_p_{name}", "outn": f"{side}_n_{name}",
+                "vdd": "vdd", "vss": "0", **trim}
+        lines += [instance(f"xslicer_{side}_{name}", "slicer", slicer_ports, nets),
+                  f"xload_{side}_{name} {side}_p_{name} {side}_n_{name} vdd 0 slicer_bench_load"]
+    lines += ["* pad to slicers and receiver, about 150 um, as in the lane",
+              f"xcw_dq_pad_{name} dq_pad_{name} 0 cparasitic c=25f",
+              f"xcw_vref_{name} vref_{name} 0 cparasitic c=25f"]
+    vectors = " ".join(step_vectors(direction))
+    lines += [".control",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              f"tran 2p {stop:.6e} 0 {STEP_MAX_STEP:.3e}",
+              f"wrdata read_step_{direction}.txt {vectors}",
+              # a failed operating point leaves no time vector, so this line is missing then
+              "let reached = time[length(time) - 1]",
+              'echo "RESULT step_stop $&reached"',
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{moment:.6e} {level:.6g}" for moment, level in points) + ")"
+
+
+def powered(level):
+    """A level that rises with the supplies, so the run starts from an operating point at zero."""
+    return [(0.0, 0.0), (POWER_UP[0], 0.0), (POWER_UP[1], level)]
+
+
+def step_vectors(direction):
+    return [f"v(xslicer_rise_{direction}.gate_p)", f"v(dq_pad_{direction})", "v(vref_dqs)"]
+
+
+def step_table(time, volts, edge_time, step, span):
+    """The waveform in mV on a grid of `step` s from edge_time for `span` s, interpolated linearly."""
+    time, volts = waveform("step response", time, volts)
+    edge_time = finite_scalar("edge time", edge_time)
+    step = positive_scalar("step", step)
+    span = positive_scalar("span", span)
+    count = int(round(span / step)) + 1
+    grid = edge_time + step * numpy.arange(count)
+    if grid[0] < time[0] or grid[-1] > time[-1] * (1 + 1e-12):
+        raise ValueError(f"the grid from {grid[0]:.6g} to {grid[-1]:.6g} s leaves the waveform's "
+                         f"{time[0]:.6g} to {time[-1]:.6g} s")
+    return 1e3 * numpy.interp(grid, time, volts)
+
+
+def check_step(name, table, rising, least_mv):
+    """A step must move at least least_mv the right way between its first and last entries."""
+    table = finite_array(name, table)
+    moved = table[-1] - table[0]
+    if (moved if rising else -moved) < least_mv:
+        raise ValueError(f"{name} moves {moved:.1f} mV, not at least {least_mv:.1f} mV "
+                         f"{'up' if rising else 'down'}")
+    return table
+
+
+def pad_delay(time, volts, level, edge_time, rising):
+    """Time in s from edge_time to the first crossing of level after it, in the step's direction."""
+    found = crossings(time, volts, level, "rise" if rising else "fall")
+    found = found[found > finite_scalar("edge time", edge_time)]
+    if found.size == 0:
+        raise ValueError(f"no {'rising' if rising else 'falling'} crossing of {level:.4g} V "
+                         f"after {edge_time:.6g} s")
+    return float(found[0] - edge_time)
+
+
+def periodic_part(time, volts, start, period, points=RIPPLE_POINTS):
+    """One period of the wave from start: (start, deviation from the mean at `points` phases, mean)."""
+    time, volts = waveform("ripple", time, volts)
+    start = finite_scalar("ripple start", start)
+    period = positive_scalar("ripple period", period)
+    if start < time[0] or start + period > time[-1]:
+        raise ValueError(f"the period from {start:.6g} s does not lie inside the wave's "
+                         f"{time[0]:.6g} to {time[-1]:.6g} s")
+    values = numpy.interp(start + period * numpy.arange(points) / points, time, volts)
+    return start, values - values.mean(), float(values.mean())
+
+
+def without_ripple(time, volts, before, after, period):
+    """The wave less the clock ripple of its first level, blended into that of its final level as
+    the step moves. before and after come from periodic_part, taken at the two levels."""
+    time, volts = waveform("step response", time, volts)
+
+    def ripple(part):
+        start, deviation = part[0], finite_array("ripple", part[1])
+        grid = period * numpy.arange(deviation.size) / deviation.size
+        return numpy.interp((time - start) % period, grid, deviation, period=period)
+
+    first, last = ripple(before), ripple(after)
+    initial = before[2]
+    final = periodic_part(time, volts, time[-1] - period, period)[2]
+    if abs(final - initial) < 3 * max(numpy.ptp(first), numpy.ptp(last), 1e-6):
+        raise ValueError(f"a step of {final - initial:.4g} V is too small against its clock ripple")
+    # how far the step has moved decides the blend, and a few passes take the ripple out of that too
+    clean = volts - first
+    for _ in range(RIPPLE_PASSES):
+        share = numpy.clip((clean - initial) / (final - initial), 0.0, 1.0)
+        clean = volts - (1 - share) * first - share * last
+    return clean
+
+
+def step_run(session, codes, direction):
+    """Waveforms of one step run, from the operating point or, when that fails, from the ramp."""
+    failures = []
+    for start in DRIVER_EDGE_AT:
+        deck = read_step_deck(session, *codes, direction, start)
+        try:
+            result = session.run(f"read_step_{direction}", deck, ["step_stop"])
+            stop = DRIVER_EDGE_AT[start] + STEP_SPAN
+            if abs(result["step_stop"] - stop) > STEP_DT:
+                raise SimulationError(f"read_step_{direction} stopped at {result['step_stop']:.6g} s, "
+                                      f"not {stop:.6g} s")
+        except SimulationError as error:
+            failures.append(f"{start}: {error}")
+            continue
+        columns = read_columns(session.dir / f"read_step_{direction}.txt", ["time"] + step_vectors(direction))
+        return {"time": columns["time"], "gate": columns[f"v(xslicer_rise_{direction}.gate_p)"],
+                "pad": columns[f"v(dq_pad_{direction})"], "reference": columns["v(vref_dqs)"],
+                "edge_at": DRIVER_EDGE_AT[start], "start": start}
+    raise SimulationError(f"read_step_{direction} failed from both starts: " + "; ".join(failures))
+
+
+def step_tables(session, termination_code, pull_down_code, vref_code, trim_code):
+    """Step tables from a rising and a falling run, side by side."""
+    codes = (termination_code, pull_down_code, vref_code, trim_code)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        running = {direction: pool.submit(step_run, session, codes, direction) for direction in ("rise", "fall")}
+        waves = {direction: future.result() for direction, future in running.items()}
+    tables = step_analysis(waves, session.corner.vdd)
+    tables["step_start"] = "ramp" if "ramp" in (waves["rise"]["start"], waves["fall"]["start"]) else "operating"
+    return tables
+
+
+def step_analysis(waves, vdd):
+    """Step tables in mV and the DQS pad delay in ps from the rising and falling runs' waveforms.
+
+    waves maps "rise" and "fall" to the run's time, gate, pad and reference arrays and its
+    edge_at. Each slicer's kickback puts a ripple at the clock period on its gate, which the
+    model would add up once for every edge in the window, so the ripple of the levels before and
+    after the step is taken out. Each level's ripple comes from the last clock period before an
+    edge arrives, in the run that idles at that level.
+    """
+    missing = [f"{name} {key}" for name in ("rise", "fall") for key in ("time", "gate", "pad", "reference", "edge_at")
+               if key not in waves.get(name, {})]
+    if missing:
+        raise ValueError(f"the step runs give no {', '.join(missing)}")
+    swing_mv = 0.25 * 1e3 * vdd * (1 - POD_LOW_SHARE)
+    delays, ripples = {}, {}
+    for name, rising in (("rise", True), ("fall", False)):
+        wave = waves[name]
+        edge_at = finite_scalar("edge time", wave["edge_at"])
+        # the reference divider settles slowly behind its decoupling, so its last value is used
+        reference = float(finite_array("reference", wave["reference"])[-1])
+        delays[name] = pad_delay(wave["time"], wave["pad"], reference, edge_at, rising)
+        quiet = edge_at + delays[name] - RIPPLE_GUARD - CK
+        ripples[name] = periodic_part(wave["time"], wave["gate"], quiet, CK)
+
+    tables = {"step_dt_ps": STEP_DT * 1e12, "dqs_pad_ps": 1e12 * (delays["rise"] + delays["fall"]) / 2}
+    for name, other, rising in (("rise", "fall", True), ("fall", "rise", False)):
+        wave = waves[name]
+        gate = without_ripple(wave["time"], wave["gate"], ripples[name], ripples[other], CK)
+        table = check_step(f"step_{name}_mv", step_table(wave["time"], gate, wave["edge_at"], STEP_DT, STEP_SPAN),
+                           rising, swing_mv)
+        tables[f"step_{name}_mv"] = [float(value) for value in table]
+        tables[f"ripple_{name}_mv"] = 1e3 * float(numpy.ptp(ripples[name][1]))
+    return tables
+
+
+# slicer aperture
+
+def aperture_deck(session, trim_code):
+    """Bisection of the data edge time against the clock at which a single slicer's decision flips.
+
+    Rising and falling data, each at every amplitude of APERTURE_AMPLITUDES either side of Vref.
+    """
+    vdd = session.corner.vdd
+    clock_at = APERTURE_CLOCK
+    trim = {f"t{index}": net for index, net in bits(trim_code, 5, "vdd").items()}
+    nets = {"inp": "pad", "inn": "vref", "clk": "clk", "cal_en": "0", "outp": "outp", "outn": "outn",
+            "vdd": "vdd", "vss": "0", **trim}
+    slicer = instance("xslicer", "slicer", subckt_ports(session.netlist, "slicer"), nets)
+    deck = session.deck_prelude("slicer aperture, data edge against clock edge")
+    deck += slicer_deser.BENCH_CELLS
+    deck += f"""
+.param amplitude=0.02 direction=1 data_at={clock_at:.5e}
+vdd vdd 0 {{vdd}}
+vclock clock_source 0 pwl(0 0 {clock_at - CLOCK_EDGE / 2:.5e} 0 {clock_at + CLOCK_EDGE / 2:.5e} {{vdd}})
+xclock clock_source clk vdd 0 slicer_bench_clock
+vref vref_source 0 {{{slicer_deser.POD_MID_SHARE}*vdd}}
+rref vref_source vref {slicer_deser.VREF_OHM}
+cref vref 0 {slicer_deser.VREF_FARAD}
+vdiff pad_source vref_source pwl(0 {{-direction*amplitude}} {{data_at-{APERTURE_DATA_EDGE / 2:.4e}}} {{-direction*amplitude}} {{data_at+{APERTURE_DATA_EDGE / 2:.4e}}} {{direction*amplitude}})
+rpad pad_source pad 50
+{slicer}
+xload outp outn vdd 0 slicer_bench_load
+"""
+    control = [".control", "let case = 0"]
+    for amplitude in APERTURE_AMPLITUDES:
+        for direction in (1, -1):
+            control += [
+                f"alterparam amplitude = {amplitude}",
+                f"alterparam direction = {direction}",
+                f"let low = {APERTURE_WINDOW[0]:.5e}",
+                f"let high = {APERTURE_WINDOW[1]:.5e}",
+                "let step = 0",
+                f"while step lt {APERTURE_STEPS}",
+                "let middle = (low + high) / 2",
+                "alterparam data_at = $&middle",
+                "reset",
+                f"tran 5p {clock_at + 0.45e-9:.5e}",
+                "let last = length(v(outp)) - 1",
+                "let split = v(outp)[last] - v(outn)[last]",
+                # an edge early enough is seen, so the decision follows the final level
+                f"let seen = {direction} * split gt 0",
+                "if seen",
+                "let low = middle",
+                "else",
+                "let high = middle",
+                "end",
+                "destroy all",
+                "let step = step + 1",
+                "end",
+                "let flip = (low + high) / 2",
+                'echo "RESULT flip_$&case $&flip"',
+                "let case = case + 1"]
+    control += [".endc", ".end"]
+    return deck + "\n".join(control) + "\n"
+
+
+def aperture_ps(flips, window):
+    """Largest spread in ps of the flip times over amplitude, for rising and for falling data.
+
+    flips maps (amplitude, direction) to a flip time in s. The difference between rising and
+    falling data lies in the step responses already, so only the shift with amplitude counts.
+    A flip at a window edge means the search never bracketed it.
+    """
+    window = (finite_scalar("window start", window[0]), finite_scalar("window end", window[1]))
+    resolution = (window[1] - window[0]) / 2 ** APERTURE_STEPS
+    spreads = []
+    for direction in (1, -1):
+        times = finite_array("flip times", [value for (_, sign), value in sorted(flips.items()) if sign == direction])
+        if times.size < 2:
+            raise ValueError(f"{times.size} flip times for {'rising' if direction > 0 else 'falling'} data, "
+                             "at least two wanted")
+        pinned = numpy.flatnonzero((times - window[0] < resolution) | (window[1] - times < resolution))
+        if pinned.size:
+            raise ValueError(f"flip time {times[pinned[0]]:.6g} s lies at the edge of the search window")
+        spreads.append(times.max() - times.min())
+    return 1e12 * float(max(spreads))
+
+
+def aperture(session, trim_code):
+    cases = [(amplitude, direction) for amplitude in APERTURE_AMPLITUDES for direction in (1, -1)]
+    names = [f"flip_{index}" for index in range(len(cases))]
+    result = session.run("slicer_aperture", aperture_deck(session, trim_code), names)
+    return aperture_ps({case: result[name] for case, name in zip(cases, names)}, APERTURE_WINDOW)
+
+
+# far temperatures
+
+def dqs_far_tables(session, corner):
+    """DQS tables at a temperature away from the corner's, from direct runs of codes 0 and 127.
+
+    The full sweep and ring runs cost several CPU minutes a temperature, so here the corner's
+    added delays are scaled by the ratio of the code-127 delays, and each ring period by the
+    ratio of the line delays at its code. Insertion and the timing terms come from the direct runs.
+    """
+    last = DELAY_CODES - 1
+    data, slots = dqs_path.run_sweep(session, [0, last], "dqs_ends")
+    measured = dqs_path.slot_delays(data, slots, session.corner.vdd)
+
+    def mean(code, key):
+        return 0.5e12 * (measured[code][True][key] + measured[code][False][key])
+
+    def split(code, key):
+        return 1e12 * abs(measured[code][True][key] - measured[code][False][key])
+
+    ratio = (mean(last, "total") - mean(0, "total")) / positive_scalar("corner delay at code 127",
+                                                                      corner["dqs_delay_ps"][last])
+    added = [value * ratio for value in corner["dqs_delay_ps"]]
+    line = [mean(0, "total") + value for value in added]
+    ring = [period * here / there for period, here, there in zip(corner["ring_period_ps"], line, corner["line_ps"])]
+    return {
+        "dqs_insertion_ps": mean(0, "pad"),
+        "dqs_delay_ps": added,
+        "ring_period_ps": ring,
+        "line_ps": line,
+        "rx_dcd_ps": max(split(0, "pad"), split(last, "total")),
+        "buf_skew_ps": max(split(0, "buf"), split(last, "buf")),
+        "max_step_ps": corner["max_step_ps"] * ratio,
+    }
+
+
+def corner_dqs_tables(session, figures):
+    """DQS tables at the corner's temperature from the dqs_path block run of the same session.
+
+    That run leaves its line delays in session.tables["dqs_line_ps"]; without them the sweep and
+    ring runs are repeated here.
+    """
+    line = session.tables.get("dqs_line_ps")
+    keys = ("dqs_insertion_ps", "dqs_path_dcd_ps", "dqs_line_dcd_ps", "dqs_buf_skew_ps", "dqs_step_ps")
+    if line is None or any(f"ring_period_code{code}_ns" not in figures for code in RING_CODES):
+        path_figures, mean = dqs_path.sweep_figures(session)
+        ring = dqs_path.ring_figures(session, mean)
+        line = {code: value * 1e12 for code, value in mean.items()}
+    else:
+        path_figures, ring = figures, figures
+    missing = [key for key in keys if key not in path_figures]
+    if missing:
+        raise ValueError(f"dqs_path figures {missing} are missing")
+    ring_ns = {code: ring[f"ring_period_code{code}_ns"] for code in RING_CODES}
+    tables = delay_tables(path_figures, {code: line[code] * 1e-12 for code in range(DELAY_CODES)}, ring_ns)
+    tables["line_ps"] = [line[code] for code in range(DELAY_CODES)]
+    return tables
+
+
+# whole file
+
+def trim_rule(figures):
+    """The trim code whose offset at zero mismatch lies nearest zero, the lower code on a tie."""
+    offsets = trim_table(None, figures)
+    return min(range(TRIM_CODES), key=lambda code: (abs(offsets[code]), code))
+
+
+def step_codes(figures, termination_code=None):
+    """Codes of the step bench: termination and pull-down by the driver rule unless given, Vref by
+    its rule and the slicer trim nearest zero offset."""
+    codes = {
+        "termination": figures["drv_pu_code_rule"] if termination_code is None else termination_code,
+        "pull_down": figures["drv_pd_code_rule"],
+        "vref": figures["vref_code_rule"],
+        "trim": trim_rule(figures),
+    }
+    return {name: whole_number(name, int(round(value))) for name, value in codes.items()}
+
+
+def measure(session, figures, termination_code=None):
+    """Every table of the model file at the three temperatures, as {name: [row, row, row]}.
+
+    figures are those of the driver, slicer_deser and dqs_path block runs of this session.
+    """
+    try:
+        return measure_rows(session, figures, termination_code)
+    except ValueError as error:
+        raise SimulationError(f"tables: {error}") from error
+
+
+def measure_rows(session, figures, termination_code):
+    codes = step_codes(figures, termination_code)
+    temperatures = temperature_rows(session.corner.temp)
+    corner = corner_dqs_tables(session, figures)
+
+    # The read channel, the slicer trim and the aperture are measured at the corner's temperature
+    # only and stand in every row, because the step run alone costs more than a far row. The far
+    # rows keep what moves most with temperature: driver, Vref and the DQS path ends.
+    def corner_step():
+        return step_tables(session, codes["termination"], codes["pull_down"], codes["vref"], codes["trim"])
+
+    def corner_rest():
+        row = driver_tables(session)
+        row["aperture_ps"] = aperture(session, codes["trim"])
+        return row
+
+    def far_row(celsius):
+        here = session_at(session, celsius)
+        row = driver_tables(here)
+        row.update(dqs_far_tables(here, corner))
+        return row
+
+    jobs = {"corner step": corner_step, "corner driver and aperture": corner_rest}
+    for celsius in temperatures:
+        if celsius != session.corner.temp:
+            jobs[f"row at {celsius:g} C"] = lambda celsius=celsius: far_row(celsius)
+
+    def timed(name):
+        started = time.time()
+        found = jobs[name]()
+        print(f"# tables, {name}: {time.time() - started:.1f} s", file=sys.stderr)
+        return found
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        running = {name: pool.submit(timed, name) for name in jobs}
+        done = {name: future.result() for name, future in running.items()}
+
+    shared = dict(done["corner step"])
+    session.tables["step_start"] = shared.pop("step_start")
+    shared["trim_offset_mv"] = trim_table(session, figures)
+    shared["aperture_ps"] = done["corner driver and aperture"].pop("aperture_ps")
+    rows = {}
+    for celsius in temperatures:
+        if celsius == session.corner.temp:
+            row = {**done["corner driver and aperture"], **corner}
+        else:
+            row = done[f"row at {celsius:g} C"]
+        row.update(shared)
+        row["temp_c"] = celsius
+        row["vddq_v"] = session.corner.vdd
+        row["zq_offset_mv"] = 0.0
+        row["offset_sigma_mv"] = OFFSET_SIGMA_MV
+        rows[celsius] = row
+
+    tables = {}
+    for name in NAMES:
+        tables[name] = [list(rows[celsius][name]) if isinstance(rows[celsius][name], list)
+                        else [float(rows[celsius][name])] for celsius in temperatures]
+    return tables
+
+
+def comments(session, codes, generator="python3 -m kabdq.bench blocks"):
+    corner = session.corner
+    return [
+        f"Model tables of corner {corner.name} ({corner.process}, {corner.vdd:g} V), schematic with "
+        f"estimated wire loads, run folder {session.dir.name}",
+        f"Generator: {generator} --corner {corner.name}",
+        f"Step responses: termination code {codes['termination']}, pull-down code {codes['pull_down']}, "
+        f"Vref code {codes['vref']}, trim code {codes['trim']}, both slicers clocked half a UI after the data.",
+        "The slicers' kickback ripple at the clock period is taken out of the step responses. "
+        "dqs_pad_ps is taken on the DQ pad against the strobe receiver's reference.",
+        f"The step run started {STEP_STARTS.get(session.tables.get('step_start'), 'from an unknown state')}.",
+        "step_rise_mv, step_fall_mv, dqs_pad_ps and trim_offset_mv are measured at the corner's "
+        "temperature only and repeated in every row. The far rows differ in the driver, Vref and "
+        "DQS path tables, which move most with temperature.",
+        "ring_period_ps is P(0) + 2 dqs_delay_ps, corrected by what the ring runs at codes 0, 64 and 127 "
+        "find beyond that, spread linearly in code between them.",
+        "Away from the corner's temperature, dqs_delay_ps is the corner's table scaled by the ratio of "
+        "the directly simulated code-127 delays, ring_period_ps the corner's scaled by the line delay "
+        "of each code, and max_step_ps by the code-127 ratio. Insertion and rx_dcd_ps come from direct "
+        "runs of codes 0 and 127 at each temperature.",
+        "rx_dcd_ps is the larger of the pad-to-clock distortion at code 0 and the line's at any code.",
+        "aperture_ps is how far the data time at which one slicer's decision flips moves between steps "
+        f"of {' and '.join(f'{1e3 * value:g}' for value in APERTURE_AMPLITUDES)} mV either side of Vref, "
+        "the larger of rising and falling data, measured from the slicer input at the corner's "
+        "temperature and used in every row.",
+        "zq_offset_mv is 0 because the ZQ comparator offset is not measured here.",
+        f"offset_sigma_mv is {OFFSET_SIGMA_MV:g}, the input pair's design value, until the mismatch bench gives it.",
+    ]
+
+
+def write(path, tables, comment_lines):
+    model.write_tables(path, tables, comment_lines)
+
+
+def write_file(session, figures, termination_code=None, generator="python3 -m kabdq.bench blocks"):
+    """Measure every table and write tables.txt in the run folder, returning its path."""
+    found = measure(session, figures, termination_code)
+    path = session.dir / "tables.txt"
+    write(path, found, comments(session, step_codes(figures, termination_code), generator))
+    return path
+
+
+# development runs outside signoff
+
+def block_figures(session):
+    """The driver, slicer and DQS path block runs the tables need, side by side, with the line
+    delays kept."""
+    kept = {}
+
+    def path():
+        try:
+            found, mean = dqs_path.sweep_figures(session)
+            found.update(dqs_path.ring_figures(session, mean))
+        except ValueError as error:
+            raise SimulationError(f"dqs_path: {error}") from error
+        kept["mean"] = mean
+        return found
+
+    def timed(name, entry):
+        started = time.time()
+        found = entry(session) if name != "dqs_path" else entry()
+        print(f"# {name}: {time.time() - started:.1f} s", file=sys.stderr)
+        return found
+
+    entries = {"driver": driver.run, "slicer_deser": slicer_deser.run, "dqs_path": path}
+    figures = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(entries)) as pool:
+        running = [pool.submit(timed, name, entry) for name, entry in entries.items()]
+        for future in running:
+            figures.update(future.result())
+    session.tables["dqs_line_ps"] = {code: value * 1e12 for code, value in kept["mean"].items()}
+    return figures
+
+
+def children_cpu():
+    """CPU seconds of every simulator this process has waited for."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="model tables of one corner outside signoff")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--dir", default=None)
+    parser.add_argument("--termination-code", type=int, default=None)
+    args = parser.parse_args(argv)
+
+    session = Session.from_environment(args.dir, args.corner)
+    started = time.time()
+    try:
+        figures = block_figures(session)
+        blocks_cpu, blocks_wall = children_cpu(), time.time() - started
+        path = write_file(session, figures, args.termination_code, "python3 -m kabdq.blocks.tables")
+    except SimulationError as error:
+        print(f"simulation failed: {error}", file=sys.stderr)
+        return 1
+    print(f"tables = {path}")
+    print(f"blocks_cpu_s = {blocks_cpu:.1f}")
+    print(f"blocks_wall_s = {blocks_wall:.1f}")
+    print(f"tables_cpu_s = {children_cpu() - blocks_cpu:.1f}")
+    print(f"tables_wall_s = {time.time() - started - blocks_wall:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

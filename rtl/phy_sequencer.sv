@@ -1,0 +1,1176 @@
+`timescale 1ps/1fs
+
+// One training pass on the word clock runs ZQ pull-up and pull-down, slicer offsets through
+// ring mode, ring measurement, read gate and eye centring, then commits what converged. Every
+// step counts its decisions and ends converged or timed out, and a step that times out leaves
+// the committed value in place (the trims keep the codes their search ended on). During a
+// pass the block ports carry the trial codes held here, and the commit waits until the
+// read-back matches them.
+module phy_sequencer #(
+  parameter int DQ_BITS = 8
+) (
+  input  logic clk,
+  input  logic rst_n,
+  input  logic bin,
+  input  logic signed [7:0] temp_c,
+  input  logic [10:0] vdd_mv,
+
+  input  logic pass_start,
+  input  logic pass_abort,
+  output logic pass_done,
+  output logic busy,
+  output logic committing,
+
+  // committed set of the bin in force
+  input  logic [phy_pkg::VALUES-1:0] set_trained,
+  input  logic [5:0] set_pu,
+  input  logic [5:0] set_pd,
+  input  logic [5:0] set_vref,
+  input  logic [6:0] set_delay,
+  input  logic [5*DQ_BITS-1:0] set_trim_rise,
+  input  logic [5*DQ_BITS-1:0] set_trim_fall,
+  input  logic [15:0] set_step_q8,
+  input  logic [15:0] set_code0_ps,
+  input  logic [15:0] set_flight_ps,
+  input  logic [15:0] set_sample_ps,
+  input  logic [2:0] set_sample_k,
+
+  // codes on the block ports during a pass
+  output logic [5:0] drive_pu,
+  output logic [5:0] drive_pd,
+  output logic [5:0] drive_vref,
+  output logic [6:0] drive_delay,
+  output logic [5*DQ_BITS-1:0] drive_trim_rise,
+  output logic [5*DQ_BITS-1:0] drive_trim_fall,
+  output logic zq_en,
+  output logic zq_phase,
+  output logic zq_swap,
+  output logic zq_clk,
+  output logic cal_en,
+  output logic ring_en,
+  output logic ptr_rst,
+
+  input  logic zq_cmp,
+  input  logic [DQ_BITS-1:0] sr_rise,
+  input  logic [DQ_BITS-1:0] sr_fall,
+  input  logic [15:0] ring_count,
+  input  logic readback_match,
+
+  // training reads
+  output logic read_start,
+  output logic [3:0] read_arm_rise,
+  output logic [4:0] read_arm_fall,
+  output logic [4:0] read_first_edge,
+  input  logic read_busy,
+  input  logic read_done,
+  input  logic [64*DQ_BITS-1:0] burst,
+
+  // results and commit
+  output logic [5:0] result_pu,
+  output logic [5:0] result_pd,
+  output logic [5:0] result_vref,
+  output logic [6:0] result_delay,
+  output logic [5*DQ_BITS-1:0] result_trim_rise,
+  output logic [5*DQ_BITS-1:0] result_trim_fall,
+  output logic [15:0] result_step_q8,
+  output logic [15:0] result_code0_ps,
+  output logic [15:0] result_flight_ps,
+  output logic [15:0] result_sample_ps,
+  output logic [2:0] result_sample_k,
+  output logic commit,
+  output logic [phy_pkg::VALUES-1:0] commit_mask,
+  output logic [2:0] commit_temp_band,
+  output logic [1:0] commit_supply_band,
+  input  logic convert_done,
+
+  output logic [phy_pkg::VALUES-1:0] value_started,
+  output logic [phy_pkg::VALUES-1:0] value_converged,
+  output logic [phy_pkg::VALUES-1:0] value_timeout,
+  output logic search_start,
+  output logic [3:0] read_tail
+);
+
+  import phy_pkg::*;
+
+  // Decision limits. A ZQ search steps one code a decision, so 63 steps from the far end
+  // plus room for a dithering comparator; a trim search likewise over 31 codes. The eye takes
+  // two delay sweeps of 128 codes and one Vref sweep of 64.
+  localparam int ZQ_LIMIT = 80;
+  localparam int TRIM_LIMIT = 48;
+  localparam int RING_LIMIT = 4;
+  localparam int GATE_LIMIT = 16;
+  localparam int EYE_LIMIT = 448;
+  localparam int READBACK_LIMIT = 16;
+
+  // Waits in word clocks. Two words with ring_en low exceed the line's delay at code 127
+  // (about 5 ns at ss), so the loop restarts with one edge in it. Sixteen words give the
+  // Vref ladder its 100 ns in the full bin.
+  localparam int RING_REST = 2;
+  localparam int RING_WARM = 8;
+  localparam int RING_WINDOW = 1024;
+  localparam int RING_MIN_COUNT = 16;
+  localparam int TRIM_SETTLE = 4;
+  localparam int VREF_SETTLE = 16;
+  localparam int ZQ_SETTLE = 2;
+  localparam int PTR_RESET_WORDS = 2;
+
+  // Ring mode for offset trimming runs at code 64, which clocks the slicers slowly enough at
+  // ss; the ring measurement takes codes 0 and 64, so ps per code is a shift.
+  localparam logic [6:0] RING_CODE = 7'd64;
+  localparam logic [5:0] VREF_START = 6'd29;
+  localparam logic [5:0] ZQ_START = 6'd32;
+  localparam logic [4:0] TRIM_START = 5'd16;
+
+  typedef enum logic [5:0] {
+    S_IDLE,
+    S_ZQ_BEGIN, S_ZQ_CODE, S_ZQ_SETTLE, S_ZQ_CLOCK, S_ZQ_WAIT, S_ZQ_DECIDE, S_ZQ_END,
+    S_TRIM_BEGIN, S_TRIM_CODE_WAIT, S_TRIM_RING, S_TRIM_SET, S_TRIM_SETTLE, S_TRIM_DECIDE, S_TRIM_END,
+    S_RING_STOP, S_RING_CODE, S_RING_REST, S_RING_WARM, S_RING_WINDOW, S_RING_DIVIDE, S_RING_END,
+    S_PTR_RESET,
+    S_GATE_BEGIN, S_GATE_READ, S_GATE_WAIT, S_GATE_JUDGE,
+    S_EYE_BEGIN, S_EYE_SET, S_EYE_SETTLE, S_EYE_READ, S_EYE_WAIT, S_EYE_JUDGE, S_EYE_CHOOSE,
+    S_EYE_GAP, S_EYE_CONVERT, S_EYE_PLACE, S_EYE_END,
+    S_COMMIT_WAIT, S_COMMIT, S_CONVERT_WAIT,
+    S_ABORT
+  } state_t;
+
+  state_t state;
+  state_t after_pointer_reset;
+  logic [10:0] wait_count;
+  logic [8:0] decisions;
+  logic [4:0] readback_wait;
+  logic [phy_pkg::VALUES-1:0] commit_values;
+
+  logic [15:0] word_ps;
+  assign word_ps = bin ? 16'(WORD_PS_HALF) : 16'(WORD_PS_FULL);
+
+  // ZQ search state
+  logic [1:0] zq_search;
+  logic [5:0] zq_code;
+  logic [5:0] zq_prev_code;
+  logic zq_prev_above;
+  logic zq_have_prev;
+  logic [7:0] zq_trip_straight;
+  logic zq_failed;
+  logic zq_above;
+  logic [5:0] zq_next;
+  logic zq_flip;
+  logic [7:0] zq_trip;
+  logic [5:0] zq_mean_code;
+
+  assign zq_above = zq_cmp;
+
+  // converged on a flip between two adjacent codes; the trip in half codes lies between them
+  assign zq_flip = zq_have_prev && zq_prev_above != zq_above
+                   && (zq_prev_code == zq_code + 6'd1 || zq_code == zq_prev_code + 6'd1);
+  assign zq_trip = {1'b0, (zq_code < zq_prev_code) ? zq_code : zq_prev_code, 1'b1};
+  assign zq_mean_code = 6'((9'(zq_trip_straight) + 9'(zq_trip) + 9'd2) >> 2);
+
+  // A higher pull-up code raises the node, a higher pull-down code lowers it
+  always_comb begin
+    if (zq_above ^ zq_search[1]) zq_next = (zq_code > 6'd1) ? zq_code - 6'd1 : zq_code;
+    else zq_next = (zq_code < 6'd63) ? zq_code + 6'd1 : zq_code;
+  end
+
+  // trim search state, the rise slicers first and then the fall slicers
+  localparam int SLICERS = 2 * DQ_BITS;
+  logic [5*SLICERS-1:0] trim_code;
+  logic [SLICERS-1:0] trim_prev_decision;
+  logic [SLICERS-1:0] trim_done;
+  logic trim_have_prev;
+  logic [SLICERS-1:0] decision_first;
+  logic [SLICERS-1:0] decision_second;
+  logic [SLICERS-1:0] decision_held;
+  logic [1:0] decision_agree;
+  logic trim_keep;
+
+  // slicer decisions cross from the SR latches through two flops
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      decision_first <= '0;
+      decision_second <= '0;
+    end else begin
+      decision_first <= {sr_fall, sr_rise};
+      decision_second <= decision_first;
+    end
+  end
+
+  // ring measurement
+  logic ring_second;
+  logic [15:0] ring_start_count;
+  logic [15:0] ring_edges;
+  logic [31:0] period_code0;
+  logic divide_start;
+  logic [31:0] divide_dividend;
+  logic [31:0] divide_divisor;
+  logic [31:0] divide_quotient;
+  logic [31:0] divide_remainder;
+  logic divide_done;
+
+  // Quotient rounded to nearest, shared by the ring period and the eye placement. It is
+  // registered, so a result is used one clock after the divider's done.
+  logic [31:0] quotient_rounded;
+  logic divide_finished;
+
+  assign ring_edges = ring_count - ring_start_count;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      quotient_rounded <= '0;
+      divide_finished <= 1'b0;
+    end else begin
+      quotient_rounded <= divide_quotient + 32'({divide_remainder, 1'b0} >= {1'b0, divide_divisor});
+      divide_finished <= divide_done;
+    end
+  end
+
+  udiv #(.WIDTH(32)) divider (
+    .clk(clk),
+    .rst_n(rst_n),
+    .start(divide_start),
+    .dividend(divide_dividend),
+    .divisor(divide_divisor),
+    .quotient(divide_quotient),
+    .remainder(divide_remainder),
+    .done(divide_done)
+  );
+
+  // read judgement
+  logic [DQ_BITS-1:0] bit_errors;
+  logic [64*DQ_BITS-1:0] last_burst;
+  logic fresh;
+  logic read_pass;
+
+  prbs7_burst_check #(.DQ_BITS(DQ_BITS)) burst_check (
+    .burst(burst),
+    .bit_errors(bit_errors),
+    .tail(read_tail)
+  );
+
+  assign fresh = burst != last_burst;
+  assign read_pass = fresh && (bit_errors == '0);
+
+  // gate sweep
+  logic [3:0] gate_arm;
+  logic [3:0] gate_good;
+  logic gate_any;
+
+  // the gate sweep reads late and holds arm long, the eye reads on the trained flight
+  logic [5:0] latency;
+  logic [3:0] arm_rise;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      latency <= '0;
+      arm_rise <= '0;
+    end else begin
+      latency <= latency_ck(result_flight_ps, bin);
+      arm_rise <= arm_word(result_flight_ps, bin);
+    end
+  end
+
+  always_comb begin
+    if (state == S_GATE_READ || state == S_GATE_WAIT) begin
+      read_arm_rise = gate_arm;
+      read_arm_fall = 5'(gate_arm) + 5'd14;
+      read_first_edge = 5'(gate_arm) + 5'd12;
+    end else begin
+      read_arm_rise = arm_rise;
+      read_arm_fall = arm_fall_word(latency);
+      read_first_edge = first_word_edge(latency);
+    end
+  end
+
+  // eye search, sweeps 0 and 2 over delay and sweep 1 over Vref
+  logic [1:0] eye_sweep;
+  logic [1:0] eye_phase;
+  logic [6:0] eye_code;
+  logic [6:0] right_first;
+  logic [6:0] left_next;
+  logic [6:0] right_next;
+  logic [5:0] vref_low;
+  logic [5:0] vref_high;
+  logic eye_failed;
+  logic eye_placed;
+  logic [1:0] sample_wait;
+  logic [10:0] placed_half;
+  logic [6:0] left_first;
+  logic next_closed;
+  logic [6:0] sample_code;
+  logic [23:0] sample_product;
+  logic [15:0] sample_ps;
+  logic [18:0] sample_eps;
+  logic [2:0] sample_k;
+
+  // Vref in the middle of the passing codes. When code 0 passes, the eye's lower edge lies
+  // below the ladder's floor and that middle sits high, so Vref goes no higher than the POD
+  // midpoint, code 29 (73 % of VDDQ).
+  logic [5:0] vref_middle;
+  logic [5:0] vref_centre;
+  assign vref_middle = 6'((7'(vref_low) + 7'(vref_high) + 7'd1) >> 1);
+  assign vref_centre = (vref_low == 6'd0 && vref_middle > VREF_START) ? VREF_START : vref_middle;
+
+  // A read can pass by luck in the crossing, where the one burst lacks the patterns that would
+  // fail it. A real read eye is far wider than a quarter UI and far taller than four Vref codes,
+  // so a shorter passing run is taken for such a read and the sweep goes on.
+  localparam int VREF_MIN_RUN = 4;
+  logic [23:0] first_width_q8;
+  logic [23:0] next_width_q8;
+  logic [23:0] quarter_ui_q8;
+  logic [6:0] first_span;
+  logic [6:0] next_span;
+  logic first_narrow;
+  logic next_narrow;
+  logic vref_run_short;
+  assign quarter_ui_q8 = bin ? 24'd100000 : 24'd50000;
+  assign first_span = right_first - left_first;
+  assign next_span = right_next - left_next;
+  assign first_width_q8 = (24'(first_span) + 24'd1) * 24'(result_step_q8);
+  assign next_width_q8 = (24'(next_span) + 24'd1) * 24'(result_step_q8);
+  assign first_narrow = result_step_q8 != 16'd0 && first_width_q8 < quarter_ui_q8;
+  assign next_narrow = result_step_q8 != 16'd0 && next_width_q8 < quarter_ui_q8;
+  assign vref_run_short = 7'(vref_high) - 7'(vref_low) + 7'd1 < 7'(VREF_MIN_RUN);
+
+  // right edge of the first eye less half the next eye's width, in half codes (negative before
+  // code 0)
+  logic [10:0] late_first;
+  assign late_first = 11'({right_first, 1'b0}) - 11'(right_next - left_next);
+
+  // sample point in half codes, rounded to the nearer code
+  assign sample_code = placed_half[10] ? 7'd0 : 7'((placed_half + 11'd1) >> 1);
+
+  // A point before code 0 is driven as code 0, and the stored sample point keeps the eye
+  // centre, so a conversion to the other bin starts from the centre and not from code 0.
+  logic [10:0] placed_lead;
+  logic [26:0] lead_product;
+  logic [15:0] lead_ps;
+  assign placed_lead = placed_half[10] ? 11'(-placed_half) : '0;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      lead_product <= '0;
+      lead_ps <= '0;
+    end else begin
+      lead_product <= 27'(placed_lead) * 27'(result_step_q8);
+      lead_ps <= 16'(lead_product >> 9);
+    end
+  end
+  assign sample_eps = {sample_ps, 3'b000};
+
+  // The sample point in ps takes two registered steps, so the eye step waits for it.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      sample_product <= '0;
+      sample_ps <= '0;
+    end else begin
+      sample_product <= 24'(result_delay) * 24'(result_step_q8) + 24'd128;
+      sample_ps <= result_code0_ps + 16'(sample_product >> 8);
+    end
+  end
+
+  always_comb begin
+    sample_k = 3'd0;
+    for (int m = 1; m < 8; m++) begin
+      if (bin ? sample_eps >= 19'(m * 2 * UI_EPS_FULL) : sample_eps >= 19'(m * UI_EPS_FULL)) sample_k = 3'(m);
+    end
+  end
+
+  // main sequence
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state <= S_IDLE;
+      after_pointer_reset <= S_IDLE;
+      wait_count <= '0;
+      decisions <= '0;
+      readback_wait <= '0;
+      commit_values <= '0;
+      pass_done <= 1'b0;
+      drive_pu <= '0;
+      drive_pd <= '0;
+      drive_vref <= VREF_START;
+      drive_delay <= '0;
+      drive_trim_rise <= {DQ_BITS{TRIM_START}};
+      drive_trim_fall <= {DQ_BITS{TRIM_START}};
+      zq_en <= 1'b0;
+      zq_phase <= 1'b0;
+      zq_swap <= 1'b0;
+      zq_clk <= 1'b0;
+      cal_en <= 1'b0;
+      ring_en <= 1'b0;
+      ptr_rst <= 1'b0;
+      read_start <= 1'b0;
+      result_pu <= '0;
+      result_pd <= '0;
+      result_vref <= VREF_START;
+      result_delay <= '0;
+      result_trim_rise <= {DQ_BITS{TRIM_START}};
+      result_trim_fall <= {DQ_BITS{TRIM_START}};
+      result_step_q8 <= '0;
+      result_code0_ps <= '0;
+      result_flight_ps <= '0;
+      result_sample_ps <= '0;
+      result_sample_k <= '0;
+      commit <= 1'b0;
+      commit_mask <= '0;
+      commit_temp_band <= '0;
+      commit_supply_band <= '0;
+      value_started <= '0;
+      value_converged <= '0;
+      value_timeout <= '0;
+      search_start <= 1'b0;
+      zq_search <= '0;
+      zq_code <= '0;
+      zq_prev_code <= '0;
+      zq_prev_above <= 1'b0;
+      zq_have_prev <= 1'b0;
+      zq_trip_straight <= '0;
+      zq_failed <= 1'b0;
+      trim_code <= '0;
+      trim_prev_decision <= '0;
+      trim_done <= '0;
+      trim_have_prev <= 1'b0;
+      decision_held <= '0;
+      decision_agree <= '0;
+      trim_keep <= 1'b0;
+      ring_second <= 1'b0;
+      ring_start_count <= '0;
+      period_code0 <= '0;
+      divide_start <= 1'b0;
+      divide_dividend <= '0;
+      divide_divisor <= '0;
+      last_burst <= '0;
+      gate_arm <= '0;
+      gate_good <= '0;
+      gate_any <= 1'b0;
+      eye_sweep <= '0;
+      eye_phase <= '0;
+      eye_code <= '0;
+      right_first <= '0;
+      left_first <= '0;
+      next_closed <= 1'b0;
+      placed_half <= '0;
+      left_next <= '0;
+      right_next <= '0;
+      vref_low <= '0;
+      vref_high <= '0;
+      eye_failed <= 1'b0;
+      eye_placed <= 1'b0;
+      sample_wait <= '0;
+    end else begin
+      pass_done <= 1'b0;
+      commit <= 1'b0;
+      read_start <= 1'b0;
+      divide_start <= 1'b0;
+      value_started <= '0;
+      value_converged <= '0;
+      value_timeout <= '0;
+      search_start <= 1'b0;
+
+      if (pass_abort && state != S_IDLE) begin
+        zq_en <= 1'b0;
+        zq_clk <= 1'b0;
+        cal_en <= 1'b0;
+        ring_en <= 1'b0;
+        wait_count <= '0;
+        state <= S_ABORT;
+      end else begin
+        case (state)
+
+          S_IDLE: begin
+            if (pass_start) begin
+              // the pass starts from the committed set and tags its results with the bands
+              // read now
+              result_pu <= set_pu;
+              result_pd <= set_pd;
+              result_vref <= set_trained[V_EYE] ? set_vref : VREF_START;
+              result_delay <= set_delay;
+              result_trim_rise <= set_trim_rise;
+              result_trim_fall <= set_trim_fall;
+              result_step_q8 <= set_step_q8;
+              result_code0_ps <= set_code0_ps;
+              result_flight_ps <= set_flight_ps;
+              result_sample_ps <= set_sample_ps;
+              result_sample_k <= set_sample_k;
+              drive_pu <= set_pu;
+              drive_pd <= set_pd;
+              drive_vref <= set_trained[V_EYE] ? set_vref : VREF_START;
+              drive_delay <= set_delay;
+              drive_trim_rise <= set_trim_rise;
+              drive_trim_fall <= set_trim_fall;
+              commit_temp_band <= temp_band(temp_c);
+              commit_supply_band <= supply_band(vdd_mv);
+              commit_values <= '0;
+              zq_search <= 2'd0;
+              state <= S_ZQ_BEGIN;
+            end
+          end
+
+          // ZQ searches 0 and 1 are the pull-up straight and swapped, 2 and 3 the pull-down
+          S_ZQ_BEGIN: begin
+            zq_en <= 1'b1;
+            zq_phase <= zq_search[1];
+            zq_swap <= zq_search[0];
+            zq_have_prev <= 1'b0;
+            decisions <= '0;
+            if (!zq_search[0]) begin
+              value_started[zq_search[1] ? V_ZQ_PD : V_ZQ_PU] <= 1'b1;
+              search_start <= 1'b1;
+              zq_failed <= 1'b0;
+              if (zq_search[1]) zq_code <= set_trained[V_ZQ_PD] ? set_pd : ZQ_START;
+              else zq_code <= set_trained[V_ZQ_PU] ? set_pu : ZQ_START;
+            end
+            state <= S_ZQ_CODE;
+            readback_wait <= '0;
+          end
+
+          S_ZQ_CODE: begin
+            if (zq_search[1]) drive_pd <= zq_code;
+            else drive_pu <= zq_code;
+            if (readback_match && (zq_search[1] ? drive_pd : drive_pu) == zq_code) begin
+              wait_count <= 11'(ZQ_SETTLE);
+              state <= S_ZQ_SETTLE;
+            end else if (readback_wait == 5'(READBACK_LIMIT)) begin
+              zq_failed <= 1'b1;
+              state <= S_ZQ_END;
+            end else begin
+              readback_wait <= readback_wait + 1'b1;
+            end
+          end
+
+          S_ZQ_SETTLE: begin
+            if (wait_count == 0) begin
+              zq_clk <= 1'b1;
+              state <= S_ZQ_CLOCK;
+            end else begin
+              wait_count <= wait_count - 1'b1;
+            end
+          end
+
+          // The comparator output changes on the edge after the one that samples zq_clk high.
+          // It is read on the fourth edge after zq_clk rises, one edge later than needed.
+          S_ZQ_CLOCK: begin
+            zq_clk <= 1'b0;
+            wait_count <= 11'd1;
+            state <= S_ZQ_WAIT;
+          end
+
+          S_ZQ_WAIT: begin
+            if (wait_count == 0) state <= S_ZQ_DECIDE;
+            else wait_count <= wait_count - 1'b1;
+          end
+
+          S_ZQ_DECIDE: begin
+            decisions <= decisions + 1'b1;
+            readback_wait <= '0;
+            if (zq_flip) begin
+              if (!zq_search[0]) begin
+                zq_trip_straight <= zq_trip;
+                zq_search <= zq_search + 2'd1;
+                state <= S_ZQ_BEGIN;
+              end else begin
+                // mean of the straight and swapped trips, to the nearer code
+                if (zq_search[1]) result_pd <= zq_mean_code;
+                else result_pu <= zq_mean_code;
+                state <= S_ZQ_END;
+              end
+            end else if (decisions == 9'(ZQ_LIMIT - 1)) begin
+              zq_failed <= 1'b1;
+              state <= S_ZQ_END;
+            end else begin
+              zq_have_prev <= 1'b1;
+              zq_prev_above <= zq_above;
+              zq_prev_code <= zq_code;
+              zq_code <= zq_next;
+              state <= S_ZQ_CODE;
+            end
+          end
+
+          S_ZQ_END: begin
+            if (zq_failed) begin
+              value_timeout[zq_search[1] ? V_ZQ_PD : V_ZQ_PU] <= 1'b1;
+              if (zq_search[1]) begin
+                result_pd <= set_pd;
+                drive_pd <= set_pd;
+              end else begin
+                result_pu <= set_pu;
+                drive_pu <= set_pu;
+              end
+            end else begin
+              value_converged[zq_search[1] ? V_ZQ_PD : V_ZQ_PU] <= 1'b1;
+              commit_values[zq_search[1] ? V_ZQ_PD : V_ZQ_PU] <= 1'b1;
+              if (zq_search[1]) drive_pd <= result_pd;
+              else drive_pu <= result_pu;
+            end
+            if (zq_search[1]) begin
+              zq_en <= 1'b0;
+              zq_phase <= 1'b0;
+              zq_swap <= 1'b0;
+              state <= S_TRIM_BEGIN;
+            end else begin
+              // the pull-down search runs against the replica pull-up at its new code
+              zq_search <= 2'd2;
+              state <= S_ZQ_BEGIN;
+            end
+          end
+
+          // slicer offsets, inputs tied to Vref and slicers clocked by the ring
+          S_TRIM_BEGIN: begin
+            value_started[V_TRIM] <= 1'b1;
+            search_start <= 1'b1;
+            cal_en <= 1'b1;
+            ring_en <= 1'b0;
+            drive_delay <= RING_CODE;
+            for (int s = 0; s < SLICERS; s++) begin
+              if (!set_trained[V_TRIM]) trim_code[5*s +: 5] <= TRIM_START;
+              else if (s < DQ_BITS) trim_code[5*s +: 5] <= set_trim_rise[5*s +: 5];
+              else trim_code[5*s +: 5] <= set_trim_fall[5*(s-DQ_BITS) +: 5];
+            end
+            trim_done <= '0;
+            trim_have_prev <= 1'b0;
+            decisions <= '0;
+            readback_wait <= '0;
+            wait_count <= 11'(RING_REST);
+            state <= S_TRIM_CODE_WAIT;
+          end
+
+          // the delay code changes only while ring_en is low
+          S_TRIM_CODE_WAIT: begin
+            if (wait_count != 0) begin
+              wait_count <= wait_count - 1'b1;
+            end else if (readback_match) begin
+              ring_en <= 1'b1;
+              wait_count <= 11'(RING_WARM);
+              state <= S_TRIM_RING;
+            end else if (readback_wait == 5'(READBACK_LIMIT)) begin
+              trim_keep <= 1'b0;
+              trim_done <= '0;
+              state <= S_TRIM_END;
+            end else begin
+              readback_wait <= readback_wait + 1'b1;
+            end
+          end
+
+          S_TRIM_RING: begin
+            if (wait_count == 0) begin
+              readback_wait <= '0;
+              state <= S_TRIM_SET;
+            end else begin
+              wait_count <= wait_count - 1'b1;
+            end
+          end
+
+          S_TRIM_SET: begin
+            drive_trim_rise <= pack_trims(trim_code, 1'b0);
+            drive_trim_fall <= pack_trims(trim_code, 1'b1);
+            if (readback_match && drive_trim_rise == pack_trims(trim_code, 1'b0)
+                && drive_trim_fall == pack_trims(trim_code, 1'b1)) begin
+              wait_count <= 11'(TRIM_SETTLE);
+              decision_agree <= '0;
+              state <= S_TRIM_SETTLE;
+            end else if (readback_wait == 5'(READBACK_LIMIT)) begin
+              trim_keep <= 1'b0;
+              state <= S_TRIM_END;
+            end else begin
+              readback_wait <= readback_wait + 1'b1;
+            end
+          end
+
+          S_TRIM_SETTLE: begin
+            if (wait_count == 0) begin
+              decision_held <= decision_second;
+              state <= S_TRIM_DECIDE;
+            end else begin
+              wait_count <= wait_count - 1'b1;
+            end
+          end
+
+          // three reads in a row must agree before a decision counts
+          S_TRIM_DECIDE: begin
+            if (decision_second != decision_held) begin
+              decision_held <= decision_second;
+              decision_agree <= '0;
+              decisions <= decisions + 1'b1;
+              if (decisions == 9'(TRIM_LIMIT - 1)) begin
+                trim_keep <= 1'b1;
+                state <= S_TRIM_END;
+              end
+            end else if (decision_agree != 2'd2) begin
+              decision_agree <= decision_agree + 1'b1;
+            end else begin
+              decisions <= decisions + 1'b1;
+              trim_have_prev <= 1'b1;
+              trim_prev_decision <= decision_held;
+              for (int s = 0; s < SLICERS; s++) begin
+                if (!trim_done[s]) begin
+                  // a 1 means the trim and own offset sum below zero, so the code goes up
+                  if (trim_have_prev && trim_prev_decision[s] != decision_held[s]) begin
+                    trim_done[s] <= 1'b1;
+                    // end on the code whose decision is 0, the first with the sum above zero
+                    if (decision_held[s]) trim_code[5*s +: 5] <= trim_code[5*s +: 5] + 5'd1;
+                  end else if (decision_held[s]) begin
+                    if (trim_code[5*s +: 5] != 5'd31) trim_code[5*s +: 5] <= trim_code[5*s +: 5] + 5'd1;
+                  end else begin
+                    if (trim_code[5*s +: 5] != 5'd0) trim_code[5*s +: 5] <= trim_code[5*s +: 5] - 5'd1;
+                  end
+                end
+              end
+              readback_wait <= '0;
+              if (decisions == 9'(TRIM_LIMIT - 1)) begin
+                trim_keep <= 1'b1;
+                state <= S_TRIM_END;
+              end else begin
+                state <= S_TRIM_SET;
+              end
+            end
+          end
+
+          S_TRIM_END: begin
+            cal_en <= 1'b0;
+            ring_en <= 1'b0;
+            if (&trim_done) value_converged[V_TRIM] <= 1'b1;
+            else value_timeout[V_TRIM] <= 1'b1;
+            // A search that ran out of decisions keeps every code where it ended, because a
+            // slicer whose offset lies beyond the trim range ends on the nearer end code. Only
+            // a read-back failure leaves the committed codes in place.
+            if (&trim_done || trim_keep) begin
+              result_trim_rise <= pack_trims(trim_code, 1'b0);
+              result_trim_fall <= pack_trims(trim_code, 1'b1);
+              drive_trim_rise <= pack_trims(trim_code, 1'b0);
+              drive_trim_fall <= pack_trims(trim_code, 1'b1);
+              commit_values[V_TRIM] <= 1'b1;
+            end else begin
+              result_trim_rise <= set_trim_rise;
+              result_trim_fall <= set_trim_fall;
+              drive_trim_rise <= set_trim_rise;
+              drive_trim_fall <= set_trim_fall;
+            end
+            ring_second <= 1'b0;
+            decisions <= '0;
+            value_started[V_RING] <= 1'b1;
+            wait_count <= 11'(RING_REST);
+            state <= S_RING_STOP;
+          end
+
+          // ring measurement at code 0, then at RING_CODE
+          S_RING_STOP: begin
+            ring_en <= 1'b0;
+            if (wait_count == 0) begin
+              drive_delay <= ring_second ? RING_CODE : 7'd0;
+              readback_wait <= '0;
+              state <= S_RING_CODE;
+            end else begin
+              wait_count <= wait_count - 1'b1;
+            end
+          end
+
+          S_RING_CODE: begin
+            if (readback_match && drive_delay == (ring_second ? RING_CODE : 7'd0)) begin
+              wait_count <= 11'(RING_REST);
+              state <= S_RING_REST;
+            end else if (readback_wait == 5'(READBACK_LIMIT)) begin
+              value_timeout[V_RING] <= 1'b1;
+              state <= S_RING_END;
+            end else begin
+              readback_wait <= readback_wait + 1'b1;
+            end
+          end
+
+          S_RING_REST: begin
+            if (wait_count == 0) begin
+              ring_en <= 1'b1;
+              wait_count <= 11'(RING_WARM);
+              state <= S_RING_WARM;
+            end else begin
+              wait_count <= wait_count - 1'b1;
+            end
+          end
+
+          S_RING_WARM: begin
+            if (wait_count == 0) begin
+              ring_start_count <= ring_count;
+              wait_count <= 11'(RING_WINDOW - 1);
+              state <= S_RING_WINDOW;
+            end else begin
+              wait_count <= wait_count - 1'b1;
+            end
+          end
+
+          // The period in sixteenths of a ps is the window length over the divided edges counted.
+          S_RING_WINDOW: begin
+            if (wait_count == 0) begin
+              ring_en <= 1'b0;
+              decisions <= decisions + 1'b1;
+              if (ring_edges < 16'(RING_MIN_COUNT)) begin
+                if (decisions == 9'(RING_LIMIT - 1)) begin
+                  value_timeout[V_RING] <= 1'b1;
+                  state <= S_RING_END;
+                end else begin
+                  wait_count <= 11'(RING_REST);
+                  state <= S_RING_STOP;
+                end
+              end else begin
+                divide_dividend <= 32'(RING_WINDOW) * 32'(word_ps);
+                divide_divisor <= 32'(ring_edges);
+                divide_start <= 1'b1;
+                state <= S_RING_DIVIDE;
+              end
+            end else begin
+              wait_count <= wait_count - 1'b1;
+            end
+          end
+
+          S_RING_DIVIDE: begin
+            if (divide_finished) begin
+              if (!ring_second) begin
+                period_code0 <= quotient_rounded;
+                ring_second <= 1'b1;
+                wait_count <= 11'(RING_REST);
+                state <= S_RING_STOP;
+              end else begin
+                if (quotient_rounded > period_code0 && quotient_rounded - period_code0 >= 32'd8) begin
+                  // ps per code in 1/256 ps is the period step over 2 x 64 codes in 1/16 ps
+                  result_step_q8 <= 16'((quotient_rounded - period_code0 + 32'd4) >> 3);
+                  result_code0_ps <= 16'((period_code0 + 32'd16) >> 5);
+                  value_converged[V_RING] <= 1'b1;
+                  commit_values[V_RING] <= 1'b1;
+                end else begin
+                  value_timeout[V_RING] <= 1'b1;
+                end
+                state <= S_RING_END;
+              end
+            end
+          end
+
+          // the ring clocked the deserialiser, so its pointers are reset before any read
+          S_RING_END: begin
+            ring_en <= 1'b0;
+            drive_delay <= result_delay;
+            ptr_rst <= 1'b1;
+            wait_count <= 11'(PTR_RESET_WORDS);
+            after_pointer_reset <= S_GATE_BEGIN;
+            state <= S_PTR_RESET;
+          end
+
+          S_PTR_RESET: begin
+            if (wait_count == 0) begin
+              ptr_rst <= 1'b0;
+              state <= after_pointer_reset;
+            end else begin
+              wait_count <= wait_count - 1'b1;
+            end
+          end
+
+          // Read gate. The latest arm word that still opens the gate brackets the flight to one
+          // word, and the lower end of that bracket is kept, so arm is never late in either
+          // bin. A read that finds the gate shut loads no bank, so its burst equals the last one.
+          S_GATE_BEGIN: begin
+            value_started[V_GATE] <= 1'b1;
+            search_start <= 1'b1;
+            gate_arm <= '0;
+            gate_any <= 1'b0;
+            decisions <= '0;
+            // the first read only refreshes the reference burst
+            gate_good <= '0;
+            state <= S_GATE_READ;
+          end
+
+          S_GATE_READ: begin
+            if (!read_busy && readback_match) begin
+              read_start <= 1'b1;
+              state <= S_GATE_WAIT;
+            end
+          end
+
+          S_GATE_WAIT: begin
+            if (read_done) state <= S_GATE_JUDGE;
+          end
+
+          S_GATE_JUDGE: begin
+            decisions <= decisions + 1'b1;
+            last_burst <= burst;
+            if (decisions == 9'd0) begin
+              state <= S_GATE_READ;
+            end else if (fresh && decisions != 9'(GATE_LIMIT)) begin
+              gate_good <= gate_arm;
+              gate_any <= 1'b1;
+              gate_arm <= gate_arm + 4'd1;
+              state <= S_GATE_READ;
+            end else begin
+              if (!fresh && gate_any) begin
+                // w x Tw + CK, the earliest flight that lets arm word w open the gate, with
+                // the full bin's 1562.5 ps taken up to 1563
+                result_flight_ps <= 16'(32'(gate_good) * 32'(word_ps) + (bin ? 32'd3125 : 32'd1563));
+                value_converged[V_GATE] <= 1'b1;
+                commit_values[V_GATE] <= 1'b1;
+              end else begin
+                value_timeout[V_GATE] <= 1'b1;
+              end
+              state <= S_EYE_BEGIN;
+            end
+          end
+
+          // Eye. Sweep 0 finds the sample delay at the start Vref, sweep 1 centres Vref at that
+          // delay, sweep 2 finds the delay again at the new Vref.
+          S_EYE_BEGIN: begin
+            value_started[V_EYE] <= 1'b1;
+            search_start <= 1'b1;
+            decisions <= '0;
+            eye_sweep <= 2'd0;
+            eye_phase <= '0;
+            eye_code <= '0;
+            eye_failed <= 1'b0;
+            eye_placed <= 1'b0;
+            placed_half <= '0;
+            sample_wait <= '0;
+            state <= S_EYE_SET;
+          end
+
+          S_EYE_SET: begin
+            if (eye_sweep == 2'd1) drive_vref <= eye_code[5:0];
+            else drive_delay <= eye_code;
+            readback_wait <= '0;
+            wait_count <= (eye_sweep == 2'd1) ? 11'(VREF_SETTLE) : 11'd0;
+            state <= S_EYE_SETTLE;
+          end
+
+          S_EYE_SETTLE: begin
+            if (!readback_match) begin
+              if (readback_wait == 5'(READBACK_LIMIT)) begin
+                eye_failed <= 1'b1;
+                state <= S_EYE_END;
+              end else begin
+                readback_wait <= readback_wait + 1'b1;
+              end
+            end else if (wait_count != 0) begin
+              wait_count <= wait_count - 1'b1;
+            end else begin
+              state <= S_EYE_READ;
+            end
+          end
+
+          S_EYE_READ: begin
+            if (!read_busy) begin
+              read_start <= 1'b1;
+              state <= S_EYE_WAIT;
+            end
+          end
+
+          S_EYE_WAIT: begin
+            if (read_done) state <= S_EYE_JUDGE;
+          end
+
+          S_EYE_JUDGE: begin
+            decisions <= decisions + 1'b1;
+            last_burst <= burst;
+            if (decisions == 9'(EYE_LIMIT - 1)) begin
+              eye_failed <= 1'b1;
+              state <= S_EYE_END;
+            end else if (eye_sweep == 2'd1) begin
+              // first passing run of Vref codes
+              if (read_pass) begin
+                if (eye_phase == 2'd0) vref_low <= eye_code[5:0];
+                vref_high <= eye_code[5:0];
+                eye_phase <= 2'd1;
+              end
+              if (!read_pass && eye_phase == 2'd1 && vref_run_short && eye_code != 7'd63) begin
+                eye_phase <= 2'd0;
+                eye_code <= eye_code + 7'd1;
+                state <= S_EYE_SET;
+              end else if ((!read_pass && eye_phase == 2'd1) || eye_code == 7'd63) begin
+                if (read_pass || eye_phase == 2'd1) begin
+                  state <= S_EYE_PLACE;
+                end else begin
+                  eye_failed <= 1'b1;
+                  state <= S_EYE_END;
+                end
+              end else begin
+                eye_code <= eye_code + 7'd1;
+                state <= S_EYE_SET;
+              end
+            end else begin
+              // delay phases, 0 before the first eye, 1 in it, 2 in the gap and 3 in the next eye
+              case (eye_phase)
+                2'd0: if (read_pass) begin
+                  left_first <= eye_code;
+                  right_first <= eye_code;
+                  eye_phase <= 2'd1;
+                end
+                2'd1: if (read_pass) right_first <= eye_code;
+                      else if (left_first != 7'd0 && first_narrow) eye_phase <= 2'd0;
+                      else eye_phase <= 2'd2;
+                2'd2: if (read_pass) begin
+                  left_next <= eye_code;
+                  right_next <= eye_code;
+                  eye_phase <= 2'd3;
+                end
+                default: if (read_pass) right_next <= eye_code;
+                         else if (next_narrow) eye_phase <= 2'd2;
+              endcase
+              next_closed <= eye_phase == 2'd3 && !read_pass && !next_narrow;
+              if ((eye_phase == 2'd3 && !read_pass && !next_narrow) || eye_code == 7'd127) begin
+                state <= S_EYE_CHOOSE;
+              end else begin
+                eye_code <= eye_code + 7'd1;
+                state <= S_EYE_SET;
+              end
+            end
+          end
+
+          // Placement of the sample point, in order of preference. With code 0 inside the first
+          // eye, its right edge less half the next eye's width, or code 0 when that point lies
+          // before code 0; with both edges of the first eye in range, its
+          // middle; with only the gap to the next eye in range, the middle of
+          // the gap less half a UI; otherwise the stored sample point in ps, placed again with
+          // the new ring figures (the half bin, whose UI is longer than half the delay range).
+          S_EYE_CHOOSE: begin
+            if (next_closed && left_first == 7'd0) begin
+              // When code 0 lies past the middle of the first eye the point falls before code 0
+              // and code 0 is driven. The next eye is never centred instead, because no strobe
+              // edge would clock bit 0 of a read there.
+              placed_half <= late_first;
+              state <= S_EYE_PLACE;
+            end else if (eye_phase >= 2'd2 && left_first != 7'd0) begin
+              placed_half <= 11'(left_first) + 11'(right_first);
+              state <= S_EYE_PLACE;
+            end else if (eye_phase == 2'd3 && result_step_q8 != 16'd0) begin
+              // half a UI in ps times 256 over the step gives half a UI in codes
+              divide_dividend <= bin ? 32'd200000 : 32'd100000;
+              divide_divisor <= 32'(result_step_q8);
+              divide_start <= 1'b1;
+              state <= S_EYE_GAP;
+            end else if (eye_sweep == 2'd0 && set_trained[V_EYE] && result_step_q8 != 16'd0
+                         && set_sample_ps >= result_code0_ps) begin
+              divide_dividend <= 32'(set_sample_ps - result_code0_ps) << 8;
+              divide_divisor <= 32'(result_step_q8);
+              divide_start <= 1'b1;
+              state <= S_EYE_CONVERT;
+            end else begin
+              eye_failed <= 1'b1;
+              state <= S_EYE_END;
+            end
+          end
+
+          S_EYE_GAP: begin
+            if (divide_finished) begin
+              placed_half <= 11'(right_first) + 11'(left_next) - 11'({quotient_rounded[9:0], 1'b0});
+              state <= S_EYE_PLACE;
+            end
+          end
+
+          S_EYE_CONVERT: begin
+            if (divide_finished) begin
+              if (quotient_rounded > 32'd127) begin
+                eye_failed <= 1'b1;
+                state <= S_EYE_END;
+              end else begin
+                result_delay <= 7'(quotient_rounded);
+                drive_delay <= 7'(quotient_rounded);
+                eye_placed <= 1'b1;
+                eye_sweep <= 2'd1;
+                eye_phase <= '0;
+                eye_code <= '0;
+                state <= S_EYE_SET;
+              end
+            end
+          end
+
+          S_EYE_PLACE: begin
+            if (eye_sweep == 2'd1) begin
+              result_vref <= vref_centre;
+              drive_vref <= vref_centre;
+              eye_sweep <= 2'd2;
+              eye_phase <= '0;
+              eye_code <= '0;
+              if (eye_placed) state <= S_EYE_END;
+              else state <= S_EYE_SET;
+            end else begin
+              result_delay <= sample_code;
+              drive_delay <= sample_code;
+              if (eye_sweep == 2'd0) begin
+                eye_sweep <= 2'd1;
+                eye_phase <= '0;
+                eye_code <= '0;
+                state <= S_EYE_SET;
+              end else begin
+                state <= S_EYE_END;
+              end
+            end
+          end
+
+          S_EYE_END: begin
+            if (eye_failed) begin
+              value_timeout[V_EYE] <= 1'b1;
+              result_vref <= set_trained[V_EYE] ? set_vref : VREF_START;
+              result_delay <= set_delay;
+              drive_vref <= set_trained[V_EYE] ? set_vref : VREF_START;
+              drive_delay <= set_delay;
+              readback_wait <= '0;
+              state <= S_COMMIT_WAIT;
+            end else if (sample_wait != 2'd3) begin
+              sample_wait <= sample_wait + 2'd1;
+            end else begin
+              result_sample_ps <= sample_ps > lead_ps ? sample_ps - lead_ps : '0;
+              result_sample_k <= sample_k;
+              value_converged[V_EYE] <= 1'b1;
+              commit_values[V_EYE] <= 1'b1;
+              readback_wait <= '0;
+              state <= S_COMMIT_WAIT;
+            end
+          end
+
+          // the results are committed once the block inputs read them back
+          S_COMMIT_WAIT: begin
+            if (readback_match) begin
+              state <= S_COMMIT;
+            end else if (readback_wait == 5'(READBACK_LIMIT)) begin
+              commit_values <= '0;
+              state <= S_COMMIT;
+            end else begin
+              readback_wait <= readback_wait + 1'b1;
+            end
+          end
+
+          S_COMMIT: begin
+            commit <= 1'b1;
+            commit_mask <= commit_values;
+            state <= S_CONVERT_WAIT;
+          end
+
+          S_CONVERT_WAIT: begin
+            if (convert_done) begin
+              pass_done <= 1'b1;
+              state <= S_IDLE;
+            end
+          end
+
+          // an aborted pass drops its results; the deserialiser pointers are reset in case the
+          // ring ran
+          default: begin
+            drive_pu <= set_pu;
+            drive_pd <= set_pd;
+            drive_vref <= set_trained[V_EYE] ? set_vref : VREF_START;
+            drive_delay <= set_delay;
+            drive_trim_rise <= set_trim_rise;
+            drive_trim_fall <= set_trim_fall;
+            if (!read_busy) begin
+              ptr_rst <= 1'b1;
+              wait_count <= 11'(PTR_RESET_WORDS);
+              after_pointer_reset <= S_IDLE;
+              state <= S_PTR_RESET;
+            end
+          end
+
+        endcase
+      end
+    end
+  end
+
+  assign busy = state != S_IDLE;
+  assign committing = state == S_COMMIT || state == S_CONVERT_WAIT;
+
+  function automatic logic [5*DQ_BITS-1:0] pack_trims(input logic [5*SLICERS-1:0] codes,
+                                                       input logic fall);
+    return fall ? codes[5*SLICERS-1:5*DQ_BITS] : codes[5*DQ_BITS-1:0];
+  endfunction
+
+endmodule

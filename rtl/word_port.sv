@@ -1,0 +1,154 @@
+`timescale 1ps/1fs
+
+// Read and write bursts of eight words on the word clock, one at a time. A read issues cmd_rd,
+// arms the gate on the words given and takes the eight words from the deserialiser banks in
+// ring order from its first word edge, counting from the edge that samples cmd_rd high. A
+// write issues cmd_wr and passes the eight words on to the serialiser one word after that edge.
+module word_port #(
+  parameter int DQ_BITS = 8
+) (
+  input  logic clk,
+  input  logic rst_n,
+
+  input  logic read_start,
+  input  logic [3:0] arm_rise,
+  input  logic [4:0] arm_fall,
+  input  logic [4:0] first_edge,
+  input  logic [32*DQ_BITS-1:0] banks,
+  output logic cmd_rd,
+  output logic arm,
+  output logic odt_en,
+  output logic read_busy,
+  output logic [8*DQ_BITS-1:0] read_word,
+  output logic read_word_valid,
+  output logic [64*DQ_BITS-1:0] burst,
+  output logic read_done,
+
+  input  logic write_start,
+  input  logic [8*DQ_BITS-1:0] write_word,
+  output logic cmd_wr,
+  output logic [8*DQ_BITS-1:0] tx_word,
+  output logic wen,
+  output logic oe,
+  output logic write_busy
+);
+
+  typedef enum logic [1:0] {READ_IDLE, READ_COMMAND, READ_RUN} read_state_t;
+
+  read_state_t read_state;
+  logic [5:0] read_cycle;
+  logic [5:0] next_cycle;
+  logic [3:0] arm_rise_held;
+  logic [4:0] arm_fall_held;
+  logic [4:0] first_edge_held;
+  logic [5:0] last_edge;
+  logic [2:0] word_index;
+  logic [8*DQ_BITS-1:0] bank_word;
+
+  assign next_cycle = read_cycle + 6'd1;
+  assign word_index = 3'(next_cycle - 6'(first_edge_held));
+  assign last_edge = (6'(first_edge_held) + 6'd7 > 6'(arm_fall_held)) ? 6'(first_edge_held) + 6'd7
+                                                                        : 6'(arm_fall_held);
+
+  // word of the bank that holds word_index, bank 0 holding word 0
+  always_comb begin
+    for (int i = 0; i < DQ_BITS; i++) begin
+      bank_word[8*i +: 8] = banks[32*i + 8*int'(word_index[1:0]) +: 8];
+    end
+  end
+
+  // read
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      read_state <= READ_IDLE;
+      read_cycle <= '0;
+      arm_rise_held <= '0;
+      arm_fall_held <= '0;
+      first_edge_held <= '0;
+      cmd_rd <= 1'b0;
+      arm <= 1'b0;
+      odt_en <= 1'b0;
+      read_word <= '0;
+      read_word_valid <= 1'b0;
+      burst <= '0;
+      read_done <= 1'b0;
+    end else begin
+      read_word_valid <= 1'b0;
+      read_done <= 1'b0;
+      case (read_state)
+        READ_IDLE: begin
+          if (read_start && !write_busy) begin
+            cmd_rd <= 1'b1;
+            arm_rise_held <= arm_rise;
+            arm_fall_held <= arm_fall;
+            first_edge_held <= first_edge;
+            read_state <= READ_COMMAND;
+          end
+        end
+        READ_COMMAND: begin
+          // this edge samples cmd_rd high, cycle 0 of the read
+          cmd_rd <= 1'b0;
+          read_cycle <= '0;
+          arm <= arm_rise_held == 4'd0;
+          odt_en <= 1'b1;
+          read_state <= READ_RUN;
+        end
+        default: begin
+          read_cycle <= next_cycle;
+          arm <= (next_cycle >= 6'(arm_rise_held)) && (next_cycle < 6'(arm_fall_held));
+          if (next_cycle >= 6'(first_edge_held) && next_cycle <= 6'(first_edge_held) + 6'd7) begin
+            read_word <= bank_word;
+            read_word_valid <= 1'b1;
+            for (int i = 0; i < DQ_BITS; i++) begin
+              burst[64*i + 8*int'(word_index) +: 8] <= bank_word[8*i +: 8];
+            end
+          end
+          if (next_cycle >= last_edge) begin
+            arm <= 1'b0;
+            odt_en <= 1'b0;
+            read_done <= 1'b1;
+            read_state <= READ_IDLE;
+          end
+        end
+      endcase
+    end
+  end
+
+  assign read_busy = read_state != READ_IDLE;
+
+  // write
+  logic [3:0] write_count;
+  logic [8*DQ_BITS-1:0] write_held;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      write_count <= '0;
+      write_held <= '0;
+      cmd_wr <= 1'b0;
+      tx_word <= '0;
+      wen <= 1'b0;
+      oe <= 1'b0;
+    end else begin
+      write_held <= write_word;
+      cmd_wr <= 1'b0;
+      if (write_count == 4'd0) begin
+        tx_word <= '0;
+        wen <= 1'b0;
+        oe <= 1'b0;
+        if (write_start && read_state == READ_IDLE && !read_start) begin
+          cmd_wr <= 1'b1;
+          write_count <= 4'd1;
+        end
+      end else begin
+        // edges 1 to 8 after the command load the words, edge 9 ends the postamble
+        write_count <= (write_count == 4'd10) ? 4'd0 : write_count + 4'd1;
+        tx_word <= (write_count <= 4'd8) ? write_held : '0;
+        wen <= write_count <= 4'd8;
+        oe <= write_count <= 4'd9;
+      end
+    end
+  end
+
+  assign write_busy = write_count != 4'd0;
+
+endmodule

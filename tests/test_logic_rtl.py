@@ -1,0 +1,223 @@
+"""Lint of phy_ctrl and known answers of its timing and conversion arithmetic."""
+
+import shutil
+import subprocess
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl"
+
+
+def sources():
+    files = sorted(RTL.glob("*.sv"))
+    package = RTL / "phy_pkg.sv"
+    if package not in files:
+        raise AssertionError("rtl/phy_pkg.sv is missing")
+    return [str(package)] + [str(path) for path in files if path != package]
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        raise AssertionError(f"{name} is not on PATH")
+    return path
+
+
+# Each line the bench prints is "name value". Latency cases are flight ps, bin, then the
+# expected latency in CK, arm word, first word edge and arm fall word.
+TIMING_BENCH = r"""
+`timescale 1ps/1fs
+module timing_bench;
+  import phy_pkg::*;
+  task automatic show(input logic [15:0] flight, input logic bin);
+    logic [5:0] latency;
+    latency = latency_ck(flight, bin);
+    $display("timing %0d %0d %0d %0d %0d %0d", flight, bin, latency, arm_word(flight, bin),
+             first_word_edge(latency), arm_fall_word(latency));
+  endtask
+  initial begin
+    show(16'd2800, 1'b0);
+    show(16'd2800, 1'b1);
+    show(16'd3140, 1'b0);
+    show(16'd9375, 1'b0);
+    show(16'd9376, 1'b0);
+    show(16'd9375, 1'b1);
+    show(16'd10937, 1'b0);
+    show(16'd10937, 1'b1);
+    show(16'd0, 1'b0);
+    show(16'd7812, 1'b0);
+    show(16'd7813, 1'b0);
+    show(16'd14062, 1'b1);
+    $finish;
+  end
+endmodule
+"""
+
+# flight ps, bin: latency CK, arm word, first word edge, arm fall word
+TIMING_EXPECTED = {
+    (2800, 0): (2, 0, 4, 8),
+    (2800, 1): (1, 0, 4, 8),
+    (3140, 0): (3, 0, 4, 8),
+    (9375, 0): (6, 1, 5, 9),
+    (9376, 0): (7, 1, 5, 9),
+    (9375, 1): (3, 0, 4, 8),
+    (10937, 0): (7, 1, 5, 9),
+    (10937, 1): (4, 0, 5, 9),
+    (0, 0): (0, 0, 4, 8),
+    (7812, 0): (5, 0, 5, 9),
+    (7813, 0): (6, 1, 5, 9),
+    # a full-bin bracket converted to the half bin: (14062 - 3125) / 12500 = 0.87, word 0
+    (14062, 1): (5, 0, 5, 9),
+}
+
+# A commit of the eye in one bin and the conversion into the other. Each case gives the
+# source bin, sample ps, k, code-0 ps and ps per code x 256.
+CONVERSION_BENCH = r"""
+`timescale 1ps/1fs
+module conversion_bench;
+  import phy_pkg::*;
+  logic clk = 0;
+  logic rst_n = 0;
+  logic bin = 0;
+  logic commit = 0;
+  logic [15:0] sample_ps;
+  logic [2:0] sample_k;
+  logic [15:0] code0_ps;
+  logic [15:0] step_q8;
+  logic convert_done;
+  logic convert_fail;
+  logic [7:0] reg_addr;
+  logic [31:0] reg_data;
+  code_store #(.DQ_BITS(1)) store (
+    .clk(clk), .rst_n(rst_n), .bin(bin), .temp_c(8'sd25), .vdd_mv(11'd1200),
+    .commit(commit), .commit_mask(6'b111111), .commit_temp_band(3'd2), .commit_supply_band(2'd1),
+    .result_pu(6'd30), .result_pd(6'd32), .result_vref(6'd29), .result_delay(7'd12),
+    .result_trim_rise(5'd16), .result_trim_fall(5'd15), .result_step_q8(step_q8),
+    .result_code0_ps(code0_ps), .result_flight_ps(16'd10937), .result_sample_ps(sample_ps),
+    .result_sample_k(sample_k), .convert_done(convert_done), .convert_fail(convert_fail),
+    .value_started('0), .value_converged('0), .value_timeout('0), .value_committed(),
+    .set_trained(), .set_matched(), .set_valid(), .set_pu(), .set_pd(), .set_vref(), .set_delay(),
+    .set_trim_rise(), .set_trim_fall(), .set_step_q8(), .set_code0_ps(), .set_flight_ps(),
+    .set_latency_ck(), .set_sample_ps(), .set_sample_k(), .pass_temp_band(), .pass_supply_band(),
+    .pass_trained(), .reg_addr(reg_addr), .reg_data(reg_data));
+  always #3125 clk = ~clk;
+  task automatic run(input logic from_bin, input int sample, input int k, input int code0, input int step);
+    logic failed;
+    bin = from_bin;
+    sample_ps = 16'(sample);
+    sample_k = 3'(k);
+    code0_ps = 16'(code0);
+    step_q8 = 16'(step);
+    @(negedge clk) commit = 1;
+    @(negedge clk) commit = 0;
+    failed = 0;
+    while (!convert_done) begin
+      @(posedge clk);
+      #1 if (convert_fail) failed = 1;
+    end
+    @(negedge clk);
+    reg_addr = R_SET + 8'(16 * int'(!from_bin)) + 8'(F_DELAY);
+    #1 $write("conversion %0d %0d %0d %0d %0d %0d %0d", from_bin, sample, k, code0, step, failed, reg_data);
+    reg_addr = R_SET + 8'(16 * int'(!from_bin)) + 8'(F_SAMPLE_PS);
+    #1 $write(" %0d", reg_data);
+    reg_addr = R_SET + 8'(16 * int'(!from_bin)) + 8'(F_SAMPLE_K);
+    #1 $write(" %0d", reg_data);
+    reg_addr = R_SET + 8'(16 * int'(!from_bin)) + 8'(F_VALID);
+    #1 $display(" %0d", reg_data[V_EYE]);
+  endtask
+  initial begin
+    reg_addr = 0;
+    #10000 rst_n = 1;
+    run(1'b0, 539, 0, 300, 5100);
+    run(1'b1, 930, 0, 300, 5100);
+    run(1'b1, 500, 0, 300, 5100);
+    run(1'b0, 1300, 1, 300, 5100);
+    run(1'b0, 539, 0, 300, 1024);
+    $finish;
+  end
+endmodule
+"""
+
+# source bin, sample, k, code0, step: failed, delay, sample ps, k, eye trained in the other bin
+CONVERSION_EXPECTED = {
+    # full to half: 539 - 390.625 + 781.25 = 929.6 ps, (929.6 - 300) / 19.92 = 31.6
+    (0, 539, 0, 300, 5100): (0, 32, 930, 0, 1),
+    # half to full: 930 - 781.25 + 390.625 = 539.4 ps, code 12.0
+    (1, 930, 0, 300, 5100): (0, 12, 539, 0, 1),
+    # half to full lands at 109.4 ps, before code 0: code 0 is driven and the centre kept, because
+    # k' = 1 would leave bit 0 of a read without a strobe edge
+    (1, 500, 0, 300, 5100): (0, 0, 109, 0, 1),
+    # full bit 1 to half: 1300 - 1171.875 + 781.25 = 909.4 ps, code 30.6
+    (0, 1300, 1, 300, 5100): (0, 31, 909, 0, 1),
+    # 4 ps a code: 929.6 ps needs code 157, out of range, so a counted failure
+    (0, 539, 0, 300, 1024): (1, None, None, None, 0),
+}
+
+
+class LogicLint(unittest.TestCase):
+    def test_verilator_lint_both_widths(self):
+        verilator = tool("verilator")
+        for width in (1, 8):
+            with self.subTest(dq_bits=width):
+                result = subprocess.run(
+                    [verilator, "--lint-only", "-Wall", f"-GDQ_BITS={width}", "--top-module", "phy_ctrl"]
+                    + sources(), capture_output=True, text=True, timeout=300)
+                self.assertEqual(result.returncode, 0, result.stderr)
+                self.assertNotIn("%Warning", result.stderr)
+
+
+def run_icarus(bench_text, top):
+    iverilog = tool("iverilog")
+    vvp = tool("vvp")
+    with tempfile.TemporaryDirectory() as folder:
+        bench = Path(folder) / f"{top}.sv"
+        bench.write_text(bench_text)
+        binary = Path(folder) / f"{top}.vvp"
+        build = subprocess.run([iverilog, "-g2012", "-o", str(binary), "-s", top] + sources() + [str(bench)],
+                               capture_output=True, text=True, timeout=300)
+        if build.returncode != 0:
+            raise AssertionError(build.stderr)
+        result = subprocess.run([vvp, "-n", str(binary)], capture_output=True, text=True, timeout=300)
+        if result.returncode != 0:
+            raise AssertionError(result.stderr)
+        return result.stdout
+
+
+def parse(text, name, key_fields):
+    rows = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != name:
+            continue
+        numbers = tuple(int(field) for field in fields[1:])
+        rows[numbers[:key_fields]] = numbers[key_fields:]
+    return rows
+
+
+class LogicArithmetic(unittest.TestCase):
+    def test_read_timing_rounds_flight_up(self):
+        rows = parse(run_icarus(TIMING_BENCH, "timing_bench"), "timing", 2)
+        self.assertEqual(set(rows), set(TIMING_EXPECTED))
+        for key, expected in TIMING_EXPECTED.items():
+            with self.subTest(flight=key):
+                self.assertEqual(rows[key], expected)
+
+    def test_conversion_to_other_bin(self):
+        rows = parse(run_icarus(CONVERSION_BENCH, "conversion_bench"), "conversion", 5)
+        self.assertEqual(set(rows), set(CONVERSION_EXPECTED))
+        for key, expected in CONVERSION_EXPECTED.items():
+            with self.subTest(case=key):
+                failed, delay, sample, k, trained = rows[key]
+                self.assertEqual((failed, trained), (expected[0], expected[4]))
+                if not failed:
+                    self.assertEqual((delay, sample, k), expected[1:4])
+
+    def test_parse_rejects_garbled_line(self):
+        with self.assertRaises(ValueError):
+            parse("timing 2800 0 x 0 3 7", "timing", 2)
+
+
+if __name__ == "__main__":
+    unittest.main()

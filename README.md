@@ -77,7 +77,8 @@ design review `doc/design_review.rst`, and each design failure met so far has a 
 ## Tools
 
 The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with numpy, GNU
-make, and `signoff`, the sign-off command installed on the design machines. `signoff run
+make, Verilator 5, Icarus Verilog 13, Yosys with `read_slang`, and `signoff`, the sign-off command
+installed on the design machines. `signoff run
 signoff/lane.toml` judges the lane at the locked corners and ends with one verdict line. Only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list,
 `signoff/pending`, which CI prints. matplotlib is needed for the plots only.
@@ -88,40 +89,50 @@ Run the lane at the typical corner and print its results:
 
     make lane CORNER=tt
 
-Run the tests (the measurement tests, then `signoff run` on the whole configuration):
+Run the tests (the build of the logic and the model, the unit tests, then `signoff run` on every
+configuration):
 
     make test
 
-`make blocks CORNER=ss` runs the block benches alone, and `make plots` remakes the PNGs in
-`doc/plots/` from a lane run.
+`make build` synthesises `phy_ctrl` with Yosys and builds the model tops and the logic bench with
+Verilator. `make blocks CORNER=ss` runs the block benches, the tables and the byte-lane model run
+at one corner, and `make plots` remakes the PNGs in `doc/plots/` from a lane run. Longer runs stay
+outside CI and record their figures in `doc/notes/`: `make crossed` (each block's shortest bench
+at the crossed corners), `make dqs-static CORNER=ss` (the DQS step from static boundary codes) and
+`make dqs-sweep CORNER=ss` (all 128 delay codes directly).
 
-## Codes before calibration
+## Training and codes
 
-ZQ calibration, offset trimming and eye centring come with the logic. Until then the lane takes its
-codes from the block runs at the same corner, by these rules:
+The codes come from the training logic, `phy_ctrl` in `rtl/`, run on the SystemVerilog model in
+`model/`. At every corner the `blocks` bench measures the blocks at the corner's temperature and
+at -40 and 105 C, writes the model tables (`tables.txt` in its run folder), and trains the byte
+lane (eight DQ bits and DQS) on the model through a temperature ramp with bin switches. The `lane`
+bench measures the same tables, trains a one-bit lane on the model at the corner's temperature
+and supply, and then runs the transistor lane on the codes, arm cycle and word alignment that the
+logic found. It reads the deserialiser banks the logic names, on the word-clock edges it names.
 
-| Code | Rule |
+| Step of the boot training | What the logic does |
 |---|---|
-| Driver pull-up | the code whose seven-slice pull-up at VDDQ/2 is nearest 240/7 ohm |
-| Driver pull-down | the same for the pull-down |
-| Termination | the pull-up code, six slices |
-| Vref | the code nearest the POD midpoint (VDDQ + Vlow)/2, with Vlow from the pull-down and termination found above |
-| DQS delay | the code whose pad-to-clock delay is nearest half a UI |
-| Slicer trims | the code whose offset lies nearest zero (at zero mismatch) |
+| ZQ pull-up, pull-down | walks the code one decision at a time, straight and with the comparator inputs swapped, and takes the mean trip code; no flip at either end of the range is a time-out that keeps the old code |
+| Slicer offsets | ties both slicer inputs to Vref, clocks the slicers by ring mode and ends each trim on the upper code of the flip |
+| Ring | counts the divided ring oscillator at codes 0 and 64 to get ps per code and the code-0 delay |
+| Read gate | sweeps the arm word; the flight time is bracketed to one word and stored as the bracket's lower end |
+| Eye | searches delay and Vref jointly on PRBS7 reads and places the sample point on the right edge of bit 0's eye less half the next eye's width |
 
-Each code carries a tag of bin, temperature band, supply band and the run it came from. The lane
-refuses a code whose tag does not match the corner, reads every code back from the block inputs at
-three times in the transient, and prints `bit_errors` only when every read-back matches. The
-temperature bands are -40, -10, 20, 50, 80 and 105 C, and the supply bands are 1.14, 1.17, 1.23
-and 1.26 V.
+Each code carries a tag of bin, temperature band and supply band. The lane refuses a code whose
+tag does not match the corner, reads every code back from the block inputs at three times in the
+transient, and prints `bit_errors` only when every read-back matches. The temperature bands are
+-40, -10, 20, 50, 80 and 105 C, and the supply bands are 1.14, 1.17, 1.23 and 1.26 V.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one leaf block a file; `circuits/levels/` holds the pin and DQS-path levels above them |
+| `rtl/` | the training logic `phy_ctrl` and its modules, synthesisable SystemVerilog |
+| `model/` | the behavioural lane model and its byte-lane and lane-training tops |
 | `benches/` | the channel deck, the bench parts (channel, DRAM model) and block deck templates |
-| `kabdq/` | the bench script (`python3 -m kabdq.bench blocks` or `lane`), the lane deck, codes and measurements |
-| `tests/` | tests of the measurements; `tests/cases/` holds inputs written here |
+| `kabdq/` | the bench script (`python3 -m kabdq.bench blocks`, `cases` or `lane`), the tables, the model and logic runners, the mismatch bench, the lane deck, codes and measurements |
+| `tests/` | tests of the measurements, the logic bench and the reset test (`tests/logic/`), fault patches (`tests/faults/`); `tests/cases/` holds inputs written here |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review, design notes and plots |

@@ -1,0 +1,243 @@
+# Crossed corners
+
+The locked corners move the transistors, the supply, the temperature and the passives together,
+so tt, ss and ff never show slow transistors in the cold, fast transistors hot at the low supply,
+or passives that lean against the transistors. We run each block's shortest bench once at six
+such crossed corners with `python3 -m kabdq.crossed` and judge its figures against the rows of
+the locked limit files. These runs are development runs outside signoff, and the locked corners
+stay as they are.
+
+| Corner | Group | Transistors | Supply (V) | Junction (C) | res, cap, hbt |
+|---|---|---|---|---|---|
+| ss_cold | slow and cold | ss | 1.14 | -40 | wcs |
+| ff_hot_low | fast and hot at low supply | ff | 1.14 | 105 | bcs |
+| tt_wcs | passives against transistors | tt | 1.20 | 25 | wcs |
+| tt_bcs | passives against transistors | tt | 1.20 | 25 | bcs |
+| ss_hot_bcs | passives against transistors | ss | 1.14 | 105 | bcs |
+| ff_cold_wcs | passives against transistors | ff | 1.26 | -40 | wcs |
+
+## Benches
+
+Every bench is an entry of `kabdq/blocks/` called alone, with the netlist of every file in
+`circuits/` and the kit's corner libraries.
+
+| Bench | Blocks | Entry | Rows |
+|---|---|---|---|
+| write_path | clkdiv, ser, ser_dqs | `write_path.run` | ser_bit_errors, ser_dcd_ps, ser_dqs_skew_ps |
+| driver | predrv, drv_slice, pad, vref_ladder | `driver.run` | pull-up, pull-down and termination at the corner's rule codes, vref_low_pct, vref_high_pct, vref_step_mv, vref_reversals |
+| zq | zq_cal and the pin | `zq.trip_figures`, then `zq.pin_ohms` at the codes found | drv_pu_ohm, drv_pd_ohm, odt_ohm |
+| deser | slicer pair, deser | `slicer_deser.deserialiser` | deser_bit_errors, deser_gapped_errors, deser_phase_errors, deser_margin_ns, deser_bit6_setup_ps, deser_bit7_setup_ps |
+| slicer | slicer | `trim_sweep`, `calibration_sweep`, `decisions` | slicer_cm_errors, slicer_cal_errors, and the trim step and range |
+| dqs_rx | dqs_rx | `dqs_path.rx_figures` | dqs_rx_dcd_ps |
+| dqs_gate | dqs_rx, dqs_gate | `dqs_path.gate_figures` | gate_arm_errors, gate_gapped_errors |
+| dqs_delay | DQS path | `dqs_path.sweep_figures` and `static_figures` | dqs_range_ns, dqs_step_ps, dqs_reversals, dqs_insertion_ps, dqs_buf_skew_ps |
+| dqs_code0 | DQS path, slicers, channel | `dqs_path.code0_figures` | code0_early_ps |
+| dqs_vref | DQS path, slicers | `dqs_path.vref_figures` | dqs_vref_skew_ps |
+| trim_path | DQS path in ring mode, slicers, deser, vref_ladder | `trim_path.run` | trim_ring_errors |
+
+The driver rows are written for codes after ZQ. The driver bench gives them at the rule codes
+(the code nearest 240/7 ohm at the corner), and the zq bench at the codes its own trip search
+finds, so only the zq figures count against those rows. A row that the limit files bind to one
+locked corner (dqs_range_ns at ff, dqs_step_ps at ss) is printed against its limit and marked
+outside where it misses, but it does not fail the crossed record. Stretch rows are printed the
+same way.
+
+Some decks start every source at its final value. Where ngspice finds no operating point for such
+a deck at a crossed corner, the failure is recorded and that deck alone runs again with the main
+supply ramped from 0 V over 1 ns and `uic` on its transient. The other decks of the bench run as
+written. The table a corner that the script prints says which decks needed this (only the
+`deser` deck at ss_cold did).
+
+## Running
+
+    python3 -m kabdq.crossed --jobs 2
+
+runs every bench at every crossed corner into `build/crossed/<corner>/<bench>/`, keeps each
+result in `result.json` there with the blob hash of every circuit and bench file it ran on, and
+prints one table a corner. `--table` prints the stored results without running, `--table
+--groups` prints the tables below, and `--stale` runs again only the benches that failed or whose
+files have changed since. A bench that crashes, times out or is missing counts as failed. The
+exit status is 1 when a binding row fails or a bench has no result. The whole set takes about
+3.5 CPU hours, 1.8 hours of wall time with `--jobs 2`. Most of it is the DQS delay bench, about
+18 CPU minutes a corner, because its static boundary codes need three decks of parallel path
+copies.
+
+## Results
+
+Every figure below is from the schematic with estimated wire loads, run by `python3 -m kabdq.crossed`
+on 2026-12-20 between 17:54 and 20:45 UTC. The start time of each run, its CPU time and the blob
+hash of every file it ran on are in its `result.json`. A cell reads `(fail)` where a binding row
+fails, `(outside, ...)` where a row set at one locked corner is missed, and `not run` where no
+run finished in time.
+
+### Slow and cold
+
+| Bench | Row | Limit | ss_cold |
+|---|---|---|---|
+| write_path | ser_bit_errors | at most 0 | 0 |
+| write_path | ser_dcd_ps | at most 20 ps | 7.409 |
+| write_path | ser_dqs_skew_ps | -10 to 10 ps | -3.972 |
+| driver | drv_pu_ohm (drv_pu_ohm_rule) | 30.6 to 37.4 ohm | 34.2 |
+| driver | drv_pd_ohm (drv_pd_ohm_rule) | 30.6 to 37.4 ohm | 34.29 |
+| driver | odt_ohm (odt_ohm_rule) | 36 to 44 ohm | 39.9 |
+| driver | vref_low_pct | at most 60 % | 57.53 |
+| driver | vref_high_pct | at least 90 % | 91.4 |
+| driver | vref_step_mv | at most 8 mV | 6.132 |
+| driver | vref_reversals | at most 0 | 0 |
+| driver | vref_settle_ns | no row | 64.76 |
+| zq | drv_pu_ohm | 30.6 to 37.4 ohm | 34.2 |
+| zq | drv_pu_5pct (drv_pu_ohm) | 32.3 to 35.7 ohm, stretch | 34.2 |
+| zq | drv_pd_ohm | 30.6 to 37.4 ohm | 34.29 |
+| zq | drv_pd_5pct (drv_pd_ohm) | 32.3 to 35.7 ohm, stretch | 34.29 |
+| zq | odt_ohm | 36 to 44 ohm | 39.9 |
+| zq | odt_5pct (odt_ohm) | 38 to 42 ohm, stretch | 39.9 |
+| zq | zq_pu_code | no row | 48 |
+| zq | zq_pd_code | no row | 49 |
+| deser | deser_bit_errors | at most 0 | 0 |
+| deser | deser_gapped_errors | at most 0 | 0 |
+| deser | deser_phase_errors | at most 0 | 0 |
+| deser | deser_margin_ns | at least 6 ns | 7.043 |
+| deser | deser_bit6_setup_ps | at least 0 ps | 456.9 |
+| deser | deser_bit7_setup_ps | at least 0 ps | 207.7 |
+| slicer | slicer_cm_errors | at most 0 | 0 |
+| slicer | slicer_cal_errors | at most 0 | 0 |
+| slicer | slicer_trim_step_mv | no row | 4.172 |
+| slicer | slicer_trim_range_mv | no row | 49.56 |
+| slicer | slicer_trim_reversals | no row | 0 |
+| dqs_rx | dqs_rx_dcd_ps | at most 25 ps | 12.82 |
+| dqs_gate | gate_arm_errors | at most 0 | 0 |
+| dqs_gate | gate_gapped_errors | at most 0 | 0 |
+| dqs_delay | dqs_range_ns | at least 1 ns | 2.76 |
+| dqs_delay | dqs_step_ps | at most 30 ps | 25.72 |
+| dqs_delay | dqs_reversals | at most 0 | 0 |
+| dqs_delay | dqs_insertion_ps | at most 300 ps, stretch | 528.5 (miss) |
+| dqs_delay | dqs_buf_skew_ps | at most 10 ps | 2.853 |
+| dqs_delay | dqs_static_step_ps | no row | 18.82 |
+| trim_path | trim_ring_errors | at most 0 | 0 |
+| dqs_code0 | code0_early_ps | at least 0 ps | 29.68 |
+| dqs_vref | dqs_vref_skew_ps | at most 5 ps | 0.003746 |
+
+### Fast and hot at low supply
+
+| Bench | Row | Limit | ff_hot_low |
+|---|---|---|---|
+| write_path | ser_bit_errors | at most 0 | 0 |
+| write_path | ser_dcd_ps | at most 20 ps | 9.69 |
+| write_path | ser_dqs_skew_ps | -10 to 10 ps | 2.334 |
+| driver | drv_pu_ohm (drv_pu_ohm_rule) | 30.6 to 37.4 ohm | 34.6 |
+| driver | drv_pd_ohm (drv_pd_ohm_rule) | 30.6 to 37.4 ohm | 34.09 |
+| driver | odt_ohm (odt_ohm_rule) | 36 to 44 ohm | 40.36 |
+| driver | vref_low_pct | at most 60 % | 57.53 |
+| driver | vref_high_pct | at least 90 % | 91.4 |
+| driver | vref_step_mv | at most 8 mV | 6.247 |
+| driver | vref_reversals | at most 0 | 0 |
+| driver | vref_settle_ns | no row | 29.19 |
+| zq | drv_pu_ohm | 30.6 to 37.4 ohm | 33.98 |
+| zq | drv_pu_5pct (drv_pu_ohm) | 32.3 to 35.7 ohm, stretch | 33.98 |
+| zq | drv_pd_ohm | 30.6 to 37.4 ohm | 34.09 |
+| zq | drv_pd_5pct (drv_pd_ohm) | 32.3 to 35.7 ohm, stretch | 34.09 |
+| zq | odt_ohm | 36 to 44 ohm | 39.64 |
+| zq | odt_5pct (odt_ohm) | 38 to 42 ohm, stretch | 39.64 |
+| zq | zq_pu_code | no row | 29 |
+| zq | zq_pd_code | no row | 36 |
+| deser | deser_bit_errors | at most 0 | 0 |
+| deser | deser_gapped_errors | at most 0 | 0 |
+| deser | deser_phase_errors | at most 0 | 0 |
+| deser | deser_margin_ns | at least 6 ns | 6.772 |
+| deser | deser_bit6_setup_ps | at least 0 ps | 576.5 |
+| deser | deser_bit7_setup_ps | at least 0 ps | 236.5 |
+| slicer | slicer_cm_errors | at most 0 | 1 (fail) |
+| slicer | slicer_cal_errors | at most 0 | 0 |
+| slicer | slicer_trim_step_mv | no row | 6.985 |
+| slicer | slicer_trim_range_mv | no row | 88.56 |
+| slicer | slicer_trim_reversals | no row | 0 |
+| dqs_rx | dqs_rx_dcd_ps | at most 25 ps | 5.098 |
+| dqs_gate | gate_arm_errors | at most 0 | 0 |
+| dqs_gate | gate_gapped_errors | at most 0 | 0 |
+| dqs_delay | dqs_range_ns | at least 1 ns | 1.882 |
+| dqs_delay | dqs_step_ps | at most 30 ps | 27 |
+| dqs_delay | dqs_reversals | at most 0 | 0 |
+| dqs_delay | dqs_insertion_ps | at most 300 ps, stretch | 387 (miss) |
+| dqs_delay | dqs_buf_skew_ps | at most 10 ps | 4.614 |
+| dqs_delay | dqs_static_step_ps | no row | 26.6 |
+| trim_path | trim_ring_errors | at most 0 | 0 |
+| dqs_code0 | code0_early_ps | at least 0 ps | 186.6 |
+| dqs_vref | dqs_vref_skew_ps | at most 5 ps | 0.00143 |
+
+### Passives against transistors
+
+| Bench | Row | Limit | tt_wcs | tt_bcs | ss_hot_bcs | ff_cold_wcs |
+|---|---|---|---|---|---|---|
+| write_path | ser_bit_errors | at most 0 | 0 | 0 | 0 | 0 |
+| write_path | ser_dcd_ps | at most 20 ps | 2.481 | 3.016 | 4.055 | 4.977 |
+| write_path | ser_dqs_skew_ps | -10 to 10 ps | -2.055 | -1.713 | -2.597 | 1.728 |
+| driver | drv_pu_ohm (drv_pu_ohm_rule) | 30.6 to 37.4 ohm | 34.13 | 34.26 | 34.33 | 34.46 |
+| driver | drv_pd_ohm (drv_pd_ohm_rule) | 30.6 to 37.4 ohm | 34.35 | 34.42 | 34.49 | 34.26 |
+| driver | odt_ohm (odt_ohm_rule) | 36 to 44 ohm | 39.82 | 39.98 | 40.05 | 40.21 |
+| driver | vref_low_pct | at most 60 % | 57.53 | 57.53 | 57.53 | 57.53 |
+| driver | vref_high_pct | at least 90 % | 91.4 | 91.4 | 91.4 | 91.4 |
+| driver | vref_step_mv | at most 8 mV | 6.464 | 6.454 | 6.137 | 6.825 |
+| driver | vref_reversals | at most 0 | 0 | 0 | 0 | 0 |
+| driver | vref_settle_ns | no row | 42.24 | 32.7 | 39.62 | 36.96 |
+| zq | drv_pu_ohm | 30.6 to 37.4 ohm | 34.13 | 34.26 | 34.33 | 34.46 |
+| zq | drv_pu_5pct (drv_pu_ohm) | 32.3 to 35.7 ohm, stretch | 34.13 | 34.26 | 34.33 | 34.46 |
+| zq | drv_pd_ohm | 30.6 to 37.4 ohm | 33.98 | 34.42 | 34.05 | 34.26 |
+| zq | drv_pd_5pct (drv_pd_ohm) | 32.3 to 35.7 ohm, stretch | 33.98 | 34.42 | 34.05 | 34.26 |
+| zq | odt_ohm | 36 to 44 ohm | 39.82 | 39.98 | 40.05 | 40.21 |
+| zq | odt_5pct (odt_ohm) | 38 to 42 ohm, stretch | 39.82 | 39.98 | 40.05 | 40.21 |
+| zq | zq_pu_code | no row | 40 | 32 | 44 | 27 |
+| zq | zq_pd_code | no row | 40 | 33 | 49 | 30 |
+| deser | deser_bit_errors | at most 0 | 0 | 0 | 0 | 0 |
+| deser | deser_gapped_errors | at most 0 | 0 | 0 | 0 | 0 |
+| deser | deser_phase_errors | at most 0 | 0 | 0 | 0 | 0 |
+| deser | deser_margin_ns | at least 6 ns | 6.754 | 6.755 | 6.588 | 7 |
+| deser | deser_bit6_setup_ps | at least 0 ps | 554.4 | 563 | 475 | 621.7 |
+| deser | deser_bit7_setup_ps | at least 0 ps | 170.7 | 175.1 | 246.9 | 147.7 |
+| slicer | slicer_cm_errors | at most 0 | 0 | 0 | 0 | 0 |
+| slicer | slicer_cal_errors | at most 0 | 0 | 0 | 0 | 0 |
+| slicer | slicer_trim_step_mv | no row | 5.734 | 5.734 | 5.422 | 6.671 |
+| slicer | slicer_trim_range_mv | no row | 73.19 | 71.69 | 67.06 | 81.19 |
+| slicer | slicer_trim_reversals | no row | 0 | 0 | 0 | 0 |
+| dqs_rx | dqs_rx_dcd_ps | at most 25 ps | 5.99 | 9.397 | 20.51 | 1.769 |
+| dqs_gate | gate_arm_errors | at most 0 | 0 | 0 | 0 | 0 |
+| dqs_gate | gate_gapped_errors | at most 0 | 0 | 0 | 0 | 0 |
+| dqs_delay | dqs_range_ns | at least 1 ns | not run | not run | 2.801 | not run |
+| dqs_delay | dqs_step_ps | at most 30 ps | not run | not run | 28.07 | not run |
+| dqs_delay | dqs_reversals | at most 0 | not run | not run | 0 | not run |
+| dqs_delay | dqs_insertion_ps | at most 300 ps, stretch | not run | not run | 550.5 (miss) | not run |
+| dqs_delay | dqs_buf_skew_ps | at most 10 ps | not run | not run | 3.85 | not run |
+| dqs_delay | dqs_static_step_ps | no row | - | - | 26.07 | - |
+| trim_path | trim_ring_errors | at most 0 | not run | not run | 0 | 0 |
+| dqs_code0 | code0_early_ps | at least 0 ps | 203.7 | 166.9 | 4.678 | error |
+| dqs_vref | dqs_vref_skew_ps | at most 5 ps | 0.001277 | 0.0002278 | 0.005546 | not run |
+
+## Failures
+
+Every row of the write path, the driver and Vref ladder, ZQ, the deserialiser, the read gate, the
+receiver, the delay line and the trim path holds at every crossed corner where it ran. These fail
+or need care:
+
+- The slicer misses `slicer_cm_errors` at ff_hot_low with 1 against 0. With Vref at 0.95 V the
+  fall slicer decides low on +10 mV (bit 3 of the decisions deck, which follows -0.3 V and
+  -10 mV on the same slicer). Its other decisions and all those of the rise slicer are right, and
+  the same deck decides every bit right at the other five corners. This is the slicer with the
+  rppd and cmim input section and the 12 um and 24 um switches.
+- The `deser` deck starts every source at its final value, and at ss_cold ngspice finds no
+  operating point (gmin and source stepping both fail). The first-cut slicer failed the same way,
+  at a node of the bench's clock buffer (development run of the same deck with `circuits/slicer.sp`
+  at HEAD, 18:31 UTC), so the bench's start is at fault and not the deserialiser. From a supply
+  ramp every deserialiser row holds there, with 7.04 ns of read margin. The bench should ramp its
+  supplies as the lane does.
+- The stretch row of 300 ps for the DQS insertion is missed at every corner where the delay bench
+  ran, by the most at ss_hot_bcs (550 ps) and ss_cold (528 ps). The static boundary codes keep the
+  delay step within 30 ps at ss_hot_bcs (28.1 ps), the ss transistors with bcs capacitors of the
+  review.
+
+The `dqs_code0` and `dqs_vref` figures come from runs between 19:06 and 19:44 UTC on versions
+before the last change to the receiver, the slicer and `kabdq/blocks/dqs_path.py`, so they show
+where those cases stood then and must be run again. In those runs `code0_early_ps` was only
+4.7 ps at ss_hot_bcs, and at ff_cold_wcs the measurement stopped because no data edge fell in the
+UI after DQS crossing 1.
+
+The lane, and with it the read eye at the slicer gates, is not run at the crossed corners,
+because it costs about 45 CPU minutes a corner.
