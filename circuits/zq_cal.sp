@@ -1,49 +1,63 @@
 * ZQ calibration, replica slices against the ZQ pin and against each other
 * Junction areas and perimeters are left unset, so the model derives them from w and ng.
 
+* gates of the replica's own gate drive, as in the pre-driver
+.subckt zq_cal_inv a y vddq vss wp=0.6u wn=0.3u
+xp y a vddq vddq sg13_lv_pmos w={wp} l=0.13u ng=1
+xn y a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1
+.ends zq_cal_inv
+
+* a switches, b is the static input next to the rail
+.subckt zq_cal_nand2 a b y vddq vss wp=0.6u wn=0.6u
+xpa y a vddq vddq sg13_lv_pmos w={wp} l=0.13u ng=1
+xpb y b vddq vddq sg13_lv_pmos w={wp} l=0.13u ng=1
+xna y a mid vss sg13_lv_nmos w={wn} l=0.13u ng=1
+xnb mid b vss vss sg13_lv_nmos w={wn} l=0.13u ng=1
+.ends zq_cal_nand2
+
 .subckt zq_cal zq pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 phase swap clk en cmp vddq vss
 
 * phase enables
 * pin_en turns on the pin slice's pull-up in phase 0, pair_en both halves of the pair slice in phase 1.
-xphase_inv phase phase_b vddq vss predrv_inv wp=0.6u wn=0.3u
-xen_inv en en_b vddq vss predrv_inv wp=0.6u wn=0.3u
-xswap_inv swap swap_b vddq vss predrv_inv wp=1u wn=0.5u
-xpin_nand phase_b en pin_en_b vddq vss predrv_nand2 wp=0.6u wn=0.6u
-xpin_inv pin_en_b pin_en vddq vss predrv_inv wp=2u wn=1u
-xpair_nand phase en pair_en_b vddq vss predrv_nand2 wp=0.6u wn=0.6u
-xpair_inv pair_en_b pair_en vddq vss predrv_inv wp=2u wn=1u
+xphase_inv phase phase_b vddq vss zq_cal_inv wp=0.6u wn=0.3u
+xen_inv en en_b vddq vss zq_cal_inv wp=0.6u wn=0.3u
+xswap_inv swap swap_b vddq vss zq_cal_inv wp=1u wn=0.5u
+xpin_nand phase_b en pin_en_b vddq vss zq_cal_nand2 wp=0.6u wn=0.6u
+xpin_inv pin_en_b pin_en vddq vss zq_cal_inv wp=2u wn=1u
+xpair_nand phase en pair_en_b vddq vss zq_cal_nand2 wp=0.6u wn=0.6u
+xpair_inv pair_en_b pair_en vddq vss zq_cal_inv wp=2u wn=1u
 
 * pin slice gates, the pre-driver's pull-up leg gating
-xpin_pg0 pin_en pu0 pin_pg0 vddq vss predrv_nand2 wp=0.5u wn=0.3u
-xpin_pg1 pin_en pu1 pin_pg1 vddq vss predrv_nand2 wp=0.5u wn=0.3u
-xpin_pg2 pin_en pu2 pin_pg2 vddq vss predrv_nand2 wp=0.5u wn=0.3u
-xpin_pg3 pin_en pu3 pin_pg3 vddq vss predrv_nand2 wp=1u wn=0.6u
-xpin_pg4 pin_en pu4 pin_pg4 vddq vss predrv_nand2 wp=2u wn=1.2u
-xpin_pg5 pin_en pu5 pin_pg5 vddq vss predrv_nand2 wp=4u wn=2.4u
+xpin_pg0 pin_en pu0 pin_pg0 vddq vss zq_cal_nand2 wp=0.5u wn=0.3u
+xpin_pg1 pin_en pu1 pin_pg1 vddq vss zq_cal_nand2 wp=0.5u wn=0.3u
+xpin_pg2 pin_en pu2 pin_pg2 vddq vss zq_cal_nand2 wp=0.5u wn=0.3u
+xpin_pg3 pin_en pu3 pin_pg3 vddq vss zq_cal_nand2 wp=1u wn=0.6u
+xpin_pg4 pin_en pu4 pin_pg4 vddq vss zq_cal_nand2 wp=2u wn=1.2u
+xpin_pg5 pin_en pu5 pin_pg5 vddq vss zq_cal_nand2 wp=4u wn=2.4u
 
 * pin slice, its pull-down held off
 xpad zq vddq vss pad
 xpin_slice zq pin_pg0 pin_pg1 pin_pg2 pin_pg3 pin_pg4 pin_pg5 vss vss vss vss vss vss vddq vss drv_slice
 
 * pair slice gates
-xpair_pg0 pair_en pu0 pair_pg0 vddq vss predrv_nand2 wp=0.5u wn=0.3u
-xpair_pg1 pair_en pu1 pair_pg1 vddq vss predrv_nand2 wp=0.5u wn=0.3u
-xpair_pg2 pair_en pu2 pair_pg2 vddq vss predrv_nand2 wp=0.5u wn=0.3u
-xpair_pg3 pair_en pu3 pair_pg3 vddq vss predrv_nand2 wp=1u wn=0.6u
-xpair_pg4 pair_en pu4 pair_pg4 vddq vss predrv_nand2 wp=2u wn=1.2u
-xpair_pg5 pair_en pu5 pair_pg5 vddq vss predrv_nand2 wp=4u wn=2.4u
-xpair_gate0 pair_en pd0 pair_gate_b0 vddq vss predrv_nand2 wp=0.9u wn=0.6u
-xpair_gate1 pair_en pd1 pair_gate_b1 vddq vss predrv_nand2 wp=0.9u wn=0.6u
-xpair_gate2 pair_en pd2 pair_gate_b2 vddq vss predrv_nand2 wp=0.9u wn=0.6u
-xpair_gate3 pair_en pd3 pair_gate_b3 vddq vss predrv_nand2 wp=0.9u wn=0.75u
-xpair_gate4 pair_en pd4 pair_gate_b4 vddq vss predrv_nand2 wp=1.9u wn=1.5u
-xpair_gate5 pair_en pd5 pair_gate_b5 vddq vss predrv_nand2 wp=3.8u wn=3u
-xpair_ng0 pair_gate_b0 pair_ng0 vddq vss predrv_inv wp=1.2u wn=0.6u
-xpair_ng1 pair_gate_b1 pair_ng1 vddq vss predrv_inv wp=1.2u wn=0.6u
-xpair_ng2 pair_gate_b2 pair_ng2 vddq vss predrv_inv wp=1.2u wn=0.6u
-xpair_ng3 pair_gate_b3 pair_ng3 vddq vss predrv_inv wp=1.2u wn=0.6u
-xpair_ng4 pair_gate_b4 pair_ng4 vddq vss predrv_inv wp=2.5u wn=1.1u
-xpair_ng5 pair_gate_b5 pair_ng5 vddq vss predrv_inv wp=5u wn=2.2u
+xpair_pg0 pair_en pu0 pair_pg0 vddq vss zq_cal_nand2 wp=0.5u wn=0.3u
+xpair_pg1 pair_en pu1 pair_pg1 vddq vss zq_cal_nand2 wp=0.5u wn=0.3u
+xpair_pg2 pair_en pu2 pair_pg2 vddq vss zq_cal_nand2 wp=0.5u wn=0.3u
+xpair_pg3 pair_en pu3 pair_pg3 vddq vss zq_cal_nand2 wp=1u wn=0.6u
+xpair_pg4 pair_en pu4 pair_pg4 vddq vss zq_cal_nand2 wp=2u wn=1.2u
+xpair_pg5 pair_en pu5 pair_pg5 vddq vss zq_cal_nand2 wp=4u wn=2.4u
+xpair_gate0 pair_en pd0 pair_gate_b0 vddq vss zq_cal_nand2 wp=0.9u wn=0.6u
+xpair_gate1 pair_en pd1 pair_gate_b1 vddq vss zq_cal_nand2 wp=0.9u wn=0.6u
+xpair_gate2 pair_en pd2 pair_gate_b2 vddq vss zq_cal_nand2 wp=0.9u wn=0.6u
+xpair_gate3 pair_en pd3 pair_gate_b3 vddq vss zq_cal_nand2 wp=0.9u wn=0.75u
+xpair_gate4 pair_en pd4 pair_gate_b4 vddq vss zq_cal_nand2 wp=1.9u wn=1.5u
+xpair_gate5 pair_en pd5 pair_gate_b5 vddq vss zq_cal_nand2 wp=3.8u wn=3u
+xpair_ng0 pair_gate_b0 pair_ng0 vddq vss zq_cal_inv wp=1.2u wn=0.6u
+xpair_ng1 pair_gate_b1 pair_ng1 vddq vss zq_cal_inv wp=1.2u wn=0.6u
+xpair_ng2 pair_gate_b2 pair_ng2 vddq vss zq_cal_inv wp=1.2u wn=0.6u
+xpair_ng3 pair_gate_b3 pair_ng3 vddq vss zq_cal_inv wp=1.2u wn=0.6u
+xpair_ng4 pair_gate_b4 pair_ng4 vddq vss zq_cal_inv wp=2.5u wn=1.1u
+xpair_ng5 pair_gate_b5 pair_ng5 vddq vss zq_cal_inv wp=5u wn=2.2u
 
 * pair slice, pull-up at the pu code against pull-down at the pd code
 xpair_slice pair pair_pg0 pair_pg1 pair_pg2 pair_pg3 pair_pg4 pair_pg5
@@ -117,10 +131,10 @@ xreset_straight_n outp swap_b reset vss sg13_lv_nmos w=0.6u l=0.13u
 xreset_straight_p outp swap reset vddq sg13_lv_pmos w=1.2u l=0.13u
 xreset_swapped_n outn swap reset vss sg13_lv_nmos w=0.6u l=0.13u
 xreset_swapped_p outn swap_b reset vddq sg13_lv_pmos w=1.2u l=0.13u
-xhold_set set state_b state vddq vss predrv_nand2 wp=0.6u wn=0.6u
-xhold_reset reset state state_b vddq vss predrv_nand2 wp=0.6u wn=0.6u
-xout_inv state cmp_b vddq vss predrv_inv wp=0.6u wn=0.3u
-xout cmp_b cmp vddq vss predrv_inv wp=2u wn=1u
+xhold_set set state_b state vddq vss zq_cal_nand2 wp=0.6u wn=0.6u
+xhold_reset reset state state_b vddq vss zq_cal_nand2 wp=0.6u wn=0.6u
+xout_inv state cmp_b vddq vss zq_cal_inv wp=0.6u wn=0.3u
+xout cmp_b cmp vddq vss zq_cal_inv wp=2u wn=1u
 
 * wire loads
 * ZQ pad to the pin slice, about 50 um
