@@ -2,9 +2,10 @@
 
 kabdq is the controller side of one DQ bit and its DQS strobe of a DDR4-style 1.2 V
 pseudo-open-drain interface on IHP SG13G2. This datasheet covers the first cut of the
-transistor data path. Every figure is marked with its source: schematic (ngspice on the
-hand-written subcircuits with estimated wire loads), extracted, or model. No block is drawn yet and
-the SystemVerilog model does not exist yet, so every figure below is schematic.
+transistor data path with its training logic. Every figure is marked with its source: schematic
+(ngspice on the hand-written subcircuits with estimated wire loads), extracted, or model (the
+SystemVerilog lane model on tables measured on the schematic at the same corner). No block is
+drawn yet.
 
 ## Operating conditions
 
@@ -30,42 +31,46 @@ the SystemVerilog model does not exist yet, so every figure below is schematic.
 
 `oe` and `odt_en` must never be high together.
 
-## Codes of the full bin
+## Codes of each bin
 
-The calibration logic is not built yet, so the lane takes its codes from the block runs by the
-rules in the README. These are the codes those rules chose (blocks bench at each corner,
-schematic). The half bin has not been simulated on transistors.
+The logic trains both bins at boot on the model of each corner (the byte-lane run of the `blocks`
+bench in the CI run of 2026-12-20, model, bit 0 of the byte lane). The termination uses the
+pull-up code on six slices. A set is converted, not searched, when the bin changes.
 
-| Code | Bits | tt | ss | ff |
-|---|---|---|---|---|
-| Driver pull-up (`pu_code`) | 6 | 35 | 55 | 22 |
-| Driver pull-down (`pd_code`) | 6 | 36 | 57 | 25 |
-| Termination (pull-up code, six slices) | 6 | 35 | 55 | 22 |
-| Vref | 6 | 29 | 29 | 29 |
-| DQS delay | 7 | 0 | 0 | 6 |
-| Slicer trims, rise and fall | 5 | 16 | 16 | 15 |
+| Code | Bits | tt full | tt half | ss full | ss half | ff full | ff half |
+|---|---|---|---|---|---|---|---|
+| Driver pull-up (`pu`) | 6 | 35 | 35 | 52 | 52 | 24 | 24 |
+| Driver pull-down (`pd`) | 6 | 36 | 36 | 52 | 52 | 28 | 28 |
+| Vref | 6 | 34 | 34 | 34 | 34 | 34 | 34 |
+| DQS delay | 7 | 2 | 26 | 0 | 13 | 9 | 40 |
+| Slicer trim, rise, bit 0 | 5 | 15 | 15 | 16 | 16 | 15 | 15 |
+| Slicer trim, fall, bit 0 | 5 | 16 | 16 | 17 | 17 | 16 | 16 |
+| Sample point (ps after the strobe, bit index) |  | 366, 0 | 757, 0 | 349, 0 | 740, 0 | 366, 0 | 757, 0 |
+| Read-gate flight stored (ps) |  | 7813 | 7813 | 7813 | 7813 | 7813 | 7813 |
+| Read latency (CK cycles) |  | 6 | 3 | 6 | 3 | 6 | 3 |
 
-The delay code is 0 at tt and ss because the code-0 path is already longer than half a UI there
-(`dqs_insertion_ps` 420 ps at tt and 567 ps at ss). The trims are the codes nearest zero offset at
-zero mismatch. In the lane every code carries a tag of bin, temperature band, supply band and the
-run it came from, and is read back from the block inputs three times during the transient.
+The sample point is stored as a time after the strobe edge at code 0 with its bit index, and each
+bin places it in bit 0's eye. At ss the code-0 strobe already lies past the centre of that eye, so
+the full bin reads at code 0. Each set carries a tag of bin, temperature band and supply band, and
+a code reaches the blocks only after its read-back matches.
 
 ## Performance
 
 The full table of block and lane figures, with the run behind each, is in the README. The lane
-figures at the three corners are these (`lane` bench, `python3 -m kabdq.bench lane --corner <c>`,
-2026-12-20, schematic):
+figures at the three corners are these (`lane` bench in the CI run of 2026-12-20, schematic, on
+the codes the logic found on the model):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | bit errors | 0 | 0 | 0 |
 | bits compared | 128 | 128 | 128 |
-| read eye height (mV) | 433 | 412 | 455 |
-| read eye width (UI) | 0.89 | 0.89 | 0.89 |
-| write eye height (mV) | 437 | 415 | 460 |
+| read eye height at the slicer gates (mV) | 418 | 383 | 451 |
+| read eye width (UI) | 0.93 | 0.91 | 0.93 |
+| model read eye against the lane (%) | 1.4 | 0.1 | 2.0 |
+| write eye height (mV) | 438 | 414 | 463 |
 | write eye width (UI) | 0.90 | 0.89 | 0.91 |
-| energy per DQ bit (pJ) | 10.3 | 9.3 | 11.4 |
-| CPU s a bit | 21.8 | 22.4 | 22.8 |
+| energy per DQ bit (pJ) | 10.4 | 9.3 | 11.5 |
+| CPU s a bit | 19.0 | 20.1 | 19.5 |
 
 ## Energy
 
@@ -74,7 +79,7 @@ run, 64 bits written and 64 read, on every supply of the DQ pin and one eighth o
 the DQS pin. The DRAM's termination supply is included, so a write counts the current that our
 driver sinks from the DRAM's 40 ohm. The bench DRAM's own driver supply is not counted.
 
-| Supply (lane bench, tt, schematic) | pJ per DQ bit |
+| Supply (first lane run at tt, before the read-path repairs, schematic) | pJ per DQ bit |
 |---|---|
 | DQ core (`vdd`: serialiser, clock divider, slicers, deserialiser) | 0.43 |
 | DQ I/O (`vddq`: pre-drivers, drivers, our termination, Vref ladder and decoder) | 3.36 |
@@ -82,12 +87,22 @@ driver sinks from the DRAM's 40 ohm. The bench DRAM's own driver supply is not c
 | DQS pin, all supplies, at one eighth | 1.43 |
 | Total (row at most 40) | 10.28 |
 
+The CI run of 2026-12-20 gives 10.4 pJ per DQ bit at tt in all (lane bench, schematic). The
+read command now goes out with the drivers' release, so the window counts one word less of
+turnaround than the split above.
+
 ## Training time
 
-Training runs on the model, which is not built yet, so no training time is given.
+Boot training of the full bin takes 49.5 us at tt, 45.8 us at ss and 56.4 us at ff on the
+model (byte-lane run of the `blocks` bench, CI run of 2026-12-20, model). It covers ZQ pull-up
+and pull-down (straight and swapped), both slicer trims of every bit, the ring measurement, the
+read gate and the joint eye search. A bin switch gives valid read data within
+14 of the new bin's word clocks at every corner, with no search.
 
 ## Limitations
 
-The slicer offset after trim, the driver and termination after ZQ, and every model and logic
-row are listed in `signoff/pending` with their reasons. A lane run of 128 bits proves no error
-rate, because ngspice's devices are silent in transient.
+Every unmet row and every part not built yet is listed in `signoff/pending` with its reason. The
+main ones: the code-0 strobe at ss comes after the data eye's centre at the slicer gates
+(`code0_early_ps`), the logic bench has Vref misses against the eye's centre, the OpenROAD flow,
+the budget script and the drawn sampler are not built, and CI exceeds its time budget. A lane run
+of 128 bits proves no error rate, because ngspice's devices are silent in transient.

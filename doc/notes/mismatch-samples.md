@@ -3,18 +3,19 @@
 Each sample trims both slicers, searches the ZQ pull-up and pull-down on the transistor
 `zq_cal` with its chopped comparator, and measures the seven-slice drive and six-slice
 termination of `io_pin` at the codes found, all with the kit's mismatch models at tt. The 30
-samples below ran as `python3 -m kabdq.mismatch` with the environment of a signoff command
-bench (header with `mos_tt_mismatch`, `res_typ_mismatch` and `cap_typ_mismatch`, seeds 1 to 30),
-schematic.
+samples below are those of the CI run of 2026-12-20 (`signoff run signoff/lane.toml`, bench
+`mismatch`, seeds 1 to 30, schematic, with the repaired slicer and its input sections).
+`offset_mv` is the residual at the code the logic's rule picks, the upper code of the flip.
 
 | Figure | Limit | Lowest | Highest | Mean |
 |---|---|---|---|---|
-| `offset_mv` (worse slicer) | at most 12 | 0.82 | 5.23 | 3.72 |
+| `offset_mv` (worse slicer, the logic's code) | at most 12 | 7.01 | 11.88 | 9.91 |
+| the same at the code nearer zero (rise, fall) | | 0.59, 1.20 | 6.82, 6.02 | 3.49, 3.81 |
 | `drv_pu_ohm` | 30.6 to 37.4 | 33.50 | 34.61 | 34.08 |
 | `drv_pd_ohm` | 30.6 to 37.4 | 32.91 | 34.84 | 33.92 |
 | `odt_ohm` | 36 to 44 | 39.01 | 40.42 | 39.78 |
 | ZQ pull-up code, pull-down code | | 35, 35 | 37, 39 | 35.9, 36.7 |
-| CPU seconds a sample | at most 90 | 18.2 | 26.0 | 21.7 |
+| CPU seconds a sample (development runs before the slicer repair) | at most 90 | 18.2 | 26.0 | 21.7 |
 
 The straight and swapped trip codes of a search differ by up to six codes, so the comparator's
 own offset reaches about three codes, near 10 mV at the node. The straight pull-up code alone
