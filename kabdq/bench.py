@@ -9,14 +9,16 @@ import resource
 import sys
 import time
 
+from kabdq import spice
 from kabdq.spice import Session, SimulationError
 
-# Block benches for the leaf blocks' figures; the design-review cases have their own
-# configuration, and the lane runs only what its codes and timing need.
-BLOCK_BENCHES = ["write_path", "driver", "slicer_deser", "dqs_path", "zq"]
+# Block benches for the rows, the model tables and the ZQ block. The write path feeds neither,
+# and the cases and the lane print its figures from their own runs.
+BLOCK_BENCHES = ["driver", "slicer_deser", "dqs_path", "zq"]
 
-# the lane trains on the model, so it needs the tables' block runs but not the ZQ block's
-LANE_BENCHES = [name for name in BLOCK_BENCHES if name != "zq"]
+# the lane trains on the model, so it needs the tables' block runs but not the ZQ block's, and
+# it takes the serialiser latency from the write path
+LANE_BENCHES = ["write_path", "driver", "slicer_deser", "dqs_path"]
 
 # rows of the byte-lane run that blocks prints as they come from the model
 MODEL_ROWS = ["training_converged", "bin_switch_clocks", "bin_switch_searches", "bin_switch_errors",
@@ -34,7 +36,8 @@ def print_figures(figures, stream=sys.stdout):
 
 
 def run_blocks(session, mode, only=None):
-    """Figures of the block benches: `run` for blocks and the lane, `cases` for the cases.
+    """Figures of the block benches: `run` for the lane, `cases` for the cases and `blocks` for
+    blocks, where a module has it (else `run`).
 
     The benches write decks of their own names into the run folder and share no results, so
     they run side by side, one ngspice each.
@@ -42,7 +45,7 @@ def run_blocks(session, mode, only=None):
     names = only if only is not None else CASE_BENCHES if mode == "cases" else BLOCK_BENCHES \
         if mode == "blocks" else LANE_BENCHES
     names = [name for name in names if name != "none"]
-    entry_name = {"blocks": "run", "cases": "cases", "lane": "run"}[mode]
+    entry_name = {"blocks": "blocks", "cases": "cases", "lane": "run"}[mode]
 
     def one(module_name):
         module = importlib.import_module(f"kabdq.blocks.{module_name}")
@@ -96,11 +99,14 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     session = Session.from_environment(args.dir, args.corner, args.cells)
+    # blocks and the lane run the same block decks at a corner, and the first run of each serves both
+    session.cache = args.mode in ("blocks", "lane")
     try:
         figures = run_blocks(session, args.mode, args.only)
         if args.mode == "blocks" and args.only is None:
             figures.update(run_model(session, figures))
-            figures["blocks_cpu_min"] = cpu_minutes()
+            figures["blocks_cpu_min"] = cpu_minutes() + spice.CACHED["cpu_seconds"] / 60
+            figures["blocks_cached_decks"] = spice.CACHED["decks"]
         if args.mode == "lane":
             from kabdq import lane
             figures.update(lane.run(session, figures))

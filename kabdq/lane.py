@@ -1,9 +1,12 @@
 """The whole transistor lane at the corner: one PRBS7 period written and read through pads and channel."""
 
+import argparse
 import math
 import os
+import sys
 import time
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy
 
@@ -12,7 +15,7 @@ from kabdq import channel_check, channel_fit, dram
 from kabdq.interface import CK, POD_MID_SHARE, UI, WORD
 from kabdq.measure import energy, eye, prbs, sampler
 from kabdq.sources import pwl_text, powered
-from kabdq.spice import ROOT, SimulationError, read_columns
+from kabdq.spice import ROOT, Session, SimulationError, read_columns
 
 FIRST_EDGE = 1e-9
 CLOCK_EDGE = 40e-12
@@ -23,6 +26,9 @@ LOGIC_SOURCE_OHM = 200
 CODE_SOURCE_OHM = 1000
 WORDS = 8
 BITS = 8 * WORDS
+# the transient's step limit, and KLU, which solves the lane's matrix faster than Sparse 1.3
+STEP_LIMIT = 20e-12
+SOLVER = ".option klu"
 
 CODE_WIDTHS = {"drv_pu": 6, "drv_pd": 6, "vref": 6, "dqs_delay": 7, "trim_rise": 5, "trim_fall": 5}
 CODE_NETS = {
@@ -235,7 +241,8 @@ def deck(session, plan, code_set):
     vectors = " ".join(probe_names())
     lines += [
         "",
-        f".tran 2p {plan.stop:.6e} 0 20p",
+        SOLVER,
+        f".tran 2p {plan.stop:.6e} 0 {STEP_LIMIT:.3e}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -352,14 +359,15 @@ def analyse(session, plan, code_set, started_cpu, training):
     return figures
 
 
-def run(session, figures):
+def run(session, figures, path=None):
     """Tables from this corner's block runs, the logic's boot training on the model, then the
     transistor lane on the codes, arm cycle and word alignment it found."""
     from kabdq import model
     from kabdq.blocks import tables
 
     corner = session.corner
-    path = tables.write_file(session, figures, generator="python3 -m kabdq.bench lane")
+    if path is None:
+        path = tables.write_file(session, figures, generator="python3 -m kabdq.bench lane")
     try:
         training = model.run_lane_train(path, session.dir / "lane_train", corner.temp, 1e3 * corner.vdd)
     except model.ModelError as error:
@@ -373,8 +381,57 @@ def run(session, figures):
     if stale:
         raise SimulationError(f"lane: codes {', '.join(stale)} carry a tag of other conditions")
     started = session.cpu_seconds
+    # the transient is the lane's own, so it stays out of the deck cache
+    session.cache = False
     session.run("lane", deck(session, plan, code_set), expect=["lane_done"], timeout=8400)
     found = analyse(session, plan, code_set, started, training)
     for name in ("pu", "pd", "vref", "dqs_delay", "trim_rise", "trim_fall", "arm_cycle", "word0_edge", "word0_bank"):
         found[f"logic_{name}"] = training[name]
     return found
+
+
+# development runs outside signoff
+
+def earlier_figures(folder):
+    """Block figures printed by an earlier lane or blocks run, from its command.log."""
+    path = Path(folder) / "command.log"
+    if not path.exists():
+        raise SimulationError(f"no {path}")
+    figures = {}
+    for line in path.read_text().splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and name.isidentifier():
+            try:
+                figures[name] = float(value)
+            except ValueError:
+                continue
+    if "ser_latency_ps" not in figures:
+        raise SimulationError(f"{path} holds no ser_latency_ps")
+    return figures
+
+
+def main(argv=None):
+    from kabdq.bench import print_figures
+
+    parser = argparse.ArgumentParser(description="the lane's transient alone, on the block figures and tables "
+                                                 "of an earlier run folder")
+    parser.add_argument("--from-run", required=True, help="folder with command.log and tables.txt")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--dir", default=None)
+    args = parser.parse_args(argv)
+
+    session = Session.from_environment(args.dir, args.corner)
+    try:
+        tables_path = Path(args.from_run).resolve() / "tables.txt"
+        if not tables_path.exists():
+            raise SimulationError(f"no {tables_path}")
+        figures = run(session, earlier_figures(args.from_run), tables_path)
+    except SimulationError as error:
+        print(f"simulation failed: {error}", file=sys.stderr)
+        return 1
+    print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

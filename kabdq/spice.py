@@ -1,8 +1,12 @@
 """ngspice runs for the block and lane benches."""
 
+import fcntl
+import hashlib
 import os
 import re
+import shutil
 import subprocess
+import threading
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -14,6 +18,17 @@ MODELS = KIT / "libs.tech" / "ngspice" / "models"
 OSDI = KIT / "libs.tech" / "ngspice" / "osdi"
 
 RESULT = re.compile(r"^RESULT\s+([A-Za-z_][A-Za-z0-9_]*)\s+(\S+)\s*$")
+
+# Decks that blocks and the lane both run at a corner are simulated once a CI run: the first run
+# of a deck keeps its output here, keyed by its text and the content of every file it reads.
+DECK_CACHE = ROOT / "build" / "deck-cache"
+INCLUDED = re.compile(r"^\s*\.(?:include|inc|lib)\s+'?([^'\s]+)", re.IGNORECASE | re.MULTILINE)
+WAVEFORMS = re.compile(r"^\s*wrdata\s+(\S+)", re.MULTILINE)
+# any other way a deck could leave a file behind keeps it out of the cache
+# CPU seconds and count of the decks this process took from the cache
+CACHED = {"cpu_seconds": 0.0, "decks": 0}
+CACHED_LOCK = threading.Lock()
+OTHER_OUTPUT = re.compile(r"^\s*(write|wrs2p|wrnodev|hardcopy|shell|cd)\b|>", re.MULTILINE)
 
 
 class SimulationError(RuntimeError):
@@ -73,6 +88,8 @@ class Session:
         self.figures = {}
         self.tables = {}
         self.cpu_seconds = 0.0
+        self.cache = False
+        self.lock = threading.Lock()
         (self.dir / ".spiceinit").write_text(
             "set num_threads=1\n"
             f"osdi '{OSDI}/psp103.osdi'\n"
@@ -116,17 +133,101 @@ class Session:
         deck_path = self.dir / f"{name}.sp"
         log_path = self.dir / f"{name}.log"
         deck_path.write_text(deck)
-        start = os.times()
-        try:
-            proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=self.dir,
-                                  capture_output=True, text=True, timeout=timeout)
-        except subprocess.TimeoutExpired as error:
-            raise SimulationError(f"{name}: ngspice timed out after {timeout} s") from error
-        finish = os.times()
-        self.cpu_seconds += (finish.children_user + finish.children_system
-                             - start.children_user - start.children_system)
-        log_path.write_text(proc.stdout + "\n--- stderr ---\n" + proc.stderr)
-        return parse_results(name, proc.returncode, proc.stdout + proc.stderr, expect)
+        key = cache_key(deck, self.dir, {self.header: "HEADER", self.netlist: "NETLIST"},
+                        repr(self.corner)) if self.cache else None
+        if key is None:
+            returncode, text, _ = self.simulate(name, deck_path, log_path, timeout)
+            return parse_results(name, returncode, text, expect)
+
+        entry = DECK_CACHE / key
+        entry.mkdir(parents=True, exist_ok=True)
+        outputs = WAVEFORMS.findall(control_part(deck))
+        with open(entry / "lock", "w") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            if (entry / "done").exists():
+                for output in outputs:
+                    shutil.copyfile(entry / output, self.dir / output)
+                text = (entry / "output").read_text()
+                log_path.write_text(f"(output of an identical deck, {entry})\n" + text)
+                with CACHED_LOCK:
+                    CACHED["cpu_seconds"] += float((entry / "done").read_text())
+                    CACHED["decks"] += 1
+                return parse_results(name, 0, text, expect)
+            returncode, text, used = self.simulate(name, deck_path, log_path, timeout)
+            results = parse_results(name, returncode, text, expect)
+            for output in outputs:
+                shutil.copyfile(self.dir / output, entry / output)
+            (entry / "output").write_text(text)
+            (entry / "done").write_text(f"{used:.3f}")
+            return results
+
+    def simulate(self, name, deck_path, log_path, timeout):
+        """One ngspice run: its exit status, its output and its own CPU seconds."""
+        # each run's own rusage, because other threads' runs end while this one waits
+        out_path = self.dir / f"{name}.stdout"
+        err_path = self.dir / f"{name}.stderr"
+        with open(out_path, "w") as out, open(err_path, "w") as err:
+            proc = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=self.dir, stdout=out, stderr=err)
+            killed = threading.Event()
+
+            def kill():
+                killed.set()
+                proc.kill()
+
+            timer = threading.Timer(timeout, kill)
+            timer.start()
+            try:
+                _, status, usage = os.wait4(proc.pid, 0)
+            finally:
+                timer.cancel()
+            proc.returncode = os.waitstatus_to_exitcode(status)
+        used = usage.ru_utime + usage.ru_stime
+        with self.lock:
+            self.cpu_seconds += used
+        stdout = out_path.read_text(errors="replace")
+        stderr = err_path.read_text(errors="replace")
+        out_path.unlink()
+        err_path.unlink()
+        log_path.write_text(stdout + "\n--- stderr ---\n" + stderr)
+        if killed.is_set():
+            raise SimulationError(f"{name}: ngspice timed out after {timeout} s")
+        return proc.returncode, stdout + stderr, used
+
+
+def control_part(deck):
+    lower = deck.lower()
+    return deck[lower.find(".control"):] if ".control" in lower else ""
+
+
+def cache_key(deck, folder, renamed, corner):
+    """Hash of a deck's text with the run folder's own file names taken out, the corner and seed,
+    the ngspice start-up file and every file it includes, or None for a deck that writes files
+    the cache does not keep."""
+    control = control_part(deck)
+    if not control or OTHER_OUTPUT.search(control):
+        return None
+    digest = hashlib.sha256()
+    digest.update(corner.encode())
+    digest.update(os.environ.get("SIGNOFF_SEED", "").encode())
+    text = deck
+    for path, label in renamed.items():
+        text = text.replace(str(path), label)
+        # comment lines are left out, because signoff heads each bench's netlist with its name
+        lines = Path(path).read_text().splitlines()
+        digest.update("\n".join(line for line in lines if not line.startswith("*")).encode())
+    digest.update(text.encode())
+    digest.update((Path(folder) / ".spiceinit").read_bytes())
+    known = {str(path) for path in renamed}
+    for included in INCLUDED.findall(deck):
+        if included in known:
+            continue
+        path = Path(included)
+        if not path.is_absolute():
+            path = Path(folder) / path
+        if not path.is_file():
+            return None
+        digest.update(path.read_bytes())
+    return digest.hexdigest()
 
 
 def parse_results(name, returncode, text, expect=()):

@@ -4,6 +4,8 @@
 // and timeout counts. A commit writes the values that converged into the set of the bin in
 // force and then converts that set into the other bin's: bin-independent values are copied and
 // the sample point moves to (k' + 1/2) UI of the other bin plus the measured strobe offset.
+// The other bin's Vref is the eye's level, not this bin's Vref, because Vref follows the
+// sample phase and the level does not follow the rate.
 // A conversion with no k' in the delay range leaves the other bin's eye untrained and counts a
 // failure. Valid is the combinational comparison of each tag with the present readings, widened
 // by the guard.
@@ -31,6 +33,7 @@ module code_store #(
   input  logic [15:0] result_flight_ps,
   input  logic [15:0] result_sample_ps,
   input  logic [2:0] result_sample_k,
+  input  logic [5:0] result_level,
   output logic convert_done,
   output logic convert_fail,
 
@@ -56,6 +59,7 @@ module code_store #(
   output logic [3:0] set_arm_word,
   output logic [15:0] set_sample_ps,
   output logic [2:0] set_sample_k,
+  output logic [5:0] set_level,
   output logic [2:0] pass_temp_band,
   output logic [1:0] pass_supply_band,
   output logic pass_trained,
@@ -85,6 +89,7 @@ module code_store #(
   logic [15:0] flight_set [2];
   logic [15:0] sample_ps_set [2];
   logic [2:0] sample_k_set [2];
+  logic [5:0] level_set [2];
 
   // tags per bin and value
   logic trained [2][VALUES];
@@ -154,6 +159,7 @@ module code_store #(
   assign set_arm_word = arm[bin];
   assign set_sample_ps = sample_ps_set[bin];
   assign set_sample_k = sample_k_set[bin];
+  assign set_level = level_set[bin];
   assign pass_temp_band = pass_temp[bin];
   assign pass_supply_band = pass_supply[bin];
   assign pass_trained = pass_done_once[bin];
@@ -172,9 +178,6 @@ module code_store #(
   logic divide_start;
   logic [31:0] divide_dividend;
   logic [31:0] divide_divisor;
-  logic [31:0] divide_quotient;
-  logic [31:0] divide_remainder;
-  logic divide_done;
   logic [31:0] code_rounded;
   logic divide_finished;
 
@@ -186,25 +189,14 @@ module code_store #(
   assign span_eps = target_eps - 22'({code0_set[source], 3'b000});
 
   // the rounded code is registered and used one clock after the divider's done
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      code_rounded <= '0;
-      divide_finished <= 1'b0;
-    end else begin
-      code_rounded <= divide_quotient + 32'({divide_remainder, 1'b0} >= {1'b0, divide_divisor});
-      divide_finished <= divide_done;
-    end
-  end
-
-  udiv #(.WIDTH(32)) divider (
+  udiv_round #(.WIDTH(32)) divider (
     .clk(clk),
     .rst_n(rst_n),
     .start(divide_start),
     .dividend(divide_dividend),
     .divisor(divide_divisor),
-    .quotient(divide_quotient),
-    .remainder(divide_remainder),
-    .done(divide_done)
+    .rounded(code_rounded),
+    .finished(divide_finished)
   );
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -221,6 +213,7 @@ module code_store #(
         flight_set[b] <= '0;
         sample_ps_set[b] <= '0;
         sample_k_set[b] <= '0;
+        level_set[b] <= '0;
         pass_temp[b] <= '0;
         pass_supply[b] <= '0;
         pass_done_once[b] <= 1'b0;
@@ -284,6 +277,7 @@ module code_store #(
               delay_set[bin] <= result_delay;
               sample_ps_set[bin] <= result_sample_ps;
               sample_k_set[bin] <= result_sample_k;
+              level_set[bin] <= result_level;
             end
             pass_temp[bin] <= commit_temp_band;
             pass_supply[bin] <= commit_supply_band;
@@ -297,7 +291,8 @@ module code_store #(
         C_COPY: begin
           pu_set[target] <= pu_set[source];
           pd_set[target] <= pd_set[source];
-          vref_set[target] <= vref_set[source];
+          vref_set[target] <= trained[source][V_EYE] ? level_set[source] : vref_set[source];
+          level_set[target] <= level_set[source];
           trim_rise_set[target] <= trim_rise_set[source];
           trim_fall_set[target] <= trim_fall_set[source];
           step_set[target] <= step_set[source];
@@ -405,6 +400,7 @@ module code_store #(
         F_ALIGNMENT: reg_data = {16'd0, 2'd0, 1'b0, first_word_edge(latency[set_bin]),
                                  5'd0, sample_k_set[set_bin]};
         F_ARM_FALL: reg_data = {27'd0, arm_fall_word(latency[set_bin])};
+        F_LEVEL: reg_data = {26'd0, level_set[set_bin]};
         F_VALID: reg_data = {26'd0, trained[set_bin][5], trained[set_bin][4], trained[set_bin][3],
                              trained[set_bin][2], trained[set_bin][1], trained[set_bin][0]};
         default: reg_data = '0;

@@ -99,6 +99,7 @@ module phy_ctrl #(
   logic [15:0] set_flight_ps;
   logic [15:0] set_sample_ps;
   logic [2:0] set_sample_k;
+  logic [5:0] set_level;
   logic [2:0] pass_temp_band;
   logic [1:0] pass_supply_band;
   logic pass_trained;
@@ -130,6 +131,7 @@ module phy_ctrl #(
   logic [15:0] result_flight_ps;
   logic [15:0] result_sample_ps;
   logic [2:0] result_sample_k;
+  logic [5:0] result_level;
   logic [VALUES-1:0] commit_mask;
   logic [2:0] commit_temp_band;
   logic [1:0] commit_supply_band;
@@ -236,6 +238,7 @@ module phy_ctrl #(
     .set_flight_ps(set_flight_ps),
     .set_sample_ps(set_sample_ps),
     .set_sample_k(set_sample_k),
+    .set_level(set_level),
     .drive_pu(drive_pu),
     .drive_pd(drive_pd),
     .drive_vref(drive_vref),
@@ -272,6 +275,7 @@ module phy_ctrl #(
     .result_flight_ps(result_flight_ps),
     .result_sample_ps(result_sample_ps),
     .result_sample_k(result_sample_k),
+    .result_level(result_level),
     .commit(sequencer_commit),
     .commit_mask(commit_mask),
     .commit_temp_band(commit_temp_band),
@@ -305,6 +309,7 @@ module phy_ctrl #(
     .result_flight_ps(result_flight_ps),
     .result_sample_ps(result_sample_ps),
     .result_sample_k(result_sample_k),
+    .result_level(result_level),
     .convert_done(convert_done),
     .convert_fail(convert_fail),
     .value_started(value_started),
@@ -327,6 +332,7 @@ module phy_ctrl #(
     .set_arm_word(user_arm),
     .set_sample_ps(set_sample_ps),
     .set_sample_k(set_sample_k),
+    .set_level(set_level),
     .pass_temp_band(pass_temp_band),
     .pass_supply_band(pass_supply_band),
     .pass_trained(pass_trained),

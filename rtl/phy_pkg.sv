@@ -64,6 +64,7 @@ package phy_pkg;
   localparam int F_ALIGNMENT = 11;
   localparam int F_ARM_FALL = 12;
   localparam int F_VALID = 13;
+  localparam int F_LEVEL = 14;
   // trims: 8'h80 + 16 * bin + bit, {fall, rise}
   localparam logic [7:0] R_TRIMS = 8'h80;
   localparam logic [7:0] R_TRIM_READBACK = 8'hA0;

@@ -34,6 +34,7 @@ module phy_sequencer #(
   input  logic [15:0] set_flight_ps,
   input  logic [15:0] set_sample_ps,
   input  logic [2:0] set_sample_k,
+  input  logic [5:0] set_level,
 
   // codes on the block ports during a pass
   output logic [5:0] drive_pu,
@@ -77,6 +78,7 @@ module phy_sequencer #(
   output logic [15:0] result_flight_ps,
   output logic [15:0] result_sample_ps,
   output logic [2:0] result_sample_k,
+  output logic [5:0] result_level,
   output logic commit,
   output logic [phy_pkg::VALUES-1:0] commit_mask,
   output logic [2:0] commit_temp_band,
@@ -94,12 +96,12 @@ module phy_sequencer #(
 
   // Decision limits. A ZQ search steps one code a decision, so 63 steps from the far end
   // plus room for a dithering comparator; a trim search likewise over 31 codes. The eye takes
-  // two delay sweeps of 128 codes and one Vref sweep of 64.
+  // two delay sweeps of 128 codes, one Vref sweep of 64 and up to two level sweeps of 64.
   localparam int ZQ_LIMIT = 80;
   localparam int TRIM_LIMIT = 48;
   localparam int RING_LIMIT = 4;
   localparam int GATE_LIMIT = 16;
-  localparam int EYE_LIMIT = 448;
+  localparam int EYE_LIMIT = 576;
   localparam int READBACK_LIMIT = 16;
 
   // Waits in word clocks. Two words with ring_en low exceed the line's delay at code 127
@@ -129,7 +131,7 @@ module phy_sequencer #(
     S_PTR_RESET,
     S_GATE_BEGIN, S_GATE_READ, S_GATE_WAIT, S_GATE_JUDGE,
     S_EYE_BEGIN, S_EYE_SET, S_EYE_SETTLE, S_EYE_READ, S_EYE_WAIT, S_EYE_JUDGE, S_EYE_CHOOSE,
-    S_EYE_GAP, S_EYE_CONVERT, S_EYE_PLACE, S_EYE_END,
+    S_EYE_GAP, S_EYE_CONVERT, S_EYE_PLACE, S_EYE_LEVEL, S_EYE_END,
     S_COMMIT_WAIT, S_COMMIT, S_CONVERT_WAIT,
     S_ABORT
   } state_t;
@@ -137,7 +139,7 @@ module phy_sequencer #(
   state_t state;
   state_t after_pointer_reset;
   logic [10:0] wait_count;
-  logic [8:0] decisions;
+  logic [9:0] decisions;
   logic [4:0] readback_wait;
   logic [phy_pkg::VALUES-1:0] commit_values;
 
@@ -203,9 +205,6 @@ module phy_sequencer #(
   logic divide_start;
   logic [31:0] divide_dividend;
   logic [31:0] divide_divisor;
-  logic [31:0] divide_quotient;
-  logic [31:0] divide_remainder;
-  logic divide_done;
 
   // Quotient rounded to nearest, shared by the ring period and the eye placement. It is
   // registered, so a result is used one clock after the divider's done.
@@ -214,25 +213,14 @@ module phy_sequencer #(
 
   assign ring_edges = ring_count - ring_start_count;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      quotient_rounded <= '0;
-      divide_finished <= 1'b0;
-    end else begin
-      quotient_rounded <= divide_quotient + 32'({divide_remainder, 1'b0} >= {1'b0, divide_divisor});
-      divide_finished <= divide_done;
-    end
-  end
-
-  udiv #(.WIDTH(32)) divider (
+  udiv_round #(.WIDTH(32)) divider (
     .clk(clk),
     .rst_n(rst_n),
     .start(divide_start),
     .dividend(divide_dividend),
     .divisor(divide_divisor),
-    .quotient(divide_quotient),
-    .remainder(divide_remainder),
-    .done(divide_done)
+    .rounded(quotient_rounded),
+    .finished(divide_finished)
   );
 
   // read judgement
@@ -281,7 +269,7 @@ module phy_sequencer #(
     end
   end
 
-  // eye search, sweeps 0 and 2 over delay and sweep 1 over Vref
+  // eye search, sweeps 0 and 2 over delay, sweep 1 over Vref and sweep 3 over Vref for the level
   logic [1:0] eye_sweep;
   logic [1:0] eye_phase;
   logic [6:0] eye_code;
@@ -302,13 +290,36 @@ module phy_sequencer #(
   logic [18:0] sample_eps;
   logic [2:0] sample_k;
 
-  // Vref in the middle of the passing codes. When code 0 passes, the eye's lower edge lies
-  // below the ladder's floor and that middle sits high, so Vref goes no higher than the POD
-  // midpoint, code 29 (73 % of VDDQ).
+  // The eye's level is the middle of the passing Vref run at the last delay code of the first
+  // eye at the start Vref, where the eye is low enough for the ladder to see both of its edges.
+  // A run shorter than four codes there is taken for a lucky read and looked for once more,
+  // two codes earlier.
+  localparam logic [6:0] LEVEL_BACK = 7'd2;
+  logic edge_seen;
+  logic run_found;
+  logic [6:0] level_delay;
+  logic level_retried;
+  logic level_valid;
+  logic [5:0] level_code;
+
+  // Vref in the middle of the passing codes at the sample delay. When the run reaches code 0
+  // or 63, an edge of the eye lies beyond the ladder and that middle is only a bound on the
+  // centre, so Vref takes the eye's level within that bound. The level is the one measured in
+  // this pass, else the stored one, else the POD midpoint, code 29 (73 % of VDDQ).
   logic [5:0] vref_middle;
+  logic vref_inside;
+  logic [5:0] vref_reference;
   logic [5:0] vref_centre;
   assign vref_middle = 6'((7'(vref_low) + 7'(vref_high) + 7'd1) >> 1);
-  assign vref_centre = (vref_low == 6'd0 && vref_middle > VREF_START) ? VREF_START : vref_middle;
+  assign vref_inside = vref_low != 6'd0 && vref_high != 6'd63;
+  assign vref_reference = level_valid ? level_code : set_trained[V_EYE] ? set_level : VREF_START;
+
+  always_comb begin
+    if (vref_inside) vref_centre = vref_middle;
+    else if (vref_low == 6'd0 && vref_high == 6'd63) vref_centre = vref_reference;
+    else if (vref_low == 6'd0) vref_centre = vref_reference < vref_middle ? vref_reference : vref_middle;
+    else vref_centre = vref_reference > vref_middle ? vref_reference : vref_middle;
+  end
 
   // A read can pass by luck in the crossing, where the one burst lacks the patterns that would
   // fail it. A real read eye is far wider than a quarter UI and far taller than four Vref codes,
@@ -410,6 +421,7 @@ module phy_sequencer #(
       result_flight_ps <= '0;
       result_sample_ps <= '0;
       result_sample_k <= '0;
+      result_level <= VREF_START;
       commit <= 1'b0;
       commit_mask <= '0;
       commit_temp_band <= '0;
@@ -456,6 +468,12 @@ module phy_sequencer #(
       eye_failed <= 1'b0;
       eye_placed <= 1'b0;
       sample_wait <= '0;
+      edge_seen <= 1'b0;
+      run_found <= 1'b0;
+      level_delay <= '0;
+      level_retried <= 1'b0;
+      level_valid <= 1'b0;
+      level_code <= '0;
     end else begin
       pass_done <= 1'b0;
       commit <= 1'b0;
@@ -483,6 +501,7 @@ module phy_sequencer #(
               result_pu <= set_pu;
               result_pd <= set_pd;
               result_vref <= set_trained[V_EYE] ? set_vref : VREF_START;
+              result_level <= set_trained[V_EYE] ? set_level : VREF_START;
               result_delay <= set_delay;
               result_trim_rise <= set_trim_rise;
               result_trim_fall <= set_trim_fall;
@@ -573,7 +592,7 @@ module phy_sequencer #(
                 else result_pu <= zq_mean_code;
                 state <= S_ZQ_END;
               end
-            end else if (decisions == 9'(ZQ_LIMIT - 1)) begin
+            end else if (decisions == 10'(ZQ_LIMIT - 1)) begin
               zq_failed <= 1'b1;
               state <= S_ZQ_END;
             end else begin
@@ -690,7 +709,7 @@ module phy_sequencer #(
               decision_held <= decision_second;
               decision_agree <= '0;
               decisions <= decisions + 1'b1;
-              if (decisions == 9'(TRIM_LIMIT - 1)) begin
+              if (decisions == 10'(TRIM_LIMIT - 1)) begin
                 trim_keep <= 1'b1;
                 state <= S_TRIM_END;
               end
@@ -715,7 +734,7 @@ module phy_sequencer #(
                 end
               end
               readback_wait <= '0;
-              if (decisions == 9'(TRIM_LIMIT - 1)) begin
+              if (decisions == 10'(TRIM_LIMIT - 1)) begin
                 trim_keep <= 1'b1;
                 state <= S_TRIM_END;
               end else begin
@@ -801,7 +820,7 @@ module phy_sequencer #(
               ring_en <= 1'b0;
               decisions <= decisions + 1'b1;
               if (ring_edges < 16'(RING_MIN_COUNT)) begin
-                if (decisions == 9'(RING_LIMIT - 1)) begin
+                if (decisions == 10'(RING_LIMIT - 1)) begin
                   value_timeout[V_RING] <= 1'b1;
                   state <= S_RING_END;
                 end else begin
@@ -888,9 +907,9 @@ module phy_sequencer #(
           S_GATE_JUDGE: begin
             decisions <= decisions + 1'b1;
             last_burst <= burst;
-            if (decisions == 9'd0) begin
+            if (decisions == 10'd0) begin
               state <= S_GATE_READ;
-            end else if (fresh && decisions != 9'(GATE_LIMIT)) begin
+            end else if (fresh && decisions != 10'(GATE_LIMIT)) begin
               gate_good <= gate_arm;
               gate_any <= 1'b1;
               gate_arm <= gate_arm + 4'd1;
@@ -909,8 +928,9 @@ module phy_sequencer #(
             end
           end
 
-          // Eye. Sweep 0 finds the sample delay at the start Vref, sweep 1 centres Vref at that
-          // delay, sweep 2 finds the delay again at the new Vref.
+          // Eye. Sweep 0 finds the sample delay at the start Vref, sweep 3 finds the eye's level
+          // at the end of the first eye, sweep 1 centres Vref at the sample delay, sweep 2 finds
+          // the delay again at the new Vref.
           S_EYE_BEGIN: begin
             value_started[V_EYE] <= 1'b1;
             search_start <= 1'b1;
@@ -922,14 +942,17 @@ module phy_sequencer #(
             eye_placed <= 1'b0;
             placed_half <= '0;
             sample_wait <= '0;
+            edge_seen <= 1'b0;
+            level_valid <= 1'b0;
             state <= S_EYE_SET;
           end
 
           S_EYE_SET: begin
-            if (eye_sweep == 2'd1) drive_vref <= eye_code[5:0];
+            if (eye_sweep[0]) drive_vref <= eye_code[5:0];
             else drive_delay <= eye_code;
+            if (eye_sweep == 2'd3) drive_delay <= level_delay;
             readback_wait <= '0;
-            wait_count <= (eye_sweep == 2'd1) ? 11'(VREF_SETTLE) : 11'd0;
+            wait_count <= eye_sweep[0] ? 11'(VREF_SETTLE) : 11'd0;
             state <= S_EYE_SETTLE;
           end
 
@@ -962,9 +985,38 @@ module phy_sequencer #(
           S_EYE_JUDGE: begin
             decisions <= decisions + 1'b1;
             last_burst <= burst;
-            if (decisions == 9'(EYE_LIMIT - 1)) begin
+            if (decisions == 10'(EYE_LIMIT - 1)) begin
               eye_failed <= 1'b1;
               state <= S_EYE_END;
+            end else if (eye_sweep == 2'd3) begin
+              // The run holds the start Vref, which passed at this delay in sweep 0. It is
+              // followed down from there to its lower edge, then up to its upper edge.
+              if (eye_phase == 2'd0) begin
+                if (read_pass) vref_low <= eye_code[5:0];
+                if (read_pass && eye_code != 7'd0) begin
+                  eye_code <= eye_code - 7'd1;
+                  state <= S_EYE_SET;
+                end else if (!read_pass && eye_code[5:0] == result_vref) begin
+                  run_found <= 1'b0;
+                  state <= S_EYE_LEVEL;
+                end else if (result_vref == 6'd63) begin
+                  run_found <= 1'b1;
+                  state <= S_EYE_LEVEL;
+                end else begin
+                  eye_phase <= 2'd1;
+                  eye_code <= 7'(result_vref) + 7'd1;
+                  state <= S_EYE_SET;
+                end
+              end else begin
+                if (read_pass) vref_high <= eye_code[5:0];
+                if (read_pass && eye_code != 7'd63) begin
+                  eye_code <= eye_code + 7'd1;
+                  state <= S_EYE_SET;
+                end else begin
+                  run_found <= 1'b1;
+                  state <= S_EYE_LEVEL;
+                end
+              end
             end else if (eye_sweep == 2'd1) begin
               // first passing run of Vref codes
               if (read_pass) begin
@@ -1023,6 +1075,7 @@ module phy_sequencer #(
           // the gap less half a UI; otherwise the stored sample point in ps, placed again with
           // the new ring figures (the half bin, whose UI is longer than half the delay range).
           S_EYE_CHOOSE: begin
+            if (eye_sweep == 2'd0) edge_seen <= eye_phase >= 2'd2;
             if (next_closed && left_first == 7'd0) begin
               // When code 0 lies past the middle of the first eye the point falls before code 0
               // and code 0 is driven. The next eye is never centred instead, because no strobe
@@ -1078,6 +1131,8 @@ module phy_sequencer #(
             if (eye_sweep == 2'd1) begin
               result_vref <= vref_centre;
               drive_vref <= vref_centre;
+              if (level_valid) result_level <= level_code;
+              else if (!set_trained[V_EYE]) result_level <= vref_centre;
               eye_sweep <= 2'd2;
               eye_phase <= '0;
               eye_code <= '0;
@@ -1087,9 +1142,14 @@ module phy_sequencer #(
               result_delay <= sample_code;
               drive_delay <= sample_code;
               if (eye_sweep == 2'd0) begin
-                eye_sweep <= 2'd1;
+                // the level sweep needs the first eye's right edge
+                eye_sweep <= edge_seen ? 2'd3 : 2'd1;
+                level_delay <= right_first;
+                level_retried <= 1'b0;
+                vref_low <= result_vref;
+                vref_high <= result_vref;
                 eye_phase <= '0;
-                eye_code <= '0;
+                eye_code <= edge_seen ? 7'(result_vref) : 7'd0;
                 state <= S_EYE_SET;
               end else begin
                 state <= S_EYE_END;
@@ -1097,10 +1157,33 @@ module phy_sequencer #(
             end
           end
 
+          // A level counts only with both edges inside the ladder. Vref is centred at the
+          // sample delay next, whatever the level sweep found.
+          S_EYE_LEVEL: begin
+            eye_phase <= '0;
+            vref_low <= result_vref;
+            vref_high <= result_vref;
+            if (run_found && vref_inside && !vref_run_short) begin
+              level_valid <= 1'b1;
+              level_code <= vref_middle;
+            end
+            if ((!run_found || vref_run_short) && !level_retried && level_delay >= LEVEL_BACK) begin
+              level_retried <= 1'b1;
+              level_delay <= level_delay - LEVEL_BACK;
+              eye_code <= 7'(result_vref);
+            end else begin
+              eye_sweep <= 2'd1;
+              eye_code <= '0;
+              drive_delay <= result_delay;
+            end
+            state <= S_EYE_SET;
+          end
+
           S_EYE_END: begin
             if (eye_failed) begin
               value_timeout[V_EYE] <= 1'b1;
               result_vref <= set_trained[V_EYE] ? set_vref : VREF_START;
+              result_level <= set_trained[V_EYE] ? set_level : VREF_START;
               result_delay <= set_delay;
               drive_vref <= set_trained[V_EYE] ? set_vref : VREF_START;
               drive_delay <= set_delay;

@@ -191,6 +191,16 @@ class ExpectationTest(unittest.TestCase):
         self.assertAlmostEqual(self.figure("full_level"), 800.0, delta=0.5)
         self.assertAlmostEqual(self.figure("half_centre"), (4090.0 + 4050.0 + 1562.5) / 2, delta=2.5)
 
+    def test_level_at_a_sample_time(self):
+        # at 4100 ps the rise has ended at 1100 mV and the fall is 60 ps into its 6 mV/ps ramp,
+        # 740 mV; at 4200 ps both have settled; at 4060 ps the one stands at 860 mV and the zero at 980 mV
+        self.assertEqual(self.figures["full_open_4100"], "1")
+        self.assertAlmostEqual(self.figure("full_top_4100"), 1100.0, delta=0.5)
+        self.assertAlmostEqual(self.figure("full_bottom_4100"), 740.0, delta=0.5)
+        self.assertAlmostEqual(self.figure("full_level_4100"), 920.0, delta=0.5)
+        self.assertAlmostEqual(self.figure("full_level_4200"), 800.0, delta=0.5)
+        self.assertEqual(self.figures["full_open_4060"], "0")
+
     def test_band_edges_belong_to_the_band_above(self):
         self.assertEqual(self.figures["bands_temperature"], "001234")
         self.assertEqual(self.figures["bands_supply"], "0112")

@@ -73,7 +73,8 @@ TIMING_EXPECTED = {
 }
 
 # A commit of the eye in one bin and the conversion into the other. Each case gives the
-# source bin, sample ps, k, code-0 ps and ps per code x 256.
+# source bin, sample ps, k, code-0 ps and ps per code x 256. Vref is committed as code 29 and
+# the eye's level as code 34.
 CONVERSION_BENCH = r"""
 `timescale 1ps/1fs
 module conversion_bench;
@@ -96,11 +97,11 @@ module conversion_bench;
     .result_pu(6'd30), .result_pd(6'd32), .result_vref(6'd29), .result_delay(7'd12),
     .result_trim_rise(5'd16), .result_trim_fall(5'd15), .result_step_q8(step_q8),
     .result_code0_ps(code0_ps), .result_flight_ps(16'd10937), .result_sample_ps(sample_ps),
-    .result_sample_k(sample_k), .convert_done(convert_done), .convert_fail(convert_fail),
+    .result_sample_k(sample_k), .result_level(6'd34), .convert_done(convert_done), .convert_fail(convert_fail),
     .value_started('0), .value_converged('0), .value_timeout('0), .value_committed(),
     .set_trained(), .set_matched(), .set_valid(), .set_pu(), .set_pd(), .set_vref(), .set_delay(),
     .set_trim_rise(), .set_trim_fall(), .set_step_q8(), .set_code0_ps(), .set_flight_ps(),
-    .set_latency_ck(), .set_sample_ps(), .set_sample_k(), .pass_temp_band(), .pass_supply_band(),
+    .set_latency_ck(), .set_sample_ps(), .set_sample_k(), .set_level(), .pass_temp_band(), .pass_supply_band(),
     .pass_trained(), .reg_addr(reg_addr), .reg_data(reg_data));
   always #3125 clk = ~clk;
   task automatic run(input logic from_bin, input int sample, input int k, input int code0, input int step);
@@ -125,7 +126,15 @@ module conversion_bench;
     reg_addr = R_SET + 8'(16 * int'(!from_bin)) + 8'(F_SAMPLE_K);
     #1 $write(" %0d", reg_data);
     reg_addr = R_SET + 8'(16 * int'(!from_bin)) + 8'(F_VALID);
-    #1 $display(" %0d", reg_data[V_EYE]);
+    #1 $write(" %0d", reg_data[V_EYE]);
+    reg_addr = R_SET + 8'(16 * int'(!from_bin)) + 8'(F_VREF);
+    #1 $write(" %0d", reg_data);
+    reg_addr = R_SET + 8'(16 * int'(!from_bin)) + 8'(F_LEVEL);
+    #1 $write(" %0d", reg_data);
+    reg_addr = R_SET + 8'(16 * int'(from_bin)) + 8'(F_VREF);
+    #1 $write(" %0d", reg_data);
+    reg_addr = R_SET + 8'(16 * int'(from_bin)) + 8'(F_LEVEL);
+    #1 $display(" %0d", reg_data);
   endtask
   initial begin
     reg_addr = 0;
@@ -209,10 +218,19 @@ class LogicArithmetic(unittest.TestCase):
         self.assertEqual(set(rows), set(CONVERSION_EXPECTED))
         for key, expected in CONVERSION_EXPECTED.items():
             with self.subTest(case=key):
-                failed, delay, sample, k, trained = rows[key]
+                failed, delay, sample, k, trained = rows[key][:5]
                 self.assertEqual((failed, trained), (expected[0], expected[4]))
                 if not failed:
                     self.assertEqual((delay, sample, k), expected[1:4])
+
+    def test_conversion_carries_the_level_as_vref(self):
+        # the other bin samples at another phase, so it takes the level; the source keeps its Vref
+        rows = parse(run_icarus(CONVERSION_BENCH, "conversion_bench"), "conversion", 5)
+        self.assertEqual(set(rows), set(CONVERSION_EXPECTED))
+        for key, row in rows.items():
+            with self.subTest(case=key):
+                self.assertEqual(len(row), 9)
+                self.assertEqual(row[5:], (34, 34, 29, 34))
 
     def test_parse_rejects_garbled_line(self):
         with self.assertRaises(ValueError):

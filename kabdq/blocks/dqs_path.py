@@ -80,14 +80,14 @@ def clock_loads(session, names):
     return "\n".join(lines) + "\n"
 
 
-def common(session, title, reference=True, precise=True):
+def common(session, title, reference=True, precise=True, supply_ramp=None):
     deck = session.deck_prelude(title)
     if precise:
         # default step control lets crossings drift by several ps, trtol=1 keeps them near 1 ps
         deck += ".option trtol=1\n"
-    # the supply ramps up over 2 ns, which settles the start from zero in fewer steps
+    # a supply ramp, 2 ns unless given, settles the start from zero in fewer steps
     deck += (f".param vref_level={{(vdd+{POD_LOW})/2}}\n"
-             "vdd vdd 0 pwl(0 0 2n {vdd})\n"
+             f"vdd vdd 0 pwl(0 0 {'2n' if supply_ramp is None else f'{supply_ramp:.3e}'} {{vdd}})\n"
              "vss vss 0 0\n")
     if reference:
         deck += "iref vdd iref 50u\n"
@@ -318,8 +318,11 @@ def sweep_schedule(codes):
     return levels, code_steps, slots, change
 
 
-def path_deck(session, title, precise=True):
-    deck = common(session, title, precise=precise)
+def path_deck(session, title, precise=True, supply_ramp=None, klu=False):
+    deck = common(session, title, precise=precise, supply_ramp=supply_ramp)
+    if klu:
+        # same timepoints and crossings as the default solver, with cheaper matrix factors
+        deck += ".option klu\n"
     deck += (f".include {ROOT / 'circuits' / 'levels' / 'dqs_path.sp'}\n"
              "xpath pad iref en arm ring_en c0 c1 c2 c3 c4 c5 c6 clk_r clk_f ring_out "
              "vdd vss dqs_path\n"
@@ -336,10 +339,10 @@ STAGE_NODES = [f"v(xpath.xline.f{i})" for i in range(1, STAGES)] \
     + [f"v(xpath.xline.r{i})" for i in range(1, STAGES)]
 
 
-def sweep_deck(session, codes, name, stage_probes=False):
+def sweep_deck(session, codes, name, stage_probes=False, klu=False):
     vdd = session.corner.vdd
     levels, code_steps, slots, stop_ps = sweep_schedule(codes)
-    deck = path_deck(session, f"dqs_path code sweep {name}")
+    deck = path_deck(session, f"dqs_path code sweep {name}", klu=klu)
     points = [(t * 1e-12, vdd if level else POD_LOW) for t, level in levels]
     deck += (f"vpad pad_src 0 {pwl(points, 133e-12)}\n"
              "rpad pad_src pad 50\n"
@@ -352,9 +355,9 @@ def sweep_deck(session, codes, name, stage_probes=False):
     return deck + write_control(stop_ps * 1e-12, name, vectors), slots
 
 
-def run_sweep(session, codes, name, stage_probes=False):
+def run_sweep(session, codes, name, stage_probes=False, klu=False):
     """Simulate the codes in one transient and return the waveforms with the slot windows in s."""
-    deck, slots = sweep_deck(session, codes, name, stage_probes)
+    deck, slots = sweep_deck(session, codes, name, stage_probes, klu)
     session.run(name, deck, expect=["done"])
     vectors = list(SWEEP_NODES.values()) + (STAGE_NODES if stage_probes else [])
     data = read_columns(wave_path(session, name), ["time"] + vectors)
@@ -414,7 +417,8 @@ def lane_code(pad_delays):
 
 def sweep_figures(session):
     vdd = session.corner.vdd
-    data, slots = run_sweep(session, sorted(DIRECT_CODES + CHECK_CODES), "dqs_sweep", stage_probes=True)
+    data, slots = run_sweep(session, sorted(DIRECT_CODES + CHECK_CODES), "dqs_sweep", stage_probes=True,
+                            klu=True)
     measured = slot_delays(data, slots, vdd)
     long_slot = next(slot for slot in slots if slot[0] == LONG_CODE)
     delays = {}
@@ -643,7 +647,7 @@ def vref_figures(session):
 
 def skew_figures(session):
     """Largest rise-to-fall skew of the slicer clocks behind the line output, over SKEW_CODES."""
-    data, slots = run_sweep(session, SKEW_CODES, "dqs_skew")
+    data, slots = run_sweep(session, SKEW_CODES, "dqs_skew", klu=True)
     measured = slot_delays(data, slots, session.corner.vdd)
     skew = max(abs(entry[True]["buf"] - entry[False]["buf"]) for entry in measured.values())
     return {"dqs_buf_skew_ps": skew * 1e12}
@@ -661,9 +665,10 @@ def ring_deck(session, windows):
     vdd = session.corner.vdd
     # A 20 ps step limit keeps the periods within 0.2 percent of a run with trtol=1 at half its
     # cost. Default step control alone ran the line 13 percent slow at ss.
-    deck = path_deck(session, "dqs_path ring mode", precise=False)
+    deck = path_deck(session, "dqs_path ring mode", precise=False, supply_ramp=STATIC_SUPPLY, klu=True)
     codes, ring = [], [(0.0, 0.0)]
-    time = SETTLE
+    # the supply is up at half this time, and the first code's settle window follows
+    time = STATIC_CLEAR
     starts = []
     for code, (settle, length) in zip(RING_CODES, windows):
         codes.append((time, code))
@@ -797,6 +802,7 @@ def code0_deck(session):
     dram_first = CHANNEL_FLIGHT + 2 * UI
     dq_points, dqs_points = dram.read_burst_pwl(bits, dram_first, UI, vdd)
     deck = session.deck_prelude("dqs_path and slicers, read timing at code 0")
+    deck += ".option klu\n"
     deck += (".option trtol=1\n"
              f"vdd vdd 0 pwl(0 0 {STATIC_SUPPLY:.3e} {{vdd}})\n"
              "vss vss 0 0\n"

@@ -37,7 +37,8 @@ GATE_MARGIN = 0.3
 
 # Vref code steps, end to end both ways
 VREF_STEPS = [(0, 63), (63, 0)]
-VREF_HOLD = 110e-9
+# the slowest step settles in about 51 ns (ss)
+VREF_HOLD = 80e-9
 VREF_START = 2e-9
 
 # The first Newton pass of a whole pin from zero meets a singular matrix on an undriven gate bus
@@ -142,6 +143,8 @@ def pin_figures(session, pu_code, pd_code):
     expect = ["pin_up", "pin_down", "pin_odt", "pin_rail", "pin_hold", "ramp_pin", "ramp_pad",
               "din_charge", "ramp_slope"]
     result = session.run("io_pin_fixture", pin_deck(session, pu_code, pd_code), expect)
+    # the same deck at the same codes serves the pin figures after training
+    session.tables.setdefault("pin_runs", {})[(pu_code, pd_code)] = result
     rail, pin, slope = result["pin_rail"], result["pin_hold"], result["ramp_slope"]
     # i(v) is the current from the pin into the fixture, and the ramp charges the pin from it
     return {
@@ -327,24 +330,28 @@ def vref_table(session):
     return vref, rail
 
 
-def vref_figures(session):
+def vref_figures(session, settle=True):
     vref, rail = vref_table(session)
-    lsb = mean_step(vref)
+    figures = {
+        "vref_low_pct": 100 * vref[0] / rail,
+        "vref_high_pct": 100 * vref[-1] / rail,
+        "vref_step_mv": 1e3 * largest_step(vref),
+        "vref_reversals": reversals(vref),
+    }
+    if settle:
+        figures["vref_settle_ns"] = vref_settle_ns(session, vref)
+    return vref, rail, figures
 
+
+def vref_settle_ns(session, vref):
+    lsb = mean_step(vref)
     session.run("vref_settle", vref_settle_deck(session), ["settle_done"])
     columns = read_columns(session.dir / "vref_settle.txt", ["time", "v(vref)"])
     time, wave = columns["time"], columns["v(vref)"]
     starts = [VREF_START + step * VREF_HOLD for step in range(len(VREF_STEPS))]
     settle = [settling_time(time, wave, vref[code], lsb, start, start + VREF_HOLD)
               for start, (_, code) in zip(starts, VREF_STEPS)]
-
-    return vref, rail, {
-        "vref_low_pct": 100 * vref[0] / rail,
-        "vref_high_pct": 100 * vref[-1] / rail,
-        "vref_step_mv": 1e3 * largest_step(vref),
-        "vref_reversals": reversals(vref),
-        "vref_settle_ns": 1e9 * max(settle),
-    }
+    return 1e9 * max(settle)
 
 
 def run(session):
@@ -355,7 +362,17 @@ def run(session):
         raise SimulationError(f"driver: {error}") from error
 
 
-def measure(session):
+def blocks(session):
+    """What the blocks bench needs: the slice and Vref tables, the pin at the rule codes and the
+    Vref rule. The pad edges and the Vref settling feed no row or table there, and the lane
+    prints them from its own run of this bench."""
+    try:
+        return measure(session, timing=False)
+    except ValueError as error:
+        raise SimulationError(f"driver: {error}") from error
+
+
+def measure(session, timing=True):
     figures = {}
 
     pull_up, pull_down = slice_sweep(session)
@@ -371,9 +388,10 @@ def measure(session):
         figures[f"drv_{side}_slice_ohm_code63"] = float(values[CODES - 1 - FIRST_CODE])
     figures["drv_pu_lsb_pct"] = lsb_percent(pull_up, pu_code, first=FIRST_CODE)
     figures["drv_pd_lsb_pct"] = lsb_percent(pull_down, pd_code, first=FIRST_CODE)
-    figures.update(edge_figures(session, pu_code, pd_code))
+    if timing:
+        figures.update(edge_figures(session, pu_code, pd_code))
 
-    vref, rail, found = vref_figures(session)
+    vref, rail, found = vref_figures(session, settle=timing)
     session.tables["vref_v"] = (vref, rail)
     figures.update(found)
     pull_down_rule, termination_rule = figures["drv_pd_ohm_rule"], figures["odt_ohm_rule"]

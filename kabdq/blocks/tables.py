@@ -45,7 +45,9 @@ RIPPLE_PASSES = 4
 
 # aperture bench
 APERTURE_AMPLITUDES = (0.1, 0.2)
-APERTURE_CLOCK = 1.0e-9
+# Each run starts from its operating point, which holds until the data edge, so the earliest
+# edge of the search comes 50 ps after the start.
+APERTURE_CLOCK = 0.55e-9
 # The flip lies about 300 ps ahead of the clock behind the slicer's input section, and up to
 # 100 ps after it without one.
 APERTURE_WINDOW = (APERTURE_CLOCK - 0.5e-9, APERTURE_CLOCK + 0.3e-9)
@@ -99,7 +101,9 @@ def session_at(session, celsius):
     header = folder / "header.spice"
     header.write_text(header_at(session.header.read_text(), celsius))
     corner = dataclasses.replace(session.corner, temp=celsius)
-    return Session(folder, corner, header, session.netlist)
+    here = Session(folder, corner, header, session.netlist)
+    here.cache = session.cache
+    return here
 
 
 # driver, Vref and trim
@@ -433,10 +437,13 @@ def step_analysis(waves, vdd):
 
 # slicer aperture
 
-def aperture_deck(session, trim_code):
+def aperture_deck(session, trim_code, threshold):
     """Bisection of the data edge time against the clock at which a single slicer's decision flips.
 
-    Rising and falling data, each at every amplitude of APERTURE_AMPLITUDES either side of Vref.
+    Rising and falling data, each at every amplitude of APERTURE_AMPLITUDES either side of the
+    slicer's own threshold at the trim code (Vref plus `threshold`, in V). The residual offset
+    reaches the model through the trim table, so the aperture is kept a timing figure alone and
+    a slicer whose offset the trim cannot null still has its flip bracketed.
     """
     vdd = session.corner.vdd
     clock_at = APERTURE_CLOCK
@@ -447,14 +454,14 @@ def aperture_deck(session, trim_code):
     deck = session.deck_prelude("slicer aperture, data edge against clock edge")
     deck += slicer_deser.BENCH_CELLS
     deck += f"""
-.param amplitude=0.02 direction=1 data_at={clock_at:.5e}
+.param amplitude=0.02 direction=1 data_at={clock_at:.5e} threshold={threshold:.5e}
 vdd vdd 0 {{vdd}}
 vclock clock_source 0 pwl(0 0 {clock_at - CLOCK_EDGE / 2:.5e} 0 {clock_at + CLOCK_EDGE / 2:.5e} {{vdd}})
 xclock clock_source clk vdd 0 slicer_bench_clock
 vref vref_source 0 {{{slicer_deser.POD_MID_SHARE}*vdd}}
 rref vref_source vref {slicer_deser.VREF_OHM}
 cref vref 0 {slicer_deser.VREF_FARAD}
-vdiff pad_source vref_source pwl(0 {{-direction*amplitude}} {{data_at-{APERTURE_DATA_EDGE / 2:.4e}}} {{-direction*amplitude}} {{data_at+{APERTURE_DATA_EDGE / 2:.4e}}} {{direction*amplitude}})
+vdiff pad_source vref_source pwl(0 {{threshold-direction*amplitude}} {{data_at-{APERTURE_DATA_EDGE / 2:.4e}}} {{threshold-direction*amplitude}} {{data_at+{APERTURE_DATA_EDGE / 2:.4e}}} {{threshold+direction*amplitude}})
 rpad pad_source pad 50
 {slicer}
 xload outp outn vdd 0 slicer_bench_load
@@ -514,10 +521,11 @@ def aperture_ps(flips, window):
     return 1e12 * float(max(spreads))
 
 
-def aperture(session, trim_code):
+def aperture(session, trim_code, offset_mv):
     cases = [(amplitude, direction) for amplitude in APERTURE_AMPLITUDES for direction in (1, -1)]
     names = [f"flip_{index}" for index in range(len(cases))]
-    result = session.run("slicer_aperture", aperture_deck(session, trim_code), names)
+    threshold = finite_scalar("trim offset", offset_mv) * 1e-3
+    result = session.run("slicer_aperture", aperture_deck(session, trim_code, threshold), names)
     return aperture_ps({case: result[name] for case, name in zip(cases, names)}, APERTURE_WINDOW)
 
 
@@ -531,7 +539,7 @@ def dqs_far_tables(session, corner):
     ratio of the line delays at its code. Insertion and the timing terms come from the direct runs.
     """
     last = DELAY_CODES - 1
-    data, slots = dqs_path.run_sweep(session, [0, last], "dqs_ends")
+    data, slots = dqs_path.run_sweep(session, [0, last], "dqs_ends", klu=True)
     measured = dqs_path.slot_delays(data, slots, session.corner.vdd)
 
     def mean(code, key):
@@ -623,7 +631,7 @@ def measure_rows(session, figures, termination_code):
 
     def corner_rest():
         row = driver_tables(session)
-        row["aperture_ps"] = aperture(session, codes["trim"])
+        row["aperture_ps"] = aperture(session, codes["trim"], trim_table(session, figures)[codes["trim"]])
         return row
 
     def far_row(celsius):

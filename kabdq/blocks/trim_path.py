@@ -43,7 +43,7 @@ def code_lines(prefix, value, width, vdd):
 
 def deck(session):
     vdd = session.corner.vdd
-    lines = [session.deck_prelude("kabdq offset-trim decision through ring mode"),
+    lines = [session.deck_prelude("kabdq offset-trim decision through ring mode"), ".option klu",
              f".include {ROOT}/circuits/levels/dqs_path.sp", ""]
     lines += [f"vvdd vdd 0 {ramp(vdd)}", f"vvddq vddq 0 {ramp(vdd)}", f"iiref vdd iref {ramp(50e-6)}"]
 

@@ -62,7 +62,7 @@ def deck(session, stop):
     vdd = session.corner.vdd
     data = words()
     changes = [word_edge(n) + LOGIC_DELAY for n in range(len(data) + 1)]
-    lines = [session.deck_prelude("write path: clkdiv, ser and ser_dqs")]
+    lines = [session.deck_prelude("write path: clkdiv, ser and ser_dqs"), ".option klu\n"]
 
     lines.append("* separate supplies so each block's energy can be read\n"
                  "vdd_div vdd_div 0 {vdd}\nvdd_ser vdd_ser 0 {vdd}\n"

@@ -372,6 +372,9 @@ module logic_tb;
     int sample_k;
     int stored_flight;
     real trip;
+    real sample_level;
+    real sample_trip;
+    bit sample_open;
     real ui = ui_ps(half);
     real tolerance = 0.05 * ui;
     real first_strobe = tables.strobe_ps(0, celsius);
@@ -430,21 +433,22 @@ module logic_tb;
             $sformatf("%s: eye k%0d at %s lies outside the delay range %s to %s", what,
                       sample_k, ps_text(target), ps_text(first_strobe), ps_text(last_strobe)));
 
-    // Vref on the centre level of the eye
+    // Vref on the centre level of the eye at the sample point (strobe less k UI), because the
+    // best threshold follows the sample phase. The level at the widest opening is printed too.
     read_set(half, phy_pkg::F_VREF, code);
+    read_set(half, phy_pkg::F_LEVEL, value);
     trip = tables.vref_code_of(eye.level_mv / tables.vddq_mv(), celsius);
-    check(trip >= 0.0 && magnitude(real'(code) - trip) <= 1.5,
-          $sformatf("%s: Vref code %0d, eye centre level at code %0.2f", what, code, trip));
-    $display("# %s: bin %0b, eye %0.1f mV from %s to %s about %0.1f mV, strobe %s at code 0, flight %0d ps",
+    sample_open = eye.level_at(strobe - real'(sample_k) * ui, sample_level);
+    sample_trip = sample_open ? tables.vref_code_of(sample_level / tables.vddq_mv(), celsius) : -1.0;
+    check(sample_open && sample_trip >= 0.0 && magnitude(real'(code) - sample_trip) <= 1.5,
+          $sformatf("%s: Vref code %0d, eye centre level at the sample point %s", what, code,
+                    sample_open ? $sformatf("at code %0.2f", sample_trip) : "closed"));
+    $display("# %s: bin %0b, eye %0.1f mV from %s to %s about %0.1f mV (code %0.2f), strobe %s at code 0, flight %0d ps",
              what, half, eye.height_mv, ps_text(eye.left_ps), ps_text(eye.right_ps), eye.level_mv,
-             ps_text(first_strobe), stored_flight);
-    begin
-      int point = int'((strobe - real'(sample_k) * ui - eye.start_ps) / eye.step_ps);
-      if (point >= 0 && point < eye.top.size())
-        $display("# %s: at the strobe the eye spans %0.1f to %0.1f mV, Vref code %0d is %0.1f mV",
-                 what, eye.bottom[point], eye.top[point], code,
-                 tables.at("vref_share", code, celsius) * tables.vddq_mv());
-    end
+             trip, ps_text(first_strobe), stored_flight);
+    $display("# %s: at the strobe %s the eye spans %0.1f to %0.1f mV about %0.1f mV (code %0.2f), Vref code %0d is %0.1f mV, level code %0d",
+             what, ps_text(strobe), eye.bottom_at, eye.top_at, sample_level, sample_trip, code,
+             tables.at("vref_share", code, celsius) * tables.vddq_mv(), value);
   endtask
 
   task automatic check_set(input bit half, input bit searched, input string what);

@@ -331,6 +331,26 @@ package logic_tb_pkg;
         right_ps = start_ps + real'(p) * step_ps;
       centre_ps = (left_ps + right_ps) / 2.0;
     endfunction
+
+    // Inner levels at one sample time, counted from the DRAM edge of the bit, and their middle.
+    // A closed eye there gives 0.
+    real top_at;
+    real bottom_at;
+
+    function bit level_at(real time_ps, output real level);
+      bit [PRBS_PERIOD-1:0] bits = prbs7_period();
+      real ui = ui_ps(half);
+      int history = int'(tables.reach_ps() / ui) + 2;
+      top_at = 1.0e9;
+      bottom_at = -1.0e9;
+      for (int j = 0; j < PRBS_PERIOD; j++) begin
+        real v = voltage(bits, real'(j) * ui + time_ps, history);
+        if (bit_of(bits, j)) top_at = v < top_at ? v : top_at;
+        else bottom_at = v > bottom_at ? v : bottom_at;
+      end
+      level = (top_at + bottom_at) / 2.0;
+      return top_at > bottom_at;
+    endfunction
   endclass
 
 endpackage

@@ -54,6 +54,18 @@ module logic_tb_pkg_test;
     $display("full_centre = %0.2f", full.centre_ps);
     $display("full_height = %0.2f", full.height_mv);
     $display("full_level = %0.2f", full.level_mv);
+    begin
+      real level;
+      bit open;
+      open = full.level_at(4100.0, level);
+      $display("full_open_4100 = %0d", open);
+      $display("full_level_4100 = %0.2f", level);
+      $display("full_top_4100 = %0.2f", full.top_at);
+      $display("full_bottom_4100 = %0.2f", full.bottom_at);
+      open = full.level_at(4200.0, level);
+      $display("full_level_4200 = %0.2f", level);
+      $display("full_open_4060 = %0d", full.level_at(4060.0, level));
+    end
     half = new(tables, 1'b1, 25.0);
     half.measure();
     $display("half_centre = %0.2f", half.centre_ps);

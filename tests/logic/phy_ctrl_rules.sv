@@ -119,6 +119,7 @@ module phy_ctrl_rules #(
   logic [2:0] load_wait;
   realtime band_pass_times [$];
   logic [TRIGGERS-1:0] pending_seen;
+  logic active_seen;
   logic [6:0] delay_seen;
   logic ring_seen;
   logic user_read_switched;
@@ -148,6 +149,7 @@ module phy_ctrl_rules #(
       last_load_valid <= 1'b0;
       load_wait <= '0;
       pending_seen <= '0;
+      active_seen <= 1'b0;
       delay_seen <= dqs_delay;
       ring_seen <= ring_en;
       converted_pending <= 1'b0;
@@ -199,9 +201,12 @@ module phy_ctrl_rules #(
       if (deferrals_since_start > DEFERRALS) fail(8);
       txn_previous <= txn_in_flight;
 
-      // a temperature or supply trigger needs the reading h past the committed band
+      // A temperature or supply trigger needs the reading h past the committed band. An aborted
+      // pass hands its own triggers back for the rerun, and those were checked when they rose,
+      // so the reading may have dithered back by then.
       for (int t = 0; t < 2; t++) begin
-        if (pending[t] && !pending_seen[t]) begin
+        if (pending[t] && !pending_seen[t]
+            && !(active_seen && !pass_active && pass_rerun && pass_trigger[t])) begin
           if (t == T_TEMP && real'(temp_c) < temp_edge(int'(pass_temp_band), 1'b1) + HYSTERESIS
               && real'(temp_c) >= temp_edge(int'(pass_temp_band), 1'b0) - HYSTERESIS) fail(9);
           if (t == T_SUPPLY && real'(vdd_mv) < supply_edge(int'(pass_supply_band), 1'b1) + HYSTERESIS
@@ -209,6 +214,7 @@ module phy_ctrl_rules #(
         end
       end
       pending_seen <= pending;
+      active_seen <= pass_active;
 
       // passes per millisecond under a moving or dithering reading
       if (pass_start && !pass_rerun && (pass_trigger[T_TEMP] || pass_trigger[T_SUPPLY])) begin

@@ -64,11 +64,44 @@ copies.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, run by `python3 -m kabdq.crossed`
-on 2026-12-20 between 17:54 and 20:45 UTC. The start time of each run, its CPU time and the blob
-hash of every file it ran on are in its `result.json`. A cell reads `(fail)` where a binding row
-fails, `(outside, ...)` where a row set at one locked corner is missed, and `not run` where no
-run finished in time.
+Every figure below is from the schematic with estimated wire loads, run by `python3 -m kabdq.crossed`.
+The write path, driver, ZQ, deserialiser, slicer, receiver and read-gate benches ran on
+2026-12-20 between 17:54 and 20:45 UTC. The read path was repaired after that (own DQS reference,
+input protection and matched section, wider slicer switches), so the benches of the DQS delay,
+code-0 timing, DQ Vref against the strobe and trim path ran again at every crossed corner on the
+repaired circuits, on 2026-12-21 between 00:03 and 01:04 UTC (`python3 -m kabdq.crossed --jobs 2
+--stale --benches dqs_code0 dqs_vref trim_path dqs_delay`, commit 5a3e356). The start time of each
+run, its CPU time and the blob hash of every file it ran on are in its `result.json`. A cell reads
+`(fail)` where a binding row fails and `(outside, ...)` or `(miss)` where a row set at one locked
+corner, or a stretch row, is missed.
+
+## Failures
+
+Every row of the write path, the driver and Vref ladder, ZQ, the deserialiser, the read gate, the
+receiver, the delay line, the DQ Vref case and the trim path holds at every crossed corner. These
+fail or need care:
+
+- `code0_early_ps` is missed at ss_cold (-35.8 ps) and ss_hot_bcs (-87.8 ps), as at the locked ss
+  corner (-68.6 ps). The slow strobe path puts the code-0 slicer clock after the data eye's
+  centre, and the logic then samples at code 0 inside the eye, late of its centre. It has the
+  same cause and fix as the locked row (doc/notes/code0-early.md) and is listed with it.
+- The slicer misses `slicer_cm_errors` at ff_hot_low with 1 against 0. With Vref at 0.95 V the
+  fall slicer decides low on +10 mV (bit 3 of the decisions deck, which follows -0.3 V and
+  -10 mV on the same slicer). Its other decisions and all those of the rise slicer are right, and
+  the same deck decides every bit right at the other five corners. This is the slicer with the
+  rppd and cmim input section and the 12 um and 24 um switches. Not mended yet.
+- The `deser` deck starts every source at its final value, and at ss_cold ngspice finds no
+  operating point (gmin and source stepping both fail). The first-cut slicer failed the same way,
+  at a node of the bench's clock buffer, so the bench's start is at fault and not the
+  deserialiser. From a supply ramp every deserialiser row holds there, with 7.04 ns of read
+  margin.
+- The stretch row of 300 ps for the DQS insertion is missed at every corner, by the most at
+  ss_hot_bcs (550 ps) and ss_cold (528 ps). The static boundary codes keep the delay step within
+  30 ps at every corner, 28.1 ps at ss_hot_bcs.
+
+The lane, and with it the read eye at the slicer gates, is not run at the crossed corners,
+because it costs about 45 CPU minutes a corner.
+
 
 ### Slow and cold
 
@@ -85,6 +118,12 @@ run finished in time.
 | driver | vref_step_mv | at most 8 mV | 6.132 |
 | driver | vref_reversals | at most 0 | 0 |
 | driver | vref_settle_ns | no row | 64.76 |
+| deser | deser_bit_errors | at most 0 | 0 |
+| deser | deser_gapped_errors | at most 0 | 0 |
+| deser | deser_phase_errors | at most 0 | 0 |
+| deser | deser_margin_ns | at least 6 ns | 7.043 |
+| deser | deser_bit6_setup_ps | at least 0 ps | 456.9 |
+| deser | deser_bit7_setup_ps | at least 0 ps | 207.7 |
 | zq | drv_pu_ohm | 30.6 to 37.4 ohm | 34.2 |
 | zq | drv_pu_5pct (drv_pu_ohm) | 32.3 to 35.7 ohm, stretch | 34.2 |
 | zq | drv_pd_ohm | 30.6 to 37.4 ohm | 34.29 |
@@ -93,12 +132,6 @@ run finished in time.
 | zq | odt_5pct (odt_ohm) | 38 to 42 ohm, stretch | 39.9 |
 | zq | zq_pu_code | no row | 48 |
 | zq | zq_pd_code | no row | 49 |
-| deser | deser_bit_errors | at most 0 | 0 |
-| deser | deser_gapped_errors | at most 0 | 0 |
-| deser | deser_phase_errors | at most 0 | 0 |
-| deser | deser_margin_ns | at least 6 ns | 7.043 |
-| deser | deser_bit6_setup_ps | at least 0 ps | 456.9 |
-| deser | deser_bit7_setup_ps | at least 0 ps | 207.7 |
 | slicer | slicer_cm_errors | at most 0 | 0 |
 | slicer | slicer_cal_errors | at most 0 | 0 |
 | slicer | slicer_trim_step_mv | no row | 4.172 |
@@ -113,9 +146,9 @@ run finished in time.
 | dqs_delay | dqs_insertion_ps | at most 300 ps, stretch | 528.5 (miss) |
 | dqs_delay | dqs_buf_skew_ps | at most 10 ps | 2.853 |
 | dqs_delay | dqs_static_step_ps | no row | 18.82 |
+| dqs_code0 | code0_early_ps | at least 0 ps | -35.79 (fail) |
+| dqs_vref | dqs_vref_skew_ps | at most 5 ps | 0.002381 |
 | trim_path | trim_ring_errors | at most 0 | 0 |
-| dqs_code0 | code0_early_ps | at least 0 ps | 29.68 |
-| dqs_vref | dqs_vref_skew_ps | at most 5 ps | 0.003746 |
 
 ### Fast and hot at low supply
 
@@ -132,6 +165,12 @@ run finished in time.
 | driver | vref_step_mv | at most 8 mV | 6.247 |
 | driver | vref_reversals | at most 0 | 0 |
 | driver | vref_settle_ns | no row | 29.19 |
+| deser | deser_bit_errors | at most 0 | 0 |
+| deser | deser_gapped_errors | at most 0 | 0 |
+| deser | deser_phase_errors | at most 0 | 0 |
+| deser | deser_margin_ns | at least 6 ns | 6.772 |
+| deser | deser_bit6_setup_ps | at least 0 ps | 576.5 |
+| deser | deser_bit7_setup_ps | at least 0 ps | 236.5 |
 | zq | drv_pu_ohm | 30.6 to 37.4 ohm | 33.98 |
 | zq | drv_pu_5pct (drv_pu_ohm) | 32.3 to 35.7 ohm, stretch | 33.98 |
 | zq | drv_pd_ohm | 30.6 to 37.4 ohm | 34.09 |
@@ -140,12 +179,6 @@ run finished in time.
 | zq | odt_5pct (odt_ohm) | 38 to 42 ohm, stretch | 39.64 |
 | zq | zq_pu_code | no row | 29 |
 | zq | zq_pd_code | no row | 36 |
-| deser | deser_bit_errors | at most 0 | 0 |
-| deser | deser_gapped_errors | at most 0 | 0 |
-| deser | deser_phase_errors | at most 0 | 0 |
-| deser | deser_margin_ns | at least 6 ns | 6.772 |
-| deser | deser_bit6_setup_ps | at least 0 ps | 576.5 |
-| deser | deser_bit7_setup_ps | at least 0 ps | 236.5 |
 | slicer | slicer_cm_errors | at most 0 | 1 (fail) |
 | slicer | slicer_cal_errors | at most 0 | 0 |
 | slicer | slicer_trim_step_mv | no row | 6.985 |
@@ -160,9 +193,9 @@ run finished in time.
 | dqs_delay | dqs_insertion_ps | at most 300 ps, stretch | 387 (miss) |
 | dqs_delay | dqs_buf_skew_ps | at most 10 ps | 4.614 |
 | dqs_delay | dqs_static_step_ps | no row | 26.6 |
+| dqs_code0 | code0_early_ps | at least 0 ps | 86.19 |
+| dqs_vref | dqs_vref_skew_ps | at most 5 ps | 0.001556 |
 | trim_path | trim_ring_errors | at most 0 | 0 |
-| dqs_code0 | code0_early_ps | at least 0 ps | 186.6 |
-| dqs_vref | dqs_vref_skew_ps | at most 5 ps | 0.00143 |
 
 ### Passives against transistors
 
@@ -179,6 +212,12 @@ run finished in time.
 | driver | vref_step_mv | at most 8 mV | 6.464 | 6.454 | 6.137 | 6.825 |
 | driver | vref_reversals | at most 0 | 0 | 0 | 0 | 0 |
 | driver | vref_settle_ns | no row | 42.24 | 32.7 | 39.62 | 36.96 |
+| deser | deser_bit_errors | at most 0 | 0 | 0 | 0 | 0 |
+| deser | deser_gapped_errors | at most 0 | 0 | 0 | 0 | 0 |
+| deser | deser_phase_errors | at most 0 | 0 | 0 | 0 | 0 |
+| deser | deser_margin_ns | at least 6 ns | 6.754 | 6.755 | 6.588 | 7 |
+| deser | deser_bit6_setup_ps | at least 0 ps | 554.4 | 563 | 475 | 621.7 |
+| deser | deser_bit7_setup_ps | at least 0 ps | 170.7 | 175.1 | 246.9 | 147.7 |
 | zq | drv_pu_ohm | 30.6 to 37.4 ohm | 34.13 | 34.26 | 34.33 | 34.46 |
 | zq | drv_pu_5pct (drv_pu_ohm) | 32.3 to 35.7 ohm, stretch | 34.13 | 34.26 | 34.33 | 34.46 |
 | zq | drv_pd_ohm | 30.6 to 37.4 ohm | 33.98 | 34.42 | 34.05 | 34.26 |
@@ -187,12 +226,6 @@ run finished in time.
 | zq | odt_5pct (odt_ohm) | 38 to 42 ohm, stretch | 39.82 | 39.98 | 40.05 | 40.21 |
 | zq | zq_pu_code | no row | 40 | 32 | 44 | 27 |
 | zq | zq_pd_code | no row | 40 | 33 | 49 | 30 |
-| deser | deser_bit_errors | at most 0 | 0 | 0 | 0 | 0 |
-| deser | deser_gapped_errors | at most 0 | 0 | 0 | 0 | 0 |
-| deser | deser_phase_errors | at most 0 | 0 | 0 | 0 | 0 |
-| deser | deser_margin_ns | at least 6 ns | 6.754 | 6.755 | 6.588 | 7 |
-| deser | deser_bit6_setup_ps | at least 0 ps | 554.4 | 563 | 475 | 621.7 |
-| deser | deser_bit7_setup_ps | at least 0 ps | 170.7 | 175.1 | 246.9 | 147.7 |
 | slicer | slicer_cm_errors | at most 0 | 0 | 0 | 0 | 0 |
 | slicer | slicer_cal_errors | at most 0 | 0 | 0 | 0 | 0 |
 | slicer | slicer_trim_step_mv | no row | 5.734 | 5.734 | 5.422 | 6.671 |
@@ -201,43 +234,12 @@ run finished in time.
 | dqs_rx | dqs_rx_dcd_ps | at most 25 ps | 5.99 | 9.397 | 20.51 | 1.769 |
 | dqs_gate | gate_arm_errors | at most 0 | 0 | 0 | 0 | 0 |
 | dqs_gate | gate_gapped_errors | at most 0 | 0 | 0 | 0 | 0 |
-| dqs_delay | dqs_range_ns | at least 1 ns | not run | not run | 2.801 | not run |
-| dqs_delay | dqs_step_ps | at most 30 ps | not run | not run | 28.07 | not run |
-| dqs_delay | dqs_reversals | at most 0 | not run | not run | 0 | not run |
-| dqs_delay | dqs_insertion_ps | at most 300 ps, stretch | not run | not run | 550.5 (miss) | not run |
-| dqs_delay | dqs_buf_skew_ps | at most 10 ps | not run | not run | 3.85 | not run |
-| dqs_delay | dqs_static_step_ps | no row | - | - | 26.07 | - |
-| trim_path | trim_ring_errors | at most 0 | not run | not run | 0 | 0 |
-| dqs_code0 | code0_early_ps | at least 0 ps | 203.7 | 166.9 | 4.678 | error |
-| dqs_vref | dqs_vref_skew_ps | at most 5 ps | 0.001277 | 0.0002278 | 0.005546 | not run |
-
-## Failures
-
-Every row of the write path, the driver and Vref ladder, ZQ, the deserialiser, the read gate, the
-receiver, the delay line and the trim path holds at every crossed corner where it ran. These fail
-or need care:
-
-- The slicer misses `slicer_cm_errors` at ff_hot_low with 1 against 0. With Vref at 0.95 V the
-  fall slicer decides low on +10 mV (bit 3 of the decisions deck, which follows -0.3 V and
-  -10 mV on the same slicer). Its other decisions and all those of the rise slicer are right, and
-  the same deck decides every bit right at the other five corners. This is the slicer with the
-  rppd and cmim input section and the 12 um and 24 um switches.
-- The `deser` deck starts every source at its final value, and at ss_cold ngspice finds no
-  operating point (gmin and source stepping both fail). The first-cut slicer failed the same way,
-  at a node of the bench's clock buffer (development run of the same deck with `circuits/slicer.sp`
-  at HEAD, 18:31 UTC), so the bench's start is at fault and not the deserialiser. From a supply
-  ramp every deserialiser row holds there, with 7.04 ns of read margin. The bench should ramp its
-  supplies as the lane does.
-- The stretch row of 300 ps for the DQS insertion is missed at every corner where the delay bench
-  ran, by the most at ss_hot_bcs (550 ps) and ss_cold (528 ps). The static boundary codes keep the
-  delay step within 30 ps at ss_hot_bcs (28.1 ps), the ss transistors with bcs capacitors of the
-  review.
-
-The `dqs_code0` and `dqs_vref` figures come from runs between 19:06 and 19:44 UTC on versions
-before the last change to the receiver, the slicer and `kabdq/blocks/dqs_path.py`, so they show
-where those cases stood then and must be run again. In those runs `code0_early_ps` was only
-4.7 ps at ss_hot_bcs, and at ff_cold_wcs the measurement stopped because no data edge fell in the
-UI after DQS crossing 1.
-
-The lane, and with it the read eye at the slicer gates, is not run at the crossed corners,
-because it costs about 45 CPU minutes a corner.
+| dqs_delay | dqs_range_ns | at least 1 ns | 2.048 | 2.017 | 2.801 | 1.509 |
+| dqs_delay | dqs_step_ps | at most 30 ps | 18.61 | 20.66 | 28.07 | 16.04 |
+| dqs_delay | dqs_reversals | at most 0 | 0 | 0 | 0 | 0 |
+| dqs_delay | dqs_insertion_ps | at most 300 ps, stretch | 409.8 (miss) | 404.3 (miss) | 550.5 (miss) | 319.9 (miss) |
+| dqs_delay | dqs_buf_skew_ps | at most 10 ps | 2.828 | 3.392 | 3.85 | 4.988 |
+| dqs_delay | dqs_static_step_ps | no row | 15.93 | 20.66 | 26.07 | 15.93 |
+| dqs_code0 | code0_early_ps | at least 0 ps | 82.18 | 66.39 | -87.75 (fail) | 173.2 |
+| dqs_vref | dqs_vref_skew_ps | at most 5 ps | 0.001064 | 0.0005899 | 0.002226 | 0.000292 |
+| trim_path | trim_ring_errors | at most 0 | 0 | 0 | 0 | 0 |

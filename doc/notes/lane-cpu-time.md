@@ -18,7 +18,38 @@ times vary by some 15 % from load alone.
 
 Neither the step limit nor the solver is where the time goes. The timepoints follow the edges of
 the clocks, the serialiser and the drivers, and every timepoint evaluates every PSP device,
-including the idle stages of the delay line and the Vref decoder. The lane is therefore left as it
-is, with `minutes = 150` in its bench entry, and CI takes about an hour of wall time against the
-30 minutes it aims at. Cutting the device count of the idle stages would change the circuits and
-is not done for the sake of simulation time.
+including the idle stages of the delay line and the Vref decoder. Cutting the device count of
+the idle stages would change the circuits and is not done for the sake of simulation time.
+
+## KLU and the step limit
+
+The whole tt transient on the block figures and tables of the CI run of 2026-12-20
+(`python3 -m kabdq.lane --from-run`, a development entry, schematic) printed the same figures as
+that run to the last digit with KLU (read eye 418.082 mV and 0.926481 UI, write eye 438.17 mV,
+energy 10.3607 pJ, 0 errors in 128 bits), and took 2,041 CPU s, 15.96 CPU s a bit, against 19.0
+in CI. The lane now runs on KLU. A 40 ps step limit with KLU took only 3 % less again (1,984 CPU
+s) and moved the read eye by 5.3 mV and the pad-to-gate delay by 3.5 ps, so the limit stays at
+20 ps.
+
+## Write and read in two transients
+
+Splitting the run into a write transient and a read transient, each holding the blocks its
+direction passes through and the loads of the others, run side by side, cut the wall time of the
+transistor part to about 40 % and its CPU time by a quarter to a third (tt: 1,517 CPU s and 14.4
+minutes against 2,433 s, figures within 1 mV and 0.5 ps of the single run; development runs
+under build/lanesplit/ of a separate checkout). The read transient needed its Vref ladder's
+decoupling started at its DC level through `.ic` with `uic`, because ngspice found no operating
+point with the supplies up and a ramp from zero left Vref 60 mV low at the burst. The
+specification asks for one transient a corner that writes 64 bits and reads 63 back over the same
+wire, so the lane keeps its single transient and the split is not used.
+
+## Block runs shared with blocks
+
+Before its transient the lane measures the tables from the same block decks as `blocks` at the
+same corner. Both benches run a deck through a cache under `build/deck-cache/`, keyed by the
+deck's text with the run folder's names taken out, the model header and netlist without their
+comment lines, the corner and seed, the ngspice start-up file and every file the deck includes.
+The first bench to reach a deck simulates it, and the other waits on its lock and takes its log
+and waveforms. Only decks whose sole outputs are `wrdata` files take part, the lane's own
+transient never does, and under a fault the patched netlist gives every deck a key of its `blocks_cpu_min` counts the CPU time of a deck taken from the cache as if it had run, and
+`blocks_cached_decks` counts those decks.

@@ -1,0 +1,153 @@
+# CPU time of the blocks bench
+
+The `blocks` bench printed 15.4, 14.4 and 15.5 CPU minutes (`blocks_cpu_min`) at tt, ss and ff
+in the CI run of 2026-12-20, where about four times as many ngspice runs as cores shared the
+machine. We want it near 6 minutes, because the slicer trim fault reruns it at every corner and
+the lane reruns most of its block decks before its own transient.
+
+## Where the time goes
+
+Every deck costs about its transistor count times its timepoints, because ngspice evaluates each
+PSP device at every Newton iteration whether it switches or not (about four iterations a
+timepoint in these decks). The table below is one development run at tt before the changes
+(`python3 -m kabdq.bench blocks --corner tt`, run folder build/blockscost/base_tt, schematic),
+timed per deck with `/usr/bin/time` while other benches shared the machine. It came to 14.2 CPU
+minutes in all, of which about 35 s are the byte-lane model and the bench's own Python.
+
+| Deck | CPU s | Deck | CPU s |
+|---|---|---|---|
+| dqs_sweep | 210 | slicer_aperture | 25 |
+| dqs_ring | 81 | slicer_trim | 23 |
+| dqs_ends, -40 and 105 C | 74, 64 | drv_edges | 18 |
+| read_step_rise, read_step_fall | 60, 60 | zq_phase0, zq_phase1 | 15, 14 |
+| write_path | 62 | vref_dc, at 25, -40 and 105 C | 14, 12, 14 |
+| vref_settle | 12 | io_pin_fixture, zq_io_pin, logic_io_pin | 11, 10, 10 |
+| drv_slice_sweep, three temperatures | 4 each | zq_settle | 4 |
+
+CPU time is a poor measure on a shared machine. The same unchanged read step deck took 60 s in
+one run and 74 s in another, so we count accepted timepoints as well, which do not depend on
+the load.
+
+## What changed
+
+The write path, the driver's pad edges and the Vref settling run measure nothing that a row of
+the lane limits or a model table uses. The cases print the write path figures from an identical
+deck, and the lane prints all three from its own run of the same benches, so `blocks` now leaves
+them out (about 90 s). The lane still runs the whole driver and write path benches, because it
+takes the serialiser latency from the write path.
+
+The pin figures after training (`logic_io_pin`) come from the driver's `io_pin_fixture` run, or
+from the ZQ block's pin run, when the logic lands on the same codes. Both decks are the same text
+at the same codes, so the figures are the same to the last digit. In the CI run that happened at
+tt only.
+
+The ring-mode run starts its first code at 1 ns on a supply that ramps up in 0.5 ns, as the
+static decks do, instead of at 3 ns after a 2 ns ramp. The receiver plays no part in ring mode,
+so the periods stay within 0.2 ps. The code sweep, the ring run and the far-temperature runs of
+codes 0 and 127 (`dqs_ends`) run on the KLU solver. That gives the same timepoints and
+iterations, with delays equal to 0.01 ps in the run we checked, and takes about 5 % off a path
+deck. The Vref DC sweep stays on the default solver, because KLU stopped it with a singular
+matrix warning.
+
+The aperture search starts its clock 0.45 ns earlier, because each run starts from its
+operating point and nothing moves before the data edge. The flip times relative to the clock
+came out the same to the resolution of the search (0.78 ps). The Vref settling run holds each
+step 80 ns instead of 110 ns, since the slowest step settles in about 51 ns at ss.
+
+| Deck at tt | Timepoints before | Timepoints after |
+|---|---|---|
+| dqs_sweep | 3082 | 3082 |
+| dqs_ring | 1481 | 1385 |
+| dqs_ends at 105 C | 1009 | 1009 |
+| slicer_aperture, each of 40 runs | at least 290 | at least 200 |
+| vref_settle | 498 | 378 |
+
+## Two starts that did not work
+
+We also started the sweep and the `dqs_ends` runs on the quick supply, with the first DQS rise
+at 5.5 ns instead of 7.6 ns. The receiver's delay then still settled during the first slots.
+At ss (run folder build/blockscost/new4_ss) it read 147.7 and 161.0 ps (rising and falling
+DQS) in the first slot, against 145.2 and 156.0 ps from the tenth slot on, so
+`dqs_insertion_ps` rose by 3.3 ps to 556.3 ps and `dqs_path_dcd_ps` from 4.9 to 6.6 ps. The
+first slot of the old start, at 7.4 ns, carries up to 2 ps of the same error, which we leave as
+it is. Both decks keep their start.
+
+Running the longest code first and code 0 after it saves the settle of the step up to code 127.
+At ss and -40 C (build/blockscost/new3_ss, `dqs_ends` at -40 C) the line at code 0 then ran
+300 ps slow on the rising edge 1.3 ns after the step down from code 127 (gate output to line
+output 470 ps instead of about 170 ps), far past the settle a rising code needs, so the codes
+still only rise along a sweep.
+
+## Figures
+
+Apart from the figures left to the cases and the lane, every figure at tt is unchanged but for
+those below (run folders build/blockscost/base_tt and new5_tt, schematic). The ring periods move
+by 0.2 ps with the earlier start, and the line figures by 0.4 ps at most, because KLU's rounding
+moves a few timepoints. The model's figures move with them, because the trained codes and the
+sample point are step functions of the tables. Moving only `dqs_insertion_ps` of the old tt
+tables by -1 or +1 ps turned `timing_margin_ui` from 0.507 into 0.463 or 0.502, and
+`sample_point_ps` from 418 into 485 or 470 (byte-lane runs on edited copies of the old tables,
+build/blockscost/model_noise), so the model rows carry that much noise at any change of the
+block runs.
+
+| Figure | Before | After |
+|---|---|---|
+| dqs_step_ps | 17.7623 | 17.764 |
+| dqs_path_dcd_ps | 2.45378 | 2.45389 |
+| dqs_buf_skew_ps | 2.76851 | 2.76849 |
+| dqs_line_dcd_ps | 27.3305 | 27.7202 |
+| dqs_assembly_error_ps | 12.59 | 12.4993 |
+| ring_period_code0_ns | 0.669397 | 0.669226 |
+| ring_ps_per_code | 16.2496 | 16.2503 |
+| ring_code0_ps | 334.698 | 334.613 |
+| ring_delay_error_ps | 65.5297 | 65.7104 |
+| timing_margin_ui | 0.506635 | 0.505545 |
+| sample_point_ps | 418.07 | 417.87 |
+| drift_ps | 4.19 | 4.25 |
+| full_sample_ps, half_sample_ps | 366, 757 | 367, 758 |
+
+At ss and ff every row of the lane limits that `blocks` feeds is the same as in the CI run to the
+last printed digit, except these (run folders build/blockscost/new5_ss and new5_ff against the
+CI run's, which came before the aperture search was centred on the slicer's own threshold).
+
+| Figure | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|
+| dqs_step_ps | 26.3169 | 26.3169 | 19.194 | 19.1942 |
+| timing_margin_ui | 0.260757 | 0.259755 | 0.488667 | 0.489626 |
+| ring_period_code0_ns | 0.933646 | 0.933718 | 0.491381 | 0.491491 |
+| vref_settle_ns (lane) | 50.8358 | 50.8369 | 28.4985 | 28.4902 |
+
+The whole bench took 13.6 CPU minutes at tt in that run, against 14.2 before, but the unchanged
+read step decks ran 12 and 22 % slower there than in the run before, so the load hides much of
+the gain. Counted deck by deck at the load of the run before, the changes save about 135 CPU
+seconds at tt (90 s of left-out decks, 10 s of the pin run, 8 s of the aperture search and about
+25 s on the path decks), and the bench stays near 12 minutes, twice what we want. The runs at
+ss and ff took 12.5 and 15.1 CPU minutes. At ff the sweep takes 3293 timepoints against 3082 at
+tt, and the machine was busier during that run.
+
+## What is left
+
+The DQS path decks (sweep, ring and the two far-temperature runs) are about half of the rest,
+and the read step runs about a sixth. Their step control was chosen for crossings within about 1
+ps, and a looser setting moves real figures. In the far-temperature deck at 105 C (tt, run
+folder build/blockscost/exp), `trtol=2` in place of 1 took about a third off the CPU time but
+moved the code-127 delay by 16 ps (0.7 %), and `reltol=2e-3` did the same. More Newton
+iterations a timepoint (`itl4`) and device bypass changed nothing. Getting to 6 minutes needs a
+decision beyond step control, for example measuring the far-temperature rows or the read step
+once per corner and keeping them beside the committed tables.
+
+A whole blocks run at ff with the slicer trim fault applied, on a quiet machine
+(`python3 -m kabdq.bench blocks --corner ff`, 2026-12-21, schematic), took 10.97 CPU minutes and
+6.5 minutes of wall time, of which the DQS path decks were 262 s, the tables after them 77 s and
+the byte lane 36 s. The lane no longer repeats these decks, because it takes them from the deck
+cache that blocks fills at the same corner (doc/notes/lane-cpu-time.md).
+
+## The cases on KLU
+
+The cases' code-0 deck, slicer-clock skew sweep, trim path and write path now run on KLU as
+well. Against the CI run of 2026-12-20 every cases figure at tt, ss and ff stayed within 0.07 ps
+and 0.04 mV, and the recorded ring clock of the trim path within 5 ps, while the whole cases bench
+took 903, 821 and 929 CPU s at tt, ss and ff against 1,106 s at tt before (development runs
+`python3 -m kabdq.bench cases --corner C`, 2026-12-21, three corners side by side, schematic).
+KLU stopped the deserialiser deck at tt and ss with a singular-matrix warning at a transmission
+gate's noise node, so that deck stays on the default solver.
