@@ -282,3 +282,16 @@ reading of the revised plan added L11 to L15. Building the logic added L16.
      - Model flight sweep over one word in 50 ps steps in both bins (``python3 -m kabdq.model
        flight-sweep``). Logic bench cases ``gate_rounding`` (the rounding unit alone),
        ``r6_near_zero_*`` and ``r6_near_one_*``. Listed in ``signoff/pending``.
+   * - L17
+     - Vref centred on the middle of the passing codes misses the eye in two ways. The half-bin
+       eye (673 to 1135 mV at tt) is wider than the ladder (690 to 1097 mV), so every code
+       passes and the old rule stopped at the POD midpoint, 4.4 codes low. In the full bin the
+       strobe at code 0 samples 37 ps before the eye's centre, where the eye's own centre lies
+       two codes above its centre at the widest opening.
+     - major
+     - A level sweep at the right edge of bit 0's eye, where the ladder sees both edges, gives
+       the eye's level. Vref is the middle of the passing codes at the sample point, or the level
+       where the ladder sees one edge or none. A converted set takes the level as its Vref
+       (``doc/notes/vref-search-floor.md``).
+     - Logic bench, every case checks Vref against the eye's centre at the sample point within
+       1.5 codes (``failures``).

@@ -101,6 +101,8 @@ def main(argv=None):
     session = Session.from_environment(args.dir, args.corner, args.cells)
     # blocks and the lane run the same block decks at a corner, and the first run of each serves both
     session.cache = args.mode in ("blocks", "lane")
+    # the lane's block runs and transient are CI's longest chain, so the cases yield to them
+    session.niceness = 10 if args.mode == "cases" else 0
     try:
         figures = run_blocks(session, args.mode, args.only)
         if args.mode == "blocks" and args.only is None:

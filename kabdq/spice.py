@@ -89,6 +89,8 @@ class Session:
         self.tables = {}
         self.cpu_seconds = 0.0
         self.cache = False
+        # benches off CI's critical path run their simulator at a lower priority
+        self.niceness = 0
         self.lock = threading.Lock()
         (self.dir / ".spiceinit").write_text(
             "set num_threads=1\n"
@@ -167,7 +169,9 @@ class Session:
         out_path = self.dir / f"{name}.stdout"
         err_path = self.dir / f"{name}.stderr"
         with open(out_path, "w") as out, open(err_path, "w") as err:
-            proc = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=self.dir, stdout=out, stderr=err)
+            niceness = self.niceness
+            proc = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=self.dir, stdout=out, stderr=err,
+                                    preexec_fn=(lambda: os.nice(niceness)) if niceness else None)
             killed = threading.Event()
 
             def kill():

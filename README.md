@@ -113,6 +113,12 @@ outside CI and record their figures in `doc/notes/`: `make crossed` (each block'
 at the crossed corners), `make dqs-static CORNER=ss` (the DQS step from static boundary codes) and
 `make dqs-sweep CORNER=ss` (all 128 delay codes directly).
 
+In CI the lane is the longest chain: its block runs, the logic's training on the model and one
+transient of about 34 CPU minutes a corner. The lane takes the block decks it shares with
+`blocks` at the same corner from a cache under `build/deck-cache/`, keyed by the deck and every
+file it reads, so each runs once (doc/notes/lane-cpu-time.md). The cases and the mismatch
+samples run their simulator at a lower priority, so they fill the cores the lane leaves.
+
 ## Training and codes
 
 The codes come from the training logic, `phy_ctrl` in `rtl/`, run on the SystemVerilog model in
@@ -130,6 +136,10 @@ logic found. It reads the deserialiser banks the logic names, on the word-clock 
 | Ring | counts the divided ring oscillator at codes 0 and 64 to get ps per code and the code-0 delay |
 | Read gate | sweeps the arm word; the flight time is bracketed to one word and stored as the bracket's lower end |
 | Eye | searches delay and Vref jointly on PRBS7 reads and places the sample point on the right edge of bit 0's eye less half the next eye's width |
+| Vref level | sweeps Vref at the right edge of bit 0's eye, where the eye is low enough for the ladder to see both edges, and stores the middle as the eye's level; Vref is the middle of the passing codes at the sample point, or the level where the ladder sees one edge or none there (the half bin's eye is wider than the ladder) |
+
+A bin switch converts the other bin's set instead of searching it, and hands it the level as its
+Vref, because the level does not depend on the rate while the best Vref follows the sample phase.
 
 Each code carries a tag of bin, temperature band and supply band. The lane refuses a code whose
 tag does not match the corner, reads every code back from the block inputs at three times in the

@@ -89,7 +89,12 @@ fail or need care:
   fall slicer decides low on +10 mV (bit 3 of the decisions deck, which follows -0.3 V and
   -10 mV on the same slicer). Its other decisions and all those of the rise slicer are right, and
   the same deck decides every bit right at the other five corners. This is the slicer with the
-  rppd and cmim input section and the 12 um and 24 um switches. Not mended yet.
+  rppd and cmim input section and the 12 um and 24 um switches. The decisions deck runs both
+  slicers untrimmed at the middle trim code 16, and at this corner the trim sweep gives +6.9 mV
+  of offset there at the POD midpoint (+0.3 mV at code 15), so about two thirds of the 10 mV is
+  spent before the common mode moves. The logic trims each slicer with its inputs tied to the
+  Vref in use, so a deck that trims at each common mode first would judge the slicer as it
+  runs. Not mended yet.
 - The `deser` deck starts every source at its final value, and at ss_cold ngspice finds no
   operating point (gmin and source stepping both fail). The first-cut slicer failed the same way,
   at a node of the bench's clock buffer, so the bench's start is at fault and not the
