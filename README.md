@@ -24,9 +24,9 @@ code can be measured in picoseconds without traffic.
 ## Results
 
 Every figure below is from the schematic with estimated wire loads, or from the model where the
-last column says M. No block is drawn yet. The figures come from the CI run of 2026-12-20
-(`.ci/run` on a clean clone, `signoff run signoff/lane.toml` and `signoff run signoff/cases.toml`),
-and the last column names the bench:
+last column says M. No block is drawn yet. The figures come from the CI run of 2026-12-21 at
+commit e2b20c4 (`.ci/run` on a clean clone, `signoff run signoff/lane.toml` and `signoff run
+signoff/cases.toml`), and the last column names the bench:
 
 - B: `blocks` bench (`python3 -m kabdq.bench blocks`), with the byte-lane run of the model inside it (M)
 - L: `lane` bench (`python3 -m kabdq.bench lane`), with the lane training of the model inside it (M)
@@ -36,31 +36,31 @@ and the last column names the bench:
 |---|---|---|---|---|---|
 | PRBS7 bit errors, whole lane (`bit_errors`) | 0 | 0 | 0 | 0 | L |
 | bits compared (64 written, 64 read) | at least 127 | 128 | 128 | 128 | L |
-| read eye at the slicer gates, height (mV) | at least 150 (ss) | 418 | 383 | 451 | L |
+| read eye at the slicer gates, height (mV) | at least 150 (ss) | 415 | 383 | 450 | L |
 | read eye width (UI) | at least 0.6 (ss) | 0.93 | 0.91 | 0.93 | L |
-| model read eye height against the lane (%) | at most 20 | 1.4 | 0.1 | 2.0 | L, M |
-| read sample point against the eye centre (UI) |  | -0.26 | -0.03 | -0.25 | L |
+| model read eye height against the lane (%) | at most 20 | 0.6 | 0.1 | 1.8 | L, M |
+| read sample point against the eye centre (UI) |  | -0.24 | -0.03 | -0.23 | L |
 | write eye at the DRAM pin, height (mV) | stretch, at least 150 | 438 | 414 | 463 | L |
 | write eye width (UI) | stretch, at least 0.6 | 0.90 | 0.89 | 0.91 | L |
 | energy per DQ bit (pJ) | at most 40 (tt) | 10.4 | 9.3 | 11.5 | L |
-| CPU seconds a bit |  | 19.0 | 20.1 | 19.5 | L |
+| CPU seconds a bit |  | 14.0 | 15.0 | 14.6 | L |
 | driver pull-up after ZQ, seven slices (ohm) | 30.6 to 37.4 | 34.36 | 34.94 | 32.89 | B |
 | driver pull-down after ZQ (ohm) | 30.6 to 37.4 | 34.15 | 35.72 | 32.24 | B |
 | termination after ZQ, six slices (ohm) | 36 to 44 | 40.09 | 40.77 | 38.38 | B |
 | ZQ pull-up trip code, straight |  | 36 | 54 | 22 | B |
 | ZQ pull-up trip code, swapped |  | 36 | 56 | 22 | B |
 | training converged on the model | 1 | 1 | 1 | 1 | B, M |
-| bin switch, new-bin word clocks to valid data | at most 16 | 14 | 14 | 14 | B, M |
+| bin switch, new-bin word clocks to valid data | at most 16 | 13 | 13 | 14 | B, M |
 | bin switch searches, errors | 0, 0 | 0 | 0 | 0 | B, M |
 | model assertion failures | 0 | 0 | 0 | 0 | B, M |
-| timing margin at 1e-12, 15 ps rms jitter (UI) | stretch, at least 0.25 | 0.506 | 0.261 | 0.489 | B, M |
-| boot training time, full bin (us) | stretch | 49.5 | 45.8 | 56.4 | B, M |
+| timing margin at 1e-12, 15 ps rms jitter (UI) | stretch, at least 0.25 | 0.506 | 0.260 | 0.462 | B, M |
+| boot training time, full bin (us) | stretch | 52.1 | 49.3 | 59.9 | B, M |
 | Vref step (mV) | at most 8 | 6.45 | 6.13 | 6.78 | B |
 | DQS delay range (ns) | at least 1.0 (ff) | 2.03 | 2.84 | 1.49 | B |
 | DQS delay step (ps) | at most 30 (ss) | 17.8 | 26.3 | 19.2 | B |
 | DQS pad to slicer clock at code 0 (ps) | stretch, at most 300 | 407 | 553 | 316 | B |
-| blocks bench CPU minutes |  | 15.4 | 14.4 | 15.5 | B |
-| data eye centre less code-0 slicer clock (ps) | at least 0 | 74.9 | -68.6 | 161.3 | C |
+| blocks bench CPU minutes |  | 12.9 | 12.6 | 12.6 | B |
+| data eye centre less code-0 slicer clock (ps) | at least 0 | 74.8 | -68.6 | 161.3 | C |
 | clk_r against clk_f over 20 Vref codes (ps) | at most 5 | 0.001 | 0.005 | 0.000 | C |
 | DQS receiver duty-cycle distortion (ps) | at most 25 | 7.7 | 13.1 | 3.2 | C |
 | slicer clock skew, rise against fall (ps) | at most 10 | 2.8 | 6.1 | 3.4 | C |
@@ -70,16 +70,21 @@ and the last column names the bench:
 | serialiser duty-cycle distortion (ps) | at most 20 | 2.7 | 4.3 | 4.9 | C |
 
 The lane's codes, arm cycle and word alignment are those the logic found on the model at the same
-corner. At ss the code-0 strobe comes 69 ps after the data eye's centre at the slicer gates
+corner (Vref 34, 33 and 35 and delay codes 3, 0 and 11 at tt, ss and ff in the lane's one-bit
+training). At ss the code-0 strobe comes 69 ps after the data eye's centre at the slicer gates
 (`code0_early_ps`, listed in `signoff/pending`), so the logic samples at code 0 there, still
 inside the eye. At tt and ff the lane samples about a quarter of a UI before the best phase of the
-gate eye (`read_sample_offset_ui`), although the logic placed its sample point on the model's eye;
-this is listed in `signoff/pending` as not traced yet. The lane runs 128 bits, and because ngspice's devices are silent in transient,
-that count is all its error figure says. No error rate is claimed; the timing margin is a model
-estimate with 15 ps rms of random jitter. The mismatch run (30 samples at tt) gives a slicer
-offset after trim of 11.88 mV at worst against 12, and drive, pull-down and
-termination of 33.50 to 34.61, 32.91 to 34.84 and 39.01 to 40.42 ohm. The logic bench prints `failures = 11` and `reset_unknowns = 0`:
-every failure is a Vref check, listed in `signoff/pending`.
+gate eye (`read_sample_offset_ui`), although the logic placed its sample point on the model's
+eye; this is listed in `signoff/pending` as not traced yet. The lane runs 128 bits, and because
+ngspice's devices are silent in transient, that count is all its error figure says. No error
+rate is claimed; the timing margin is a model estimate with 15 ps rms of random jitter. The
+mismatch run (30 samples at tt) gives a slicer offset after trim of 11.88 mV at worst against 12,
+and drive, pull-down and termination of 33.50 to 34.61, 32.91 to 34.84 and 39.01 to 40.42 ohm.
+The logic bench prints `failures = 0` and `reset_unknowns = 0`. Each of the three faults is
+caught: the driver's leg order moves `drv_pu_ohm`, the slicer's trim node stops the training
+(`training_converged = 0` at every corner), and the read-gate rounding fails the logic bench.
+That CI run took 61.6 minutes of wall time and 277 CPU minutes on 8 cores, 1.6 minutes over
+the wall-time budget (listed as `lane_cpu_time`).
 
 `doc/plots/channel_loss.png` shows the channel's loss, and `doc/plots/read_eye_tt.png` the read
 eye at the slicer input from the first lane run at tt, before the read-path repairs (the eye is

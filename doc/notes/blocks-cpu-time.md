@@ -142,6 +142,10 @@ A whole blocks run at ff with the slicer trim fault applied, on a quiet machine
 the byte lane 36 s. The lane no longer repeats these decks, because it takes them from the deck
 cache that blocks fills at the same corner (doc/notes/lane-cpu-time.md).
 
+In the CI run of 2026-12-21 at commit e2b20c4 the bench printed 12.9, 12.6 and 12.6 CPU minutes
+at tt, ss and ff, counting the decks it took from the deck cache, and its fault reruns took 13
+minutes of wall time after the rest of the run.
+
 ## The cases on KLU
 
 The cases' code-0 deck, slicer-clock skew sweep, trim path and write path now run on KLU as
