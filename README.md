@@ -119,7 +119,7 @@ at the crossed corners), `make dqs-static CORNER=ss` (the DQS step from static b
 `make dqs-sweep CORNER=ss` (all 128 delay codes directly).
 
 In CI the lane is the longest chain: its block runs, the logic's training on the model and one
-transient of about 34 CPU minutes a corner. The lane takes the block decks it shares with
+transient of about 32 CPU minutes a corner. The lane takes the block decks it shares with
 `blocks` at the same corner from a cache under `build/deck-cache/`, keyed by the deck and every
 file it reads, so each runs once (doc/notes/lane-cpu-time.md). The cases and the mismatch
 samples run their simulator at a lower priority, so they fill the cores the lane leaves.

@@ -31,6 +31,10 @@ in CI. The lane now runs on KLU. A 40 ps step limit with KLU took only 3 % less 
 s) and moved the read eye by 5.3 mV and the pad-to-gate delay by 3.5 ps, so the limit stays at
 20 ps.
 
+In the CI run of 2026-12-21 at commit e2b20c4 the lane printed 14.0, 15.0 and 14.6 CPU s a bit
+at tt, ss and ff, and its transients started about 17 minutes into the run, after the block runs
+and the training. The whole run took 61.6 minutes of wall time and 277 CPU minutes on 8 cores.
+
 ## Write and read in two transients
 
 Splitting the run into a write transient and a read transient, each holding the blocks its
