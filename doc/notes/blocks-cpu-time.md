@@ -155,3 +155,13 @@ took 903, 821 and 929 CPU s at tt, ss and ff against 1,106 s at tt before (devel
 `python3 -m kabdq.bench cases --corner C`, 2026-12-21, three corners side by side, schematic).
 KLU stopped the deserialiser deck at tt and ss with a singular-matrix warning at a transmission
 gate's noise node, so that deck stays on the default solver.
+
+## Wall time of the fault reruns
+
+Under a fault signoff reruns `blocks` at each corner, and in the CI run of 2026-12-21 it ran two
+corners of each fault at a time, so the two faults took two rounds of about 7 minutes after the
+rest of the run. On a quiet machine one `blocks` run takes about 6.5 minutes of wall time, most
+of it one chain: the code sweep (about 210 CPU s), then the ring run, whose windows come from the
+sweep's delays, then the tables and the byte-lane model. Windows taken from the delay estimate
+instead of the sweep would let the ring run beside the sweep, and a sweep split into two or three
+decks of its own codes would shorten the chain further at the cost of their start-up time.
