@@ -83,8 +83,10 @@ and drive, pull-down and termination of 33.50 to 34.61, 32.91 to 34.84 and 39.01
 The logic bench prints `failures = 0` and `reset_unknowns = 0`. Each of the three faults is
 caught: the driver's leg order moves `drv_pu_ohm`, the slicer's trim node stops the training
 (`training_converged = 0` at every corner), and the read-gate rounding fails the logic bench.
-That CI run took 61.6 minutes of wall time and 277 CPU minutes on 8 cores, 1.6 minutes over
-the wall-time budget (listed as `lane_cpu_time`).
+That CI run took 61.6 minutes of wall time and 277 CPU minutes on 8 cores, and a second run at
+commit a9f94bc, with the cases and mismatch samples at a lower priority, 61.0 minutes and 277 CPU
+minutes with the same figures, so CI is one minute over its wall-time budget (listed as
+`lane_cpu_time`).
 
 `doc/plots/channel_loss.png` shows the channel's loss, and `doc/plots/read_eye_tt.png` the read
 eye at the slicer input from the first lane run at tt, before the read-path repairs (the eye is

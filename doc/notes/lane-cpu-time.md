@@ -34,6 +34,10 @@ s) and moved the read eye by 5.3 mV and the pad-to-gate delay by 3.5 ps, so the 
 In the CI run of 2026-12-21 at commit e2b20c4 the lane printed 14.0, 15.0 and 14.6 CPU s a bit
 at tt, ss and ff, and its transients started about 17 minutes into the run, after the block runs
 and the training. The whole run took 61.6 minutes of wall time and 277 CPU minutes on 8 cores.
+A second run at commit a9f94bc, where the cases and the mismatch samples run ngspice at nice 10,
+started the transients about 2.5 minutes sooner, but they took longer, and the run took 61.0
+minutes and 277 CPU minutes with the same figures. The fault reruns of `blocks` after the
+rest of the run take about 13 minutes of the 61 (doc/notes/blocks-cpu-time.md).
 
 ## Write and read in two transients
 
