@@ -25,10 +25,10 @@ DECK_CACHE = ROOT / "build" / "deck-cache"
 INCLUDED = re.compile(r"^\s*\.(?:include|inc|lib)\s+'?([^'\s]+)", re.IGNORECASE | re.MULTILINE)
 WAVEFORMS = re.compile(r"^\s*wrdata\s+(\S+)", re.MULTILINE)
 # any other way a deck could leave a file behind keeps it out of the cache
+OTHER_OUTPUT = re.compile(r"^\s*(write|wrs2p|wrnodev|hardcopy|shell|cd)\b|>", re.MULTILINE)
 # CPU seconds and count of the decks this process took from the cache
 CACHED = {"cpu_seconds": 0.0, "decks": 0}
 CACHED_LOCK = threading.Lock()
-OTHER_OUTPUT = re.compile(r"^\s*(write|wrs2p|wrnodev|hardcopy|shell|cd)\b|>", re.MULTILINE)
 
 
 class SimulationError(RuntimeError):

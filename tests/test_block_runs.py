@@ -47,27 +47,21 @@ class DeckTest(unittest.TestCase):
         self.assertAlmostEqual(stop, 20640.0)
 
 
-class PinReuseTest(unittest.TestCase):
+class PinOhmsTest(unittest.TestCase):
 
-    def session(self, runs):
+    def session(self, result):
         def run(name, deck, expect=()):
-            raise AssertionError(f"{name} ran although a run at its codes was kept")
-        return SimpleNamespace(corner=SimpleNamespace(vdd=1.2), tables={"pin_runs": runs}, run=run)
+            return result
+        return SimpleNamespace(corner=SimpleNamespace(vdd=1.2), tables={}, run=run,
+                               deck_prelude=lambda title: f"* {title}\n")
 
-    def test_kept_run_gives_the_ohms(self):
+    def test_known_currents_give_the_ohms(self):
         # 0.3 A into VDDQ/2 from 1.2 V through 2 ohm, and so on
-        kept = {"pin_up": 0.3, "pin_down": -0.2, "pin_odt": 0.15, "pin_rail": 1.2, "pin_hold": 0.6}
-        found = zq.pin_ohms(self.session({(35, 36): kept}), 35, 36, name="logic_io_pin")
+        result = {"pin_up": 0.3, "pin_down": -0.2, "pin_odt": 0.15, "pin_rail": 1.2, "pin_hold": 0.6}
+        found = zq.pin_ohms(self.session(result), 35, 36, name="logic_io_pin")
         self.assertAlmostEqual(found["drv_pu_ohm"], 2.0)
         self.assertAlmostEqual(found["drv_pd_ohm"], 3.0)
         self.assertAlmostEqual(found["odt_ohm"], 4.0)
-
-    def test_other_codes_run_their_own_deck(self):
-        kept = {"pin_up": 0.3, "pin_down": -0.2, "pin_odt": 0.15, "pin_rail": 1.2, "pin_hold": 0.6}
-        session = self.session({(35, 36): kept})
-        session.deck_prelude = lambda title: f"* {title}\n"
-        with self.assertRaises(AssertionError):
-            zq.pin_ohms(session, 36, 35)
 
 
 if __name__ == "__main__":

@@ -143,8 +143,6 @@ def pin_figures(session, pu_code, pd_code):
     expect = ["pin_up", "pin_down", "pin_odt", "pin_rail", "pin_hold", "ramp_pin", "ramp_pad",
               "din_charge", "ramp_slope"]
     result = session.run("io_pin_fixture", pin_deck(session, pu_code, pd_code), expect)
-    # the same deck at the same codes serves the pin figures after training
-    session.tables.setdefault("pin_runs", {})[(pu_code, pd_code)] = result
     rail, pin, slope = result["pin_rail"], result["pin_hold"], result["ramp_slope"]
     # i(v) is the current from the pin into the fixture, and the ramp charges the pin from it
     return {

@@ -303,16 +303,9 @@ def trip_figures(session):
 
 
 def pin_ohms(session, pu_code, pd_code, name="zq_io_pin"):
-    """Seven-slice drive and six-slice termination at VDDQ/2, transistor io_pin at the codes.
-
-    An earlier pin run at the same codes in this session, the driver bench's or this one's, is
-    used as it stands.
-    """
+    """Seven-slice drive and six-slice termination at VDDQ/2, transistor io_pin at the codes."""
     expect = ["pin_up", "pin_down", "pin_odt", "pin_rail", "pin_hold"]
-    runs = session.tables.setdefault("pin_runs", {})
-    result = runs.get((pu_code, pd_code))
-    if result is None:
-        result = runs[(pu_code, pd_code)] = session.run(name, driver.pin_deck(session, pu_code, pd_code), expect)
+    result = session.run(name, driver.pin_deck(session, pu_code, pd_code), expect)
     rail, pin = result["pin_rail"], result["pin_hold"]
     try:
         return {

@@ -36,10 +36,10 @@ deck, and the lane prints all three from its own run of the same benches, so `bl
 them out (about 90 s). The lane still runs the whole driver and write path benches, because it
 takes the serialiser latency from the write path.
 
-The pin figures after training (`logic_io_pin`) come from the driver's `io_pin_fixture` run, or
-from the ZQ block's pin run, when the logic lands on the same codes. Both decks are the same text
-at the same codes, so the figures are the same to the last digit. In the CI run that happened at
-tt only.
+The pin figures after training (`logic_io_pin`) are the same deck text as the driver's
+`io_pin_fixture` run, or the ZQ block's pin run, when the logic lands on the same codes, so the
+deck cache serves them (doc/notes/lane-cpu-time.md). In the CI run of 2026-12-20 the codes
+matched at tt only.
 
 The ring-mode run starts its first code at 1 ns on a supply that ramps up in 0.5 ns, as the
 static decks do, instead of at 3 ns after a 2 ns ramp. The receiver plays no part in ring mode,
