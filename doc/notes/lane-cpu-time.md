@@ -31,7 +31,7 @@ in CI. The lane now runs on KLU. A 40 ps step limit with KLU took only 3 % less 
 s) and moved the read eye by 5.3 mV and the pad-to-gate delay by 3.5 ps, so the limit stays at
 20 ps.
 
-In the CI run of 2026-12-21 at commit e2b20c4 the lane printed 14.0, 15.0 and 14.6 CPU s a bit
+In the CI run of 2026-12-21 at commit e2b20c4 the lane (schematic) printed 14.0, 15.0 and 14.6 CPU s a bit
 at tt, ss and ff, and its transients started about 17 minutes into the run, after the block runs
 and the training. The whole run took 61.6 minutes of wall time and 277 CPU minutes on 8 cores.
 A second run at commit a9f94bc, where the cases and the mismatch samples run ngspice at nice 10,
@@ -44,8 +44,8 @@ rest of the run take about 13 minutes of the 61 (doc/notes/blocks-cpu-time.md).
 Splitting the run into a write transient and a read transient, each holding the blocks its
 direction passes through and the loads of the others, run side by side, cut the wall time of the
 transistor part to about 40 % and its CPU time by a quarter to a third (tt: 1,517 CPU s and 14.4
-minutes against 2,433 s, figures within 1 mV and 0.5 ps of the single run; development runs
-under build/lanesplit/ of a separate checkout). The read transient needed its Vref ladder's
+minutes against 2,433 s, figures within 1 mV and 0.5 ps of the single run; schematic, development
+runs under build/lanesplit/ of a separate checkout). The read transient needed its Vref ladder's
 decoupling started at its DC level through `.ic` with `uic`, because ngspice found no operating
 point with the supplies up and a ramp from zero left Vref 60 mV low at the burst. The
 specification asks for one transient a corner that writes 64 bits and reads 63 back over the same
