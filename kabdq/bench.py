@@ -4,6 +4,7 @@ lane on the codes the logic found."""
 
 import argparse
 import concurrent.futures
+import functools
 import importlib
 import resource
 import sys
@@ -62,6 +63,46 @@ def run_blocks(session, mode, only=None):
     return figures
 
 
+def run_graph(session, mode):
+    """Block figures and the tables file of blocks or the lane, every deck started as soon as its
+    own inputs exist.
+
+    The code sweep's parts and the ring run go first, because the DQS tables wait for them alone.
+    The read step runs wait for the driver's and slicer's codes and the far rows' code-end runs
+    for nothing.
+    """
+    from kabdq.blocks import dqs_path, tables
+    names = BLOCK_BENCHES if mode == "blocks" else LANE_BENCHES
+    generator = {"blocks": "python3 -m kabdq.bench blocks", "lane": "python3 -m kabdq.bench lane"}[mode]
+
+    def entry(name):
+        module = importlib.import_module(f"kabdq.blocks.{name}")
+        return functools.partial(getattr(module, mode if mode == "blocks" else "run", module.run), session)
+
+    def path_figures(ring, *parts):
+        return dqs_path.finish(session, list(parts), ring)
+
+    with tables.Jobs() as jobs:
+        parts = [jobs.submit(f"dqs_path, {name}", functools.partial(dqs_path.sweep_part, session, name))
+                 for name in dqs_path.SWEEP_PARTS]
+        ring = jobs.submit("dqs_path, dqs_ring", functools.partial(dqs_path.ring_figures, session))
+        runs = {"dqs_path": jobs.submit("dqs_path", path_figures, ring, *parts, simulates=False)}
+        for name in ("driver", "slicer_deser"):
+            runs[name] = jobs.submit(name, entry(name))
+        path = tables.submit_file(session, jobs, runs["driver"], runs["slicer_deser"], runs["dqs_path"], generator)
+        # The ZQ block waits for the driver's and slicer's runs too, so the step runs take the first
+        # free places. The lane's write path does not, because the lane needs its latency as soon
+        # as the tables.
+        held = (runs["driver"], runs["slicer_deser"]) if mode == "blocks" else ()
+        for name in names:
+            if name not in runs:
+                runs[name] = jobs.submit(name, lambda *_, name=name: entry(name)(), *held)
+        figures = {}
+        for name in names:
+            figures.update(runs[name].result())
+        return figures, path.result()
+
+
 def cpu_minutes():
     """CPU time of this bench and every simulator it waited for."""
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -69,15 +110,12 @@ def cpu_minutes():
     return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
-def run_model(session, figures):
-    """Tables from this corner's block runs, the logic trained on the byte-lane model, then driver
-    and termination on transistors at the full-bin codes the logic found."""
+def run_model(session, path):
+    """The logic trained on the byte-lane model of this corner's tables file, then driver and
+    termination on transistors at the full-bin codes the logic found."""
     from kabdq import model
-    from kabdq.blocks import tables, zq
+    from kabdq.blocks import zq
 
-    started = time.time()
-    path = tables.write_file(session, figures)
-    print(f"# tables: {time.time() - started:.1f} s", file=sys.stderr)
     started = time.time()
     run = model.run_byte_lane(path, session.dir / "byte_lane")
     print(f"# byte lane: {time.time() - started:.1f} s", file=sys.stderr)
@@ -101,17 +139,22 @@ def main(argv=None):
     session = Session.from_environment(args.dir, args.corner, args.cells)
     # blocks and the lane run the same block decks at a corner, and the first run of each serves both
     session.cache = args.mode in ("blocks", "lane")
-    # the lane's block runs and transient are CI's longest chain, so the cases yield to them
-    session.niceness = 10 if args.mode == "cases" else 0
+    # The lane starts only once every mismatch sample has started, and its transient waits for
+    # the block decks, so the cases, which nothing waits for, take the cores those leave.
+    session.niceness = 19 if args.mode == "cases" else 0
     try:
-        figures = run_blocks(session, args.mode, args.only)
-        if args.mode == "blocks" and args.only is None:
-            figures.update(run_model(session, figures))
+        path = None
+        if args.mode in ("blocks", "lane") and args.only is None:
+            figures, path = run_graph(session, args.mode)
+        else:
+            figures = run_blocks(session, args.mode, args.only)
+        if args.mode == "blocks" and path is not None:
+            figures.update(run_model(session, path))
             figures["blocks_cpu_min"] = cpu_minutes() + spice.CACHED["cpu_seconds"] / 60
             figures["blocks_cached_decks"] = spice.CACHED["decks"]
         if args.mode == "lane":
             from kabdq import lane
-            figures.update(lane.run(session, figures))
+            figures.update(lane.run(session, figures, path))
     except SimulationError as error:
         print(f"simulation failed: {error}", file=sys.stderr)
         return 1

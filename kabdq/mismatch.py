@@ -399,8 +399,6 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     session = Session.from_environment(args.dir, "tt")
-    # off CI's longest chain, the lane's, so its samples yield to it
-    session.niceness = 10
     if args.seed is not None:
         development_header(session, args.seed)
     started = time.time()

@@ -204,9 +204,14 @@ def control_part(deck):
 
 
 def cache_key(deck, folder, renamed, corner):
-    """Hash of a deck's text with the run folder's own file names taken out, the corner and seed,
-    the ngspice start-up file and every file it includes, or None for a deck that writes files
-    the cache does not keep."""
+    """Hash of a deck's text with the run folder's and the project's own paths taken out, the
+    corner and seed, the ngspice start-up file, every file it includes, and of the netlist only
+    the subcircuits the deck can reach, or None for a deck that writes files the cache does not
+    keep.
+
+    A fault patched into one cell then reruns only the decks that use that cell, and a copy of
+    the project elsewhere finds the decks of the original.
+    """
     control = control_part(deck)
     if not control or OTHER_OUTPUT.search(control):
         return None
@@ -216,12 +221,13 @@ def cache_key(deck, folder, renamed, corner):
     text = deck
     for path, label in renamed.items():
         text = text.replace(str(path), label)
-        # comment lines are left out, because signoff heads each bench's netlist with its name
-        lines = Path(path).read_text().splitlines()
-        digest.update("\n".join(line for line in lines if not line.startswith("*")).encode())
+    text = text.replace(str(Path(folder).resolve()), "RUN").replace(str(ROOT), "ROOT")
     digest.update(text.encode())
     digest.update((Path(folder) / ".spiceinit").read_bytes())
+
+    # files the deck includes, other than the header and the netlist, count whole
     known = {str(path) for path in renamed}
+    used = [deck]
     for included in INCLUDED.findall(deck):
         if included in known:
             continue
@@ -230,8 +236,76 @@ def cache_key(deck, folder, renamed, corner):
             path = Path(folder) / path
         if not path.is_file():
             return None
-        digest.update(path.read_bytes())
+        content = path.read_text(errors="replace")
+        if INCLUDED.search(content):
+            return None
+        digest.update(content.encode())
+        used.append(content)
+
+    # the header counts whole, the netlist by what the deck reaches
+    for path, label in renamed.items():
+        content = Path(path).read_text()
+        if label == "NETLIST":
+            digest.update(reached_cells(content, used).encode())
+        else:
+            # comment lines are left out, because signoff heads each bench's files with its name
+            digest.update("\n".join(line for line in content.splitlines()
+                                     if not line.startswith("*")).encode())
     return digest.hexdigest()
+
+
+TOKEN = re.compile(r"[^\s=(){},']+")
+
+
+def netlist_parts(text):
+    """A netlist's top-level subcircuits by lower-case name, and its lines outside them.
+
+    Continuation lines join their line and comment lines are left out.
+    """
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("*") or not line.strip():
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line)
+    cells, outside, name, depth = {}, [], None, 0
+    for line in lines:
+        word = line.split()[0].lower()
+        if word == ".subckt":
+            depth += 1
+            if depth == 1:
+                # a repeated definition is kept beside the first, which ngspice uses
+                name = line.split()[1].lower()
+                cells.setdefault(name, [])
+        if name is None:
+            outside.append(line)
+        else:
+            cells[name].append(line)
+        if word == ".ends":
+            depth -= 1
+            if depth == 0:
+                name = None
+    return {key: "\n".join(body) for key, body in cells.items()}, "\n".join(outside)
+
+
+def reached_cells(netlist, texts):
+    """The netlist's lines outside subcircuits and every subcircuit that a word of `texts` names,
+    directly or through the subcircuits it reaches, in a fixed order.
+
+    Any word that equals a subcircuit's name counts as a use, so a name in a comment or a node
+    can only add a subcircuit, never leave one out.
+    """
+    cells, outside = netlist_parts(netlist)
+    pending = [word.lower() for text in texts for word in TOKEN.findall(text)]
+    reached = set()
+    while pending:
+        word = pending.pop()
+        if word in cells and word not in reached:
+            reached.add(word)
+            pending.extend(item.lower() for item in TOKEN.findall(cells[word]))
+    return outside + "".join(f"\n{name}\n{cells[name]}" for name in sorted(reached))
 
 
 def parse_results(name, returncode, text, expect=()):

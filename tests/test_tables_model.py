@@ -1,5 +1,7 @@
 import math
 import tempfile
+import threading
+import time
 import unittest
 from pathlib import Path
 
@@ -7,6 +9,7 @@ import numpy
 
 from kabdq import model
 from kabdq.blocks import tables
+from kabdq.spice import SimulationError
 
 HEADER = """* run at tt, 1.2 V, 25 C
 .lib /kit/models/cornerMOSlv.lib mos_tt
@@ -329,3 +332,113 @@ class TableFileTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class JobsTest(unittest.TestCase):
+
+    def test_results_flow_to_the_jobs_that_need_them(self):
+        with tables.Jobs(limit=2, stream=None) as jobs:
+            first = jobs.submit("first", lambda: 3)
+            second = jobs.submit("second", lambda: 4)
+            total = jobs.submit("total", lambda a, b: 10 * a + b, first, second, simulates=False)
+            known = jobs.submit("known", lambda value: value + 1, jobs.done(41))
+            self.assertEqual(total.result(), 34)
+            self.assertEqual(known.result(), 42)
+
+    def test_no_more_than_the_limit_at_once(self):
+        lock = threading.Lock()
+        count = {"now": 0, "most": 0}
+
+        def busy():
+            with lock:
+                count["now"] += 1
+                count["most"] = max(count["most"], count["now"])
+            time.sleep(0.02)
+            with lock:
+                count["now"] -= 1
+
+        with tables.Jobs(limit=2, stream=None) as jobs:
+            futures = [jobs.submit(f"job {index}", busy) for index in range(6)]
+            for future in futures:
+                future.result()
+        self.assertEqual(count["most"], 2)
+
+    def test_first_submitted_ready_job_goes_first(self):
+        gate = threading.Event()
+        order = []
+        with tables.Jobs(limit=1, stream=None) as jobs:
+            blocker = jobs.submit("blocker", lambda: gate.wait(5))
+            late = jobs.submit("late", lambda _: order.append("late"), blocker)
+            early = jobs.submit("early", lambda: order.append("early"))
+            # "early" has waited since it was submitted, yet "late" ranks ahead of it
+            time.sleep(0.05)
+            gate.set()
+            late.result()
+            early.result()
+        self.assertEqual(order, ["late", "early"])
+
+    def test_arithmetic_queues_its_simulations_ahead(self):
+        gate = threading.Event()
+        order = []
+        with tables.Jobs(limit=1, stream=None) as jobs:
+            blocker = jobs.submit("blocker", lambda: gate.wait(5))
+            codes = jobs.submit("codes", lambda _: 7, blocker, simulates=False)
+            step = jobs.submit("step", lambda code: order.append(("step", code)), codes)
+            other = jobs.submit("other", lambda: order.append(("other", None)))
+            time.sleep(0.05)
+            gate.set()
+            step.result()
+            other.result()
+        self.assertEqual(order, [("step", 7), ("other", None)])
+
+    def test_failure_reaches_every_job_that_needs_it(self):
+        def garbled():
+            raise ValueError("no crossing")
+
+        with tables.Jobs(limit=2, stream=None) as jobs:
+            bad = jobs.submit("read_step_rise", garbled)
+            after = jobs.submit("step analysis", lambda wave: wave, bad, simulates=False)
+            later = jobs.submit("tables", lambda found: found, after)
+            fine = jobs.submit("fine", lambda: 1)
+            for future in (bad, after, later):
+                with self.assertRaisesRegex(SimulationError, "read_step_rise: no crossing"):
+                    future.result()
+            self.assertEqual(fine.result(), 1)
+
+
+class FarTablesTest(unittest.TestCase):
+
+    CORNER = {"dqs_delay_ps": [16.0 * code for code in range(128)],
+              "line_ps": [300.0 + 16.0 * code for code in range(128)],
+              "ring_period_ps": [700.0 + 32.0 * code for code in range(128)], "max_step_ps": 18.0}
+
+    @staticmethod
+    def measured(pad=(330e-12, 336e-12), total_127=(4360e-12, 4372e-12), buf=(50e-12, 53e-12)):
+        # line at twice the corner's added delay, from 302 ps at code 0
+        return {0: {True: {"pad": pad[0], "total": 300e-12, "buf": buf[0]},
+                    False: {"pad": pad[1], "total": 304e-12, "buf": buf[1]}},
+                127: {True: {"pad": 2000e-12, "total": total_127[0], "buf": 51e-12},
+                      False: {"pad": 2010e-12, "total": total_127[1], "buf": 51e-12}}}
+
+    def test_scaled_by_the_code_127_ratio(self):
+        found = tables.dqs_far_tables(self.measured(), self.CORNER)
+        self.assertAlmostEqual(found["dqs_insertion_ps"], 333.0, delta=1e-6)
+        self.assertAlmostEqual(found["dqs_delay_ps"][127], 4064.0, delta=1e-6)
+        self.assertAlmostEqual(found["dqs_delay_ps"][10], 320.0, delta=1e-6)
+        self.assertAlmostEqual(found["line_ps"][10], 622.0, delta=1e-6)
+        self.assertAlmostEqual(found["ring_period_ps"][10], 1020.0 * 622.0 / 460.0, delta=1e-6)
+        self.assertAlmostEqual(found["max_step_ps"], 36.0, delta=1e-6)
+        self.assertAlmostEqual(found["rx_dcd_ps"], 12.0, delta=1e-6)
+        self.assertAlmostEqual(found["buf_skew_ps"], 3.0, delta=1e-6)
+
+    def test_larger_distortion_wins_in_either_order(self):
+        for pad, total in (((330e-12, 350e-12), (4360e-12, 4372e-12)), ((350e-12, 330e-12), (4372e-12, 4360e-12))):
+            with self.subTest(pad=pad):
+                found = tables.dqs_far_tables(self.measured(pad=pad, total_127=total), self.CORNER)
+                self.assertAlmostEqual(found["rx_dcd_ps"], 20.0, delta=1e-6)
+
+    def test_missing_code_fails(self):
+        measured = self.measured()
+        del measured[127]
+        with self.assertRaises(KeyError):
+            tables.dqs_far_tables(measured, self.CORNER)

@@ -35,6 +35,12 @@ CELLS = ["dqs_rx", "dqs_gate", "delay_line", "dqs_buf", "slicer", "deser"]
 DIRECT_CODES = list(range(12)) + [CODES - 1]
 CHECK_CODES = [64]
 LONG_CODE = CODES - 1
+# The sweep runs as three decks side by side, each from its own power-up. The middle deck leads in
+# with code 5, which the first deck measures, so code 6 is not the first slot after power-up,
+# where the receiver is still settling. The stage probes go with the long code.
+SWEEP_PARTS = {"dqs_sweep_low": list(range(6)), "dqs_sweep_mid": list(range(5, 12)),
+               "dqs_sweep_long": CHECK_CODES + [LONG_CODE]}
+LEAD_IN = {"dqs_sweep_mid": [5]}
 FINE_SOURCE = 2
 # Skew codes: both return inputs of stage 0 with every fine load, and the longest code, whose
 # line output edge comes down the whole return chain.
@@ -415,12 +421,38 @@ def lane_code(pad_delays):
     return nearest_code([pad_delays[code] for code in codes], TARGET_PS * 1e-12)
 
 
+def sweep_part(session, name):
+    """One deck of the sweep: its slot delays by code, and the long code's waveforms and slot."""
+    codes = SWEEP_PARTS[name]
+    long = LONG_CODE in codes
+    data, slots = run_sweep(session, codes, name, stage_probes=long, klu=True)
+    measured = slot_delays(data, slots, session.corner.vdd)
+    for code in LEAD_IN.get(name, []):
+        del measured[code]
+    if not long:
+        return {"measured": measured}
+    return {"measured": measured, "data": data, "slot": next(slot for slot in slots if slot[0] == LONG_CODE)}
+
+
 def sweep_figures(session):
-    vdd = session.corner.vdd
-    data, slots = run_sweep(session, sorted(DIRECT_CODES + CHECK_CODES), "dqs_sweep", stage_probes=True,
-                            klu=True)
-    measured = slot_delays(data, slots, vdd)
-    long_slot = next(slot for slot in slots if slot[0] == LONG_CODE)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(SWEEP_PARTS)) as pool:
+        parts = [pool.submit(sweep_part, session, name) for name in SWEEP_PARTS]
+        return sweep_analysis(session.corner.vdd, [part.result() for part in parts])
+
+
+def sweep_analysis(vdd, parts):
+    """Figures and the line delay in s of every code from the sweep's parts."""
+    measured = {}
+    for part in parts:
+        measured.update(part["measured"])
+    missing = [code for code in DIRECT_CODES + CHECK_CODES if code not in measured]
+    if missing:
+        raise ValueError(f"the sweep has no slot for codes {missing}")
+    measured = {code: measured[code] for code in sorted(measured)}
+    long = [part for part in parts if "slot" in part]
+    if len(long) != 1:
+        raise ValueError(f"{len(long)} parts of the sweep hold the long code, not one")
+    data, long_slot = long[0]["data"], long[0]["slot"]
     delays = {}
     errors = []
     for rising in (True, False):
@@ -687,14 +719,30 @@ def ring_deck(session, windows):
     return deck + write_control(time, "dqs_ring", vectors, max_step="20p"), starts, time
 
 
-def ring_figures(session, mean):
-    """Ring periods at three codes, and how well two of them predict the line delays."""
-    # A period is taken between the first two rising clk_r edges, the first about one path
-    # delay after ring_en and the second two more later. At code 0 the run lasts until the
-    # divider output first rises, 8 loop periods and the ripple through four stages. Both
-    # leave room for the ring running 25 and 15 percent slower than the DQS path.
-    lengths = [1.25 * 16 * mean[0] + 1e-9, 1.15 * 3 * mean[64] + 0.5e-9, 1.15 * 3 * mean[127] + 0.5e-9]
-    windows = [(mean[code] + 0.5e-9, length) for code, length in zip(RING_CODES, lengths)]
+# The sweep's delay guess, scaled to the process, lays out the ring run, so it needs no sweep.
+# The scales give every corner about the room the slow one has. The ring's half period ran
+# 0.90 to 0.96 of the guess at ss, 0.64 to 0.69 at tt and 0.47 to 0.52 at ff.
+RING_GUESS_SCALE = {"tt": 0.75, "ff": 0.55}
+
+
+def ring_windows(process):
+    """Settle and run time in s of each ring code.
+
+    A period is taken between the first two rising clk_r edges, the first about one loop delay
+    after ring_en and the second two more later. At code 0 the run lasts until the divider output
+    first rises, 16 loop delays and the ripple through four stages. Each run leaves 10 percent on
+    top of the guess.
+    """
+    scale = RING_GUESS_SCALE.get(process, 1.0)
+    guess = {code: scale * estimate_delay_ps(code) * 1e-12 for code in RING_CODES}
+    lengths = [1.1 * 16 * guess[0] + 1e-9, 1.1 * 3 * guess[64] + 0.5e-9, 1.1 * 3 * guess[127] + 0.5e-9]
+    return [(guess[code] + 0.5e-9, length) for code, length in zip(RING_CODES, lengths)]
+
+
+def ring_figures(session):
+    """Ring periods at three codes and the line they predict. How well that line fits the sweep's
+    delays is ring_delay_error_ps."""
+    windows = ring_windows(session.corner.process)
     deck, starts, stop = ring_deck(session, windows)
     session.run("dqs_ring", deck, expect=["done"])
     data = read_columns(wave_path(session, "dqs_ring"),
@@ -712,16 +760,20 @@ def ring_figures(session, mean):
     counted = int(((clocks > starts[0]) & (clocks < out_rise)).sum())
     per_code = (periods[127] - periods[0]) / (2 * 127)
     code0 = periods[0] / 2
-    error = max(abs(code0 + code * per_code - mean[code]) for code in mean)
     return {
         "ring_period_code0_ns": periods[0] * 1e9,
         "ring_period_code64_ns": periods[64] * 1e9,
         "ring_period_code127_ns": periods[127] * 1e9,
         "ring_ps_per_code": per_code * 1e12,
         "ring_code0_ps": code0 * 1e12,
-        "ring_delay_error_ps": error * 1e12,
         "ring_divide_ratio": 2 * counted,
     }
+
+
+def ring_delay_error_ps(ring, mean):
+    """Largest gap in ps between the line delays in s by code and the line of the ring figures."""
+    code0, per_code = ring["ring_code0_ps"] * 1e-12, ring["ring_ps_per_code"] * 1e-12
+    return max(abs(code0 + code * per_code - mean[code]) for code in mean) * 1e12
 
 
 # read timing at code 0
@@ -893,12 +945,22 @@ def run(session):
     and its two fault reruns cannot carry in CI, so they run as `make dqs-static` (static_run).
     """
     try:
-        figures, mean = sweep_figures(session)
-        figures["dqs_assembled_step_ps"] = figures["dqs_step_ps"]
-        session.tables["dqs_line_ps"] = {code: value * 1e12 for code, value in mean.items()}
-        figures.update(ring_figures(session, mean))
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(SWEEP_PARTS) + 1) as pool:
+            parts = [pool.submit(sweep_part, session, name) for name in SWEEP_PARTS]
+            ring = pool.submit(ring_figures, session)
+            return finish(session, [part.result() for part in parts], ring.result())
     except ValueError as error:
         raise SimulationError(f"dqs_path: {error}") from error
+
+
+def finish(session, parts, ring):
+    """The block figures from the sweep's parts and the ring figures, the line delays kept in
+    session.tables["dqs_line_ps"] in ps."""
+    figures, mean = sweep_analysis(session.corner.vdd, parts)
+    figures["dqs_assembled_step_ps"] = figures["dqs_step_ps"]
+    session.tables["dqs_line_ps"] = {code: value * 1e12 for code, value in mean.items()}
+    figures.update(ring)
+    figures["ring_delay_error_ps"] = ring_delay_error_ps(ring, mean)
     return figures
 
 

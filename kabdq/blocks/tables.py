@@ -3,10 +3,14 @@
 import argparse
 import concurrent.futures
 import dataclasses
+import functools
+import heapq
+import itertools
 import math
 import re
 import resource
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -66,6 +70,131 @@ SCALARS = ("temp_c", "vddq_v", "zq_offset_mv", "offset_sigma_mv", "dqs_pad_ps", 
 STEP_TABLES = ("step_rise_mv", "step_fall_mv")
 NAMES = SCALARS[:2] + ("rpu_ohm", "rpd_ohm", "vref_share", "trim_offset_mv") + SCALARS[2:6] \
     + ("dqs_delay_ps", "ring_period_ps", "step_dt_ps") + STEP_TABLES + SCALARS[7:]
+
+
+# jobs
+
+# ngspice runs a blocks or lane process keeps going at once, about the machine's cores
+DECK_LIMIT = 8
+
+
+def when_done(needs, action):
+    """Call action() in the thread that gives the last of the futures its result, at once if
+    there are none."""
+    left = [len(needs)]
+    lock = threading.Lock()
+
+    def one_done(_):
+        with lock:
+            left[0] -= 1
+            last = left[0] == 0
+        if last:
+            action()
+
+    if not needs:
+        action()
+    for need in needs:
+        need.add_done_callback(one_done)
+
+
+class Jobs:
+    """Jobs on threads of their own, each started once the futures it needs have their results.
+
+    At most `limit` jobs that simulate run at once. A free place goes to the ready job that was
+    submitted first, so the order of submission is the order of priority.
+    """
+
+    def __init__(self, limit=DECK_LIMIT, stream=sys.stderr):
+        self.stream = stream
+        self.free = limit
+        self.ready = []
+        self.order = itertools.count()
+        self.condition = threading.Condition()
+        self.threads = []
+        self.started = time.time()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *failure):
+        for thread in self.threads:
+            thread.join()
+
+    @staticmethod
+    def done(value):
+        future = concurrent.futures.Future()
+        future.set_result(value)
+        return future
+
+    def submit(self, name, function, *needs, simulates=True):
+        """The future of function(*results of needs). A ValueError fails the job as a
+        SimulationError named after it, and a failed need fails the job with the same error.
+
+        A job that does not simulate runs in the thread that gives its last need a result, before
+        that job gives up its place, so the simulations that wait for the arithmetic queue first.
+        """
+        future = concurrent.futures.Future()
+        future.set_running_or_notify_cancel()
+        rank = next(self.order)
+
+        def failed():
+            errors = [need.exception() for need in needs if need.exception() is not None]
+            if errors:
+                future.set_exception(errors[0])
+            return bool(errors)
+
+        def run(inputs):
+            began = time.time()
+            try:
+                found = function(*inputs)
+            except ValueError as error:
+                failure = SimulationError(f"{name}: {error}")
+                failure.__cause__ = error
+                future.set_exception(failure)
+            except BaseException as error:
+                future.set_exception(error)
+            else:
+                now = time.time()
+                if self.stream is not None:
+                    print(f"# {name}: {now - began:.1f} s, done at {now - self.started:.1f} s", file=self.stream)
+                future.set_result(found)
+
+        def queue():
+            if not failed():
+                with self.condition:
+                    heapq.heappush(self.ready, rank)
+                    self.condition.notify_all()
+                thread = threading.Thread(target=simulate, name=name)
+                self.threads.append(thread)
+                thread.start()
+
+        def simulate():
+            self.acquire(rank)
+            try:
+                run([need.result() for need in needs])
+            finally:
+                # after the result, so the jobs that needed it queue for this place first
+                self.release()
+
+        def calculate():
+            if not failed():
+                run([need.result() for need in needs])
+
+        when_done(needs, queue if simulates else calculate)
+        return future
+
+    def acquire(self, rank):
+        with self.condition:
+            while self.free == 0 or self.ready[0] != rank:
+                self.condition.wait()
+            heapq.heappop(self.ready)
+            self.free -= 1
+            self.condition.notify_all()
+
+    def release(self):
+        with self.condition:
+            self.free += 1
+            self.condition.notify_all()
 
 
 # temperature rows
@@ -231,17 +360,7 @@ def read_step_deck(session, termination_code, pull_down_code, vref_code, trim_co
     # reference. That leaves a whole DQS pin and path out of the run.
     lines.append(instance("xreference", "dqs_ref", reference_ports, {"vref_dqs": "vref_dqs", "vdd": "vdd", "vss": "0"}))
 
-    # Slicer clocks run from the start so kickback is periodic before the edge arrives.
-    # Their edges sit half a UI after the expected data edges at the pad, as after training.
-    arrival = edge_at + channel_delay(vdd)
-    first = arrival + UI / 2 - math.ceil((arrival + UI / 2 - clock_start - UI) / (2 * UI)) * 2 * UI
-    rise_clock, fall_clock = [(0.0, 0.0)], [(0.0, 0.0), (clock_start, 0.0), (clock_start + CLOCK_EDGE, vdd)]
-    moment, high = first, True
-    while moment < stop:
-        level = vdd if high else 0.0
-        rise_clock += [(moment, vdd - level), (moment + CLOCK_EDGE, level)]
-        fall_clock += [(moment, level), (moment + CLOCK_EDGE, vdd - level)]
-        moment, high = moment + UI, not high
+    rise_clock, fall_clock = slicer_clocks(edge_at + channel_delay(vdd), clock_start, stop, vdd)
     lines += [f"vclock_rise clock_rise_src 0 {pwl(rise_clock)}",
               f"vclock_fall clock_fall_src 0 {pwl(fall_clock)}"]
 
@@ -284,6 +403,28 @@ def read_step_deck(session, termination_code, pull_down_code, vref_code, trim_co
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
+
+
+def slicer_clocks(arrival, clock_start, stop, vdd):
+    """PWL points of the rise and fall slicer clocks for a data edge at the pad at `arrival`.
+
+    The clocks run from clock_start so kickback is periodic before the edge arrives, with their
+    edges half a UI after the expected data edges at the pad, as after training. Both start low,
+    and the one that is high before the first edge rises at clock_start.
+    """
+    opened = clock_start + CLOCK_EDGE
+    moment = arrival + UI / 2 - math.ceil((arrival + UI / 2 - clock_start - UI) / (2 * UI)) * 2 * UI
+    high = True
+    while moment <= opened:
+        moment, high = moment + UI, not high
+    rise_clock, fall_clock = [(0.0, 0.0)], [(0.0, 0.0)]
+    (fall_clock if high else rise_clock).extend([(clock_start, 0.0), (opened, vdd)])
+    while moment < stop:
+        level = vdd if high else 0.0
+        rise_clock += [(moment, vdd - level), (moment + CLOCK_EDGE, level)]
+        fall_clock += [(moment, level), (moment + CLOCK_EDGE, vdd - level)]
+        moment, high = moment + UI, not high
+    return rise_clock, fall_clock
 
 
 def pwl(points):
@@ -531,16 +672,22 @@ def aperture(session, trim_code, offset_mv):
 
 # far temperatures
 
-def dqs_far_tables(session, corner):
+def dqs_ends(session):
+    """Slot delays in s of codes 0 and 127, by code and DQS edge, from one run at the session's
+    temperature."""
+    data, slots = dqs_path.run_sweep(session, [0, DELAY_CODES - 1], "dqs_ends", klu=True)
+    return dqs_path.slot_delays(data, slots, session.corner.vdd)
+
+
+def dqs_far_tables(measured, corner):
     """DQS tables at a temperature away from the corner's, from direct runs of codes 0 and 127.
 
     The full sweep and ring runs cost several CPU minutes a temperature, so here the corner's
     added delays are scaled by the ratio of the code-127 delays, and each ring period by the
-    ratio of the line delays at its code. Insertion and the timing terms come from the direct runs.
+    ratio of the line delays at its code. Insertion and the timing terms come from the direct
+    runs (measured, as dqs_ends gives them).
     """
     last = DELAY_CODES - 1
-    data, slots = dqs_path.run_sweep(session, [0, last], "dqs_ends", klu=True)
-    measured = dqs_path.slot_delays(data, slots, session.corner.vdd)
 
     def mean(code, key):
         return 0.5e12 * (measured[code][True][key] + measured[code][False][key])
@@ -573,9 +720,8 @@ def corner_dqs_tables(session, figures):
     line = session.tables.get("dqs_line_ps")
     keys = ("dqs_insertion_ps", "dqs_path_dcd_ps", "dqs_line_dcd_ps", "dqs_buf_skew_ps", "dqs_step_ps")
     if line is None or any(f"ring_period_code{code}_ns" not in figures for code in RING_CODES):
-        path_figures, mean = dqs_path.sweep_figures(session)
-        ring = dqs_path.ring_figures(session, mean)
-        line = {code: value * 1e12 for code, value in mean.items()}
+        path_figures = dqs_path.run(session)
+        ring, line = path_figures, session.tables["dqs_line_ps"]
     else:
         path_figures, ring = figures, figures
     missing = [key for key in keys if key not in path_figures]
@@ -612,71 +758,90 @@ def measure(session, figures, termination_code=None):
 
     figures are those of the driver, slicer_deser and dqs_path block runs of this session.
     """
-    try:
-        return measure_rows(session, figures, termination_code)
-    except ValueError as error:
-        raise SimulationError(f"tables: {error}") from error
+    with Jobs() as jobs:
+        known = jobs.done(figures)
+        return submit_rows(session, jobs, known, known, known, termination_code).result()
 
 
-def measure_rows(session, figures, termination_code):
-    codes = step_codes(figures, termination_code)
+def submit_rows(session, jobs, driver_run, slicer_run, path_run, termination_code=None):
+    """Submit the runs and the arithmetic of every table, each as soon as its inputs exist, and
+    return the future of the tables as measure gives them.
+
+    driver_run, slicer_run and path_run are futures of the driver, slicer_deser and dqs_path block
+    figures of this session. The step runs need the driver's and slicer's rule codes, the aperture
+    the slicer's trim, and the far rows' runs nothing, so only the DQS arithmetic waits for the
+    code sweep.
+    """
     temperatures = temperature_rows(session.corner.temp)
-    corner = corner_dqs_tables(session, figures)
+    far = {celsius: session_at(session, celsius) for celsius in temperatures if celsius != session.corner.temp}
+
+    def codes_of(driver_figures, slicer_figures):
+        return step_codes({**driver_figures, **slicer_figures}, termination_code)
+
+    codes = jobs.submit("tables, step codes", codes_of, driver_run, slicer_run, simulates=False)
 
     # The read channel, the slicer trim and the aperture are measured at the corner's temperature
     # only and stand in every row, because the step run alone costs more than a far row. The far
     # rows keep what moves most with temperature: driver, Vref and the DQS path ends.
-    def corner_step():
-        return step_tables(session, codes["termination"], codes["pull_down"], codes["vref"], codes["trim"])
+    def step_wave(direction, found):
+        return step_run(session, (found["termination"], found["pull_down"], found["vref"], found["trim"]), direction)
 
-    def corner_rest():
-        row = driver_tables(session)
-        row["aperture_ps"] = aperture(session, codes["trim"], trim_table(session, figures)[codes["trim"]])
-        return row
+    waves = {direction: jobs.submit(f"tables, read_step_{direction}", functools.partial(step_wave, direction), codes)
+             for direction in ("rise", "fall")}
 
-    def far_row(celsius):
-        here = session_at(session, celsius)
-        row = driver_tables(here)
-        row.update(dqs_far_tables(here, corner))
-        return row
+    def corner_aperture(slicer_figures, _):
+        trim = trim_rule(slicer_figures)
+        return aperture(session, trim, trim_table(None, slicer_figures)[trim])
 
-    jobs = {"corner step": corner_step, "corner driver and aperture": corner_rest}
-    for celsius in temperatures:
-        if celsius != session.corner.temp:
-            jobs[f"row at {celsius:g} C"] = lambda celsius=celsius: far_row(celsius)
+    def far_driver_tables(here, _):
+        return driver_tables(here)
 
-    def timed(name):
-        started = time.time()
-        found = jobs[name]()
-        print(f"# tables, {name}: {time.time() - started:.1f} s", file=sys.stderr)
-        return found
+    # The aperture and the far rows' driver runs wait for the step codes as well, so the two step
+    # runs take the first two free places, the longest chain being driver run and step run.
+    aperture_run = jobs.submit("tables, slicer_aperture", corner_aperture, slicer_run, codes)
+    ends = {celsius: jobs.submit(f"tables, dqs_ends at {celsius:g} C", functools.partial(dqs_ends, here))
+            for celsius, here in far.items()}
+    far_driver = {celsius: jobs.submit(f"tables, driver at {celsius:g} C", functools.partial(far_driver_tables, here),
+                                       codes)
+                  for celsius, here in far.items()}
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        running = {name: pool.submit(timed, name) for name in jobs}
-        done = {name: future.result() for name, future in running.items()}
+    # arithmetic
+    def step_figures(rise, fall):
+        tables = step_analysis({"rise": rise, "fall": fall}, session.corner.vdd)
+        tables["step_start"] = "ramp" if "ramp" in (rise["start"], fall["start"]) else "operating"
+        return tables
 
-    shared = dict(done["corner step"])
-    session.tables["step_start"] = shared.pop("step_start")
-    shared["trim_offset_mv"] = trim_table(session, figures)
-    shared["aperture_ps"] = done["corner driver and aperture"].pop("aperture_ps")
-    rows = {}
-    for celsius in temperatures:
-        if celsius == session.corner.temp:
-            row = {**done["corner driver and aperture"], **corner}
-        else:
-            row = done[f"row at {celsius:g} C"]
-        row.update(shared)
-        row["temp_c"] = celsius
-        row["vddq_v"] = session.corner.vdd
-        row["zq_offset_mv"] = 0.0
-        row["offset_sigma_mv"] = OFFSET_SIGMA_MV
-        rows[celsius] = row
+    steps = jobs.submit("tables, step analysis", step_figures, waves["rise"], waves["fall"], simulates=False)
+    corner = jobs.submit("tables, corner DQS", functools.partial(corner_dqs_tables, session), path_run,
+                         simulates=False)
 
-    tables = {}
-    for name in NAMES:
-        tables[name] = [list(rows[celsius][name]) if isinstance(rows[celsius][name], list)
-                        else [float(rows[celsius][name])] for celsius in temperatures]
-    return tables
+    def rows_of(driver_figures, slicer_figures, step_found, aperture_found, corner_found, *far_found):
+        shared = dict(step_found)
+        session.tables["step_start"] = shared.pop("step_start")
+        shared["trim_offset_mv"] = trim_table(session, slicer_figures)
+        shared["aperture_ps"] = aperture_found
+        far_rows = dict(zip(far, zip(far_found[:len(far)], far_found[len(far):])))
+        rows = {}
+        for celsius in temperatures:
+            if celsius == session.corner.temp:
+                row = {**driver_tables(session), **corner_found}
+            else:
+                driver_row, measured = far_rows[celsius]
+                row = {**driver_row, **dqs_far_tables(measured, corner_found)}
+            row.update(shared)
+            row["temp_c"] = celsius
+            row["vddq_v"] = session.corner.vdd
+            row["zq_offset_mv"] = 0.0
+            row["offset_sigma_mv"] = OFFSET_SIGMA_MV
+            rows[celsius] = row
+        tables = {}
+        for name in NAMES:
+            tables[name] = [list(rows[celsius][name]) if isinstance(rows[celsius][name], list)
+                            else [float(rows[celsius][name])] for celsius in temperatures]
+        return tables
+
+    return jobs.submit("tables", rows_of, driver_run, slicer_run, steps, aperture_run, corner,
+                       *far_driver.values(), *ends.values(), simulates=False)
 
 
 def comments(session, codes, generator="python3 -m kabdq.bench blocks"):
@@ -721,35 +886,37 @@ def write_file(session, figures, termination_code=None, generator="python3 -m ka
     return path
 
 
+def submit_file(session, jobs, driver_run, slicer_run, path_run, generator="python3 -m kabdq.bench blocks"):
+    """write_file on futures of the block figures, as submit_rows takes them: the future of the
+    path of tables.txt."""
+    rows = submit_rows(session, jobs, driver_run, slicer_run, path_run)
+
+    def written(driver_figures, slicer_figures, found):
+        path = session.dir / "tables.txt"
+        write(path, found, comments(session, step_codes({**driver_figures, **slicer_figures}), generator))
+        return path
+
+    return jobs.submit("tables file", written, driver_run, slicer_run, rows, simulates=False)
+
+
 # development runs outside signoff
 
 def block_figures(session):
     """The driver, slicer and DQS path block runs the tables need, side by side, with the line
     delays kept."""
-    kept = {}
-
-    def path():
-        try:
-            found, mean = dqs_path.sweep_figures(session)
-            found.update(dqs_path.ring_figures(session, mean))
-        except ValueError as error:
-            raise SimulationError(f"dqs_path: {error}") from error
-        kept["mean"] = mean
-        return found
 
     def timed(name, entry):
         started = time.time()
-        found = entry(session) if name != "dqs_path" else entry()
+        found = entry(session)
         print(f"# {name}: {time.time() - started:.1f} s", file=sys.stderr)
         return found
 
-    entries = {"driver": driver.run, "slicer_deser": slicer_deser.run, "dqs_path": path}
+    entries = {"driver": driver.run, "slicer_deser": slicer_deser.run, "dqs_path": dqs_path.run}
     figures = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(entries)) as pool:
         running = [pool.submit(timed, name, entry) for name, entry in entries.items()]
         for future in running:
             figures.update(future.result())
-    session.tables["dqs_line_ps"] = {code: value * 1e12 for code, value in kept["mean"].items()}
     return figures
 
 

@@ -123,8 +123,10 @@ at the crossed corners), `make dqs-static CORNER=ss` (the DQS step from static b
 In CI the lane is the longest chain: its block runs, the logic's training on the model and one
 transient of about 32 CPU minutes a corner. The lane takes the block decks it shares with
 `blocks` at the same corner from a cache under `build/deck-cache/`, keyed by the deck and every
-file it reads, so each runs once (doc/notes/lane-cpu-time.md). The cases and the mismatch
-samples run their simulator at a lower priority, so they fill the cores the lane leaves.
+file it reads, so each runs once (doc/notes/lane-cpu-time.md). The key holds only the cells a
+deck reaches, so under a fault only the decks with the patched cell run again. Each deck starts as
+soon as its inputs exist. The cases run their simulator at the lowest priority, because nothing
+waits for them, and fill the cores that the block runs, the mismatch samples and the lane leave.
 
 ## Training and codes
 

@@ -160,8 +160,119 @@ gate's noise node, so that deck stays on the default solver.
 
 Under a fault signoff reruns `blocks` at each corner, and in the CI run of 2026-12-21 it ran two
 corners of each fault at a time, so the two faults took two rounds of about 7 minutes after the
-rest of the run. On a quiet machine one `blocks` run takes about 6.5 minutes of wall time, most
-of it one chain: the code sweep (about 210 CPU s), then the ring run, whose windows come from the
-sweep's delays, then the tables and the byte-lane model. Windows taken from the delay estimate
-instead of the sweep would let the ring run beside the sweep, and a sweep split into two or three
-decks of its own codes would shorten the chain further at the cost of their start-up time.
+rest of the run. On a quiet machine one `blocks` run took about 6.5 minutes of wall time, most
+of it one chain: the code sweep (about 210 CPU s), then the ring run, whose windows came from the
+sweep's delays, then the tables and the byte-lane model.
+
+## Decks started as their inputs arrive
+
+Every deck of a `blocks` run now starts as soon as its own inputs exist, with at most eight
+ngspice runs at a time. A free place goes to the ready deck that was submitted first, and the
+arithmetic between decks runs before its deck gives up its place, so the decks that wait for it
+queue first. The lane's block part is the same graph with the same deck texts, so the deck cache
+still serves the lane after `blocks` at the same corner. At tt after the run in build/dag/new4_tt,
+the lane's block part took 17 decks from the cache and simulated only the write path, the
+driver's pad edges and the Vref settling run, and its tables and the 72 figures it shares with
+`blocks` came out the same (build/dag/lane_check_tt, schematic). The lane's write path starts at
+once, because the lane needs its latency as soon as the tables. A second check, which found the
+pad edges and the settling run cached as well, took 66 s, the write path's own time.
+
+- The code sweep is three decks side by side: codes 0 to 5, codes 5 to 11 and codes 64 and 127
+  with the stage probes. Code 5 only leads the second deck in, so code 6 is not the first slot
+  after power-up, where the receiver still settles.
+- The ring run takes its windows from the sweep's delay guess, scaled by 0.75 at tt and 0.55 at
+  ff, and runs beside the sweep. Its half period came to 0.90 to 0.96 of the unscaled guess at
+  ss, and the scales leave tt and ff about the same room.
+- The read step runs wait only for the driver's and slicer's rule codes, and the far rows'
+  code-end runs (`dqs_ends`) start at once. The aperture, the far rows' driver runs and the ZQ
+  block of `blocks` wait for the same codes, so the two step runs take the first two free places.
+  Only the DQS arithmetic of the tables waits for the sweep.
+
+The extra deck starts and the longer ring windows cost timepoints. At tt the sweep's decks take
+1140, 1317 and 1196 timepoints against 3082 in one deck, and the ring run 1519 against 1385. The
+ring windows add 10 % of simulated time at tt and ff and 6 % at ss. Eight runs at once also slow
+every deck, so the same slicer trim sweep took 32.6 s in place of 24.9 s.
+
+| Run at tt, schematic | Run folder | Wall time | CPU s |
+|---|---|---|---|
+| one chain | build/dag/base_tt | 7:58 | 832 |
+| decks as inputs arrive | build/dag/new3_tt | 3:38 | 992 |
+| one chain, run again | build/dag/base2_tt | 6:51 | 744 |
+| decks as inputs arrive, right after it | build/dag/new4_tt | 3:33 | 953 |
+
+The runs at ss and ff took 3:52 and 2:52 of wall time and 994 and 924 CPU s (build/dag/new_ss and
+new_ff, schematic). The tables were done after 113 to 140 s, and the byte-lane model and the pin
+run took the rest. The same byte-lane run took 46 s alone and 65 s beside one other job, so these
+times carry about 15 % of machine noise. At ss the ring run is the last deck the tables wait for.
+
+### Figures
+
+Every figure at tt, ss and ff is the same as in the CI run of 2026-12-21 (schematic) except
+those below, `blocks_cpu_min`, which counts the extra timepoints and the shared cores, and
+`blocks_cached_decks`, which is 1 in a development run before and after the change. The
+slot delays of codes 0 to 5 are the same to the last digit, because that deck is the beginning
+of the old sweep. At tt those of codes 6 to 11, 64 and 127 moved by up to 1.4 ps, because each
+deck starts from its own power-up. The code-127 distortion (rising against falling edge) came to
+25.6, 25.2 and 26.1 ps at tt in the long deck led in by no code, by code 11 and by codes 9 to 11,
+against 26.4 ps in the one-deck sweep (build/dag/exp_long, schematic), so about 1 ps of
+`dqs_line_dcd_ps` is run noise of where a slot sits in its deck.
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| dqs_range_ns | 2.03245 | 2.0325 | 2.84435 | 2.84401 | 1.48723 | 1.48717 |
+| dqs_step_ps | 17.764 | 17.7689 | 26.3169 | 26.1082 | 19.1942 | 19.1217 |
+| dqs_buf_skew_ps | 2.76849 | 2.76849 | 5.85656 | 6.10929 | 3.42934 | 3.42784 |
+| dqs_line_dcd_ps | 27.7202 | 26.7143 | 37.4799 | 37.076 | 30.0019 | 29.8285 |
+| dqs_assembly_error_ps | 12.4993 | 12.752 | 19.8566 | 20.4596 | 9.56329 | 9.53882 |
+| ring_period_code0_ns | 0.669226 | 0.669255 | 0.933718 | 0.933729 | 0.491491 | 0.491483 |
+| ring_period_code64_ns | 2.74572 | 2.74569 | 3.80241 | 3.80254 | 2.04802 | 2.04721 |
+| ring_period_code127_ns | 4.79681 | 4.79684 | 6.64332 | 6.6433 | 3.58061 | 3.58061 |
+| ring_ps_per_code | 16.2503 | 16.2503 | 22.4787 | 22.4786 | 12.1619 | 12.1619 |
+| ring_delay_error_ps | 65.7104 | 65.7953 | 74.8851 | 74.7296 | 77.7826 | 77.9258 |
+| timing_margin_ui | 0.505545 | 0.446923 | 0.259755 | 0.260078 | 0.461658 | 0.461905 |
+| sample_point_ps | 417.87 | 485.91 | 568.17 | 568.17 | 472.41 | 472.35 |
+| drift_ps | 4.25 | 6.25 | 4.49 | 4.44 | 5.09 | 5.09 |
+| training_time_us | 52.144 | 52.681 | 49.337 | 49.337 | 59.894 | 59.894 |
+| full_vref, full_dqs_delay | 34, 2 | 35, 3 | 34, 0 | 34, 0 | 34, 10 | 34, 10 |
+| full_sample_ps, half_sample_ps | 367, 758 | 383, 774 | 349, 740 | 349, 740 | 379, 770 | 379, 770 |
+| half_dqs_delay | 26 | 27 | 13 | 13 | 41 | 41 |
+| read_bits_checked | 45079552 | 45108224 | 45367808 | 45365760 | 31675392 | 31686144 |
+
+`dqs_assembled_step_ps` follows `dqs_step_ps`, and `ring_code0_ps` half the code-0 period. The
+model rows at tt moved as step functions of the tables, as in the section above. The tt tables
+moved in `rx_dcd_ps` (from `dqs_line_dcd_ps`, -1.0 ps), by up to 0.5 ps in `dqs_delay_ps` and by
+up to 1.2 ps in `ring_period_ps`, all three rows. The new tables with the old `rx_dcd_ps` give
+the old model figures exactly, and the old tables with the new `rx_dcd_ps` alone give a margin
+of 0.508 UI at a sample point of 418.4 ps (byte-lane runs on edited copies,
+build/dag/model_rxdcd), so the larger move needs both.
+
+## Reruns under a fault
+
+The deck cache now keys each deck by the subcircuits it reaches in the netlist, not by the whole
+netlist, and takes the project's and the run folder's paths out of the deck text
+(doc/notes/lane-cpu-time.md). signoff plants a fault in a copy of the project and its build
+folder, so the copy finds the decks of the run before it, and a fault reruns only the decks that
+reach the cell it changes. In a copy of the project with the driver's leg-order patch applied,
+after a `blocks` run at tt had filled the cache, `blocks` at tt took 11 decks from the cache (the
+DQS path, slicer and Vref decks), reran the slice sweeps, the pin and ZQ runs and the read steps,
+and took 2:26 of wall time and 270 CPU s against 3:12 and 935 s for the whole run. It printed
+`drv_pu_ohm = 30.05`, below the row's 30.6, as the fault must (build/final/blocks_tt of the copy
+and of the project, schematic, 2026-12-21). `blocks_cpu_min` still counts the decks it took from
+the cache as if they had run, 15.5 minutes there, so the figure stays the cost of one whole
+`blocks` run. The slicer's trim fault reaches the slicer, which every DQS path deck loads its
+clocks with, so it reruns most of the bench.
+
+## Where it stands
+
+The bench costs about 13 CPU minutes a corner under CI's load and 15.5 to 16.5 on a quiet
+machine with eight runs at once, against the 6 it should, and is listed in `signoff/pending`.
+Three attempts are recorded above: decks left out, KLU and earlier starts (about 135 CPU s saved
+at tt); looser step control (`trtol=2`, `reltol=2e-3`, more Newton iterations a timepoint, device
+bypass), not kept because it moved the code-127 delay by 16 ps or did nothing; and the decks
+started as their inputs arrive, which halves the wall time of a run but adds about a fifth of
+CPU. KLU on the read step decks gave the same waveforms to 1 nV but took 14 % more CPU (88.5
+against 77.4 s side by side at tt on the deck of the CI run of 2026-12-21, schematic). Every
+timepoint evaluates every device of the DQS path, whose delay line has 858 of its about 1,100
+transistors, and of the read step's pin and Vref ladder. Getting to 6 minutes needs fewer
+devices in the decks, for example benches that hold only the delay stages a code uses, which we
+have not built because they would no longer simulate the cells as drawn.

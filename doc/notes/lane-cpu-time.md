@@ -54,10 +54,18 @@ wire, so the lane keeps its single transient and the split is not used.
 ## Block runs shared with blocks
 
 Before its transient the lane measures the tables from the same block decks as `blocks` at the
-same corner. Both benches run a deck through a cache under `build/deck-cache/`, keyed by the
-deck's text with the run folder's names taken out, the model header and netlist without their
-comment lines, the corner and seed, the ngspice start-up file and every file the deck includes.
-The first bench to reach a deck simulates it, and the other waits on its lock and takes its log
-and waveforms. Only decks whose sole outputs are `wrdata` files take part, the lane's own
-transient never does, and under a fault the patched netlist gives every deck a key of its `blocks_cpu_min` counts the CPU time of a deck taken from the cache as if it had run, and
-`blocks_cached_decks` counts those decks.
+same corner. Both benches run a deck through a cache under `build/deck-cache/`. Its key is the
+deck's text with the run folder's and the project's paths taken out, the corner and seed, the
+model header without its comment lines, the ngspice start-up file, every file the deck includes,
+and of the netlist only its lines outside subcircuits and the subcircuits the deck reaches
+(any name in the deck or its included files, and what those subcircuits use in turn). The first
+bench to reach a deck simulates it, and the other waits on its lock and takes its log and
+waveforms. Only decks whose sole outputs are `wrdata` files take part, and the lane's own
+transient never does.
+
+Under a fault signoff copies the project and its build folder, the cache included, and reruns
+`blocks` at every corner. A deck that does not reach the patched cell then keeps its key and is
+taken from the cache, so the driver's leg-order fault reruns only the decks with a driver slice
+in them (the slice sweeps, the pin and ZQ runs and the read steps), and the slicer's trim fault
+those with a slicer. `blocks_cpu_min` counts the CPU time of a deck taken from the cache as if it
+had run, and `blocks_cached_decks` counts those decks.
