@@ -109,9 +109,9 @@ the project's own configuration, ``signoff/cases.toml``, at every corner.
        2 CPU s a bit.
      - minor
      - Numbers corrected. The lane records its CPU time.
-     - ``lane`` prints ``cpu_s_per_bit``: about 21 CPU s a bit at tt on the first cut, ten times
-       the plan's figure, so CI takes about an hour. Listed in ``signoff/pending``. CI wall time
-       is recorded with each landing.
+     - ``lane`` prints ``cpu_s_per_bit``: about 21 CPU s a bit at tt on the first cut, and 13.1
+       to 13.7 on KLU in the CI run of 2026-12-21 at commit 1b82616 (schematic), within the
+       corrected 17 to 18. CI wall time is recorded with each landing.
    * - S1
      - Resetting the deserialiser pointers by the gate loses a word not yet read when two
        one-word reads have one idle word between them.

@@ -25,7 +25,7 @@ code can be measured in picoseconds without traffic.
 
 Every figure below is from the schematic with estimated wire loads, or from the model where the
 last column says M. No block is drawn yet. The figures come from the CI run of 2026-12-21 at
-commit e2b20c4 (`.ci/run` on a clean clone, `signoff run signoff/lane.toml` and `signoff run
+commit 1b82616 (`.ci/run` on a clean clone, `signoff run signoff/lane.toml` and `signoff run
 signoff/cases.toml`), and the last column names the bench:
 
 - B: `blocks` bench (`python3 -m kabdq.bench blocks`), with the byte-lane run of the model inside it (M)
@@ -43,7 +43,7 @@ signoff/cases.toml`), and the last column names the bench:
 | write eye at the DRAM pin, height (mV) | stretch, at least 150 | 438 | 414 | 463 | L |
 | write eye width (UI) | stretch, at least 0.6 | 0.90 | 0.89 | 0.91 | L |
 | energy per DQ bit (pJ) | at most 40 (tt) | 10.4 | 9.3 | 11.5 | L |
-| CPU seconds a bit |  | 14.0 | 15.0 | 14.6 | L |
+| CPU seconds a bit |  | 13.1 | 13.7 | 13.7 | L |
 | driver pull-up after ZQ, seven slices (ohm) | 30.6 to 37.4 | 34.36 | 34.94 | 32.89 | B |
 | driver pull-down after ZQ (ohm) | 30.6 to 37.4 | 34.15 | 35.72 | 32.24 | B |
 | termination after ZQ, six slices (ohm) | 36 to 44 | 40.09 | 40.77 | 38.38 | B |
@@ -53,13 +53,13 @@ signoff/cases.toml`), and the last column names the bench:
 | bin switch, new-bin word clocks to valid data | at most 16 | 13 | 13 | 14 | B, M |
 | bin switch searches, errors | 0, 0 | 0 | 0 | 0 | B, M |
 | model assertion failures | 0 | 0 | 0 | 0 | B, M |
-| timing margin at 1e-12, 15 ps rms jitter (UI) | stretch, at least 0.25 | 0.506 | 0.260 | 0.462 | B, M |
-| boot training time, full bin (us) | stretch | 52.1 | 49.3 | 59.9 | B, M |
+| timing margin at 1e-12, 15 ps rms jitter (UI) | stretch, at least 0.25 | 0.447 | 0.260 | 0.500 | B, M |
+| boot training time, full bin (us) | stretch | 52.7 | 49.3 | 60.0 | B, M |
 | Vref step (mV) | at most 8 | 6.45 | 6.13 | 6.78 | B |
 | DQS delay range (ns) | at least 1.0 (ff) | 2.03 | 2.84 | 1.49 | B |
-| DQS delay step (ps) | at most 30 (ss) | 17.8 | 26.3 | 19.2 | B |
+| DQS delay step (ps) | at most 30 (ss) | 17.8 | 26.1 | 19.1 | B |
 | DQS pad to slicer clock at code 0 (ps) | stretch, at most 300 | 407 | 553 | 316 | B |
-| blocks bench CPU minutes |  | 12.9 | 12.6 | 12.6 | B |
+| blocks bench CPU minutes |  | 12.2 | 12.0 | 12.4 | B |
 | data eye centre less code-0 slicer clock (ps) | at least 0 | 74.8 | -68.6 | 161.3 | C |
 | clk_r against clk_f over 20 Vref codes (ps) | at most 5 | 0.001 | 0.005 | 0.000 | C |
 | DQS receiver duty-cycle distortion (ps) | at most 25 | 7.7 | 13.1 | 3.2 | C |
@@ -83,10 +83,9 @@ and drive, pull-down and termination of 33.50 to 34.61, 32.91 to 34.84 and 39.01
 The logic bench prints `failures = 0` and `reset_unknowns = 0`. Each of the three faults is
 caught: the driver's leg order moves `drv_pu_ohm`, the slicer's trim node stops the training
 (`training_converged = 0` at every corner), and the read-gate rounding fails the logic bench.
-That CI run took 61.6 minutes of wall time and 277 CPU minutes on 8 cores, and a second run at
-commit a9f94bc, with the cases and mismatch samples at a lower priority, 61.0 minutes and 277 CPU
-minutes with the same figures, so CI is one minute over its wall-time budget (listed as
-`lane_cpu_time`).
+That CI run took 46.0 minutes of wall time and 240 CPU minutes on 8 cores, within the budget of
+60 and 300. The `blocks` bench costs 12.0 to 12.4 CPU minutes a corner against the 6 of the plan,
+listed as `blocks_cpu_time`.
 
 `doc/plots/channel_loss.png` shows the channel's loss, and `doc/plots/read_eye_tt.png` the read
 eye at the slicer input from the first lane run at tt, before the read-path repairs (the eye is

@@ -34,18 +34,18 @@ drawn yet.
 ## Codes of each bin
 
 The logic trains both bins at boot on the model of each corner (the byte-lane run of the `blocks`
-bench in the CI run of 2026-12-21 at commit e2b20c4, model, bit 0 of the byte lane). The termination uses the
+bench in the CI run of 2026-12-21 at commit 1b82616, model, bit 0 of the byte lane). The termination uses the
 pull-up code on six slices. A set is converted, not searched, when the bin changes.
 
 | Code | Bits | tt full | tt half | ss full | ss half | ff full | ff half |
 |---|---|---|---|---|---|---|---|
 | Driver pull-up (`pu`) | 6 | 35 | 35 | 52 | 52 | 24 | 24 |
 | Driver pull-down (`pd`) | 6 | 36 | 36 | 52 | 52 | 28 | 28 |
-| Vref | 6 | 34 | 33 | 34 | 32 | 34 | 35 |
-| DQS delay | 7 | 2 | 26 | 0 | 13 | 10 | 41 |
+| Vref | 6 | 35 | 33 | 34 | 32 | 35 | 35 |
+| DQS delay | 7 | 3 | 27 | 0 | 13 | 9 | 40 |
 | Slicer trim, rise, bit 0 | 5 | 15 | 15 | 16 | 16 | 15 | 15 |
 | Slicer trim, fall, bit 0 | 5 | 16 | 16 | 17 | 17 | 16 | 16 |
-| Sample point (ps after the strobe, bit index) |  | 367, 0 | 758, 0 | 349, 0 | 740, 0 | 379, 0 | 770, 0 |
+| Sample point (ps after the strobe, bit index) |  | 383, 0 | 774, 0 | 349, 0 | 740, 0 | 366, 0 | 757, 0 |
 | Read-gate flight stored (ps) |  | 7813 | 7813 | 7813 | 7813 | 7813 | 7813 |
 | Read latency (CK cycles) |  | 6 | 3 | 6 | 3 | 6 | 3 |
 
@@ -58,7 +58,7 @@ a code reaches the blocks only after its read-back matches.
 
 The full table of block and lane figures, with the run behind each, is in the README. The lane
 figures at the three corners are these (`lane` bench in the CI run of 2026-12-21 at commit
-e2b20c4, schematic, on the codes the logic found on the model):
+1b82616, schematic, on the codes the logic found on the model):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -70,7 +70,7 @@ e2b20c4, schematic, on the codes the logic found on the model):
 | write eye height (mV) | 438 | 414 | 463 |
 | write eye width (UI) | 0.90 | 0.89 | 0.91 |
 | energy per DQ bit (pJ) | 10.4 | 9.3 | 11.5 |
-| CPU s a bit | 14.0 | 15.0 | 14.6 |
+| CPU s a bit | 13.1 | 13.7 | 13.7 |
 
 ## Energy
 
@@ -87,14 +87,14 @@ driver sinks from the DRAM's 40 ohm. The bench DRAM's own driver supply is not c
 | DQS pin, all supplies, at one eighth | 1.43 |
 | Total (row at most 40) | 10.28 |
 
-The CI run of 2026-12-21 at commit e2b20c4 gives 10.4 pJ per DQ bit at tt in all (lane bench, schematic). The
+The CI run of 2026-12-21 at commit 1b82616 gives 10.4 pJ per DQ bit at tt in all (lane bench, schematic). The
 read command now goes out with the drivers' release, so the window counts one word less of
 turnaround than the split above.
 
 ## Training time
 
-Boot training of the full bin takes 52.1 us at tt, 49.3 us at ss and 59.9 us at ff on the
-model (byte-lane run of the `blocks` bench, CI run of 2026-12-21 at commit e2b20c4, model). It
+Boot training of the full bin takes 52.7 us at tt, 49.3 us at ss and 60.0 us at ff on the
+model (byte-lane run of the `blocks` bench, CI run of 2026-12-21 at commit 1b82616, model). It
 covers ZQ pull-up and pull-down (straight and swapped), both slicer trims of every bit, the ring
 measurement, the read gate, the joint eye search and the Vref level sweep. A bin switch gives
 valid read data within 13 of the new bin's word clocks at tt and ss and 14 at ff, with no search.
@@ -104,6 +104,5 @@ valid read data within 13 of the new bin's word clocks at tt and ss and 14 at ff
 Every unmet row and every part not built yet is listed in `signoff/pending` with its reason. The
 main ones: the code-0 strobe at ss comes after the data eye's centre at the slicer gates
 (`code0_early_ps`), the OpenROAD flow, the budget script and the drawn sampler are not built,
-the blocks bench takes about 12.7 CPU minutes a corner against the 6 it should, and CI took 61.6
-minutes of wall time against its 60. A lane run
+and the blocks bench takes about 12.2 CPU minutes a corner against the 6 it should. A lane run
 of 128 bits proves no error rate, because ngspice's devices are silent in transient.

@@ -262,17 +262,24 @@ the cache as if they had run, 15.5 minutes there, so the figure stays the cost o
 `blocks` run. The slicer's trim fault reaches the slicer, which every DQS path deck loads its
 clocks with, so it reruns most of the bench.
 
+In the CI run of 2026-12-21 at commit 1b82616 (schematic) `blocks` printed 12.2, 12.0 and 12.4
+CPU minutes at tt, ss and ff. Under the driver's fault it took 11 decks from the cache at every
+corner and under the slicer's fault 9, and the three faults took 7.4 minutes of wall time after
+the rest of the run, against 13 before. The whole run took 46.0 minutes of wall time and 240 CPU
+minutes on 8 cores (doc/notes/lane-cpu-time.md).
+
 ## Where it stands
 
-The bench costs about 13 CPU minutes a corner under CI's load and 15.5 to 16.5 on a quiet
-machine with eight runs at once, against the 6 it should, and is listed in `signoff/pending`.
-Three attempts are recorded above: decks left out, KLU and earlier starts (about 135 CPU s saved
-at tt); looser step control (`trtol=2`, `reltol=2e-3`, more Newton iterations a timepoint, device
-bypass), not kept because it moved the code-127 delay by 16 ps or did nothing; and the decks
-started as their inputs arrive, which halves the wall time of a run but adds about a fifth of
-CPU. KLU on the read step decks gave the same waveforms to 1 nV but took 14 % more CPU (88.5
-against 77.4 s side by side at tt on the deck of the CI run of 2026-12-21, schematic). Every
-timepoint evaluates every device of the DQS path, whose delay line has 858 of its about 1,100
-transistors, and of the read step's pin and Vref ladder. Getting to 6 minutes needs fewer
-devices in the decks, for example benches that hold only the delay stages a code uses, which we
-have not built because they would no longer simulate the cells as drawn.
+The bench costs about 12 CPU minutes a corner under CI's load and 13 to 17 on a quiet machine with
+eight runs at once, against the 6 it should, and is listed in `signoff/pending`. Three attempts are
+recorded above: decks left out, KLU and earlier starts (about 135 CPU s saved at tt); looser step
+control (`trtol=2`, `reltol=2e-3`, more Newton iterations a timepoint, device bypass), not kept
+because it moved the code-127 delay by 16 ps or did nothing; and the decks started as their inputs
+arrive, which halves the wall time of a run and adds about a quarter of CPU on a quiet machine, but
+none under CI's load (12.9, 12.6 and 12.6 CPU minutes before, 12.2, 12.0 and 12.4 after). KLU on
+the read step decks gave the same waveforms to 1 nV but took 14 % more CPU (88.5 against 77.4 s
+side by side at tt on the deck of the CI run of 2026-12-21, schematic). Every timepoint evaluates
+every device of the DQS path, whose delay line has 858 of its about 1,100 transistors, and of the
+read step's pin and Vref ladder. Getting to 6 minutes needs fewer devices in the decks, for example
+benches that hold only the delay stages a code uses, which we have not built because they would no
+longer simulate the cells as drawn.

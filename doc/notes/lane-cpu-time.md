@@ -39,6 +39,30 @@ started the transients about 2.5 minutes sooner, but they took longer, and the r
 minutes and 277 CPU minutes with the same figures. The fault reruns of `blocks` after the
 rest of the run take about 13 minutes of the 61 (doc/notes/blocks-cpu-time.md).
 
+## The run within its budget
+
+signoff starts the lane's corners only after every mismatch sample has started, because it takes
+the benches in the order in which the locked limits first name them (`blocks`, `mismatch`,
+`lane`). While the samples shared the cores with the cases, or ran at a lower priority, the last
+of them started 10 minutes or more into the run, and the lane after it. Now the cases, which
+nothing waits for, run at the lowest priority and the mismatch samples at the normal one, every block deck starts as soon as its inputs exist, and under a fault only the decks that
+reach the patched cell run again (doc/notes/blocks-cpu-time.md).
+
+| CI run of 2026-12-21 (`.ci/run`, clean clone, schematic), minutes from its start | e2b20c4 | 1b82616 |
+|---|---|---|
+| build and unit tests done | 2.5 | 2.2 |
+| lane corners started | 12.1 | 8.4 |
+| lane transients started | 16.7 | 9.2 |
+| lane transients done | 48.6 | 38.5 |
+| fault reruns, their length | 13 | 7.4 |
+| wall time | 61.6 | 46.0 |
+| CPU time, minutes | 277 | 240 |
+| lane CPU s a bit, tt, ss, ff | 14.0, 15.0, 14.6 | 13.1, 13.7, 13.7 |
+
+Every figure of the two runs' values.csv is the same, apart from `dqs_range_ns` at ff and
+`dqs_step_ps` at ss, which the split sweep moves by run noise, and the model rows that are step
+functions of the tables (`timing_margin_ui`, `training_time_us`, `model_eye_error_pct`).
+
 ## Write and read in two transients
 
 Splitting the run into a write transient and a read transient, each holding the blocks its
