@@ -73,7 +73,7 @@ def run_graph(session, mode):
     """
     from kabdq.blocks import dqs_path, tables
     names = BLOCK_BENCHES if mode == "blocks" else LANE_BENCHES
-    generator = {"blocks": "python3 -m kabdq.bench blocks", "lane": "python3 -m kabdq.bench lane"}[mode]
+    generator = f"python3 -m kabdq.bench {mode}"
 
     def entry(name):
         module = importlib.import_module(f"kabdq.blocks.{name}")

@@ -95,7 +95,7 @@ class SweepPartsTest(unittest.TestCase):
     def parts(self, names):
         found = []
         for name in names:
-            codes = [code for code in dqs_path.SWEEP_PARTS[name] if code not in dqs_path.LEAD_IN.get(name, [])]
+            codes = [code for code in dqs_path.SWEEP_PARTS[name] if code not in dqs_path.lead_in(name)]
             part = {"measured": uniform_sweep(codes)}
             if dqs_path.LONG_CODE in codes:
                 part.update(data=None, slot=(dqs_path.LONG_CODE, 0.0, 1.0))
@@ -105,9 +105,13 @@ class SweepPartsTest(unittest.TestCase):
     def test_parts_cover_every_code_once(self):
         measured = []
         for name, codes in dqs_path.SWEEP_PARTS.items():
-            measured += [code for code in codes if code not in dqs_path.LEAD_IN.get(name, [])]
+            measured += [code for code in codes if code not in dqs_path.lead_in(name)]
         self.assertEqual(sorted(measured), sorted(dqs_path.DIRECT_CODES + dqs_path.CHECK_CODES))
-        for name, lead in dqs_path.LEAD_IN.items():
+        # a lead-in code goes first in its deck, and only the middle deck has one
+        self.assertEqual({name: dqs_path.lead_in(name) for name in dqs_path.SWEEP_PARTS},
+                         {"dqs_sweep_low": [], "dqs_sweep_mid": [5], "dqs_sweep_long": []})
+        for name in dqs_path.SWEEP_PARTS:
+            lead = dqs_path.lead_in(name)
             self.assertEqual(dqs_path.SWEEP_PARTS[name][:len(lead)], lead)
 
     def test_uniform_line_in_parts(self):

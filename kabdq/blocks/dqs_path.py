@@ -40,7 +40,6 @@ LONG_CODE = CODES - 1
 # where the receiver is still settling. The stage probes go with the long code.
 SWEEP_PARTS = {"dqs_sweep_low": list(range(6)), "dqs_sweep_mid": list(range(5, 12)),
                "dqs_sweep_long": CHECK_CODES + [LONG_CODE]}
-LEAD_IN = {"dqs_sweep_mid": [5]}
 FINE_SOURCE = 2
 # Skew codes: both return inputs of stage 0 with every fine load, and the longest code, whose
 # line output edge comes down the whole return chain.
@@ -421,13 +420,20 @@ def lane_code(pad_delays):
     return nearest_code([pad_delays[code] for code in codes], TARGET_PS * 1e-12)
 
 
+def lead_in(name):
+    """Codes of a sweep part that an earlier part measures, run only to settle the line."""
+    names = list(SWEEP_PARTS)
+    earlier = {code for other in names[:names.index(name)] for code in SWEEP_PARTS[other]}
+    return [code for code in SWEEP_PARTS[name] if code in earlier]
+
+
 def sweep_part(session, name):
     """One deck of the sweep: its slot delays by code, and the long code's waveforms and slot."""
     codes = SWEEP_PARTS[name]
     long = LONG_CODE in codes
     data, slots = run_sweep(session, codes, name, stage_probes=long, klu=True)
     measured = slot_delays(data, slots, session.corner.vdd)
-    for code in LEAD_IN.get(name, []):
+    for code in lead_in(name):
         del measured[code]
     if not long:
         return {"measured": measured}

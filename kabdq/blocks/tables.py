@@ -753,19 +753,10 @@ def step_codes(figures, termination_code=None):
     return {name: whole_number(name, int(round(value))) for name, value in codes.items()}
 
 
-def measure(session, figures, termination_code=None):
-    """Every table of the model file at the three temperatures, as {name: [row, row, row]}.
-
-    figures are those of the driver, slicer_deser and dqs_path block runs of this session.
-    """
-    with Jobs() as jobs:
-        known = jobs.done(figures)
-        return submit_rows(session, jobs, known, known, known, termination_code).result()
-
-
 def submit_rows(session, jobs, driver_run, slicer_run, path_run, termination_code=None):
     """Submit the runs and the arithmetic of every table, each as soon as its inputs exist, and
-    return the future of the tables as measure gives them.
+    return the future of every table of the model file at the three temperatures, as
+    {name: [row, row, row]}.
 
     driver_run, slicer_run and path_run are futures of the driver, slicer_deser and dqs_path block
     figures of this session. The step runs need the driver's and slicer's rule codes, the aperture
@@ -879,21 +870,25 @@ def write(path, tables, comment_lines):
 
 
 def write_file(session, figures, termination_code=None, generator="python3 -m kabdq.bench blocks"):
-    """Measure every table and write tables.txt in the run folder, returning its path."""
-    found = measure(session, figures, termination_code)
-    path = session.dir / "tables.txt"
-    write(path, found, comments(session, step_codes(figures, termination_code), generator))
-    return path
+    """Measure every table and write tables.txt in the run folder, returning its path.
+
+    figures are those of the driver, slicer_deser and dqs_path block runs of this session.
+    """
+    with Jobs() as jobs:
+        known = jobs.done(figures)
+        return submit_file(session, jobs, known, known, known, generator, termination_code).result()
 
 
-def submit_file(session, jobs, driver_run, slicer_run, path_run, generator="python3 -m kabdq.bench blocks"):
+def submit_file(session, jobs, driver_run, slicer_run, path_run, generator="python3 -m kabdq.bench blocks",
+                termination_code=None):
     """write_file on futures of the block figures, as submit_rows takes them: the future of the
     path of tables.txt."""
-    rows = submit_rows(session, jobs, driver_run, slicer_run, path_run)
+    rows = submit_rows(session, jobs, driver_run, slicer_run, path_run, termination_code)
 
     def written(driver_figures, slicer_figures, found):
         path = session.dir / "tables.txt"
-        write(path, found, comments(session, step_codes({**driver_figures, **slicer_figures}), generator))
+        codes = step_codes({**driver_figures, **slicer_figures}, termination_code)
+        write(path, found, comments(session, codes, generator))
         return path
 
     return jobs.submit("tables file", written, driver_run, slicer_run, rows, simulates=False)

@@ -166,15 +166,16 @@ sweep's delays, then the tables and the byte-lane model.
 
 ## Decks started as their inputs arrive
 
-Every deck of a `blocks` run now starts as soon as its own inputs exist, with at most eight
-ngspice runs at a time. A free place goes to the ready deck that was submitted first, and the
-arithmetic between decks runs before its deck gives up its place, so the decks that wait for it
-queue first. The lane's block part is the same graph with the same deck texts, so the deck cache
-still serves the lane after `blocks` at the same corner. At tt after the run in build/dag/new4_tt,
-the lane's block part took 17 decks from the cache and simulated only the write path, the
-driver's pad edges and the Vref settling run, and its tables and the 72 figures it shares with
-`blocks` came out the same (build/dag/lane_check_tt, schematic). The lane's write path starts at
-once, because the lane needs its latency as soon as the tables. A second check, which found the
+Every deck of a `blocks` run now starts as soon as its own inputs exist, with at most eight ngspice
+runs at a time. A free place goes to the ready deck that was submitted first, and the arithmetic
+between decks runs before its deck gives up its place, so the decks that wait for it queue first.
+The lane's block part is the same graph with the same deck texts, so the deck cache still serves
+the lane after `blocks` at the same corner. The runs of this section ran under build/dag/ of a
+separate checkout, at the commit before with these changes only. At tt after the run in
+build/dag/new4_tt, the lane's block part took 17 decks from the cache and simulated only the write
+path, the driver's pad edges and the Vref settling run, and its tables and the 72 figures it shares
+with `blocks` came out the same (build/dag/lane_check_tt, schematic). The lane's write path starts
+at once, because the lane needs its latency as soon as the tables. A second check, which found the
 pad edges and the settling run cached as well, took 66 s, the write path's own time.
 
 - The code sweep is three decks side by side: codes 0 to 5, codes 5 to 11 and codes 64 and 127
@@ -207,15 +208,16 @@ times carry about 15 % of machine noise. At ss the ring run is the last deck the
 
 ### Figures
 
-Every figure at tt, ss and ff is the same as in the CI run of 2026-12-21 (schematic) except
-those below, `blocks_cpu_min`, which counts the extra timepoints and the shared cores, and
-`blocks_cached_decks`, which is 1 in a development run before and after the change. The
-slot delays of codes 0 to 5 are the same to the last digit, because that deck is the beginning
-of the old sweep. At tt those of codes 6 to 11, 64 and 127 moved by up to 1.4 ps, because each
-deck starts from its own power-up. The code-127 distortion (rising against falling edge) came to
-25.6, 25.2 and 26.1 ps at tt in the long deck led in by no code, by code 11 and by codes 9 to 11,
-against 26.4 ps in the one-deck sweep (build/dag/exp_long, schematic), so about 1 ps of
-`dqs_line_dcd_ps` is run noise of where a slot sits in its deck.
+Every figure at tt, ss and ff of the runs build/dag/new4_tt, new_ss and new_ff (after) is the same
+as in the CI run of 2026-12-21 at commit a9f94bc (before, schematic) except those below,
+`blocks_cpu_min`, which counts the extra timepoints and the shared cores, and
+`blocks_cached_decks`, which is 1 in a development run before and after the change. The slot delays
+of codes 0 to 5 are the same to the last digit, because that deck is the beginning of the old
+sweep. At tt those of codes 6 to 11, 64 and 127 moved by up to 1.4 ps, because each deck starts
+from its own power-up. The code-127 distortion (rising against falling edge) came to 25.6, 25.2 and
+26.1 ps at tt in the long deck led in by no code, by code 11 and by codes 9 to 11, against 26.4 ps
+in the one-deck sweep (build/dag/exp_long, schematic), so about 1 ps of `dqs_line_dcd_ps` is run
+noise of where a slot sits in its deck.
 
 | Figure | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
@@ -240,11 +242,13 @@ against 26.4 ps in the one-deck sweep (build/dag/exp_long, schematic), so about 
 
 `dqs_assembled_step_ps` follows `dqs_step_ps`, and `ring_code0_ps` half the code-0 period. The
 model rows at tt moved as step functions of the tables, as in the section above. The tt tables
-moved in `rx_dcd_ps` (from `dqs_line_dcd_ps`, -1.0 ps), by up to 0.5 ps in `dqs_delay_ps` and by
-up to 1.2 ps in `ring_period_ps`, all three rows. The new tables with the old `rx_dcd_ps` give
-the old model figures exactly, and the old tables with the new `rx_dcd_ps` alone give a margin
-of 0.508 UI at a sample point of 418.4 ps (byte-lane runs on edited copies,
-build/dag/model_rxdcd), so the larger move needs both.
+moved in `rx_dcd_ps` (from `dqs_line_dcd_ps`, -1.0 ps), by up to 0.5 ps in `dqs_delay_ps` and by up
+to 1.2 ps in `ring_period_ps`, all three rows. The new tables with the old `rx_dcd_ps` give the old
+model figures exactly, and the old tables with the new `rx_dcd_ps` alone give a margin of 0.508 UI
+at a sample point of 418.4 ps (byte-lane runs on edited copies, build/dag/model_rxdcd), so the
+larger move needs both. These runs came before the fix of the read step's clocks
+(doc/notes/read-step-clock-start.md), which moved the model rows again; the CI run at commit
+1b82616 has both.
 
 ## Reruns under a fault
 

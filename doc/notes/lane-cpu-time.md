@@ -42,11 +42,12 @@ rest of the run take about 13 minutes of the 61 (doc/notes/blocks-cpu-time.md).
 ## The run within its budget
 
 signoff starts the lane's corners only after every mismatch sample has started, because it takes
-the benches in the order in which the locked limits first name them (`blocks`, `mismatch`,
-`lane`). While the samples shared the cores with the cases, or ran at a lower priority, the last
-of them started 10 minutes or more into the run, and the lane after it. Now the cases, which
-nothing waits for, run at the lowest priority and the mismatch samples at the normal one, every block deck starts as soon as its inputs exist, and under a fault only the decks that
-reach the patched cell run again (doc/notes/blocks-cpu-time.md).
+the benches in the order in which the locked limits first name them (`blocks`, `mismatch`, `lane`).
+While the samples shared the cores with the cases, or ran at a lower priority, the last of them
+started 10 minutes or more into the run, and the lane after it. Now the cases, which nothing waits
+for, run at the lowest priority and the mismatch samples at the normal one, every block deck starts
+as soon as its inputs exist, and under a fault only the decks that reach the patched cell run again
+(doc/notes/blocks-cpu-time.md).
 
 | CI run of 2026-12-21 (`.ci/run`, clean clone, schematic), minutes from its start | e2b20c4 | 1b82616 |
 |---|---|---|

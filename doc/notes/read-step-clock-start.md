@@ -21,4 +21,5 @@ The step tables moved by at most 0.08 mV and the pad delay by 0.06 fs, and the m
 are step functions of the tables, with them: at tt `bin_switch_clocks` went from 13 to 14,
 `timing_margin_ui` from 0.447 to 0.462, `training_time_us` from 52.7 to 49.5 and the half bin's
 Vref code from 33 to 34, against the same code with the old clocks (`python3 -m kabdq.bench blocks
---corner tt`, run folders build/dag/new4_tt and build/final/blocks_tt, schematic).
+--corner tt`, run folders build/dag/new4_tt of a separate checkout and build/final/blocks_tt,
+schematic).
