@@ -84,8 +84,11 @@ The logic bench prints `failures = 0` and `reset_unknowns = 0`. Each of the thre
 caught: the driver's leg order moves `drv_pu_ohm`, the slicer's trim node stops the training
 (`training_converged = 0` at every corner), and the read-gate rounding fails the logic bench.
 That CI run took 46.0 minutes of wall time and 240 CPU minutes on 8 cores, within the budget of
-60 and 300. The `blocks` bench costs 12.0 to 12.4 CPU minutes a corner against the 6 of the plan,
-listed as `blocks_cpu_time`.
+60 and 300. A second CI run at commit 1da1395, which changes no deck, printed every figure the
+same but took 60.7 minutes and 310 CPU minutes, because the machine took about 45 % longer for
+the same work (the unit tests took 33.4 s against 23.0 s). CI therefore has no margin for the machine's own spread,
+listed as `ci_time`. The `blocks` bench costs 12.0 to 12.4 CPU minutes a corner in the first run
+and 15.7 to 16.1 in the second, against the 6 of the plan, listed as `blocks_cpu_time`.
 
 `doc/plots/channel_loss.png` shows the channel's loss, and `doc/plots/read_eye_tt.png` the read
 eye at the slicer input from the first lane run at tt, before the read-path repairs (the eye is

@@ -270,11 +270,13 @@ In the CI run of 2026-12-21 at commit 1b82616 (schematic) `blocks` printed 12.2,
 CPU minutes at tt, ss and ff. Under the driver's fault it took 11 decks from the cache at every
 corner and under the slicer's fault 9, and the three faults took 7.4 minutes of wall time after
 the rest of the run, against 13 before. The whole run took 46.0 minutes of wall time and 240 CPU
-minutes on 8 cores (doc/notes/lane-cpu-time.md).
+minutes on 8 cores (doc/notes/lane-cpu-time.md). A second CI run at commit 1da1395, which changes
+no deck, printed the same figures on a slower machine, with 16.1, 15.7 and 15.9 CPU minutes at tt,
+ss and ff, and its fault reruns took 8.4 minutes.
 
 ## Where it stands
 
-The bench costs about 12 CPU minutes a corner under CI's load and 13 to 17 on a quiet machine with
+The bench costs about 12 CPU minutes a corner under CI's load (16 when the machine runs slow) and 13 to 17 on a quiet machine with
 eight runs at once, against the 6 it should, and is listed in `signoff/pending`. Three attempts are
 recorded above: decks left out, KLU and earlier starts (about 135 CPU s saved at tt); looser step
 control (`trtol=2`, `reltol=2e-3`, more Newton iterations a timepoint, device bypass), not kept

@@ -39,7 +39,7 @@ started the transients about 2.5 minutes sooner, but they took longer, and the r
 minutes and 277 CPU minutes with the same figures. The fault reruns of `blocks` after the
 rest of the run take about 13 minutes of the 61 (doc/notes/blocks-cpu-time.md).
 
-## The run within its budget
+## CI within its budget, and its spread
 
 signoff starts the lane's corners only after every mismatch sample has started, because it takes
 the benches in the order in which the locked limits first name them (`blocks`, `mismatch`, `lane`).
@@ -49,20 +49,27 @@ for, run at the lowest priority and the mismatch samples at the normal one, ever
 as soon as its inputs exist, and under a fault only the decks that reach the patched cell run again
 (doc/notes/blocks-cpu-time.md).
 
-| CI run of 2026-12-21 (`.ci/run`, clean clone, schematic), minutes from its start | e2b20c4 | 1b82616 |
-|---|---|---|
-| build and unit tests done | 2.5 | 2.2 |
-| lane corners started | 12.1 | 8.4 |
-| lane transients started | 16.7 | 9.2 |
-| lane transients done | 48.6 | 38.5 |
-| fault reruns, their length | 13 | 7.4 |
-| wall time | 61.6 | 46.0 |
-| CPU time, minutes | 277 | 240 |
-| lane CPU s a bit, tt, ss, ff | 14.0, 15.0, 14.6 | 13.1, 13.7, 13.7 |
+| CI run of 2026-12-21 (`.ci/run`, clean clone, schematic), minutes from its start | e2b20c4 | 1b82616 | 1da1395 |
+|---|---|---|---|
+| build and unit tests done | 2.5 | 2.2 | 3.6 |
+| lane corners started | 12.1 | 8.4 | 11.6 |
+| lane transients started | 16.7 | 9.2 | 13.0 |
+| lane transients done | 48.6 | 38.5 | 52.3 |
+| fault reruns, their length | 13 | 7.4 | 8.4 |
+| wall time | 61.6 | 46.0 | 60.7 |
+| CPU time, minutes | 277 | 240 | 310 |
+| lane CPU s a bit, tt, ss, ff | 14.0, 15.0, 14.6 | 13.1, 13.7, 13.7 | 17.0, 17.9, 18.1 |
 
-Every figure of the two runs' values.csv is the same, apart from `dqs_range_ns` at ff and
+Every figure of the values.csv of the runs at e2b20c4 and 1b82616 is the same, apart from `dqs_range_ns` at ff and
 `dqs_step_ps` at ss, which the split sweep moves by run noise, and the model rows that are step
 functions of the tables (`timing_margin_ui`, `training_time_us`, `model_eye_error_pct`).
+
+The run at 1da1395 changes no deck, and its values.csv is the same as that of the run at 1b82616
+to the last digit. It took 60.7 minutes and 310 CPU minutes, over both budgets, because the machine
+was slower throughout: the unit tests took 33.4 s against 23.0 s, the model build 107.5 s against
+71.6 s, and the same lane transients 17.0 to 18.1 CPU s a bit against 13.1 to 13.7. The cases also
+ran on into the lane transients, until 21 minutes into the run against 12. So the budget holds at
+this machine's faster speed only, and CI has no margin yet for its spread (listed as `ci_time`).
 
 ## Write and read in two transients
 
