@@ -10,7 +10,6 @@ import resource
 import sys
 import time
 
-from kabdq import spice
 from kabdq.spice import Session, SimulationError
 
 # Block benches for the rows, the model tables and the ZQ block. The write path feeds neither,
@@ -89,7 +88,9 @@ def run_graph(session, mode):
         runs = {"dqs_path": jobs.submit("dqs_path", path_figures, ring, *parts, simulates=False)}
         for name in ("driver", "slicer_deser"):
             runs[name] = jobs.submit(name, entry(name))
-        path = tables.submit_file(session, jobs, runs["driver"], runs["slicer_deser"], runs["dqs_path"], generator)
+        # the lane trains at the corner's temperature alone, so it runs no deck at another
+        path = tables.submit_file(session, jobs, runs["driver"], runs["slicer_deser"], runs["dqs_path"], generator,
+                                  far_rows=mode == "blocks")
         # The ZQ block waits for the driver's and slicer's runs too, so the step runs take the first
         # free places. The lane's write path does not, because the lane needs its latency as soon
         # as the tables.
@@ -137,8 +138,6 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     session = Session.from_environment(args.dir, args.corner, args.cells)
-    # blocks and the lane run the same block decks at a corner, and the first run of each serves both
-    session.cache = args.mode in ("blocks", "lane")
     # The lane starts only once every mismatch sample has started, and its transient waits for
     # the block decks, so the cases, which nothing waits for, take the cores those leave.
     session.niceness = 19 if args.mode == "cases" else 0
@@ -150,8 +149,7 @@ def main(argv=None):
             figures = run_blocks(session, args.mode, args.only)
         if args.mode == "blocks" and path is not None:
             figures.update(run_model(session, path))
-            figures["blocks_cpu_min"] = cpu_minutes() + spice.CACHED["cpu_seconds"] / 60
-            figures["blocks_cached_decks"] = spice.CACHED["decks"]
+            figures["blocks_cpu_min"] = cpu_minutes()
         if args.mode == "lane":
             from kabdq import lane
             figures.update(lane.run(session, figures, path))

@@ -367,7 +367,7 @@ def run(session, figures, path=None):
 
     corner = session.corner
     if path is None:
-        path = tables.write_file(session, figures, generator="python3 -m kabdq.bench lane")
+        path = tables.write_file(session, figures, generator="python3 -m kabdq.bench lane", far_rows=False)
     try:
         training = model.run_lane_train(path, session.dir / "lane_train", corner.temp, 1e3 * corner.vdd)
     except model.ModelError as error:
@@ -381,8 +381,6 @@ def run(session, figures, path=None):
     if stale:
         raise SimulationError(f"lane: codes {', '.join(stale)} carry a tag of other conditions")
     started = session.cpu_seconds
-    # the transient is the lane's own, so it stays out of the deck cache
-    session.cache = False
     session.run("lane", deck(session, plan, code_set), expect=["lane_done"], timeout=8400)
     found = analyse(session, plan, code_set, started, training)
     for name in ("pu", "pd", "vref", "dqs_delay", "trim_rise", "trim_fall", "arm_cycle", "word0_edge", "word0_bank"):

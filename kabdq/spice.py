@@ -1,11 +1,9 @@
 """ngspice runs for the block and lane benches."""
 
-import fcntl
-import hashlib
 import os
 import re
-import shutil
 import subprocess
+import sys
 import threading
 import tomllib
 from dataclasses import dataclass
@@ -18,18 +16,6 @@ MODELS = KIT / "libs.tech" / "ngspice" / "models"
 OSDI = KIT / "libs.tech" / "ngspice" / "osdi"
 
 RESULT = re.compile(r"^RESULT\s+([A-Za-z_][A-Za-z0-9_]*)\s+(\S+)\s*$")
-
-# Decks that blocks and the lane both run at a corner are simulated once a CI run: the first run
-# of a deck keeps its output here, keyed by its text and the content of every file it reads.
-DECK_CACHE = ROOT / "build" / "deck-cache"
-INCLUDED = re.compile(r"^\s*\.(?:include|inc|lib)\s+'?([^'\s]+)", re.IGNORECASE | re.MULTILINE)
-WAVEFORMS = re.compile(r"^\s*wrdata\s+(\S+)", re.MULTILINE)
-# any other way a deck could leave a file behind keeps it out of the cache
-OTHER_OUTPUT = re.compile(r"^\s*(write|wrs2p|wrnodev|hardcopy|shell|cd)\b|>", re.MULTILINE)
-# CPU seconds and count of the decks this process took from the cache
-CACHED = {"cpu_seconds": 0.0, "decks": 0}
-CACHED_LOCK = threading.Lock()
-
 
 class SimulationError(RuntimeError):
     pass
@@ -88,7 +74,6 @@ class Session:
         self.figures = {}
         self.tables = {}
         self.cpu_seconds = 0.0
-        self.cache = False
         # benches off CI's critical path run their simulator at a lower priority
         self.niceness = 0
         self.lock = threading.Lock()
@@ -135,33 +120,8 @@ class Session:
         deck_path = self.dir / f"{name}.sp"
         log_path = self.dir / f"{name}.log"
         deck_path.write_text(deck)
-        key = cache_key(deck, self.dir, {self.header: "HEADER", self.netlist: "NETLIST"},
-                        repr(self.corner)) if self.cache else None
-        if key is None:
-            returncode, text, _ = self.simulate(name, deck_path, log_path, timeout)
-            return parse_results(name, returncode, text, expect)
-
-        entry = DECK_CACHE / key
-        entry.mkdir(parents=True, exist_ok=True)
-        outputs = WAVEFORMS.findall(control_part(deck))
-        with open(entry / "lock", "w") as lock:
-            fcntl.flock(lock, fcntl.LOCK_EX)
-            if (entry / "done").exists():
-                for output in outputs:
-                    shutil.copyfile(entry / output, self.dir / output)
-                text = (entry / "output").read_text()
-                log_path.write_text(f"(output of an identical deck, {entry})\n" + text)
-                with CACHED_LOCK:
-                    CACHED["cpu_seconds"] += float((entry / "done").read_text())
-                    CACHED["decks"] += 1
-                return parse_results(name, 0, text, expect)
-            returncode, text, used = self.simulate(name, deck_path, log_path, timeout)
-            results = parse_results(name, returncode, text, expect)
-            for output in outputs:
-                shutil.copyfile(self.dir / output, entry / output)
-            (entry / "output").write_text(text)
-            (entry / "done").write_text(f"{used:.3f}")
-            return results
+        returncode, text, _ = self.simulate(name, deck_path, log_path, timeout)
+        return parse_results(name, returncode, text, expect)
 
     def simulate(self, name, deck_path, log_path, timeout):
         """One ngspice run: its exit status, its output and its own CPU seconds."""
@@ -188,6 +148,7 @@ class Session:
         used = usage.ru_utime + usage.ru_stime
         with self.lock:
             self.cpu_seconds += used
+        print(f"# deck {name}: {used:.1f} CPU s", file=sys.stderr, flush=True)
         stdout = out_path.read_text(errors="replace")
         stderr = err_path.read_text(errors="replace")
         out_path.unlink()
@@ -196,116 +157,6 @@ class Session:
         if killed.is_set():
             raise SimulationError(f"{name}: ngspice timed out after {timeout} s")
         return proc.returncode, stdout + stderr, used
-
-
-def control_part(deck):
-    lower = deck.lower()
-    return deck[lower.find(".control"):] if ".control" in lower else ""
-
-
-def cache_key(deck, folder, renamed, corner):
-    """Hash of a deck's text with the run folder's and the project's own paths taken out, the
-    corner and seed, the ngspice start-up file, every file it includes, and of the netlist only
-    the subcircuits the deck can reach, or None for a deck that writes files the cache does not
-    keep.
-
-    A fault patched into one cell then reruns only the decks that use that cell, and a copy of
-    the project elsewhere finds the decks of the original.
-    """
-    control = control_part(deck)
-    if not control or OTHER_OUTPUT.search(control):
-        return None
-    digest = hashlib.sha256()
-    digest.update(corner.encode())
-    digest.update(os.environ.get("SIGNOFF_SEED", "").encode())
-    text = deck
-    for path, label in renamed.items():
-        text = text.replace(str(path), label)
-    text = text.replace(str(Path(folder).resolve()), "RUN").replace(str(ROOT), "ROOT")
-    digest.update(text.encode())
-    digest.update((Path(folder) / ".spiceinit").read_bytes())
-
-    # files the deck includes, other than the header and the netlist, count whole
-    known = {str(path) for path in renamed}
-    used = [deck]
-    for included in INCLUDED.findall(deck):
-        if included in known:
-            continue
-        path = Path(included)
-        if not path.is_absolute():
-            path = Path(folder) / path
-        if not path.is_file():
-            return None
-        content = path.read_text(errors="replace")
-        if INCLUDED.search(content):
-            return None
-        digest.update(content.encode())
-        used.append(content)
-
-    # the header counts whole, the netlist by what the deck reaches
-    for path, label in renamed.items():
-        content = Path(path).read_text()
-        if label == "NETLIST":
-            digest.update(reached_cells(content, used).encode())
-        else:
-            # comment lines are left out, because signoff heads each bench's files with its name
-            digest.update("\n".join(line for line in content.splitlines()
-                                     if not line.startswith("*")).encode())
-    return digest.hexdigest()
-
-
-TOKEN = re.compile(r"[^\s=(){},']+")
-
-
-def netlist_parts(text):
-    """A netlist's top-level subcircuits by lower-case name, and its lines outside them.
-
-    Continuation lines join their line and comment lines are left out.
-    """
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("*") or not line.strip():
-            continue
-        if line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line)
-    cells, outside, name, depth = {}, [], None, 0
-    for line in lines:
-        word = line.split()[0].lower()
-        if word == ".subckt":
-            depth += 1
-            if depth == 1:
-                # a repeated definition is kept beside the first, which ngspice uses
-                name = line.split()[1].lower()
-                cells.setdefault(name, [])
-        if name is None:
-            outside.append(line)
-        else:
-            cells[name].append(line)
-        if word == ".ends":
-            depth -= 1
-            if depth == 0:
-                name = None
-    return {key: "\n".join(body) for key, body in cells.items()}, "\n".join(outside)
-
-
-def reached_cells(netlist, texts):
-    """The netlist's lines outside subcircuits and every subcircuit that a word of `texts` names,
-    directly or through the subcircuits it reaches, in a fixed order.
-
-    Any word that equals a subcircuit's name counts as a use, so a name in a comment or a node
-    can only add a subcircuit, never leave one out.
-    """
-    cells, outside = netlist_parts(netlist)
-    pending = [word.lower() for text in texts for word in TOKEN.findall(text)]
-    reached = set()
-    while pending:
-        word = pending.pop()
-        if word in cells and word not in reached:
-            reached.add(word)
-            pending.extend(item.lower() for item in TOKEN.findall(cells[word]))
-    return outside + "".join(f"\n{name}\n{cells[name]}" for name in sorted(reached))
 
 
 def parse_results(name, returncode, text, expect=()):

@@ -201,9 +201,9 @@ class GraphTest(unittest.TestCase):
                 return value
             return run
 
-        def submit_file(session, jobs, driver_run, slicer_run, path_run, generator):
-            return jobs.submit("tables file", lambda *found: (generator, found), driver_run, slicer_run, path_run,
-                               simulates=False)
+        def submit_file(session, jobs, driver_run, slicer_run, path_run, generator, far_rows=True):
+            return jobs.submit("tables file", lambda *found: (generator, found, far_rows), driver_run, slicer_run,
+                               path_run, simulates=False)
 
         quiet = functools.partial(tables.Jobs, stream=None)
         with mock.patch.object(dqs_path, "sweep_part", lambda session, name: calls.append(name) or {"name": name}), \
@@ -229,3 +229,5 @@ class GraphTest(unittest.TestCase):
                 self.assertEqual(figures["drv_pu_code_rule"], driver_rule)
                 self.assertEqual(path[0], f"python3 -m kabdq.bench {mode}")
                 self.assertEqual(path[1][0], {"drv_pu_code_rule": driver_rule})
+                # only blocks runs the far temperatures
+                self.assertEqual(path[2], mode == "blocks")

@@ -230,9 +230,7 @@ def session_at(session, celsius):
     header = folder / "header.spice"
     header.write_text(header_at(session.header.read_text(), celsius))
     corner = dataclasses.replace(session.corner, temp=celsius)
-    here = Session(folder, corner, header, session.netlist)
-    here.cache = session.cache
-    return here
+    return Session(folder, corner, header, session.netlist)
 
 
 # driver, Vref and trim
@@ -753,7 +751,7 @@ def step_codes(figures, termination_code=None):
     return {name: whole_number(name, int(round(value))) for name, value in codes.items()}
 
 
-def submit_rows(session, jobs, driver_run, slicer_run, path_run, termination_code=None):
+def submit_rows(session, jobs, driver_run, slicer_run, path_run, termination_code=None, far_rows=True):
     """Submit the runs and the arithmetic of every table, each as soon as its inputs exist, and
     return the future of every table of the model file at the three temperatures, as
     {name: [row, row, row]}.
@@ -762,9 +760,13 @@ def submit_rows(session, jobs, driver_run, slicer_run, path_run, termination_cod
     figures of this session. The step runs need the driver's and slicer's rule codes, the aperture
     the slicer's trim, and the far rows' runs nothing, so only the DQS arithmetic waits for the
     code sweep.
+
+    Without far_rows every row repeats the corner's, for a training held at the corner's
+    temperature, and no deck runs at another temperature.
     """
     temperatures = temperature_rows(session.corner.temp)
-    far = {celsius: session_at(session, celsius) for celsius in temperatures if celsius != session.corner.temp}
+    far = {celsius: session_at(session, celsius) for celsius in temperatures
+           if celsius != session.corner.temp} if far_rows else {}
 
     def codes_of(driver_figures, slicer_figures):
         return step_codes({**driver_figures, **slicer_figures}, termination_code)
@@ -814,7 +816,7 @@ def submit_rows(session, jobs, driver_run, slicer_run, path_run, termination_cod
         far_rows = dict(zip(far, zip(far_found[:len(far)], far_found[len(far):])))
         rows = {}
         for celsius in temperatures:
-            if celsius == session.corner.temp:
+            if celsius == session.corner.temp or not far_rows:
                 row = {**driver_tables(session), **corner_found}
             else:
                 driver_row, measured = far_rows[celsius]
@@ -835,8 +837,21 @@ def submit_rows(session, jobs, driver_run, slicer_run, path_run, termination_cod
                        *far_driver.values(), *ends.values(), simulates=False)
 
 
-def comments(session, codes, generator="python3 -m kabdq.bench blocks"):
+def comments(session, codes, generator="python3 -m kabdq.bench blocks", far_rows=True):
     corner = session.corner
+    if not far_rows:
+        rows = [f"Every row repeats the {corner.temp:g} C row of the corner, because this file serves a "
+                "training held at the corner's temperature, and no block ran at another temperature."]
+    else:
+        rows = [
+            "step_rise_mv, step_fall_mv, dqs_pad_ps and trim_offset_mv are measured at the corner's "
+            "temperature only and repeated in every row. The far rows differ in the driver, Vref and "
+            "DQS path tables, which move most with temperature.",
+            "Away from the corner's temperature, dqs_delay_ps is the corner's table scaled by the ratio of "
+            "the directly simulated code-127 delays, ring_period_ps the corner's scaled by the line delay "
+            "of each code, and max_step_ps by the code-127 ratio. Insertion and rx_dcd_ps come from direct "
+            "runs of codes 0 and 127 at each temperature.",
+        ]
     return [
         f"Model tables of corner {corner.name} ({corner.process}, {corner.vdd:g} V), schematic with "
         f"estimated wire loads, run folder {session.dir.name}",
@@ -846,15 +861,9 @@ def comments(session, codes, generator="python3 -m kabdq.bench blocks"):
         "The slicers' kickback ripple at the clock period is taken out of the step responses. "
         "dqs_pad_ps is taken on the DQ pad against the strobe receiver's reference.",
         f"The step run started {STEP_STARTS.get(session.tables.get('step_start'), 'from an unknown state')}.",
-        "step_rise_mv, step_fall_mv, dqs_pad_ps and trim_offset_mv are measured at the corner's "
-        "temperature only and repeated in every row. The far rows differ in the driver, Vref and "
-        "DQS path tables, which move most with temperature.",
+        *rows,
         "ring_period_ps is P(0) + 2 dqs_delay_ps, corrected by what the ring runs at codes 0, 64 and 127 "
         "find beyond that, spread linearly in code between them.",
-        "Away from the corner's temperature, dqs_delay_ps is the corner's table scaled by the ratio of "
-        "the directly simulated code-127 delays, ring_period_ps the corner's scaled by the line delay "
-        "of each code, and max_step_ps by the code-127 ratio. Insertion and rx_dcd_ps come from direct "
-        "runs of codes 0 and 127 at each temperature.",
         "rx_dcd_ps is the larger of the pad-to-clock distortion at code 0 and the line's at any code.",
         "aperture_ps is how far the data time at which one slicer's decision flips moves between steps "
         f"of {' and '.join(f'{1e3 * value:g}' for value in APERTURE_AMPLITUDES)} mV either side of Vref, "
@@ -869,26 +878,27 @@ def write(path, tables, comment_lines):
     model.write_tables(path, tables, comment_lines)
 
 
-def write_file(session, figures, termination_code=None, generator="python3 -m kabdq.bench blocks"):
+def write_file(session, figures, termination_code=None, generator="python3 -m kabdq.bench blocks",
+               far_rows=True):
     """Measure every table and write tables.txt in the run folder, returning its path.
 
     figures are those of the driver, slicer_deser and dqs_path block runs of this session.
     """
     with Jobs() as jobs:
         known = jobs.done(figures)
-        return submit_file(session, jobs, known, known, known, generator, termination_code).result()
+        return submit_file(session, jobs, known, known, known, generator, termination_code, far_rows).result()
 
 
 def submit_file(session, jobs, driver_run, slicer_run, path_run, generator="python3 -m kabdq.bench blocks",
-                termination_code=None):
+                termination_code=None, far_rows=True):
     """write_file on futures of the block figures, as submit_rows takes them: the future of the
     path of tables.txt."""
-    rows = submit_rows(session, jobs, driver_run, slicer_run, path_run, termination_code)
+    rows = submit_rows(session, jobs, driver_run, slicer_run, path_run, termination_code, far_rows)
 
     def written(driver_figures, slicer_figures, found):
         path = session.dir / "tables.txt"
         codes = step_codes({**driver_figures, **slicer_figures}, termination_code)
-        write(path, found, comments(session, codes, generator))
+        write(path, found, comments(session, codes, generator, far_rows))
         return path
 
     return jobs.submit("tables file", written, driver_run, slicer_run, rows, simulates=False)
