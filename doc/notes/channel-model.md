@@ -118,9 +118,7 @@ against its DC low of 0.510 V, and the far end at 0.608 V against 0.600 V.
 
 The overshoot scales with VDDQ, so at ff (1.26 V) it is 60.4 mV, above the 60 mV we hold the
 channel's overshoot to. The distributed line gives 60.2 mV there as well (`--compare --vdd 1.26`),
-so the figure is the trace's own and we do not tune it away. A ladder of 10 ps LC cells reads
-about 1.3 mV lower at every corner, because its cells cut off near 32 GHz and trim the near-end
-peak of the 40 ps edges.
+so the figure is the trace's own and we do not tune it away.
 
 ### Pulse check
 

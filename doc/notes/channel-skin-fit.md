@@ -2,11 +2,12 @@
 
 A least-squares fit of the eleven skin-effect branch conductances to Rdc sqrt(1 + j f/f0), run
 in numpy outside the project, matched the target within 1 % but gave irregular values, and with
-the top corner at 31.6 GHz it returned a negative branch resistance. A negative resistor in
-the ladder would make the channel active at some frequencies.
+the top corner at 31.6 GHz it returned a negative branch resistance. A negative resistor in the
+ladder would make the channel active at some frequencies. Eleven closely spaced branches leave
+the fit free to trade one branch against its neighbours, and nothing in an unconstrained fit
+keeps them positive.
 
-The branches then followed a fixed progression: each corner was sqrt(10) above the last, from
-1 MHz to 100 GHz, and R rose and L fell by 10^(1/4) per branch. The real part followed sqrt(f)
-within about 3 % from 30 MHz to 10 GHz, and every element was positive. The present channel fits
-only the resistances of four cells at fixed poles about a decade apart, and its generator stops if
-any of them comes out without positive resistance.
+The present channel has four skin cells with their poles fixed about a decade apart (30 MHz to
+15 GHz) and fits only their resistances. The chain is within 4.8 % of the target in resistance
+and 5.1 % in reactance from 10 MHz to 5 GHz, every element is positive, and
+`python3 -m kabdq.channel_fit` stops if any resistance comes out otherwise.

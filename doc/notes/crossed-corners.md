@@ -2,10 +2,9 @@
 
 The locked corners move the transistors, the supply, the temperature and the passives together,
 so tt, ss and ff never show slow transistors in the cold, fast transistors hot at the low supply,
-or passives that lean against the transistors. We run each block's shortest bench once at six
-such crossed corners with `python3 -m kabdq.crossed` and judge its figures against the rows of
-the locked limit files. These runs are development runs outside signoff, and the locked corners
-stay as they are.
+or passives that lean against the transistors. `make crossed` (`python3 -m kabdq.crossed`) runs
+each block's shortest bench once at six such corners and judges its figures against the rows of
+the locked limit files. It runs outside signoff, and the locked corners stay as they are.
 
 | Corner | Group | Transistors | Supply (V) | Junction (C) | res, cap, hbt |
 |---|---|---|---|---|---|
@@ -16,9 +15,7 @@ stay as they are.
 | ss_hot_bcs | passives against transistors | ss | 1.14 | 105 | bcs |
 | ff_cold_wcs | passives against transistors | ff | 1.26 | -40 | wcs |
 
-## Benches
-
-Every bench is an entry of `kabdq/blocks/` called alone, with the netlist of every file in
+Each bench is an entry of `kabdq/blocks/` called alone, on the netlist of every file in
 `circuits/` and the kit's corner libraries.
 
 | Bench | Blocks | Entry | Rows |
@@ -35,78 +32,45 @@ Every bench is an entry of `kabdq/blocks/` called alone, with the netlist of eve
 | dqs_vref | DQS path, slicers | `dqs_path.vref_figures` | dqs_vref_skew_ps |
 | trim_path | DQS path in ring mode, slicers, deser, vref_ladder | `trim_path.run` | trim_ring_errors |
 
-The driver rows are written for codes after ZQ. The driver bench gives them at the rule codes
-(the code nearest 240/7 ohm at the corner), and the zq bench at the codes its own trip search
-finds, so only the zq figures count against those rows. A row that the limit files bind to one
-locked corner (dqs_range_ns at ff, dqs_step_ps at ss) is printed against its limit and marked
-outside where it misses, but it does not fail the crossed record. Stretch rows are printed the
-same way.
+Only the zq bench's pin figures count against the driver rows, because those rows hold at the
+codes after ZQ, while the driver bench gives them at the rule codes. A row that the limit files
+bind to one locked corner (`dqs_range_ns` at ff, `dqs_step_ps` at ss) and every stretch row is
+printed against its limit and marked where it misses, but does not fail the record. A deck whose
+operating point fails at a crossed corner runs again from a 1 ns supply ramp with `uic`, and the
+corner's table says so (only the `deser` deck at ss_cold needed it).
 
-Some decks start every source at its final value. Where ngspice finds no operating point for such
-a deck at a crossed corner, the failure is recorded and that deck alone runs again with the main
-supply ramped from 0 V over 1 ns and `uic` on its transient. The other decks of the bench run as
-written. The table a corner that the script prints says which decks needed this (only the
-`deser` deck at ss_cold did).
-
-## Running
-
-    python3 -m kabdq.crossed --jobs 2
-
-runs every bench at every crossed corner into `build/crossed/<corner>/<bench>/`, keeps each
-result in `result.json` there with the blob hash of every circuit and bench file it ran on, and
-prints one table a corner. `--table` prints the stored results without running, `--table
---groups` prints the tables below, and `--stale` runs again only the benches that failed or whose
-files have changed since. A bench that crashes, times out or is missing counts as failed. The
-exit status is 1 when a binding row fails or a bench has no result. The whole set takes about
-3.5 CPU hours, 1.8 hours of wall time with `--jobs 2`. Most of it is the DQS delay bench, about
-18 CPU minutes a corner, because its static boundary codes need three decks of parallel path
-copies.
+The whole set takes about 3.5 CPU hours, 1.8 hours of wall time with `--jobs 2`, most of it in the
+DQS delay bench (about 18 CPU minutes a corner for its three decks of static boundary copies).
+`--stale` reruns only the benches that failed or whose files have changed, and `--table --groups`
+prints the tables below from the stored results.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, run by `python3 -m kabdq.crossed`.
-The write path, driver, ZQ, deserialiser, slicer, receiver and read-gate benches ran on
-2026-12-20 between 17:54 and 20:45 UTC. The read path was repaired after that (own DQS reference,
-input protection and matched section, wider slicer switches), so the benches of the DQS delay,
-code-0 timing, DQ Vref against the strobe and trim path ran again at every crossed corner on the
-repaired circuits, on 2026-12-21 between 00:03 and 01:04 UTC (`python3 -m kabdq.crossed --jobs 2
---stale --benches dqs_code0 dqs_vref trim_path dqs_delay`, commit 5a3e356). The start time of each
-run, its CPU time and the blob hash of every file it ran on are in its `result.json`. A cell reads
-`(fail)` where a binding row fails and `(outside, ...)` or `(miss)` where a row set at one locked
-corner, or a stretch row, is missed.
+Every figure is from the schematic with estimated wire loads. The write path, driver, ZQ,
+deserialiser, slicer, receiver and read-gate benches ran on 2026-12-20. The DQS delay, code-0
+timing, DQ Vref and trim path benches ran again on 2026-12-21 at commit 5a3e356 on the repaired
+read path (own DQS reference, input protection and matched section, wider slicer switches). A
+cell reads `(fail)` where a binding row fails and `(miss)` where a stretch row is missed.
 
-## Failures
-
-Every row of the write path, the driver and Vref ladder, ZQ, the deserialiser, the read gate, the
-receiver, the delay line, the DQ Vref case and the trim path holds at every crossed corner. These
-fail or need care:
+Every row holds at every crossed corner except these:
 
 - `code0_early_ps` is missed at ss_cold (-35.8 ps) and ss_hot_bcs (-87.8 ps), as at the locked ss
   corner (-68.6 ps). The slow strobe path puts the code-0 slicer clock after the data eye's
-  centre, and the logic then samples at code 0 inside the eye, late of its centre. It has the
-  same cause and fix as the locked row (doc/notes/code0-early.md) and is listed with it.
-- The slicer misses `slicer_cm_errors` at ff_hot_low with 1 against 0. With Vref at 0.95 V the
-  fall slicer decides low on +10 mV (bit 3 of the decisions deck, which follows -0.3 V and
-  -10 mV on the same slicer). Its other decisions and all those of the rise slicer are right, and
-  the same deck decides every bit right at the other five corners. This is the slicer with the
-  rppd and cmim input section and the 12 um and 24 um switches. The decisions deck runs both
-  slicers untrimmed at the middle trim code 16, and at this corner the trim sweep gives +6.9 mV
-  of offset there at the POD midpoint (+0.3 mV at code 15), so about two thirds of the 10 mV is
-  spent before the common mode moves. The logic trims each slicer with its inputs tied to the
-  Vref in use, so a deck that trims at each common mode first would judge the slicer as it
-  runs. Not mended yet.
-- The `deser` deck starts every source at its final value, and at ss_cold ngspice finds no
-  operating point (gmin and source stepping both fail). The first-cut slicer failed the same way,
-  at a node of the bench's clock buffer, so the bench's start is at fault and not the
-  deserialiser. From a supply ramp every deserialiser row holds there, with 7.04 ns of read
-  margin.
-- The stretch row of 300 ps for the DQS insertion is missed at every corner, by the most at
-  ss_hot_bcs (550 ps) and ss_cold (528 ps). The static boundary codes keep the delay step within
-  30 ps at every corner, 28.1 ps at ss_hot_bcs.
+  centre, the cause that the note on read timing at code 0 describes.
+- `slicer_cm_errors` is 1 at ff_hot_low. With Vref at 0.95 V the fall slicer decides low on
+  +10 mV (bit 3 of the decisions deck, after -0.3 V and -10 mV on the same slicer). The decisions
+  deck runs both slicers untrimmed at the middle trim code 16, where this corner's trim sweep
+  gives +6.9 mV of offset at the POD midpoint (+0.3 mV at code 15), so about two thirds of the
+  10 mV is spent before the common mode moves. The logic trims each slicer with its inputs tied
+  to the Vref in use, and a deck that trims at each common mode first, as the logic does, is not
+  built. Not mended yet.
+- The 300 ps stretch row of `dqs_insertion_ps` is missed at every corner, most at ss_hot_bcs
+  (550 ps) and ss_cold (528 ps).
 
-The lane, and with it the read eye at the slicer gates, is not run at the crossed corners,
-because it costs about 45 CPU minutes a corner.
-
+The `deser` deck starts every source at its final value and finds no operating point at ss_cold,
+as the first-cut slicer bench did at a node of its clock buffer, so the bench's start is at
+fault. From a supply ramp every deserialiser row holds there. The lane is not run at the crossed
+corners, because it costs about 45 CPU minutes a corner.
 
 ### Slow and cold
 
