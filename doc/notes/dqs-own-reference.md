@@ -1,27 +1,26 @@
 # DQS receiver reference
 
 In the first cut the DQS receiver compared the pad with the trained DQ Vref. The data slope at the
-pad is about 1.36 mV/ps, so every Vref code (6.3 mV) moved the rising and falling strobe
-crossings about 4.6 ps in opposite directions, and a Vref search of ten codes skewed the two
-slicer clocks by some 90 ps.
+pad is about 1.36 mV/ps, so every Vref code (6.3 mV) moved the rising and falling strobe crossings
+about 4.6 ps in opposite directions, and a Vref search of ten codes skewed the two slicer clocks
+by some 90 ps.
 
-The receiver now takes `vref_dqs` from a cell of its own, `dqs_ref`: 8 of 11 equal rppd units
-between VDD and ground (72.7 % of VDDQ against the POD midpoint of 73.0 %) with 0.7 pF of
-cap_cmim. The divider draws about 250 uA. Its first version (1.6 kohm units, 1 pF) had a time
-constant of about 6 ns, so a deck that reads within a few nanoseconds of power-up saw the
-reference at 64 % of its value and lost strobe edges. The units are now 430 ohm and the reference
-is within 2 % of its value 2.8 ns after a 0.5 ns supply ramp (schematic deck of `dqs_ref` alone,
-tt). The receiver keeps its reference input as a port, so the receiver's duty-cycle case can
-still drive it at 0.80 V and 0.95 V.
-
-Because the reference is a fixed share of VDDQ, it tracks the supply but not the termination.
-With the termination at the edge of its 10 % tolerance, the POD midpoint moves by about 15 mV
-against the reference. At 1.36 mV/ps each strobe edge then moves about 11 ps, the rising and
-falling edges in opposite directions, which adds up to 22 ps of duty-cycle distortion to the
-receiver's own. The receiver's duty-cycle case measures from the pad's crossing of the reference
-it is given, so it does not include this, and no case covers it yet.
+The receiver now takes `vref_dqs` from a cell of its own, `dqs_ref`: 8 of 11 equal rppd units of
+430 ohm between VDD and ground (72.7 % of VDDQ against the POD midpoint of 73.0 %) with 0.7 pF of
+cap_cmim, drawing about 250 uA. The units must stay this low because a deck reads within a few
+nanoseconds of power-up. With 1.6 kohm units and 1 pF the time constant was about 6 ns, the
+reference sat at 64 % of its value when the first reads came and strobe edges were lost. It is
+now within 2 % of its value 2.8 ns after a 0.5 ns supply ramp (deck of `dqs_ref` alone, tt,
+schematic). The receiver keeps its reference input as a port, so its duty-cycle case can still
+drive it at 0.80 V and 0.95 V.
 
 The `cases` bench checks the separation with three copies of the DQS path at code 0 fed from one
-pad, whose slicer loads sit on DQ Vref codes 19, 29 and 39 (the trained code near the POD
-midpoint and ten either side). It prints `dqs_vref_skew_ps`, the spread of clk_r against clk_f
-over the three copies.
+pad, whose slicer loads sit on DQ Vref codes 19, 29 and 39 (the trained code near the POD midpoint
+and ten either side). `dqs_vref_skew_ps` is the spread of `clk_r` against `clk_f` over the three
+copies.
+
+A fixed share of VDDQ tracks the supply but not the termination. With the termination at the edge
+of its 10 % tolerance the POD midpoint moves by about 15 mV against the reference, and at
+1.36 mV/ps each strobe edge moves about 11 ps the opposite way to the other, which adds up to
+22 ps of duty-cycle distortion. The receiver's duty-cycle case measures from the pad's crossing
+of the reference it is given, so it does not include this, and no case covers it yet.

@@ -1,18 +1,13 @@
 # DQS delay steps on static codes
 
-The `blocks` bench builds the delay of every code from direct runs of codes 0 to 11, 64 and 127
-in one transient, changing the code between DQS edges, and from the stage arrival times of the
-code-127 traversal. A code change launches a settling wave through the newly enabled stages, so
-a direct code can carry part of it into its delay. A second run, `make dqs-static`, also simulates the codes on
-both sides of stage boundaries 0, 1, 2, 7, 15, 23 and 30 (4k+3 and 4k+4, 14 codes) held static,
-one copy of the DQS path each, all fed from one pad. The copies run in three transients grouped
-by length. It prints `dqs_static_step_ps` and `dqs_static_reversals`, and `dqs_step_ps` and
-`dqs_reversals` take the larger of these and the assembled figures.
-
-The first static run let ring_en clear the gates with the line already at its code, and at codes
-123 and 124 the edges launched then left the line after the first DQS rise and were taken as its
-clock edges (ss, 1.83 and 1.72 ns against about 3.35 ns). Each group now waits one line delay
-after the clear before its first DQS edge.
+The `blocks` bench builds the delay of every code from direct runs of codes 0 to 11, 64 and 127 in
+one transient, changing the code between DQS edges, and from the stage arrival times of the
+code-127 traversal. A code change launches a settling wave through the newly enabled stages, so a
+direct code can carry part of it into its delay and inflate a step. `make dqs-static` therefore
+also simulates the codes on both sides of stage boundaries 0, 1, 2, 7, 15, 23 and 30 (4k+3 and
+4k+4, 14 codes) held static, one copy of the DQS path each, all fed from one pad and run in three
+transients grouped by length. It prints `dqs_static_step_ps` and `dqs_static_reversals` beside the
+sweep's figures.
 
 | Boundary step at ss (ps, mean of both DQS edges) | 3-4 | 7-8 | 11-12 | 31-32 | 63-64 | 95-96 | 123-124 |
 |---|---|---|---|---|---|---|---|
@@ -21,18 +16,20 @@ after the clear before its first DQS edge.
 The largest static step on either edge is 20.7 ps at ss with no reversal (static run, schematic).
 The direct run read 24.7 ps (rising edge) from code 3 to 4 and 34.2 ps from code 8 to 9, and the
 assembled table reuses the 8 to 9 step for every coarse step. Codes 8 and 9 held static give
-24.9 ps (rising) and 25.5 ps (falling) at ss. Giving the fine-code changes 800 ps instead of
-300 ps to settle left the direct step at 34.5 ps, while waiting twice the estimated line delay
-after each coarse change (7 to 8 is one) brought the assembled step to 26.3 ps at ss with no
-reversal and the range unchanged at 2.84 ns (sweep deck, schematic). The direct run now waits
-that long.
+24.9 ps (rising) and 25.5 ps (falling) at ss. Three attempts went into the direct step:
 
-The static copies are costly. At ss the three static transients took about 590 CPU s and the
-direct sweep 183 CPU s, so the `blocks` run of the DQS path with ring mode came to about
-14 CPU minutes at ss, far above the 2 CPU minutes planned for it. Running the decks side by side
-saved wall time but no CPU (`doc/notes/dqs-bench-cost.md`). Because `blocks` runs at three
-corners and twice more under the faults, the static copies now run outside CI as
-`make dqs-static CORNER=ss`, which prints the sweep's figures with the static ones, and `blocks`
-prints the assembled step. At ss the static step (20.7 ps) lies below the assembled one
-(26.3 ps), so the assembled figure is the larger of the two there. This is listed in
-`signoff/pending` as `dqs_static_steps`.
+1. The first static run let `ring_en` clear the gates with the line already at its code, and at
+   codes 123 and 124 the edges launched then were taken as clock edges (1.83 and 1.72 ns at ss
+   against about 3.35 ns). Each group now waits one line delay after the clear.
+2. Giving the fine-code changes 800 ps instead of 300 ps to settle left the direct step at
+   34.5 ps at ss.
+3. Waiting twice the estimated line delay after each coarse change (7 to 8 is one) brought the
+   assembled step to 26.3 ps at ss with no reversal and the range unchanged at 2.84 ns (sweep
+   deck, schematic). The direct run now waits that long.
+
+The static copies cost about ten CPU minutes a corner. At ss the three static transients took
+about 590 CPU s and the direct sweep 183 CPU s, and running them side by side saves wall time but
+no CPU (see the note on DQS path bench cost). Because `blocks` runs at three corners and twice
+more under the faults, the static copies run outside CI as `make dqs-static CORNER=ss`, and
+`blocks` prints the assembled step. At ss that is the larger of the two, 26.3 ps against 20.7 ps
+static. The pending list carries this as `dqs_static_steps`.
