@@ -18,8 +18,7 @@ The clock edges are the same from 0.77 ns on, and the rise clock now opens at 0.
 time zero.
 
 The step tables moved by at most 0.08 mV and the pad delay by 0.06 fs, and the model rows, which
-are step functions of the tables, with them: at tt `bin_switch_clocks` went from 13 to 14,
+are step functions of the tables, moved with them. At tt `bin_switch_clocks` went from 13 to 14,
 `timing_margin_ui` from 0.447 to 0.462, `training_time_us` from 52.7 to 49.5 and the half bin's
-Vref code from 33 to 34, against the same code with the old clocks (`python3 -m kabdq.bench blocks
---corner tt`, run folders build/dag/new4_tt of a separate checkout and build/final/blocks_tt,
-schematic).
+Vref code from 33 to 34 (`python3 -m kabdq.bench blocks --corner tt`, schematic, old and new
+clocks on the same circuits).
