@@ -20,6 +20,6 @@ is read at least 1.5 word periods less the strobe path and load delay after it l
 in the full bin) and at least one word period before it is loaded again.
 
 Two things stay open. The arm fall lands inside the last word of the burst only for flights in
-part of the bracket; for the rest, a gate that closes on `arm` would drop the last word. And the
+part of the bracket, and for the rest a gate that closes on `arm` would drop the last word. And the
 rounding itself cannot be checked against the true flight. Both need a view of DQS below one
 word, for example an arm retimed on CK inside the gate.

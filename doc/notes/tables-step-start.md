@@ -7,10 +7,9 @@ source stepping, with ngspice naming the ESD diode of the pad (`xesd_up`), and n
 pads and the slicers' precharged nodes did not help.
 
 A run from zero with the supplies and the DRAM levels ramping up over 0.5 ns always converges,
-but the power-up wave on the line needs about two round trips (15.4 ns) to settle, so the
-driver's edge must come at 16 ns. A first try with the edge at 8 ns left the DRAM end's reflection
-of the power-up wave arriving at the pad just before the step (at ss and -40 C the low level
-still fell by 90 mV there).
+but the power-up wave on the line needs about two round trips (15.4 ns) to settle, so the driver's
+edge must come at 16 ns. With the edge at 8 ns the DRAM end's reflection of the power-up wave
+reached the pad just before the step, and at ss and -40 C the low level still fell by 90 mV there.
 
 The step run is now made at the corner's temperature only (25, 105 and -40 C), where the
 operating point has converged so far. Each run starts from its operating point with the driver's
@@ -19,6 +18,6 @@ before the ripple is sampled ahead of the edge's arrival. When the operating poi
 same run is repeated from the ramp with the edge at 16 ns, and the table file's comment says
 which start was used.
 
-The strobe receiver's reference divider charges its 1 pF through 3.5 kohm, which takes most of
-a ramped run, so the pad crossing for `dqs_pad_ps` is taken against the divider's value at the
-end of the run in both cases.
+The pad crossing for `dqs_pad_ps` is taken against the last value of the strobe receiver's
+reference in the run, in both cases, so a reference still settling from a ramped start cannot
+move it.

@@ -8,6 +8,4 @@ new decision.
 
 The crossing now sits ahead of the latch, four switches that route `outp` and `outn` to the set
 and reset inputs. While the comparator is precharged both inputs of the latch are high, so
-`swap` can change at any time the clock is low and the held decision stays. The next walk
-showed every decision inverted, because the output buffer was taken from the wrong side of the
-latch, and that was corrected in the same pass.
+`swap` can change at any time the clock is low and the held decision stays.
