@@ -12,5 +12,6 @@ NAND (4.2 and 5.2 um NMOS, 4.8 um PMOS), the unit caps (2.8 um square) and the s
 scaled together, so the fine steps keep their size. The `dqs_path` bench at ss (schematic) gives
 fine steps of 22 to 29 ps on the rising edge and 24 to 26 ps on the falling edge.
 
-The kit's pass-gate subcircuit takes its pins as drain, gate, source and bulk. A netlist with gate
-and source swapped shorts the code inverters to the output and gives negative fine steps.
+The kit's MOS subcircuits take their pins as drain, gate, source and bulk. A pass gate netlisted
+with gate and source swapped shorts the code inverters to the output and gives negative fine
+steps.
