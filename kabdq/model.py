@@ -62,6 +62,12 @@ LANE_TRAIN_FIGURES = ["pu", "pd", "vref", "dqs_delay", "trim_rise", "trim_fall",
                       "model_eye_mv", "model_eye_left_ps", "model_eye_right_ps", "drift_ps", "read_errors",
                       "training_converged", "model_assert_failures"]
 
+# lane_train with +offset_step, ended once the slicer offset step has converged or timed out
+OFFSET_STEP_FIGURES = ["offset_step_ended", "offset_trim_converged", "trim_started_count", "trim_converged_count",
+                       "trim_timeout_count", "trim_rise_code", "trim_fall_code", "offset_step_words",
+                       "model_assert_failures"]
+TRIM_CODES = 32
+
 
 class ModelError(Exception):
     pass
@@ -337,6 +343,48 @@ def run_lane_train(tables_path, run_dir, temp_c, vdd_mv, out_dir=BUILD, argument
     return figures
 
 
+def run_offset_step(tables_path, run_dir, temp_c, vdd_mv, out_dir=BUILD):
+    """Boot training on the model up to the end of the slicer offset step, without mismatch, so
+    every slicer carries the trim table's offset alone."""
+    tables_path = Path(tables_path).resolve()
+    read_tables(tables_path)
+    arguments = [f"+tables={tables_path}", f"+temp_c={float(temp_c)}", f"+vdd_mv={float(vdd_mv)}", "+no_mismatch",
+                 "+offset_step"]
+    return offset_step_figures(_run("lane_train", arguments, run_dir, OFFSET_STEP_FIGURES, out_dir))
+
+
+def offset_step_figures(figures):
+    """The offset step's figures as whole numbers, failing on any value the logic cannot have given.
+
+    offset_trim_converged is the logic's own verdict. It is checked against the counts it was read
+    with, so a garbled run fails here rather than passing on one wrong figure."""
+    found = {}
+    for name in OFFSET_STEP_FIGURES:
+        value = figures[name]
+        if value != int(value) or value < 0:
+            raise ModelError(f"offset step figure {name} is {value}, not a whole number of at least 0")
+        found[name] = int(value)
+    for name in ("offset_step_ended", "offset_trim_converged"):
+        if found[name] not in (0, 1):
+            raise ModelError(f"offset step figure {name} is {found[name]}, not 0 or 1")
+    for name in ("trim_rise_code", "trim_fall_code"):
+        if found[name] >= TRIM_CODES:
+            raise ModelError(f"offset step figure {name} is {found[name]}, beyond code {TRIM_CODES - 1}")
+    ended = found["trim_converged_count"] + found["trim_timeout_count"] > 0
+    if found["offset_step_ended"] != ended:
+        raise ModelError(f"offset_step_ended is {found['offset_step_ended']} with "
+                         f"{found['trim_converged_count']} converged and {found['trim_timeout_count']} timed out")
+    clean = ended and found["trim_started_count"] > 0 and found["trim_converged_count"] > 0 \
+        and found["trim_timeout_count"] == 0
+    if found["offset_trim_converged"] != clean:
+        raise ModelError(f"offset_trim_converged is {found['offset_trim_converged']} with "
+                         f"{found['trim_started_count']} started, {found['trim_converged_count']} converged and "
+                         f"{found['trim_timeout_count']} timed out")
+    if found["model_assert_failures"] != 0:
+        raise ModelError(f"the model raised {found['model_assert_failures']} assertions in the offset step")
+    return found
+
+
 def flight_sweep(tables_path, run_dir, temp_c, vdd_mv, step_ps=50.0, out_dir=BUILD):
     """Boot training and reads in each bin over one word of DRAM latency (R6), by lane_train runs.
 
@@ -390,6 +438,11 @@ def main(argv=None):
     command.add_argument("--temp-c", type=float, default=25.0)
     command.add_argument("--vdd-mv", type=float, default=1200.0)
     command.add_argument("--dir", default="build/model/flight_sweep")
+    command = commands.add_parser("offset-step", help="boot training up to the end of the slicer offset step")
+    command.add_argument("tables")
+    command.add_argument("--temp-c", type=float, default=25.0)
+    command.add_argument("--vdd-mv", type=float, default=1200.0)
+    command.add_argument("--dir", default="build/model/offset_step_run")
     command = commands.add_parser("lane-train", help="run the lane training top on a table file")
     command.add_argument("tables")
     command.add_argument("--temp-c", type=float, default=25.0)
@@ -410,6 +463,8 @@ def main(argv=None):
             _print({"flight_sweep_runs": runs, "flight_sweep_failures": len(failures)})
         elif args.command == "byte-lane":
             _print(run_byte_lane(args.tables, args.dir))
+        elif args.command == "offset-step":
+            _print(run_offset_step(args.tables, args.dir, args.temp_c, args.vdd_mv))
         else:
             _print(run_lane_train(args.tables, args.dir, args.temp_c, args.vdd_mv))
     except (ModelError, OSError) as error:

@@ -8,6 +8,8 @@ module lane_train;
   localparam int BOOT_LIMIT_WORDS = 400000;
   localparam int READ_LIMIT_WORDS = 200;
   localparam int USER_READS = 4;
+  // two register reads a poll, so this allows 24000 words for ZQ and the offset step
+  localparam int OFFSET_STEP_POLLS = 4000;
   localparam real UI_FULL_PS = 781.25;
 
   real celsius = 25.0;
@@ -124,6 +126,33 @@ module lane_train;
       $display("eye sweep %0d code %0d pass %0d delay %0d vref %0d", dut.sequencer.eye_sweep,
                dut.sequencer.eye_code, dut.sequencer.read_pass, dqs_delay, vref);
 
+  // +offset_step ends the run once the slicer offset step has converged or timed out. The trim
+  // value's commit comes at the end of the pass, which this run does not reach, so its committed
+  // count is left out.
+  task automatic report_offset_step();
+    logic [31:0] started, converged_count, timeouts, codes;
+    bit ended;
+    converged_count = '0;
+    timeouts = '0;
+    for (int poll = 0; poll < OFFSET_STEP_POLLS && converged_count == 0 && timeouts == 0; poll++) begin
+      read_register(R_COUNTS + 8'(4 * V_TRIM + 1), converged_count);
+      read_register(R_COUNTS + 8'(4 * V_TRIM + 3), timeouts);
+    end
+    ended = converged_count != 0 || timeouts != 0;
+    read_register(R_COUNTS + 8'(4 * V_TRIM), started);
+    read_register(R_TRIM_READBACK, codes);
+
+    $display("offset_step_ended = %0d", ended);
+    $display("offset_trim_converged = %0d", ended && started != 0 && converged_count != 0 && timeouts == 0);
+    $display("trim_started_count = %0d", started);
+    $display("trim_converged_count = %0d", converged_count);
+    $display("trim_timeout_count = %0d", timeouts);
+    $display("trim_rise_code = %0d", codes[4:0]);
+    $display("trim_fall_code = %0d", codes[9:5]);
+    $display("offset_step_words = %0d", words);
+    $display("model_assert_failures = %0d", model.assert_failures);
+  endtask
+
   logic [31:0] value;
   logic [31:0] set_fields [16];
   logic [31:0] tag;
@@ -135,6 +164,11 @@ module lane_train;
     void'($value$plusargs("vdd_mv=%f", supply_mv));
     repeat (4) @(negedge clk);
     rst_n = 1'b1;
+
+    if ($test$plusargs("offset_step")) begin
+      report_offset_step();
+      $finish;
+    end
 
     // boot training
     for (int word = 0; word < BOOT_LIMIT_WORDS && !dut.boot_done; word++) @(negedge clk);

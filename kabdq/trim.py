@@ -1,0 +1,102 @@
+"""The `trim` bench: one slicer's offset against trim code on transistors at the corner, then the
+logic's slicer offset step on the model with that trim table. The model's other tables are the
+hand-made placeholders, because a run without mismatch makes the step's outcome depend on the trim
+table alone."""
+
+import argparse
+import resource
+import sys
+import time
+
+from kabdq import model
+from kabdq.blocks import slicer_deser
+from kabdq.spice import Session, SimulationError
+
+TRIM_CODES = slicer_deser.TRIM_CODES
+
+
+def sweep_offsets(figures):
+    """The offset table in mV, code 0 first, from the trim sweep's figures."""
+    offsets = []
+    for code in range(TRIM_CODES):
+        name = f"slicer_trim_offset_{code:02d}_mv"
+        if name not in figures:
+            raise SimulationError(f"trim sweep gave no {name}")
+        offsets.append(float(figures[name]))
+    return offsets
+
+
+def offset_tables(corner, offsets):
+    """Placeholder tables of the corner with the measured trim table in every temperature row."""
+    if len(offsets) != TRIM_CODES:
+        raise ValueError(f"{len(offsets)} trim offsets, not {TRIM_CODES}")
+    tables = model.placeholder_tables(corner.temp, corner.vdd)
+    tables["trim_offset_mv"] = [list(offsets) for _ in range(model.TEMPERATURE_ROWS)]
+    return tables
+
+
+def table_comments(session):
+    corner = session.corner
+    return [
+        f"Offset step tables of corner {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C), "
+        f"run folder {session.dir.name}",
+        f"Generator: python3 -m kabdq.trim --corner {corner.name}",
+        "trim_offset_mv is the slicer_trim sweep of this run (schematic with estimated wire loads) at the "
+        "corner's temperature, repeated in every row.",
+        "Every other table is the hand-made placeholder of python3 -m kabdq.model placeholder, never measured. "
+        "The run draws no mismatch, so the offset step depends on trim_offset_mv alone.",
+    ]
+
+
+def residual(offsets, code):
+    """Offset in mV left at the code the logic chose."""
+    if not 0 <= code < len(offsets):
+        raise ValueError(f"trim code {code} outside the table's {len(offsets)} codes")
+    return offsets[code]
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def run(session):
+    started = time.time()
+    figures = slicer_deser.run(session)
+    print(f"# slicer_trim: {time.time() - started:.1f} s", file=sys.stderr)
+    offsets = sweep_offsets(figures)
+
+    path = session.dir / "offset_tables.txt"
+    model.write_tables(path, offset_tables(session.corner, offsets), table_comments(session))
+    found = model.run_offset_step(path, session.dir / "offset_step", session.corner.temp, 1e3 * session.corner.vdd)
+    figures.update(found)
+    figures["trim_rise_offset_mv"] = residual(offsets, found["trim_rise_code"])
+    figures["trim_fall_offset_mv"] = residual(offsets, found["trim_fall_code"])
+    return figures
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=None, help="development runs outside signoff")
+    parser.add_argument("--dir", default=None, help="run folder for development runs")
+    args = parser.parse_args(argv)
+
+    session = Session.from_environment(args.dir, args.corner, ["slicer", "deser"])
+    try:
+        figures = run(session)
+    except (SimulationError, model.ModelError, ValueError) as error:
+        print(f"trim bench failed: {error}", file=sys.stderr)
+        return 1
+    figures["trim_cpu_s"] = cpu_seconds()
+    print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
