@@ -10,6 +10,7 @@ from kabdq.blocks.slicer_deser import BENCH_CELLS as SLICER_CELLS, VREF_FARAD, V
 from kabdq.interface import POD_MID_SHARE
 from kabdq.measure import finite_scalar
 from kabdq.measure.resistance import pull_down_ohm, pull_up_ohm
+from kabdq.pin import IO_PIN_SLICES
 from kabdq.spice import MODELS, SimulationError, Session
 
 SLICERS = ("rise", "fall")
@@ -26,11 +27,12 @@ SLICER_STOP = 0.55e-9
 WINDOW = 0.048
 STEPS = 11
 
-# The sample is one ngspice run of three circuits: the slicers, then zq_cal, then io_pin, each
-# loaded by `source` from the one before. A search runs on its own circuit, so a transient does
-# not carry the other blocks' devices. Only the first circuit sets the seed. ngspice reseeds its
-# generator at every `.option seed`, so a later circuit that set it again would draw the same
-# values as the first, and the replica slices would copy the pin's mismatch.
+# The sample is one ngspice run of three circuits: the slicers, then zq_cal, then the pin, each
+# loaded by `source` from the one before. The pin is io_pin_slices, whose seven slices are
+# separate copies, because every device draws its own mismatch. A search runs on its own circuit,
+# so a transient does not carry the other blocks' devices. Only the first circuit sets the seed.
+# ngspice reseeds its generator at every `.option seed`, so a later circuit that set it again
+# would draw the same values as the first, and the replica slices would copy the pin's mismatch.
 ZQ_CIRCUIT = "mismatch_zq.sp"
 PIN_CIRCUIT = "mismatch_pin.sp"
 CONTINUED_HEADER = "header_continued.spice"
@@ -68,17 +70,17 @@ def slicer_text(name, vdd):
 
 
 def pin_text():
-    """io_pin on a pad held at VDDQ/2, codes from alterable sources, high, low, then terminating."""
+    """io_pin_slices on a pad held at VDDQ/2, codes from alterable sources, high, low, then terminating."""
     state, edge = driver.STATE, driver.EDGE
     din = [(0, 1), (state, 1), (state + edge, 0)]
     oe = [(0, 1), (2 * state, 1), (2 * state + edge, 0)]
     odt = [(0, 0), (2 * state, 0), (2 * state + edge, 1), (3 * state, 1), (3 * state + edge, 0)]
     codes = " ".join(f"io_{side}{k}" for side in ("pu", "pd") for k in range(zq.LEGS))
-    lines = [f".include {driver.IO_PIN}"]
+    lines = [f".include {IO_PIN_SLICES}"]
     lines += [f"vio_{side}{k} io_{side}{k} 0 0" for side in ("pu", "pd") for k in range(zq.LEGS)]
     lines += [f"vio_din io_din 0 {driver.pwl(din)}", f"vio_oe io_oe 0 {driver.pwl(oe)}",
               f"vio_odt io_odt 0 {driver.pwl(odt)}",
-              f"xio io_din io_oe io_odt {codes} io_pad vdd 0 io_pin",
+              f"xio io_din io_oe io_odt {codes} io_pad vdd 0 io_pin_slices",
               "vio_pad io_pad 0 {0.5*vdd}"]
     return "\n".join(lines) + "\n"
 
@@ -226,7 +228,7 @@ def sample_deck(session):
     (session.dir / ZQ_CIRCUIT).write_text(
         circuit_text(session, "mismatch sample, zq_cal on its pin", zq.instance_text(sources)))
     (session.dir / PIN_CIRCUIT).write_text(
-        circuit_text(session, "mismatch sample, io_pin at the ZQ codes", pin_text()))
+        circuit_text(session, "mismatch sample, io_pin_slices at the ZQ codes", pin_text()))
 
     # Vectors made before the first analysis live in the constant plot, which outlasts every
     # transient's `destroy all` and every circuit change.
