@@ -296,3 +296,133 @@ reading of the revised plan added L11 to L15. Building the logic added L16.
        (``doc/notes/vref-search-floor.md``).
      - Logic bench, every case checks Vref against the eye's centre at the sample point within
        1.5 codes (``failures``).
+
+Review of the trained lane
+--------------------------
+
+The lane was read again once it trained itself, with the logic on the model and its codes back in
+the transistor lane: a clean clone through CI, the lane's waveforms at the slicer gates and clocks
+at tt, ss and ff, the new netlists, the deck cache, the eye measurement and the lane's analysis,
+short decks comparing ngspice's instance multiplier with separate copies, and a 40 ns window of
+the tt lane with the terminating slices merged and only the probed vectors saved. A reading of
+the revised plan added T12 to T16. T8 to T14 are taken up by the read-timing work that follows,
+which moves the strobe, and stay open until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 28 31
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Benches shared simulation results through a deck cache, so the lane's block decks and a
+       fault's reruns printed another bench's figures, and a change outside the cache key reran
+       nothing.
+     - critical
+     - No cache. Every bench simulates every deck whose figure it prints, in its own run folder.
+       The lane's block part holds only the decks its one-bit training at the corner's
+       temperature needs, so its tables repeat the corner's row and no deck runs at another
+       temperature.
+     - Every ngspice run prints its CPU seconds in the bench's log (``# deck NAME``).
+       ``blocks_cpu_min`` and ``cases_cpu_min`` count what ran. ``tests/test_block_runs.py``
+       checks that only ``blocks`` runs the far temperatures.
+   * - T2
+     - CI could not finish on a 2-core machine inside the 120 minutes a run is given.
+     - critical
+     - Budget of 170 CPU minutes and 35 minutes of wall time on 8 cores, by T3 to T5.
+     - ``/usr/bin/time`` on ``.ci/run`` in each closing note; ``blocks_cpu_min``,
+       ``cases_cpu_min`` and ``cpu_s_per_bit`` at every corner.
+   * - T3
+     - Six of each pin's seven slices share every net but were simulated one by one, and ngspice's
+       instance multiplier is not exact through the hierarchy.
+     - major
+     - ``drv_slice``, ``predrv`` and its gates take a ``copies`` parameter, carried to every
+       device's ``m`` and every gate-bus load; ``io_pin`` runs slices 1 to 6 as one instance of
+       six copies. The mismatch bench keeps separate copies (``io_pin_slices``)
+       (``doc/notes/slice-merge.md``).
+     - ``pin`` bench of ``signoff/cases.toml`` at every corner: ``slice_merge_error_ps`` (at most
+       0.5 ps) and ``slice_merge_ohm_error`` (at most 0.01 ohm). ``tests/test_pin.py``.
+   * - T4
+     - The lane kept every node at every timepoint and simulated 45 ns that carry no bit.
+     - major
+     - ``.save`` of the vectors the analysis reads, and the idle time trimmed to what settling and
+       the bank reads need.
+     - Lane ``cpu_s_per_bit`` at every corner; timepoints before and after in
+       ``doc/notes/lane-cpu-time.md``.
+   * - T5
+     - The driver's leg-order fault and the slicer's trim fault each reran the whole ``blocks``
+       bench at three corners.
+     - major
+     - The leg-order fault fails ``drv_code_reversals`` (one slice's pull-up and pull-down over
+       all 64 codes, monotonic) in the short ``pin`` bench. The trim fault fails
+       ``offset_trim_converged`` in the short ``trim`` bench: the slicer's trim sweep on
+       transistors at the corner, then the logic's offset step on the model
+       (``doc/notes/trim-bench.md``).
+     - Faults ``driver_leg_order`` and ``slicer_trim_node`` of ``signoff/cases.toml``, caught
+       at every corner in CI.
+   * - T6
+     - The lane's sample-point figure was taken from the eye's tallest point, a quarter of a UI
+       from the centre of its width at tt and ff.
+     - major
+     - The eye measurement reports the centre of its width as its phase. The lane prints each
+       slicer's offset from that centre and its distances to the eye's edges.
+     - ``tests/test_eye.py`` (asymmetric eye). Lane ``read_sample_offset_ui``,
+       ``read_fall_offset_ui``, ``read_setup_ps``, ``read_hold_ps``, ``read_fall_setup_ps`` and
+       ``read_fall_hold_ps`` at every corner.
+   * - T7
+     - Design notes read as run reports.
+     - minor
+     - One failure or decision a note, with its cause, its fix and the figures and run behind them.
+     - ``doc/notes/``.
+   * - T8
+     - The read-gate flight is a word-clock grid value, stored as the bracket's lower end.
+     - major
+     - The arm as a 4-bit word retimed on CK by ``arm_ser``, swept one full-bin CK at a time.
+     - Open: taken up by the read-timing work (``gate_flight_resolution`` in ``signoff/pending``).
+   * - T9
+     - Calibration mode sees about one trim code more offset than read mode.
+     - major
+     - Calibration path with the read path's offset, trim ending on the code nearer zero.
+     - Open: taken up by the read-timing work (``offset_mv_margin`` in ``signoff/pending``).
+   * - T10
+     - The strobe path is about sixteen FO4 delays long at ss, so the code-0 clock comes after the
+       data centre.
+     - major
+     - The strobe path sized again as one path.
+     - Open: taken up by the read-timing work (``code0_early_ps`` in ``signoff/pending``).
+   * - T11
+     - The falling strobe reaches its slicer about 72 ps late.
+     - major
+     - The strobe made even at the slicers, its edges independent of the DQ Vref.
+     - Open: taken up by the read-timing work (``dqs_rx_reference_tracking`` and
+       ``rx_dcd_budget`` in ``signoff/pending``).
+   * - T12
+     - A flight stored at the bracket's end lies on the CK grid and rounds to itself.
+     - major
+     - The bracket's centre is stored.
+     - Open: taken up by the read-timing work.
+   * - T13
+     - An arm serialiser on CK would step and delay twice as much in the half bin.
+     - critical
+     - ``arm_ser`` steps 1.5625 ns in both bins, and its own latency is kept out of the flight.
+     - Open: taken up by the read-timing work.
+   * - T14
+     - Training the strobe reference moves the preamble edge the gate was trained on.
+     - major
+     - The strobe evened behind the gate, or the gate step rerun after a trained reference.
+     - Open: taken up by the read-timing work.
+   * - T15
+     - Merging, ``.save`` and the idle time reach about 8 CPU s a bit, not 6.
+     - critical
+     - Lane at most 8 CPU s a bit, the sources' breakpoints and step settings examined against the
+       unchanged deck for anything beyond.
+     - Lane ``cpu_s_per_bit`` at every corner; ``doc/notes/lane-cpu-time.md``.
+   * - T16
+     - The CI budget did not add up, and no lever brought ``cases`` down.
+     - major
+     - Lane at most 8 CPU s a bit, ``blocks`` and ``cases`` at most 8 CPU minutes a corner each,
+       the trim fault on the short ``trim`` bench.
+     - ``blocks_cpu_min`` and ``cases_cpu_min`` at every corner; ``/usr/bin/time`` on ``.ci/run``.

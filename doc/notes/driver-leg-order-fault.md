@@ -1,31 +1,20 @@
 # Driver leg order fault
 
-The planted fault `tests/faults/driver_leg_order.patch` wires the pull-up gates of `drv_slice`
-to the legs in reverse weight order. We ran the `driver` bench's slice sweep on a patched copy
-at tt (schematic) and applied the model's ZQ rule to it: the comparator decides high where the
-slice pull-up is below 240 ohm. The table is then far from monotonic and flips 55 times.
+The planted fault `tests/faults/driver_leg_order.patch` wires the pull-up gates of `drv_slice` to
+the legs in reverse weight order, so pg0 switches the 32-finger leg and pg5 the single finger.
+The slice's pull-up is then far from monotonic in its code.
 
-The logic walks one code a decision from code 32 and stops on the first flip between adjacent
-codes. Below 35 the patched slice is too weak, so the pull-up walk ends between codes 34 and 35
-and takes code 35, a slice of 210 ohm, which gives a seven-slice drive of 30.05 ohm. The
-pull-down, searched against that pull-up, ends on code 48 and 30.01 ohm. Both lie below the
-30.6 ohm limit of `drv_pu_ohm` and `drv_pd_ohm`.
+It used to fail `drv_pu_ohm`, a row of the `blocks` bench, through the ZQ search. That needed the
+whole `blocks` bench again at every corner, and it caught the fault at tt and ff only: the
+logic's walk from code 32 stops on the first flip between adjacent codes, which on the patched
+table gave a seven-slice pull-up of 30.05 ohm at tt and 28.64 ohm at ff, both below the 30.6 ohm
+limit, but 33.73 ohm at ss, inside it (slice sweep on a patched copy with the model's ZQ rule
+applied, schematic).
 
-| Search on the patched table, tt | End codes | Seven-slice pull-up (ohm) |
-|---|---|---|
-| walk from code 32 (the logic) | 34, 35 | 52.67, 30.05 |
-| walk up from code 0 | 2, 3 | 55.04, 30.27 |
-| bisection between codes 0 and 63 | 2, 3 | 55.04, 30.27 |
-| successive approximation from the top bit | 62, 63 | 36.42, 27.82 |
-
-Only the last kind of search could end inside the window, and only on code 62 with the
-comparator low, so the fault depends on the logic searching as it does now.
-
-The transistor `zq_cal`, whose replica slices carry the same fault, bisects to the same flip:
-the `zq` part of the `blocks` bench on the patched copy at tt gives pull-up code 3 straight and
-swapped and pull-down code 47, and the pin at those codes gives 30.27 ohm up, 30.26 ohm down
-and 35.44 ohm of termination, all outside their limits.
-
-The same calculation at the other corners gives a pull-up of 33.73 ohm at ss (codes 38 and 39,
-inside the window) and 28.64 ohm at ff (codes 32 and 33). The fault is therefore caught at tt
-and ff only, so the row fails as a whole but not at ss.
+What the fault breaks is what the ZQ search relies on, a resistance that falls with every code.
+The short `pin` bench of the cases configuration now measures exactly that: one slice's pull-up
+and pull-down at VDDQ/2 over the codes, with `drv_code_reversals` counting every step that goes
+the wrong way. A sound slice gives 0 at tt, ss and ff. With the patch the pull-up rises 31
+times at tt (`signoff sim signoff/cases.toml pin --corner tt` on a patched copy, schematic), so
+the fault is caught at every corner and costs about 45 CPU seconds a corner instead of a
+`blocks` run.

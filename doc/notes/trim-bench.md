@@ -25,9 +25,9 @@ The trim codes printed are those the slicers read back after the step. `trim_ris
 
 ## Figures
 
-Each row below is one `signoff sim signoff/cases.toml trim --corner C` run on the schematic (run
-folder `build/signoff/cases.sim.trim/spec/trim/C`). The faulty rows come from the same command in
-a copy of the worktree with the patch applied and the model binaries copied in. CPU time is
+Each row below is one `signoff sim signoff/cases.toml trim --corner C` run on the schematic
+(development runs of 2026-12-21). The faulty rows come from the same command in a copy of the
+project with the patch applied and the model binaries copied in. CPU time is
 `trim_cpu_s`, the bench with its ngspice and Verilator runs, of which the trim sweep takes all but
 about a second.
 
