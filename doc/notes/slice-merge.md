@@ -9,8 +9,7 @@ because every device there draws its own mismatch.
 ngspice's instance multiplier could not do this. An `m` on a subcircuit call does not reach
 through a subcircuit that has no formal `m`, and the kit's `cparasitic` ignores it. We tried it in
 a scratch copy with `m=6` on the merged `predrv` and `drv_slice` calls and 13.2 fF gate-bus loads.
-The `pin` bench at tt (`python3 -m kabdq.pin --corner tt`, schematic, run folder
-`build/dev/naive_tt` of that copy) then gave pad edges 114 ps off the separate slices. The ohms
+The `pin` bench at tt (`python3 -m kabdq.pin --corner tt` in that copy, schematic) then gave pad edges 114 ps off the separate slices. The ohms
 at VDDQ/2 agreed to 2e-5 ohm, so the slice's devices, one level below its call, were scaled,
 but the edges show that the pre-driver's devices, two levels down, were not.
 
@@ -37,8 +36,8 @@ written to nine digits. The two pins agreed in every digit.
 | ss | 55, 57 | 1.4e-6 | 0 | 50.9 |
 | ff | 22, 25 | 2.8e-6 | 0 | 40.8 |
 
-These come from `signoff sim signoff/cases.toml pin --corner C` on the schematic, with run folders
-`build/signoff/cases.sim.pin/spec/pin/C`. A mismatch sample of seed 1
+These come from `signoff sim signoff/cases.toml pin --corner C` on the schematic
+(development runs of 2026-12-21). A mismatch sample of seed 1
 (`python3 -m kabdq.mismatch --seed 1`) gives the same figures on `io_pin_slices` as on the
 seven-copy `io_pin` before the merge, to the last printed digit.
 
