@@ -395,6 +395,8 @@ def development_header(session, seed):
 
 
 def main(argv=None):
+    from kabdq.bench import print_figures
+
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", default=None, help="run folder for development runs")
     parser.add_argument("--seed", type=int, default=None, help="sample seed for development runs")
@@ -411,8 +413,7 @@ def main(argv=None):
         return 1
     figures["mismatch_cpu_s"] = session.cpu_seconds
     print(f"# mismatch: {time.time() - started:.1f} s", file=sys.stderr)
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+    print_figures(figures)
     return 0
 
 

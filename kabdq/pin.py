@@ -248,6 +248,8 @@ def run(session):
 
 
 def main(argv=None):
+    from kabdq.bench import print_figures
+
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=None, help="development runs outside signoff")
     parser.add_argument("--dir", default=None, help="run folder for development runs")
@@ -264,8 +266,7 @@ def main(argv=None):
         return 1
     figures["pin_cpu_s"] = session.cpu_seconds
     print(f"# pin: {time.time() - started:.1f} s", file=sys.stderr)
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+    print_figures(figures)
     return 0
 
 
