@@ -35,6 +35,21 @@ def print_figures(figures, stream=sys.stdout):
     stream.flush()
 
 
+def run_short(name, session, run):
+    """A short bench: its figures with `NAME_cpu_s`, the CPU seconds of its simulations, printed, and
+    the exit status."""
+    started = time.time()
+    try:
+        figures = run(session)
+    except SimulationError as error:
+        print(f"simulation failed: {error}", file=sys.stderr)
+        return 1
+    figures[f"{name}_cpu_s"] = session.cpu_seconds
+    print(f"# {name}: {time.time() - started:.1f} s", file=sys.stderr)
+    print_figures(figures)
+    return 0
+
+
 def run_blocks(session, mode, only=None):
     """Figures of the block benches: `run` for the lane, `cases` for the cases and `blocks` for
     blocks, where a module has it (else `run`).

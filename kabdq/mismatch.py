@@ -3,7 +3,6 @@
 import argparse
 import re
 import sys
-import time
 
 from kabdq.blocks import driver, zq
 from kabdq.blocks.slicer_deser import BENCH_CELLS as SLICER_CELLS, VREF_FARAD, VREF_OHM
@@ -395,7 +394,7 @@ def development_header(session, seed):
 
 
 def main(argv=None):
-    from kabdq.bench import print_figures
+    from kabdq.bench import run_short
 
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", default=None, help="run folder for development runs")
@@ -405,16 +404,7 @@ def main(argv=None):
     session = Session.from_environment(args.dir, "tt")
     if args.seed is not None:
         development_header(session, args.seed)
-    started = time.time()
-    try:
-        figures = run(session)
-    except SimulationError as error:
-        print(f"simulation failed: {error}", file=sys.stderr)
-        return 1
-    figures["mismatch_cpu_s"] = session.cpu_seconds
-    print(f"# mismatch: {time.time() - started:.1f} s", file=sys.stderr)
-    print_figures(figures)
-    return 0
+    return run_short("mismatch", session, run)
 
 
 if __name__ == "__main__":

@@ -3,7 +3,6 @@
 import argparse
 import concurrent.futures
 import sys
-import time
 
 import numpy
 
@@ -248,7 +247,7 @@ def run(session):
 
 
 def main(argv=None):
-    from kabdq.bench import print_figures
+    from kabdq.bench import run_short
 
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=None, help="development runs outside signoff")
@@ -258,16 +257,7 @@ def main(argv=None):
     session = Session.from_environment(args.dir, args.corner, CELLS)
     # nothing waits for this bench, so it runs at the lowest priority as the cases do
     session.niceness = 19
-    started = time.time()
-    try:
-        figures = run(session)
-    except SimulationError as error:
-        print(f"simulation failed: {error}", file=sys.stderr)
-        return 1
-    figures["pin_cpu_s"] = session.cpu_seconds
-    print(f"# pin: {time.time() - started:.1f} s", file=sys.stderr)
-    print_figures(figures)
-    return 0
+    return run_short("pin", session, run)
 
 
 if __name__ == "__main__":
