@@ -150,6 +150,8 @@ def main(argv=None):
         if args.mode == "blocks" and path is not None:
             figures.update(run_model(session, path))
             figures["blocks_cpu_min"] = cpu_minutes()
+        if args.mode == "cases":
+            figures["cases_cpu_min"] = cpu_minutes()
         if args.mode == "lane":
             from kabdq import lane
             figures.update(lane.run(session, figures, path))

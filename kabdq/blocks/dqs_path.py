@@ -128,6 +128,11 @@ def edges(data, column, level, rising):
     return crossings(data["time"], data[column], level, "rise" if rising else "fall")
 
 
+def saved(vectors):
+    """A .save line for the vectors a case reads, so the run keeps no other node."""
+    return f".save {' '.join(vectors)}\n"
+
+
 # receiver duty cycle
 
 
@@ -164,7 +169,7 @@ def rx_deck(session):
     for index in range(len(RX_CASES)):
         vectors += [f"v(pad{index})", f"v(rx{index})"]
     vectors.append("v(rx_off)")
-    return deck + write_control(stop, "dqs_rx", vectors), stop
+    return deck + saved(vectors) + write_control(stop, "dqs_rx", vectors), stop
 
 
 def rx_figures(session):
@@ -273,7 +278,7 @@ def gate_deck(session):
              "xline_in gated line_f1 vdd line_r0 vdd vdd vss vdd vss delay_line_stage\n")
     stop = stop_ps * 1e-12
     # only edge counts are taken here, so the quiet stretches may take long steps
-    return deck + write_control(stop, "dqs_gate", ["v(pad)", "v(gated)"], step="1n"), checks
+    return deck + saved(["v(gated)"]) + write_control(stop, "dqs_gate", ["v(gated)"], step="1n"), checks
 
 
 def gate_figures(session):
@@ -633,6 +638,8 @@ def vref_share(code):
 
 def vref_deck(session):
     deck = quick_start(session, "dqs_path against the DQ Vref code", VREF_CYCLES)
+    # three path copies make a matrix where KLU factors faster than the default solver
+    deck += ".option klu\n"
     deck += "vload_inp load_inp 0 {vref_level+0.02}\n"
     vectors = ["v(pad)"]
     for name, code in vref_codes().items():
@@ -652,7 +659,7 @@ def vref_deck(session):
                      f"xcw_{clock}_{name} {clock}_{name} vss cparasitic c=7.5f\n")
         vectors += [f"v(clk_r_{name})", f"v(clk_f_{name})"]
     stop = STATIC_FIRST_RISE + VREF_CYCLES * CK + 1e-9
-    return deck + write_control(stop, "dqs_vref", vectors), vectors
+    return deck + saved(vectors) + write_control(stop, "dqs_vref", vectors), vectors
 
 
 def vref_codes():
@@ -683,9 +690,38 @@ def vref_figures(session):
 # slicer clock skew
 
 
+def skew_deck(session):
+    """The sweep's schedule of the skew codes on the quick start of the static decks.
+
+    The buffer's skew is taken from the line output, so it does not wait for the receiver to
+    settle, and the sweep's slots move earlier as a whole.
+    """
+    vdd = session.corner.vdd
+    levels, code_steps, slots, stop_ps = sweep_schedule(SKEW_CODES)
+    shift = levels[1][0] - STATIC_PREAMBLE * 1e12
+
+    def moved(time):
+        return max(time - shift, 0.0) * 1e-12
+
+    deck = path_deck(session, "dqs_path slicer clock skew", supply_ramp=STATIC_SUPPLY, klu=True)
+    points = [(moved(t), vdd if level else POD_LOW) for t, level in levels]
+    deck += (f"vpad pad_src 0 {pwl(points, 133e-12)}\n"
+             "rpad pad_src pad 50\n"
+             f"varm arm_src 0 {pwl([(0.0, 0.0), (STATIC_ARM, vdd)], 100e-12)}\n"
+             "rarm arm_src arm 500\n"
+             f"vring ring_src 0 {pwl([(0.0, vdd), (STATIC_CLEAR, 0.0)], 100e-12)}\n"
+             "rring ring_src ring_en 500\n")
+    deck += code_sources([(moved(t), code) for t, code in code_steps], vdd)
+    vectors = list(SWEEP_NODES.values())
+    deck += saved(vectors) + write_control(moved(stop_ps), "dqs_skew", vectors)
+    return deck, [(code, moved(start), moved(stop)) for code, start, stop in slots]
+
+
 def skew_figures(session):
     """Largest rise-to-fall skew of the slicer clocks behind the line output, over SKEW_CODES."""
-    data, slots = run_sweep(session, SKEW_CODES, "dqs_skew", klu=True)
+    deck, slots = skew_deck(session)
+    session.run("dqs_skew", deck, expect=["done"])
+    data = read_columns(wave_path(session, "dqs_skew"), ["time"] + list(SWEEP_NODES.values()))
     measured = slot_delays(data, slots, session.corner.vdd)
     skew = max(abs(entry[True]["buf"] - entry[False]["buf"]) for entry in measured.values())
     return {"dqs_buf_skew_ps": skew * 1e12}
@@ -900,7 +936,7 @@ def code0_deck(session):
                  f"xdeser_{name}_2 {name}_ck_b {name}_ck vdd vss deser_clkinv\n"
                  f"xcw_{name} {name} vss cparasitic c=7.5f\n")
     stop = dram_first + CHANNEL_FLIGHT + (CODE0_BITS + 1) * UI + 0.8e-9
-    return deck + write_control(stop, "dqs_code0", CODE0_VECTORS), bits
+    return deck + saved(CODE0_VECTORS) + write_control(stop, "dqs_code0", CODE0_VECTORS), bits
 
 
 CODE0_VECTORS = ["v(dqs_pad)", "v(dq_pad)", "v(vref)", "v(xpath.vref_dqs)", "v(clk_r)", "v(clk_f)",

@@ -246,7 +246,7 @@ vcal cal_en 0 {{vdd}}
         deck += f"vt{bit} t{bit} 0 {pwl_text(trims[bit])}\n"
     deck += "xslicer pad vref clk t0 t1 t2 t3 t4 cal_en outp outn vdd 0 slicer\n"
     deck += "xload outp outn vdd 0 slicer_bench_load\n"
-    control = [".control", f"tran 10p {stop * 1e9:.4f}n", "let split = v(outp) - v(outn)"]
+    control = [".save v(outp) v(outn)", ".control", f"tran 10p {stop * 1e9:.4f}n", "let split = v(outp) - v(outn)"]
     for code in range(TRIM_CODES):
         moment = first_edge + code * CK + UI - 60e-12
         control += [f"meas tran split_{code} find split at={moment:.5e}",
@@ -320,7 +320,10 @@ cref_alone vref_alone 0 {VREF_FARAD}
 xalone pad_alone vref_alone clk_r t_low t_low t_low t_low t_high t_low alone_p alone_n vdd 0 slicer
 xload_alone alone_p alone_n vdd 0 slicer_bench_load
 """
-    control = [".control", f"tran 5p {stop * 1e9:.4f}n 0 50p", f"let half = {vdd / 2}"]
+    saves = ["v(clk_r)", "v(clk_f)"] + [f"v(vref_{name})" for name in ("low", "high", "alone")]
+    saves += [f"v({side}_{polarity}_{name})" for name, _ in pairs
+              for side in ("rise", "fall") for polarity in "pn"]
+    control = [".save " + " ".join(saves), ".control", f"tran 5p {stop * 1e9:.4f}n 0 50p", f"let half = {vdd / 2}"]
     checks = []
     for name, _ in pairs:
         for side, clock in (("rise", "clk_r"), ("fall", "clk_f")):
@@ -464,6 +467,7 @@ xsync_fall sr_fall sync_fall vdd 0 slicer_bench_inv
     probes += " v(clk_r) v(clk_f) v(sr_rise) v(xdeser.fall_q)"
     probes += " " + " ".join(f"v(xdeser.xbank{bank}.{BIT7_CLOCK})" for bank in range(4))
     deck += f"""
+.save {probes}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -3,16 +3,21 @@
 import numpy
 
 from kabdq.interface import WORD
+from kabdq.measure import edge_times, positive_scalar
 from kabdq.measure.sampler import crossings, sample
 from kabdq.sources import code_bits, powered, pwl_text
 from kabdq.spice import ROOT, SimulationError, read_columns
 
 FIRST_EDGE = 1e-9
-STOP = 45e-9
 
 # ring_en clears the gate at power-up, then drops for longer than the line's delay so the loop
 # restarts with one edge in flight; a loop started with the code already set can carry several
-RING_RESTART = (2 * WORD + 0.15e-9, 3 * WORD + 0.15e-9)
+RING_RESTART = (1.5e-9, 5.0e-9)
+
+# Three word-clock reads from the first one after the second ring clock, which comes by 11.5 ns
+# at ss. The run ends just after the third, because the 50 ps step limit makes an idle
+# nanosecond cost about as much as one with the ring running.
+STOP = FIRST_EDGE + 4 * WORD + 0.5e-9
 
 # A high delay code gives the slicers a slow clock; code 64 keeps the run short at ss.
 RING_CODE = 64
@@ -81,6 +86,7 @@ def deck(session):
         "xcw_sr_rise sr_rise 0 cparasitic c=30f",
         "xcw_sr_fall sr_fall 0 cparasitic c=30f",
         "",
+        ".save v(clk_r) v(clk_f) v(sr_rise) v(sr_fall)",
         f".tran 5p {STOP:.3e} 0 50p",
         ".control",
         "set wr_singlescale",
@@ -94,6 +100,19 @@ def deck(session):
     return "\n".join(lines) + "\n"
 
 
+def word_reads(rises, end):
+    """The last READS word-clock reads after the second ring clock edge and before `end`, in s."""
+    rises = edge_times("rises", rises)
+    end = positive_scalar("end", end)
+    if rises.size < 2:
+        raise ValueError(f"{rises.size} ring clock edges, so the ring never ran")
+    reads = FIRST_EDGE + WORD * numpy.arange(int((end - FIRST_EDGE) / WORD) + 1)
+    reads = reads[(reads > rises[1]) & (reads < end)][-READS:]
+    if reads.size < READS:
+        raise ValueError(f"{reads.size} word-clock reads after the second ring clock edge, not {READS}")
+    return reads
+
+
 def run(session):
     session.run("trim_path", deck(session), expect=["trim_path_done"], timeout=1800)
     columns = read_columns(session.dir / "trim_path.dat",
@@ -105,8 +124,7 @@ def run(session):
         rises = rises[rises > RING_RESTART[1]]
         if rises.size < 3:
             raise SimulationError(f"trim_path: ring mode gave {rises.size} slicer clock edges")
-        reads = FIRST_EDGE + WORD * numpy.arange(int((STOP - FIRST_EDGE) / WORD) + 1)
-        reads = reads[(reads > rises[1]) & (reads < time[-1])][-READS:]
+        reads = word_reads(rises, time[-1])
         errors = 0
         for name, expected in EXPECTED.items():
             bits = sample(time, columns[f"v({name})"], reads, vdd / 2)

@@ -101,6 +101,7 @@ def deck(session, stop):
 
     names = " ".join(WAVE_NAMES)
     lines.append(
+        f".save {names}\n"
         ".control\n"
         "set wr_singlescale\nset wr_vecnames\n"
         # A 25 ps step limit keeps the width and skew figures within 0.5 ps of a 10 ps run.
