@@ -39,9 +39,9 @@ CODE_NETS = {
     "trim_rise": [f"tr{index}" for index in range(5)],
     "trim_fall": [f"tf{index}" for index in range(5)],
 }
-# the rise slicer's input gates, behind its switch, where the read eye is taken
-GATE_P = "xslicer_rise.gate_p"
-GATE_N = "xslicer_rise.gate_n"
+# each slicer's input gates, behind its switch, where its read eye is taken
+GATES = {"rise": ("xslicer_rise.gate_p", "xslicer_rise.gate_n"),
+         "fall": ("xslicer_fall.gate_p", "xslicer_fall.gate_n")}
 SUPPLIES_DQ = ["vdd_dq", "vddq_dq", "vterm_dq"]
 SUPPLIES_DQS = ["vdd_dqs", "vddq_dqs", "vterm_dqs"]
 
@@ -58,6 +58,30 @@ def logic_edge(index):
 def pwl(points):
     """PWL text from (time, level) steps, each change taking LOGIC_EDGE; a level at time 0 rises with the supplies."""
     return pwl_text(powered(points, LOGIC_EDGE))
+
+
+# Sources that switch during the run are behavioural functions of time. A pulse or pwl source sets
+# a breakpoint at every corner, and ngspice cuts its step to a tenth after each one, which took
+# a quarter of the lane's timepoints for the clocks alone.
+
+def timed_pwl(points):
+    """Behavioural source text that follows PWL points and holds the last level, with no breakpoints."""
+    pairs = list(points) + [(points[-1][0] + 1.0, points[-1][1])]
+    return "v = pwl(time, " + ", ".join(f"{time:.9e}, {level:.6g}" for time, level in pairs) + ")"
+
+
+def timed_logic(steps):
+    """timed_pwl of logic steps, as pwl() shapes them."""
+    return timed_pwl(powered(steps, LOGIC_EDGE))
+
+
+def timed_clock(high, delay, period):
+    """Behavioural source text of a clock with CLOCK_EDGE ramps, first rising through its midpoint
+    at `delay`, with no breakpoints."""
+    since = f"(time-{delay - CLOCK_EDGE / 2:.6e})"
+    phase = f"({since}-{period:.6e}*floor({since}/{period:.6e}))"
+    ramps = f"min({phase}/{CLOCK_EDGE:.3e},({period / 2 + CLOCK_EDGE:.6e}-{phase})/{CLOCK_EDGE:.3e})"
+    return f"v = {since} < 0 ? 0 : {high}*max(0,min(1,{ramps}))"
 
 
 def edge_after(when):
@@ -93,8 +117,9 @@ class Plan:
         self.write_first_bit = edge(self.first_word) + self.ser_latency
         write_last_bit = self.write_first_bit + BITS * UI
 
-        # write: drivers on with the first word, so DQS idles low as its preamble
-        write_off = edge_after(write_last_bit + UI)
+        # write: drivers on with the first word, so DQS idles low as its preamble, and off after the
+        # postamble, half a cycle low behind the last strobe edge in the middle of the last bit
+        write_off = edge_after(write_last_bit + UI / 2)
         self.windows["rst_n"] = (logic_edge(0), None)
         self.windows["wen"] = (logic_edge(self.first_word), logic_edge(self.first_word + WORDS))
         self.windows["oe_dq"] = (logic_edge(self.first_word), logic_edge(write_off))
@@ -123,6 +148,8 @@ class Plan:
 
     def check(self):
         """Refuse a plan whose turnaround or read timing would make the bench, not the IP, fail."""
+        if self.windows["oe_dq"][1] < self.write_first_bit + BITS * UI + UI / 2:
+            raise SimulationError("lane: the drivers would let go inside the write postamble")
         last_write_at_dram = self.write_first_bit + BITS * UI + self.channel_delay
         if self.windows["dram_odt"][1] < last_write_at_dram:
             raise SimulationError("lane: the DRAM termination would end inside the write burst")
@@ -163,9 +190,7 @@ def deck(session, plan, code_set):
     lines.append("\n* clocks through a clock buffer's impedance")
     for name, delay, period in (("ck_i", FIRST_EDGE, CK), ("ck_q", FIRST_EDGE + CK / 4, CK),
                                 ("wclk", FIRST_EDGE, WORD)):
-        width = period / 2 - CLOCK_EDGE
-        lines.append(f"v{name} {name}_src 0 pulse(0 {high} {delay - CLOCK_EDGE / 2:.6e} "
-                     f"{CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {width:.6e} {period:.6e})")
+        lines.append(f"b{name} {name}_src 0 {timed_clock(high, delay, period)}")
         lines.append(f"r{name} {name}_src {name} {CLOCK_SOURCE_OHM}")
 
     lines.append("\n* word-clock logic outputs")
@@ -176,7 +201,7 @@ def deck(session, plan, code_set):
         for word in range(WORDS):
             steps.append((logic_edge(plan.first_word + word), vdd * write_bits[8 * word + bit]))
         steps.append((logic_edge(plan.first_word + WORDS), 0.0))
-        lines.append(f"vd{bit} d{bit}_src 0 {pwl(steps)}")
+        lines.append(f"bd{bit} d{bit}_src 0 {timed_logic(steps)}")
         lines.append(f"rd{bit} d{bit}_src d{bit} {LOGIC_SOURCE_OHM}")
     controls = {"rx_en": [(0.0, vdd)], "ring_en": [(0.0, 0.0)], "cal_en": [(0.0, 0.0)]}
     for name in ("rst_n", "wen", "oe_dq", "oe_dqs", "odt_dq", "odt_dqs", "arm", "ptr_rst"):
@@ -186,7 +211,7 @@ def deck(session, plan, code_set):
             steps.append((stop, 0.0))
         controls[name] = steps
     for name, steps in controls.items():
-        lines.append(f"v{name} {name}_src 0 {pwl(steps)}")
+        lines.append(f"b{name} {name}_src 0 {timed_logic(steps)}")
         lines.append(f"r{name} {name}_src {name} {LOGIC_SOURCE_OHM}")
 
     lines.append("\n* codes, static register outputs")
@@ -230,17 +255,18 @@ def deck(session, plan, code_set):
     lines.append("xchannel_dqs dqs_pad dqs_dram channel")
     read_bits = list(bits[BITS:]) + [bits[0]]
     dq_points, dqs_points = dram.read_burst_pwl(read_bits, plan.read_first_edge_dram, UI, vdd)
-    lines.append(f"vdram_dq dram_dq_drive 0 {pwl_text(dq_points)}")
-    lines.append(f"vdram_dqs dram_dqs_drive 0 {pwl_text(dqs_points)}")
+    lines.append(f"bdram_dq dram_dq_drive 0 {timed_pwl(dq_points)}")
+    lines.append(f"bdram_dqs dram_dqs_drive 0 {timed_pwl(dqs_points)}")
     start, stop = plan.windows["dram_drive"]
-    lines.append(f"vdram_drive dram_drive 0 {pwl_text(dram.control_pwl([(start, stop)]))}")
-    lines.append(f"vdram_odt dram_odt 0 {pwl([(0.0, vdd), (plan.windows['dram_odt'][1], 0.0)])}")
+    lines.append(f"bdram_drive dram_drive 0 {timed_pwl(dram.control_pwl([(start, stop)]))}")
+    lines.append(f"bdram_odt dram_odt 0 {timed_logic([(0.0, vdd), (plan.windows['dram_odt'][1], 0.0)])}")
     lines.append("xdram_dq dq_dram dram_dqs_idle_dq vterm_dq 0 dram_dq_drive 0 dram_drive dram_odt dram_model")
     lines.append("xdram_dqs dram_dq_idle_dqs dqs_dram vterm_dqs 0 0 dram_dqs_drive dram_drive dram_odt dram_model")
 
     vectors = " ".join(probe_names())
     lines += [
         "",
+        f".save {vectors}",
         SOLVER,
         f".tran 2p {plan.stop:.6e} 0 {STEP_LIMIT:.3e}",
         ".control",
@@ -260,8 +286,55 @@ def probe_names():
               "sr_rise", "sr_fall"]
     probes += [f"q{word}_{bit}" for word in range(4) for bit in range(8)]
     probes += [net for nets in CODE_NETS.values() for net in nets]
-    probes += [GATE_P, GATE_N]
+    probes += [net for pair in GATES.values() for net in pair]
     return [f"v({net})" for net in probes] + [f"i(v{name})" for name in SUPPLIES_DQ + SUPPLIES_DQS]
+
+
+def gate_delay(time, gates, pad_fall):
+    """Delay from the first falling read bit at the pad to the same fall at a slicer's gates."""
+    gate_fall = sampler.crossings(time, gates, 0.0, "fall")
+    gate_fall = gate_fall[gate_fall > pad_fall]
+    if len(gate_fall) == 0:
+        raise SimulationError("lane: the read data never fall at the slicer gates")
+    return gate_fall[0] - pad_fall
+
+
+def slicer_timing(time, gates, clock, bits, gate_first, after, bit, clock_level):
+    """One slicer's read eye and its first rising clock edge after `after`, which samples burst bit
+    `bit`: the edge's offset from that bit's eye centre in UI, and while the eye is open its setup
+    (the edge less the eye's left edge) and hold (the right edge less the edge) in seconds."""
+    try:
+        found = eye.eye_opening(time, gates, bits, gate_first, UI, 0.0)
+    except ValueError as error:
+        raise SimulationError(f"lane: read eye at the slicer gates: {error}") from error
+    edges = sampler.crossings(time, clock, clock_level, "rise")
+    edges = edges[edges > after]
+    if len(edges) == 0:
+        raise SimulationError(f"lane: no slicer clock edge after {after:.6g} s")
+    start = gate_first + bit * UI
+    timing = {"eye": found, "edge": edges[0], "offset_ui": (edges[0] - start - found["phase"]) / UI}
+    if found["left"] is not None:
+        timing["setup"] = edges[0] - start - found["left"]
+        timing["hold"] = start + found["right"] - edges[0]
+    return timing
+
+
+def sample_points(time, gates, clk_r, clk_f, bits, starts, after, bit, clock_level):
+    """The rise slicer's read eye and both slicers' sample-point figures.
+
+    The first clk_r edge after `after` samples burst bit `bit` and the clk_f edge after it the
+    next bit, each against the eye at its own slicer's gates, whose bit 0 starts at starts[side].
+    """
+    rise = slicer_timing(time, gates["rise"], clk_r, bits, starts["rise"], after, bit, clock_level)
+    fall = slicer_timing(time, gates["fall"], clk_f, bits, starts["fall"], rise["edge"], bit + 1, clock_level)
+    figures = {}
+    for names, found in ((("read_sample_offset_ui", "read_setup_ps", "read_hold_ps"), rise),
+                         (("read_fall_offset_ui", "read_fall_setup_ps", "read_fall_hold_ps"), fall)):
+        figures[names[0]] = found["offset_ui"]
+        if "setup" in found:
+            figures[names[1]] = 1e12 * found["setup"]
+            figures[names[2]] = 1e12 * found["hold"]
+    return rise["eye"], figures
 
 
 def analyse(session, plan, code_set, started_cpu, training):
@@ -311,7 +384,7 @@ def analyse(session, plan, code_set, started_cpu, training):
         figures["bit_errors"] = write_errors + read_errors
         figures["bits_compared"] = write_compared + read_compared
 
-    # read eye at the slicer gates, differential, bits placed by the data's own delay from the pad;
+    # read eyes at each slicer's gates, differential, bits placed by the data's own delay from the pad;
     # write eye at the DRAM pin, bits centred on its strobe edges
     vref_level = float(numpy.interp(plan.read_first_edge_pad, t, columns["v(vref)"]))
     read_strobe = sampler.crossings(t, columns["v(dqs_pad)"], vref_level, "rise")
@@ -320,24 +393,21 @@ def analyse(session, plan, code_set, started_cpu, training):
     write_strobe = write_strobe[write_strobe > plan.write_first_bit + plan.channel_delay]
     if len(read_strobe) == 0 or len(write_strobe) == 0 or len(rise_edges) == 0:
         raise SimulationError("lane: no strobe edge to place the eyes on")
-    gates = columns[f"v({GATE_P})"] - columns[f"v({GATE_N})"]
     pad_fall = sampler.crossings(t, columns["v(dq_pad)"], vref_level, "fall")
     pad_fall = pad_fall[pad_fall > read_strobe[0] - UI / 2]
-    gate_fall = sampler.crossings(t, gates, 0.0, "fall")
     if len(pad_fall) == 0:
         raise SimulationError("lane: the read data never fall at the pad")
-    gate_fall = gate_fall[gate_fall > pad_fall[0]]
-    if len(gate_fall) == 0:
-        raise SimulationError("lane: the read data never fall at the slicer gates")
-    gate_first = read_strobe[0] + gate_fall[0] - pad_fall[0]
-    read_eye = eye.differential_eye_opening(t, columns[f"v({GATE_P})"], columns[f"v({GATE_N})"], read_bits,
-                                            gate_first, UI)
+    gates = {side: columns[f"v({positive})"] - columns[f"v({negative})"]
+             for side, (positive, negative) in GATES.items()}
+    pad_to_gate = {side: gate_delay(t, wave, pad_fall[0]) for side, wave in gates.items()}
+
+    starts = {side: read_strobe[0] + delay for side, delay in pad_to_gate.items()}
+    read_eye, sample_figures = sample_points(t, gates, columns["v(clk_r)"], columns["v(clk_f)"], read_bits, starts,
+                                             plan.read_first_edge_pad - UI, training["sample_k"], vdd / 2)
     figures["read_eye_mv"] = 1e3 * read_eye["height"]
     figures["read_eye_ui"] = read_eye["width"] / UI
-    figures["read_pad_to_gate_ps"] = 1e12 * (gate_fall[0] - pad_fall[0])
-    # the clk_r edge that samples bit k of the burst against that bit's eye centre at the gates
-    centre = gate_first + read_eye["phase"] + training["sample_k"] * UI
-    figures["read_sample_offset_ui"] = (rise_edges[0] - centre) / UI
+    figures["read_pad_to_gate_ps"] = 1e12 * pad_to_gate["rise"]
+    figures.update(sample_figures)
     figures["model_eye_mv"] = training["model_eye_mv"]
     figures["model_eye_error_pct"] = 100 * abs(training["model_eye_mv"] - figures["read_eye_mv"]) \
         / figures["read_eye_mv"]

@@ -33,7 +33,23 @@ class EyeKnownAnswerTest(unittest.TestCase):
                 self.assertAlmostEqual(eye["height"], expect["height"], delta=1e-9)
                 self.assertAlmostEqual(eye["width"], expect["width"], delta=0.05e-12)
                 self.assertAlmostEqual(eye["phase"], expect["phase"], delta=1e-12)
+                self.assertAlmostEqual(eye["left"], expect["left"], delta=0.05e-12)
+                self.assertAlmostEqual(eye["right"], expect["right"], delta=0.05e-12)
                 self.assertEqual(eye["bits"], 16)
+
+    def test_phase_is_the_middle_of_a_lopsided_eye(self):
+        # The full opening lies from 600 ps to the UI's end, so the phase of the tallest point
+        # would read 125 ps late.
+        case = load("eye_late_top")
+        expect = case["expect"]
+        for moved in (0.0, 150 * PS, -200 * PS):
+            with self.subTest(moved=moved):
+                eye = eye_opening(**arguments(case, t_first=case["t_first"] + moved))
+                self.assertAlmostEqual(eye["height"], expect["height"], delta=1e-9)
+                self.assertAlmostEqual(eye["width"], expect["width"], delta=0.05e-12)
+                self.assertAlmostEqual(eye["left"], expect["left"] - moved, delta=0.05e-12)
+                self.assertAlmostEqual(eye["right"], expect["right"] - moved, delta=0.05e-12)
+                self.assertAlmostEqual(eye["phase"], expect["phase"] - moved, delta=0.05e-12)
 
     def test_inverted_bits_give_a_negative_height(self):
         for name in NAMES:
@@ -42,6 +58,8 @@ class EyeKnownAnswerTest(unittest.TestCase):
                 eye = eye_opening(**arguments(case, bits=[1 - bit for bit in case["bits"]]))
                 self.assertAlmostEqual(eye["height"], 0.55 - 1.2, delta=1e-9)
                 self.assertEqual(eye["width"], 0.0)
+                self.assertIsNone(eye["left"])
+                self.assertIsNone(eye["right"])
                 self.assertAlmostEqual(eye["phase"], case["ui"] / 2, delta=1e-12)
 
     def test_earlier_start_moves_the_phase_later(self):

@@ -11,7 +11,11 @@ MAX_PHASES = 100_000
 
 
 def eye_opening(time, volts, bits, t_first, ui, threshold, skip_ends=False, step=1e-12):
-    """Return the eye height (V), width (s), best phase (s) and bit count over the sampling phase."""
+    """Return the eye height (V), width (s), phase (s), left and right edges (s) and bit count.
+
+    The phase is the middle of the width, between the left and right edges, all three counted from
+    t_first. A closed eye has no edges (None), and its phase is the middle of its largest opening.
+    """
     time, volts = waveform("volts", time, volts)
     bits = bit_array("bits", bits)
     t_first = finite_scalar("t_first", t_first)
@@ -74,7 +78,7 @@ def eye_opening(time, volts, bits, t_first, ui, threshold, skip_ends=False, step
     ones_low, zeros_high = levels(t_first + shift)
     opening = ones_low - zeros_high
 
-    # best phase at the middle of the first plateau of the largest opening
+    # largest opening, the middle of its first plateau
     height = opening.max()
     first = int(numpy.argmax(opening))
     last = first
@@ -83,9 +87,10 @@ def eye_opening(time, volts, bits, t_first, ui, threshold, skip_ends=False, step
     centre = (first + last) // 2
     phase = 0.5 * (phases[first] + phases[last])
 
-    # width from threshold margins, edges interpolated between grid points
+    # width from threshold margins around that point, edges interpolated between grid points
     margin = numpy.minimum(ones_low - threshold, threshold - zeros_high)
     width = 0.0
+    left_edge = right_edge = None
     if margin[centre] > 0:
         closed = numpy.flatnonzero(margin <= 0)
         before = closed[closed < centre]
@@ -100,8 +105,12 @@ def eye_opening(time, volts, bits, t_first, ui, threshold, skip_ends=False, step
         right_edge = phases[right - 1] + (phases[right] - phases[right - 1]) \
             * margin[right - 1] / (margin[right - 1] - margin[right])
         width = right_edge - left_edge
+        # The tallest point of a lopsided eye can lie near one edge, so the phase is the middle of the width.
+        phase = 0.5 * (left_edge + right_edge)
+        left_edge = float(left_edge + shift)
+        right_edge = float(right_edge + shift)
     return {"height": float(height), "width": float(width), "phase": float(phase + shift),
-            "bits": int(used.size)}
+            "left": left_edge, "right": right_edge, "bits": int(used.size)}
 
 
 def differential_eye_opening(time, positive, negative, bits, t_first, ui, skip_ends=False, step=1e-12):

@@ -7,8 +7,11 @@ time = [0.0, 3.4625e-09, 3.6625e-09, 4.293750000000001e-09, 4.39375e-09, 5.02499
 volts = [0.55, 0.55, 1.2, 1.2, 0.55, 0.55, 1.2, 1.2, 0.7, 0.7, 1.2, 1.2, 0.55, 0.55, 1.0, 1.0, 0.55, 0.55, 1.2, 1.2, 0.55, 0.55]
 
 # The height is 1.0 - 0.70 V from phase 100 ps to UI - 100 ps. The weak 0 sets both
-# width edges, falling through 0.8 V at 30 ps and rising through it at UI - 60 ps.
+# width edges, falling through 0.8 V at 30 ps and rising through it at UI - 60 ps, and the
+# phase lies midway between them.
 [expect]
 height = 0.3
 width = 691.25e-12
-phase = 390.625e-12
+left = 30e-12
+right = 721.25e-12
+phase = 375.625e-12

@@ -1,103 +1,111 @@
 # Lane CPU time
 
-The plan counted on one to two CPU seconds a bit for the whole transistor lane. The first tt lane
-with every block as transistors (`signoff sim signoff/lane.toml lane --corner tt`, schematic)
-printed `cpu_s_per_bit` = 21.0, about 45 CPU minutes for the 150 ns transient of 128 bits. The
-deck holds about 4,300 PSP transistors and 19,000 equations, and ngspice took 10,926 timepoints,
-about 0.25 CPU s each.
+The lane's transient at tt printed `cpu_s_per_bit` = 19.1 (`python3 -m kabdq.bench lane --corner
+tt`, schematic): 2,449 CPU s for 145.05 ns and 10,655 accepted timepoints.
+About 88 % of that time is the matrix load, one evaluation of each of the 4,180 PSP transistors
+at every Newton iteration, and a timepoint takes 3.9 iterations on average. So the cost follows
+the timepoints, and we took out the ones that carry nothing.
 
-We timed the first 25 ns of that deck in four variants. Other runs shared the machine, so the
-times vary by some 15 % from load alone.
+## Source breakpoints
 
-| Variant | Timepoints | CPU s |
+Half the timepoints sat on the 20 ps step limit, and most of the rest sat on the corners of the
+sources. ngspice ends a step on every corner of a pulse or pwl source and cuts the next step to a
+tenth of the distance to the following corner, so each 40 ps clock ramp took about twelve
+timepoints in 70 ps (at -20.6, -20.0, -18.7, -16.2, -11.2, -1.2, 18.8, 20.0, 22, 26, 34 and 50 ps
+from its midpoint). The pattern was the same at the `ck_q` edges, which drive only the strobe
+serialiser, so it came from the sources and not from the circuits. With `ck_i` and `ck_q`
+switching every half UI, and the DRAM strobe every UI during the read, this was a quarter of the
+timepoints on the write and a third on the read.
+
+The clocks, the word-clock logic and the DRAM drive are now behavioural sources of time with the
+same ramps (`b` sources with `floor` for the clocks and `pwl(time, ...)` for the rest), which set
+no breakpoints. The supplies and the static codes keep their ordinary sources, because their
+currents are measured and they do not switch after power-up.
+
+We compared both forms on two 40 ns windows of the lane deck at tt, one on the write (the deck
+cut at 40 ns) and one on the read (the same deck with the read command on word-clock edge 2, so
+the burst reaches the pad at 23.6 ns), each also against a reference with the step limit cut to
+5 ps (write) or 7 ps (read):
+
+| 40 ns window at tt | Write, pulse and pwl | Write, behavioural | Read, pulse and pwl | Read, behavioural |
+|---|---|---|---|---|
+| accepted timepoints | 2,780 | 2,082 | 3,060 | 2,068 |
+| Newton iterations | 10,907 | 8,688 | 11,847 | 8,969 |
+| CPU s | 649 | 511 | 703 | 543 |
+| mean shift of the pad edges from the reference | +3.4 to +4.6 ps | +5.8 to +6.6 ps | +1.2 to +2.0 ps | +2.6 to +3.7 ps |
+| read eye over 13 bits (reference 386.3 mV) | | | 382.4 mV | 381.8 mV |
+| setup of the clk_r edge (reference 385.5 ps) | | | 391.1 ps | 393.3 ps |
+
+The behavioural sources move the figures by less than the 20 ps step limit already does against
+the reference, and on the same side, so we keep them. The clock nodes themselves move by 0.1 ps.
+
+## Saving only what the analysis reads
+
+The deck now carries `.save` for exactly the vectors `lane.dat` is written from. On the write
+window this gave the same timepoints and the same waveforms to the last digit, and 2.4 % less CPU
+time, and it halves the simulator's memory (780 to 367 MB).
+
+## Idle time
+
+The drivers now let go on the first word-clock edge after the write postamble, half a cycle
+behind the last strobe edge, which lies in the middle of the last bit. Before, they waited a whole
+UI after the last bit, and with the serialiser's 5,712 ps of latency at tt that fell 0.6 ns past
+edge 10 and cost a word. The read command, our termination, the arm and the bank reads keep their
+places relative to the drivers' release, so the read sees the same line. The run is 6.25 ns
+shorter at tt (138.8 ns). A corner whose serialiser latency puts the postamble past an edge waits
+for the next one, as before.
+
+The idle time left is needed as follows:
+
+- Before the first write bit (13.3 ns at the pad at tt): the supplies ramp up to 0.6 ns and the
+  first clock edge comes at 1 ns. The clock divider's reset is released after edge 0 and taken on
+  edge 1, where the first word goes out, and the serialiser and driver take 6.1 ns to put its
+  first bit on the pad. Releasing the reset before edge 0, to send the first word there, would
+  put the strobe serialiser's start-up values, which it holds for its first three `ck_q` cycles,
+  on the pad while the drivers are on.
+- Turnaround (10.3 ns at the pad at tt): the DRAM's preamble reaches our pad 8.56 ns after the read
+  command (read latency and channel), our termination must be on a cycle before it, and it comes
+  on one word after the drivers let go so that it never overlaps them. The command therefore goes
+  out with the release, and no earlier edge meets both rules.
+- Tail (15.2 ns from the last read bit at the pad): the logic reads word 7 from its bank seven
+  words after word 0, which it reads `word0_edge` edges after the command (5 at tt, from the
+  training), and the run stops 0.3 ns after that read.
+
+The Vref ladder settles within 37 ns at tt and 51 ns at ss of a full-scale step, and the read
+preamble reaches the pad 72 ns into the run at tt, so it needs no idle time of its own.
+
+The energy figure counts from the first write bit to the last read bit, so it no longer counts
+the word in which the drivers held both lines low against the DRAM's termination after the
+postamble. That word took 128 pJ at tt with DQS at one eighth, 84 pJ from our supplies and the
+rest from the DRAM termination a channel delay later, which is 1.0 pJ a bit. Word by word from
+the drivers' release on, the two runs' supply energies agree within 3 pJ.
+
+## Step limit
+
+A 40 ps step limit with KLU took only 3 % less CPU time and moved the read eye by 5.3 mV and the
+pad-to-gate delay by 3.5 ps, so the limit stays at 20 ps.
+
+## Result
+
+The whole lane bench at tt before and after these changes (`python3 -m kabdq.bench lane --corner
+tt`, schematic):
+
+| Lane at tt | Before | After |
 |---|---|---|
-| as run, Sparse 1.3, 20 ps step limit | 1,739 | 461 |
-| 60 ps step limit | 1,334 | 419 |
-| KLU | 1,739 | 392 |
-| reltol 3e-3 | 1,750 | 393 |
+| simulated time | 145.05 ns | 138.8 ns |
+| accepted timepoints | 10,655 | 7,082 |
+| CPU s of the transient | 2,449 | 1,742 |
+| `cpu_s_per_bit` | 19.1 | 13.6 |
+| `read_eye_mv`, `read_eye_ui` | 415.0, 0.9280 | 415.4, 0.9346 |
+| `read_pad_to_gate_ps` | 86.8 | 85.2 |
+| `write_eye_mv`, `write_eye_ui` | 438.2, 0.9005 | 436.6, 0.9044 |
+| `energy_pj` | 10.36 | 9.36 |
+| `bit_errors` of `bits_compared` | 0 of 128 | 0 of 128 |
 
-Neither the step limit nor the solver is where the time goes. The timepoints follow the edges of
-the clocks, the serialiser and the drivers, and every timepoint evaluates every PSP device,
-including the idle stages of the delay line and the Vref decoder. Cutting the device count of
-the idle stages would change the circuits and is not done for the sake of simulation time.
+Every block figure the bench prints is the same. The eyes moved by 1.5 mV and 5 ps at most, which
+is the size of the 20 ps step limit's own error on the read window above, and the energy by the
+held word. The timepoints fell by a third and the CPU time by 29 %, less because the longer steps
+between the edges take more Newton iterations (4.2 a timepoint against 3.9 on the windows). Merging the six identical slices of
+each pin is expected to take another 26 % off, which gives about 10 CPU s a bit from these runs,
+so the lane is not yet within 8.
 
-## KLU and the step limit
-
-The whole tt transient on the block figures and tables of the CI run of 2026-12-20
-(`python3 -m kabdq.lane --from-run`, a development entry, schematic) printed the same figures as
-that run to the last digit with KLU (read eye 418.082 mV and 0.926481 UI, write eye 438.17 mV,
-energy 10.3607 pJ, 0 errors in 128 bits), and took 2,041 CPU s, 15.96 CPU s a bit, against 19.0
-in CI. The lane now runs on KLU. A 40 ps step limit with KLU took only 3 % less again (1,984 CPU
-s) and moved the read eye by 5.3 mV and the pad-to-gate delay by 3.5 ps, so the limit stays at
-20 ps.
-
-In the CI run of 2026-12-21 at commit e2b20c4 the lane (schematic) printed 14.0, 15.0 and 14.6 CPU s a bit
-at tt, ss and ff, and its transients started about 17 minutes into the run, after the block runs
-and the training. The whole run took 61.6 minutes of wall time and 277 CPU minutes on 8 cores.
-A second run at commit a9f94bc, where the cases and the mismatch samples run ngspice at nice 10,
-started the transients about 2.5 minutes sooner, but they took longer, and the run took 61.0
-minutes and 277 CPU minutes with the same figures. The fault reruns of `blocks` after the
-rest of the run take about 13 minutes of the 61 (doc/notes/blocks-cpu-time.md).
-
-## CI within its budget, and its spread
-
-signoff starts the lane's corners only after every mismatch sample has started, because it takes
-the benches in the order in which the locked limits first name them (`blocks`, `mismatch`, `lane`).
-While the samples shared the cores with the cases, or ran at a lower priority, the last of them
-started 10 minutes or more into the run, and the lane after it. Now the cases, which nothing waits
-for, run at the lowest priority and the mismatch samples at the normal one, every block deck starts
-as soon as its inputs exist, and under a fault only the decks that reach the patched cell run again
-(doc/notes/blocks-cpu-time.md).
-
-| CI run of 2026-12-21 (`.ci/run`, clean clone, schematic), minutes from its start | e2b20c4 | 1b82616 | 1da1395 |
-|---|---|---|---|
-| build and unit tests done | 2.5 | 2.2 | 3.6 |
-| lane corners started | 12.1 | 8.4 | 11.6 |
-| lane transients started | 16.7 | 9.2 | 13.0 |
-| lane transients done | 48.6 | 38.5 | 52.3 |
-| fault reruns, their length | 13 | 7.4 | 8.4 |
-| wall time | 61.6 | 46.0 | 60.7 |
-| CPU time, minutes | 277 | 240 | 310 |
-| lane CPU s a bit, tt, ss, ff | 14.0, 15.0, 14.6 | 13.1, 13.7, 13.7 | 17.0, 17.9, 18.1 |
-
-Every figure of the values.csv of the runs at e2b20c4 and 1b82616 is the same, apart from `dqs_range_ns` at ff and
-`dqs_step_ps` at ss, which the split sweep moves by run noise, and the model rows that are step
-functions of the tables (`timing_margin_ui`, `training_time_us`, `model_eye_error_pct`).
-
-The run at 1da1395 changes no deck, and its values.csv is the same as that of the run at 1b82616
-to the last digit. It took 60.7 minutes and 310 CPU minutes, over both budgets, because the machine
-was slower throughout: the unit tests took 33.4 s against 23.0 s, the model build 107.5 s against
-71.6 s, and the same lane transients 17.0 to 18.1 CPU s a bit against 13.1 to 13.7. The cases also
-ran on into the lane transients, until 21 minutes into the run against 12. So the budget holds at
-this machine's faster speed only, and CI has no margin yet for its spread (listed as `ci_time`).
-
-## Write and read in two transients
-
-Splitting the run into a write transient and a read transient, each holding the blocks its
-direction passes through and the loads of the others, run side by side, cut the wall time of the
-transistor part to about 40 % and its CPU time by a quarter to a third (tt: 1,517 CPU s and 14.4
-minutes against 2,433 s, figures within 1 mV and 0.5 ps of the single run; schematic, development
-runs under build/lanesplit/ of a separate checkout). The read transient needed its Vref ladder's
-decoupling started at its DC level through `.ic` with `uic`, because ngspice found no operating
-point with the supplies up and a ramp from zero left Vref 60 mV low at the burst. The
-specification asks for one transient a corner that writes 64 bits and reads 63 back over the same
-wire, so the lane keeps its single transient and the split is not used.
-
-## Block runs shared with blocks
-
-Before its transient the lane measures the tables from the same block decks as `blocks` at the
-same corner. Both benches run a deck through a cache under `build/deck-cache/`. Its key is the
-deck's text with the run folder's and the project's paths taken out, the corner and seed, the
-model header without its comment lines, the ngspice start-up file, every file the deck includes,
-and of the netlist only its lines outside subcircuits and the subcircuits the deck reaches
-(any name in the deck or its included files, and what those subcircuits use in turn). The first
-bench to reach a deck simulates it, and the other waits on its lock and takes its log and
-waveforms. Only decks whose sole outputs are `wrdata` files take part, and the lane's own
-transient never does.
-
-Under a fault signoff copies the project and its build folder, the cache included, and reruns
-`blocks` at every corner. A deck that does not reach the patched cell then keeps its key and is
-taken from the cache, so the driver's leg-order fault reruns only the decks with a driver slice
-in them (the slice sweeps, the pin and ZQ runs and the read steps), and the slicer's trim fault
-those with a slicer. `blocks_cpu_min` counts the CPU time of a deck taken from the cache as if it
-had run, and `blocks_cached_decks` counts those decks.
