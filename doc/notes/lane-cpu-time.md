@@ -107,5 +107,7 @@ is the size of the 20 ps step limit's own error on the read window above, and th
 held word. The timepoints fell by a third and the CPU time by 29 %, less because the longer steps
 between the edges take more Newton iterations (4.2 a timepoint against 3.9 on the windows). Merging the six identical slices of
 each pin is expected to take another 26 % off, which gives about 10 CPU s a bit from these runs,
-so the lane is not yet within 8.
+so the lane is not yet within 8. At ss the bench printed 13.4 CPU s a bit after these changes
+(7,172 timepoints over 138.8 ns, no bit error), where the serialiser's 5,805 ps put the
+postamble's end 50 ps before edge 10.
 

@@ -14,13 +14,14 @@ its own gates. The first clk_r edge of the burst samples bit `sample_k` and the 
 the bit after it, and for each we print the offset from that bit's eye centre and the distances
 to the eye's edges:
 
-| Figure | Meaning | tt |
-|---|---|---|
-| `read_sample_offset_ui` | clk_r edge less the eye centre, in UI | -0.024 |
-| `read_setup_ps`, `read_hold_ps` | clk_r edge less the left edge, right edge less the clk_r edge | 346.5, 383.7 |
-| `read_fall_offset_ui` | clk_f edge less the eye centre, in UI | +0.058 |
-| `read_fall_setup_ps`, `read_fall_hold_ps` | as above for clk_f at the fall slicer's gates | 408.6, 318.4 |
+| Figure | Meaning | tt | ss |
+|---|---|---|---|
+| `read_sample_offset_ui` | clk_r edge less the eye centre, in UI | -0.024 | +0.082 |
+| `read_setup_ps`, `read_hold_ps` | clk_r edge less the left edge, right edge less the clk_r edge | 346.5, 383.7 | 424.2, 295.7 |
+| `read_fall_offset_ui` | clk_f edge less the eye centre, in UI | +0.058 | +0.166 |
+| `read_fall_setup_ps`, `read_fall_hold_ps` | as above for clk_f at the fall slicer's gates | 408.6, 318.4 | 487.9, 229.1 |
 
-The tt column is the whole lane bench (`python3 -m kabdq.bench lane --corner tt`, schematic).
-Setup and hold add up to each slicer's eye width (730 ps and 727 ps). The clk_f edge sits 0.08
-UI later in its eye than the clk_r edge, because the falling strobe reaches its slicer late.
+Both columns are the whole lane bench (`python3 -m kabdq.bench lane --corner tt` and
+`--corner ss`, schematic). Setup and hold add up to each slicer's eye width (730 ps and 727 ps at
+tt). The clk_f edge sits 0.08 UI later in its eye than the clk_r edge at both corners, because
+the falling strobe reaches its slicer late.
