@@ -42,6 +42,41 @@ class DeckTest(unittest.TestCase):
         self.assertAlmostEqual(starts[1], 4.0e-9)
         self.assertAlmostEqual(stop, 8.5e-9)
 
+    def test_sweep_parts_save_what_they_read(self):
+        with tempfile.TemporaryDirectory() as folder:
+            session = self.session(folder)
+            case, _ = dqs_path.sweep_deck(session, [0, 1], "plain", klu=True)
+            kept, _ = dqs_path.sweep_deck(session, [0, 1], "plain", klu=True, clear=dqs_path.SWEEP_CLEAR,
+                                          saved=True)
+        # the case decks keep their clear pulse and every vector
+        self.assertNotIn(".save", case)
+        self.assertIn("vring ring_src 0 pwl(0.000000000e+00 1.2 3.000000000e-09 1.2 3.100000000e-09 0)", case)
+        self.assertIn("vring ring_src 0 pwl(0.000000000e+00 1.2 2.000000000e-09 1.2 2.100000000e-09 0)", kept)
+        saved = [line for line in kept.splitlines() if line.startswith(".save")]
+        self.assertEqual(saved, [".save " + " ".join(dqs_path.SWEEP_NODES.values())])
+        written = next(line for line in kept.splitlines() if line.startswith("wrdata"))
+        self.assertEqual(written.split()[2:], saved[0].split()[1:])
+
+    def test_blocks_decks_ask_for_the_short_clear(self):
+        from kabdq.blocks import tables
+        asked = []
+
+        def run_sweep(session, codes, name, stage_probes=False, klu=False, clear=dqs_path.SETTLE, saved=False):
+            asked.append((name, clear, saved, klu))
+            raise ValueError("stop here")
+
+        with mock.patch.object(dqs_path, "run_sweep", run_sweep):
+            for call in (lambda: dqs_path.sweep_part(None, "dqs_sweep_low"), lambda: tables.dqs_ends(None)):
+                with self.assertRaises(ValueError):
+                    call()
+        self.assertEqual(asked, [("dqs_sweep_low", dqs_path.SWEEP_CLEAR, True, True),
+                                 ("dqs_ends", dqs_path.SWEEP_CLEAR, True, True)])
+
+    def test_ring_saves_what_it_reads(self):
+        with tempfile.TemporaryDirectory() as folder:
+            deck, _, _ = dqs_path.ring_deck(self.session(folder), [(0.5e-9, 2e-9)] * 3)
+        self.assertIn(".save v(clk_r) v(ring_out) v(xpath.xline.ring_clock)\n.control", deck)
+
     def test_default_schedule_unchanged(self):
         levels, _, slots, stop = dqs_path.sweep_schedule([0, 127])
         self.assertEqual(levels[1], (6000.0, 0))

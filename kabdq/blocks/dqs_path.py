@@ -23,6 +23,9 @@ CK_PS = CK * 1e12
 WORD_PS = WORD * 1e12
 # every transient starts from zero while the supply ramps up, and settles within this time
 SETTLE = 3e-9
+# The code sweep drops ring_en as soon as the supply is up, because the line rings while it is
+# held, and a nanosecond more of that cost a tenth of a sweep deck's timepoints.
+SWEEP_CLEAR = 2e-9
 POD_LOW = 0.55
 STAGES = 32
 CODES = 4 * STAGES
@@ -113,9 +116,11 @@ def wave_path(session, name):
     return session.dir / f"{name}.txt"
 
 
-def write_control(stop, name, vectors, step="100p", max_step=None):
+def write_control(stop, name, vectors, step="100p", max_step=None, saved=False):
+    """Control block of a transient that writes `vectors`; with `saved`, the run keeps only those."""
     limit = f" 0 {max_step}" if max_step else ""
-    return (".control\n"
+    keep = f".save {' '.join(vectors)}\n" if saved else ""
+    return (keep + ".control\n"
             f"tran {step} {stop:.6g}{limit} uic\n"
             "set wr_singlescale\n"
             "set wr_vecnames\n"
@@ -344,7 +349,7 @@ STAGE_NODES = [f"v(xpath.xline.f{i})" for i in range(1, STAGES)] \
     + [f"v(xpath.xline.r{i})" for i in range(1, STAGES)]
 
 
-def sweep_deck(session, codes, name, stage_probes=False, klu=False):
+def sweep_deck(session, codes, name, stage_probes=False, klu=False, clear=SETTLE, saved=False):
     vdd = session.corner.vdd
     levels, code_steps, slots, stop_ps = sweep_schedule(codes)
     deck = path_deck(session, f"dqs_path code sweep {name}", klu=klu)
@@ -353,16 +358,16 @@ def sweep_deck(session, codes, name, stage_probes=False, klu=False):
              "rpad pad_src pad 50\n"
              f"varm arm_src 0 {pwl([(0.0, 0.0), (4e-9, vdd)], 100e-12)}\n"
              "rarm arm_src arm 500\n"
-             f"vring ring_src 0 {pwl([(0.0, vdd), (SETTLE, 0.0)], 100e-12)}\n"
+             f"vring ring_src 0 {pwl([(0.0, vdd), (clear, 0.0)], 100e-12)}\n"
              "rring ring_src ring_en 500\n")
     deck += code_sources([(t * 1e-12, code) for t, code in code_steps], vdd)
     vectors = list(SWEEP_NODES.values()) + (STAGE_NODES if stage_probes else [])
-    return deck + write_control(stop_ps * 1e-12, name, vectors), slots
+    return deck + write_control(stop_ps * 1e-12, name, vectors, saved=saved), slots
 
 
-def run_sweep(session, codes, name, stage_probes=False, klu=False):
+def run_sweep(session, codes, name, stage_probes=False, klu=False, clear=SETTLE, saved=False):
     """Simulate the codes in one transient and return the waveforms with the slot windows in s."""
-    deck, slots = sweep_deck(session, codes, name, stage_probes, klu)
+    deck, slots = sweep_deck(session, codes, name, stage_probes, klu, clear, saved)
     session.run(name, deck, expect=["done"])
     vectors = list(SWEEP_NODES.values()) + (STAGE_NODES if stage_probes else [])
     data = read_columns(wave_path(session, name), ["time"] + vectors)
@@ -431,7 +436,7 @@ def sweep_part(session, name):
     """One deck of the sweep: its slot delays by code, and the long code's waveforms and slot."""
     codes = SWEEP_PARTS[name]
     long = LONG_CODE in codes
-    data, slots = run_sweep(session, codes, name, stage_probes=long, klu=True)
+    data, slots = run_sweep(session, codes, name, stage_probes=long, klu=True, clear=SWEEP_CLEAR, saved=True)
     measured = slot_delays(data, slots, session.corner.vdd)
     for code in lead_in(name):
         del measured[code]
@@ -722,7 +727,7 @@ def ring_deck(session, windows):
              "rring ring_src ring_en 500\n")
     deck += code_sources(codes, vdd)
     vectors = ["v(clk_r)", "v(ring_out)", "v(xpath.xline.ring_clock)"]
-    return deck + write_control(time, "dqs_ring", vectors, max_step="20p"), starts, time
+    return deck + write_control(time, "dqs_ring", vectors, max_step="20p", saved=True), starts, time
 
 
 # The sweep's delay guess, scaled to the process, lays out the ring run, so it needs no sweep.

@@ -122,6 +122,7 @@ def pin_deck(session, pu_code, pd_code):
              "* pad cell alone on the same ramp\n",
              f"xpad pad_only vddq 0 pad\nvpad pad_only 0 {pwl(hold)}\n",
              NO_OP_ITERATION,
+             ".save i(vpin) i(vpad) i(vdin) v(vddq) v(pin)\n",
              ".control\n",
              f"tran 5p {RAMP_START + RAMP:.5e} 0 50p\n"]
     for name, state in (("up", 1), ("down", 2), ("odt", 3)):
@@ -178,6 +179,7 @@ def edge_deck(session, pu_code, pd_code):
         f"tline pad 0 far 0 z0=50 td={LINE_DELAY:.3e}\n",
         "rfar far vddq 50\n",
         NO_OP_ITERATION,
+        f".save v(din) v(pad) v(vddq) {gates}\n",
         ".control\nset wr_singlescale\nset wr_vecnames\n",
         # Edge widths need a grid of a few picoseconds.
         f"tran 2p {stop:.5e} 0 10p\n",
@@ -302,7 +304,7 @@ def vref_settle_deck(session):
                      f"xcode{k} code_in{k} c{k} vdd 0 bench_buf\n")
     lines.append("xvref c0 c1 c2 c3 c4 c5 vref vddq 0 vref_ladder\n")
     lines.append(vref_loads())
-    lines.append(".control\nset wr_singlescale\nset wr_vecnames\n"
+    lines.append(".save v(vref)\n.control\nset wr_singlescale\nset wr_vecnames\n"
                  f"tran 0.1n {stop:.5e} 0 0.5n\n"
                  "wrdata vref_settle.txt v(vref)\n"
                  'echo "RESULT settle_done 1"\n.endc\n.end\n')

@@ -136,8 +136,8 @@ vcal cal_en 0 0
 
     # One transient per bisection step. The window for each code starts from the previous
     # code's offset, and any result pinned at a window edge is searched again over the full span.
-    control = [".control", f"let vdd_level = {vdd}", "let code = 0", "let previous = 0",
-               f"while code lt {TRIM_CODES}"]
+    control = [".save v(outp) v(outn)", ".control", f"let vdd_level = {vdd}", "let code = 0",
+               "let previous = 0", f"while code lt {TRIM_CODES}"]
     for bit in range(5):
         control += [f"let level = vdd_level * (floor(code / {2 ** bit}) - 2 * floor(code / {2 ** (bit + 1)}))",
                     f"alter vt{bit} dc = $&level"]

@@ -390,7 +390,8 @@ def read_step_deck(session, termination_code, pull_down_code, vref_code, trim_co
               f"xcw_dq_pad_{name} dq_pad_{name} 0 cparasitic c=25f",
               f"xcw_vref_{name} vref_{name} 0 cparasitic c=25f"]
     vectors = " ".join(step_vectors(direction))
-    lines += [".control",
+    lines += [f".save {vectors}",
+              ".control",
               "set wr_singlescale",
               "set wr_vecnames",
               f"tran 2p {stop:.6e} 0 {STEP_MAX_STEP:.3e}",
@@ -605,7 +606,7 @@ rpad pad_source pad 50
 {slicer}
 xload outp outn vdd 0 slicer_bench_load
 """
-    control = [".control", "let case = 0"]
+    control = [".save v(outp) v(outn)", ".control", "let case = 0"]
     for amplitude in APERTURE_AMPLITUDES:
         for direction in (1, -1):
             control += [
@@ -673,7 +674,8 @@ def aperture(session, trim_code, offset_mv):
 def dqs_ends(session):
     """Slot delays in s of codes 0 and 127, by code and DQS edge, from one run at the session's
     temperature."""
-    data, slots = dqs_path.run_sweep(session, [0, DELAY_CODES - 1], "dqs_ends", klu=True)
+    data, slots = dqs_path.run_sweep(session, [0, DELAY_CODES - 1], "dqs_ends", klu=True,
+                                     clear=dqs_path.SWEEP_CLEAR, saved=True)
     return dqs_path.slot_delays(data, slots, session.corner.vdd)
 
 

@@ -176,7 +176,7 @@ def search_deck(session, phase, pu_code=0):
     sources["clock"] = one_edge()
     vdd = session.corner.vdd
     lines = [session.deck_prelude(f"zq_cal searches, phase {phase}"),
-             "vdd vdd 0 {vdd}", instance_text(sources), ".control",
+             "vdd vdd 0 {vdd}", instance_text(sources), ".save v(zq_cmp) v(zq_split)", ".control",
              f"let vdd_level = {vdd}", f"let half_level = {vdd / 2}",
              f"let worst_margin = {vdd}", "let slowest = 0"] + DECLARED
     for swap in (0, 1):
@@ -271,7 +271,7 @@ def settle_deck(session, upper):
                   (edge + WORD / 2, 1), (edge + WORD / 2 + EDGE, 0)]
     sources["clock"] = level_pwl(clock)
     lines = [session.deck_prelude("zq_cal decisions after full-scale code steps"),
-             "vdd vdd 0 {vdd}", instance_text(sources), ".control",
+             "vdd vdd 0 {vdd}", instance_text(sources), ".save v(zq_cmp)", ".control",
              f"tran 20p {edges[-1] + WORD / 2:.6e} 0 250p"]
     for index, edge in enumerate(edges):
         lines += [f"meas tran settled_{index} find v(zq_cmp) at={edge + WORD / 2 - EDGE:.6e}",
