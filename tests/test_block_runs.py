@@ -66,10 +66,10 @@ class DeckTest(unittest.TestCase):
             raise ValueError("stop here")
 
         with mock.patch.object(dqs_path, "run_sweep", run_sweep):
-            for call in (lambda: dqs_path.sweep_part(None, "dqs_sweep_low"), lambda: tables.dqs_ends(None)):
+            for call in (lambda: dqs_path.sweep_part(None, "dqs_sweep_short"), lambda: tables.dqs_ends(None)):
                 with self.assertRaises(ValueError):
                     call()
-        self.assertEqual(asked, [("dqs_sweep_low", dqs_path.SWEEP_CLEAR, True, True),
+        self.assertEqual(asked, [("dqs_sweep_short", dqs_path.SWEEP_CLEAR, True, True),
                                  ("dqs_ends", dqs_path.SWEEP_CLEAR, True, True)])
 
     def test_ring_saves_what_it_reads(self):
@@ -130,24 +130,19 @@ class SweepPartsTest(unittest.TestCase):
     def parts(self, names):
         found = []
         for name in names:
-            codes = [code for code in dqs_path.SWEEP_PARTS[name] if code not in dqs_path.lead_in(name)]
-            part = {"measured": uniform_sweep(codes)}
-            if dqs_path.LONG_CODE in codes:
+            part = {"measured": uniform_sweep(dqs_path.SWEEP_PARTS[name])}
+            if dqs_path.LONG_CODE in dqs_path.SWEEP_PARTS[name]:
                 part.update(data=None, slot=(dqs_path.LONG_CODE, 0.0, 1.0))
             found.append(part)
         return found
 
     def test_parts_cover_every_code_once(self):
-        measured = []
-        for name, codes in dqs_path.SWEEP_PARTS.items():
-            measured += [code for code in codes if code not in dqs_path.lead_in(name)]
+        measured = [code for codes in dqs_path.SWEEP_PARTS.values() for code in codes]
         self.assertEqual(sorted(measured), sorted(dqs_path.DIRECT_CODES + dqs_path.CHECK_CODES))
-        # a lead-in code goes first in its deck, and only the middle deck has one
-        self.assertEqual({name: dqs_path.lead_in(name) for name in dqs_path.SWEEP_PARTS},
-                         {"dqs_sweep_low": [], "dqs_sweep_mid": [5], "dqs_sweep_long": []})
-        for name in dqs_path.SWEEP_PARTS:
-            lead = dqs_path.lead_in(name)
-            self.assertEqual(dqs_path.SWEEP_PARTS[name][:len(lead)], lead)
+        # codes only rise along a deck, and the long code carries the stage probes in the last one
+        for codes in dqs_path.SWEEP_PARTS.values():
+            self.assertEqual(codes, sorted(codes))
+        self.assertEqual(list(dqs_path.SWEEP_PARTS.values())[-1][-1], dqs_path.LONG_CODE)
 
     def test_uniform_line_in_parts(self):
         with mock.patch.object(dqs_path, "stage_times", uniform_traversal):
@@ -177,7 +172,7 @@ class SweepPartsTest(unittest.TestCase):
     def test_missing_code_or_long_part_fails(self):
         with mock.patch.object(dqs_path, "stage_times", uniform_traversal):
             parts = self.parts(dqs_path.SWEEP_PARTS)
-            del parts[1]["measured"][7]
+            del parts[0]["measured"][7]
             with self.assertRaises(ValueError):
                 dqs_path.sweep_analysis(1.2, parts)
             short = [part for part in self.parts(dqs_path.SWEEP_PARTS) if "slot" not in part]

@@ -38,11 +38,11 @@ CELLS = ["dqs_rx", "dqs_gate", "delay_line", "dqs_buf", "slicer", "deser"]
 DIRECT_CODES = list(range(12)) + [CODES - 1]
 CHECK_CODES = [64]
 LONG_CODE = CODES - 1
-# The sweep runs as three decks side by side, each from its own power-up. The middle deck leads in
-# with code 5, which the first deck measures, so code 6 is not the first slot after power-up,
-# where the receiver is still settling. The stage probes go with the long code.
-SWEEP_PARTS = {"dqs_sweep_low": list(range(6)), "dqs_sweep_mid": list(range(5, 12)),
-               "dqs_sweep_long": CHECK_CODES + [LONG_CODE]}
+# The sweep runs as two decks side by side, each from its own power-up, with the stage probes on
+# the long code. The short codes share one deck, because a deck of codes 6 to 11 would need a
+# lead-in slot and a start of its own, about a fifth of the short codes' CPU, while the receiver
+# settles over the first slots after power-up.
+SWEEP_PARTS = {"dqs_sweep_short": list(range(12)), "dqs_sweep_long": CHECK_CODES + [LONG_CODE]}
 FINE_SOURCE = 2
 # Skew codes: both return inputs of stage 0 with every fine load, and the longest code, whose
 # line output edge comes down the whole return chain.
@@ -425,21 +425,12 @@ def lane_code(pad_delays):
     return nearest_code([pad_delays[code] for code in codes], TARGET_PS * 1e-12)
 
 
-def lead_in(name):
-    """Codes of a sweep part that an earlier part measures, run only to settle the line."""
-    names = list(SWEEP_PARTS)
-    earlier = {code for other in names[:names.index(name)] for code in SWEEP_PARTS[other]}
-    return [code for code in SWEEP_PARTS[name] if code in earlier]
-
-
 def sweep_part(session, name):
     """One deck of the sweep: its slot delays by code, and the long code's waveforms and slot."""
     codes = SWEEP_PARTS[name]
     long = LONG_CODE in codes
     data, slots = run_sweep(session, codes, name, stage_probes=long, klu=True, clear=SWEEP_CLEAR, saved=True)
     measured = slot_delays(data, slots, session.corner.vdd)
-    for code in lead_in(name):
-        del measured[code]
     if not long:
         return {"measured": measured}
     return {"measured": measured, "data": data, "slot": next(slot for slot in slots if slot[0] == LONG_CODE)}
