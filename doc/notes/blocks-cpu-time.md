@@ -9,66 +9,82 @@ figure it prints is simulated in that run, so the cost is the decks' own.
 
 A deck costs about its transistor count times its timepoints, because ngspice evaluates every PSP
 device at every Newton iteration (3.7 iterations a timepoint in the path decks, 12 ms an iteration).
-The DQS path decks hold about 1,100 transistors, 858 of them in the delay line, and are 60 % of the
+The DQS path decks hold about 1,100 transistors, 858 of them in the delay line, and were 60 % of the
 bench: the code sweep in three parts (250 to 270 CPU s), the ring run (95 to 125 s) and the two
 far-temperature runs of codes 0 and 127 (`dqs_ends`, 80 s each). The two read step runs take 75 to
 80 s each, the slicer trim and aperture searches 25 s each, the three Vref DC sweeps 16 to 22 s
 each, the ZQ searches 35 s, the pin runs 10 s each, and the byte-lane model about 50 s.
 
 The read step and ring runs are held by their step limit (20 ps), not by truncation error, so their
-timepoints follow simulated time. The sweep decks run at about 80 accepted timepoints a nanosecond
+timepoints follow simulated time. The sweep decks take about 80 accepted timepoints a nanosecond
 while edges travel and 10 where the path idles, and about 30 % of their timepoints are rejected.
 
 ## What changed
 
-The decks keep their circuits, stimuli and step control, with three changes.
+The decks keep their circuits, stimuli and step control, with four changes.
 
-- The sweep parts and the `dqs_ends` runs drop `ring_en` at 2 ns instead of 3 ns. The pulse clears
+- The code sweep runs as two decks instead of three, codes 0 to 11 in one and codes 64 and 127 with
+  the stage probes in the other. A deck of codes 6 to 11 needs a start and a lead-in slot of its own,
+  because the receiver settles over the first slots after power-up (without the lead-in, code 6
+  moved by 1.0 ps). Side by side at tt the two decks took 70.0 and 82.7 CPU s (1369 and 1709
+  timepoints) and the merged deck 118.9 s (2641), with codes 0 to 5 the same to the last digit and
+  codes 6 to 11 within 0.58 ps. The merged deck takes about 1.5 times as long as the longest sweep
+  deck before, so with eight decks at a time it sets the path's wall time at tt and ff. With four at
+  a time the tables file was written 206 to 239 s into a run after, against 253 to 317 s before.
+- The sweep decks and the `dqs_ends` runs drop `ring_en` at 2 ns instead of 3 ns. The pulse clears
   the read gate once the supply is up, and while it is held the line rings, so the extra nanosecond
   cost about 90 accepted and 60 rejected timepoints a deck. Ending the pulse at 1.3 or 1.6 ns saved
   nothing more, because the line only starts to ring at 1.5 ns.
 - Every transient of the bench saves only the vectors its control block reads or writes (`.save`).
-  The waveforms and timepoints are the same to the last digit, and the runs take 1.5 % (path decks)
+  The waveforms and timepoints are the same to the last digit, and the runs took 1.5 % (path deck)
   to 8.5 % (pin deck) less CPU.
 - A session runs a deck text only once, so the pin run at the codes the logic found, or at the ZQ
   codes, takes the driver's run when the codes are the same (the logic's codes at tt, the ZQ codes
   at ss and ff).
 
-Run side by side at tt under the same load, two decks at a time each (`python3 -m kabdq.bench
-blocks --corner tt`, run folders build/dev/pair_base_tt and pair_new_tt, schematic), the bench's
-decks took 894 CPU s before and 815 s after, and `blocks_cpu_min` went from 16.1 to 14.8. The
-accepted timepoints of the path and read step decks came to 9380, 9149 and 9609 at tt, ss and ff
-before and 8945, 8906 and 9103 after. At tt, deck by deck:
+Run side by side at tt under the same load, two decks at a time each (run folders
+build/dev/pair2_base_tt and pair2_two_tt, schematic), the decks took 901 CPU s before and 814 s
+after (the code sweep 296 and 247 s, the `dqs_ends` runs 168 and 146 s, and one pin run fewer), and
+`blocks_cpu_min` went from 16.1 to 14.6. In the runs of the figures below, four decks at a time,
+it printed 14.0, 14.1 and 15.8 at tt, ss and ff after, against 15.2, 15.8 and 16.1 before. The
+accepted timepoints of the path and read step decks came to 8606, 8602 and 8722 after, against
+9380, 9149 and 9609. At tt, deck by deck:
 
-| Deck | Before | After |
+| Deck at tt | Timepoints before | Timepoints after |
 |---|---|---|
-| dqs_sweep_low, _mid, _long | 1140, 1317, 1196 | 1025, 1270, 1136 |
+| code sweep | 1140, 1317 and 1196 | 1956 and 1136 |
 | dqs_ends at -40 and 105 C | 1082, 1009 | 963, 915 |
 | dqs_ring, read_step_rise, read_step_fall | 1519, 1057, 1060 | the same |
 
 Every figure and table entry at tt, ss and ff is the same as before to the last printed digit,
-except the DQS path figures below and the model rows that follow them as step functions of the
-tables (`python3 -m kabdq.bench blocks --corner C`, run folders build/dev/base_C and new_C,
-schematic). The path figures move by up to 0.6 ps, as they did when a few timepoints moved under
-KLU, and in the tables `dqs_insertion_ps` moved by at most 0.38 ps, `dqs_delay_ps` by 0.44 ps,
-`rx_dcd_ps` by 0.64 ps and `ring_period_ps` by 1.2 ps (through the scaled far rows). The step,
-trim, aperture, driver and Vref tables are unchanged.
+except the DQS path figures and the model rows below (`python3 -m kabdq.bench blocks --corner C`,
+run folders build/dev/base_C before and two_C after, schematic). The path figures move by up to
+0.9 ps (`dqs_line_dcd_ps` at ss), within the picosecond that where a slot sits in its deck was
+found to move them. In the tables `dqs_insertion_ps` moved by at most 0.38 ps, `dqs_delay_ps` by
+0.44 ps, `rx_dcd_ps` by 0.91 ps, `max_step_ps` by 0.21 ps and `ring_period_ps` by 1.1 ps (through
+the scaled far rows). The step, trim, aperture, driver and Vref tables are unchanged. The model rows
+are step functions of the tables, and at tt they came back to about where the one-deck sweep had
+put them (a margin of 0.493 UI at a sample point of 418 ps, against 0.447 UI at 486 ps).
 
 | Figure | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
 | dqs_range_ns | 2.0325 | 2.03279 | 2.84401 | 2.84435 | 1.48717 | 1.48712 |
-| dqs_step_ps | 17.7689 | 17.7202 | 26.1082 | 26.1242 | 19.1217 | 19.162 |
+| dqs_step_ps | 17.7689 | 17.8352 | 26.1082 | 26.3169 | 19.1217 | 19.2362 |
 | dqs_insertion_ps | 406.687 | 406.387 | 553.022 | 553.018 | 315.83 | 315.869 |
 | dqs_path_dcd_ps | 2.45389 | 2.10239 | 4.87204 | 5.24468 | 5.41898 | 5.517 |
 | dqs_buf_skew_ps | 2.76849 | 2.82093 | 6.10929 | 5.90195 | 3.42784 | 3.42795 |
-| dqs_line_dcd_ps | 26.7143 | 26.6465 | 37.076 | 37.6166 | 29.8285 | 29.839 |
-| dqs_assembly_error_ps | 12.752 | 13.3702 | 20.4596 | 20.1344 | 9.53882 | 9.75092 |
-| ring_delay_error_ps | 65.7953 | 66.1912 | 74.7296 | 74.7745 | 77.9258 | 77.9268 |
-| timing_margin_ui | 0.446923 | 0.447158 | 0.260078 | 0.260686 | 0.500036 | 0.499686 |
-| sample_point_ps | 485.91 | 485.83 | 568.17 | 567.88 | 461.51 | 461.63 |
-| drift_ps | 6.25 | 6.29 | 4.44 | 4.53 | 4.98 | 4.97 |
-| read_bits_checked | 45108224 | 45052928 | 45365760 | 45378048 | the same | the same |
-| full_sample_ps, half_sample_ps | the same | the same | the same | the same | 366, 757 | 367, 758 |
+| dqs_line_dcd_ps | 26.7143 | 26.641 | 37.076 | 37.9896 | 29.8285 | 29.839 |
+| dqs_assembly_error_ps | 12.752 | 13.2447 | 20.4596 | 20.0115 | 9.53882 | 9.65801 |
+| ring_delay_error_ps | 65.7953 | 65.9328 | 74.7296 | 74.8895 | 77.9258 | 77.9268 |
+| timing_margin_ui | 0.446923 | 0.49297 | 0.260078 | 0.260392 | 0.500036 | 0.499819 |
+| training_time_us | 52.681 | 52.8 | the same | the same | the same | the same |
+| sample_point_ps | 485.91 | 418.41 | 568.17 | 567.88 | 461.51 | 461.54 |
+| drift_ps | 6.25 | 4.11 | 4.44 | 4.57 | 4.98 | 4.97 |
+| read_bits_checked | 45108224 | 45080576 | 45365760 | 45377536 | the same | the same |
+| full_dqs_delay | 3 | 2 | the same | the same | the same | the same |
+| full_sample_ps | 383 | 367 | the same | the same | 366 | 367 |
+| half_dqs_delay | 27 | 26 | the same | the same | the same | the same |
+| half_sample_ps | 774 | 758 | the same | the same | 757 | 758 |
 
 `dqs_assembled_step_ps` follows `dqs_step_ps`.
 
@@ -87,20 +103,16 @@ timepoints, delays of codes 0 and 127 at 105 C).
 - Code 127 first and code 0 after it, 1.0 or 3.0 ns after the step down, took 1225 and 1262
   timepoints against 1262 for the order kept, because ring mode at code 127 runs the whole line
   during the clear.
-- The middle sweep part without its lead-in code, its first edge held back to the same time, took
-  193 fewer timepoints but moved code 6 by 1.0 ps, so the receiver settles with the slots it passes,
-  not with time alone.
 - The Vref DC sweep takes about 47 Newton iterations a code against 2 where the code stays. An
   operating point per code took three times as long, and half steps, `rshunt`, a larger `gmin` and
   `itl2` changed nothing.
 
 ## What is left
 
-The bench stays near 15 CPU minutes a corner at this load (15.9 and 16.0 at ss and ff after the
-change, in runs two decks at a time), so `blocks_cpu_time` stays pending. The changes take about 9 %
-of the CPU off, while the same unchanged deck took up to 35 % more CPU from one run to the next as
-the machine's load changed. What remains is simulated time of real edges
-through the path and the read channel: merging the low and middle sweep parts would save one start
-and the lead-in (about 460 timepoints, 5 % of the bench) at about 80 s more wall time, and the far
-rows' `dqs_ends` runs are about 18 %. Reaching 8 minutes needs decks that hold fewer devices or
-simulate less time than these measurements use.
+The bench stays at 14 to 16 CPU minutes a corner at this load, so `blocks_cpu_time` stays pending.
+The changes take about a tenth of the CPU off, while one unchanged deck took up to 35 % more CPU
+from one run to the next as the machine's load changed. What remains is simulated time of real edges
+through the path and the read channel, in decks whose step control sets their accuracy. The far
+rows' `dqs_ends` runs are about a fifth of the bench and the byte-lane model about one CPU minute.
+Reaching 8 minutes needs decks that hold fewer devices or simulate less time than these
+measurements use.
