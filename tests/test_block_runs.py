@@ -42,6 +42,41 @@ class DeckTest(unittest.TestCase):
         self.assertAlmostEqual(starts[1], 4.0e-9)
         self.assertAlmostEqual(stop, 8.5e-9)
 
+    def test_sweep_parts_save_what_they_read(self):
+        with tempfile.TemporaryDirectory() as folder:
+            session = self.session(folder)
+            case, _ = dqs_path.sweep_deck(session, [0, 1], "plain", klu=True)
+            kept, _ = dqs_path.sweep_deck(session, [0, 1], "plain", klu=True, clear=dqs_path.SWEEP_CLEAR,
+                                          saved=True)
+        # the case decks keep their clear pulse and every vector
+        self.assertNotIn(".save", case)
+        self.assertIn("vring ring_src 0 pwl(0.000000000e+00 1.2 3.000000000e-09 1.2 3.100000000e-09 0)", case)
+        self.assertIn("vring ring_src 0 pwl(0.000000000e+00 1.2 2.000000000e-09 1.2 2.100000000e-09 0)", kept)
+        saved = [line for line in kept.splitlines() if line.startswith(".save")]
+        self.assertEqual(saved, [".save " + " ".join(dqs_path.SWEEP_NODES.values())])
+        written = next(line for line in kept.splitlines() if line.startswith("wrdata"))
+        self.assertEqual(written.split()[2:], saved[0].split()[1:])
+
+    def test_blocks_decks_ask_for_the_short_clear(self):
+        from kabdq.blocks import tables
+        asked = []
+
+        def run_sweep(session, codes, name, stage_probes=False, klu=False, clear=dqs_path.SETTLE, saved=False):
+            asked.append((name, clear, saved, klu))
+            raise ValueError("stop here")
+
+        with mock.patch.object(dqs_path, "run_sweep", run_sweep):
+            for call in (lambda: dqs_path.sweep_part(None, "dqs_sweep_short"), lambda: tables.dqs_ends(None)):
+                with self.assertRaises(ValueError):
+                    call()
+        self.assertEqual(asked, [("dqs_sweep_short", dqs_path.SWEEP_CLEAR, True, True),
+                                 ("dqs_ends", dqs_path.SWEEP_CLEAR, True, True)])
+
+    def test_ring_saves_what_it_reads(self):
+        with tempfile.TemporaryDirectory() as folder:
+            deck, _, _ = dqs_path.ring_deck(self.session(folder), [(0.5e-9, 2e-9)] * 3)
+        self.assertIn(".save v(clk_r) v(ring_out) v(xpath.xline.ring_clock)\n.control", deck)
+
     def test_default_schedule_unchanged(self):
         levels, _, slots, stop = dqs_path.sweep_schedule([0, 127])
         self.assertEqual(levels[1], (6000.0, 0))
@@ -95,24 +130,19 @@ class SweepPartsTest(unittest.TestCase):
     def parts(self, names):
         found = []
         for name in names:
-            codes = [code for code in dqs_path.SWEEP_PARTS[name] if code not in dqs_path.lead_in(name)]
-            part = {"measured": uniform_sweep(codes)}
-            if dqs_path.LONG_CODE in codes:
+            part = {"measured": uniform_sweep(dqs_path.SWEEP_PARTS[name])}
+            if dqs_path.LONG_CODE in dqs_path.SWEEP_PARTS[name]:
                 part.update(data=None, slot=(dqs_path.LONG_CODE, 0.0, 1.0))
             found.append(part)
         return found
 
     def test_parts_cover_every_code_once(self):
-        measured = []
-        for name, codes in dqs_path.SWEEP_PARTS.items():
-            measured += [code for code in codes if code not in dqs_path.lead_in(name)]
+        measured = [code for codes in dqs_path.SWEEP_PARTS.values() for code in codes]
         self.assertEqual(sorted(measured), sorted(dqs_path.DIRECT_CODES + dqs_path.CHECK_CODES))
-        # a lead-in code goes first in its deck, and only the middle deck has one
-        self.assertEqual({name: dqs_path.lead_in(name) for name in dqs_path.SWEEP_PARTS},
-                         {"dqs_sweep_low": [], "dqs_sweep_mid": [5], "dqs_sweep_long": []})
-        for name in dqs_path.SWEEP_PARTS:
-            lead = dqs_path.lead_in(name)
-            self.assertEqual(dqs_path.SWEEP_PARTS[name][:len(lead)], lead)
+        # codes only rise along a deck, and the long code carries the stage probes in the last one
+        for codes in dqs_path.SWEEP_PARTS.values():
+            self.assertEqual(codes, sorted(codes))
+        self.assertEqual(list(dqs_path.SWEEP_PARTS.values())[-1][-1], dqs_path.LONG_CODE)
 
     def test_uniform_line_in_parts(self):
         with mock.patch.object(dqs_path, "stage_times", uniform_traversal):
@@ -142,7 +172,7 @@ class SweepPartsTest(unittest.TestCase):
     def test_missing_code_or_long_part_fails(self):
         with mock.patch.object(dqs_path, "stage_times", uniform_traversal):
             parts = self.parts(dqs_path.SWEEP_PARTS)
-            del parts[1]["measured"][7]
+            del parts[0]["measured"][7]
             with self.assertRaises(ValueError):
                 dqs_path.sweep_analysis(1.2, parts)
             short = [part for part in self.parts(dqs_path.SWEEP_PARTS) if "slot" not in part]

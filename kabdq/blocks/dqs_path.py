@@ -23,6 +23,9 @@ CK_PS = CK * 1e12
 WORD_PS = WORD * 1e12
 # every transient starts from zero while the supply ramps up, and settles within this time
 SETTLE = 3e-9
+# The code sweep drops ring_en as soon as the supply is up, because the line rings while it is
+# held, and a nanosecond more of that cost a tenth of a sweep deck's timepoints.
+SWEEP_CLEAR = 2e-9
 POD_LOW = 0.55
 STAGES = 32
 CODES = 4 * STAGES
@@ -35,11 +38,11 @@ CELLS = ["dqs_rx", "dqs_gate", "delay_line", "dqs_buf", "slicer", "deser"]
 DIRECT_CODES = list(range(12)) + [CODES - 1]
 CHECK_CODES = [64]
 LONG_CODE = CODES - 1
-# The sweep runs as three decks side by side, each from its own power-up. The middle deck leads in
-# with code 5, which the first deck measures, so code 6 is not the first slot after power-up,
-# where the receiver is still settling. The stage probes go with the long code.
-SWEEP_PARTS = {"dqs_sweep_low": list(range(6)), "dqs_sweep_mid": list(range(5, 12)),
-               "dqs_sweep_long": CHECK_CODES + [LONG_CODE]}
+# The sweep runs as two decks side by side, each from its own power-up, with the stage probes on
+# the long code. The short codes share one deck, because a deck of codes 6 to 11 would need a
+# lead-in slot and a start of its own, about a fifth of the short codes' CPU, while the receiver
+# settles over the first slots after power-up.
+SWEEP_PARTS = {"dqs_sweep_short": list(range(12)), "dqs_sweep_long": CHECK_CODES + [LONG_CODE]}
 FINE_SOURCE = 2
 # Skew codes: both return inputs of stage 0 with every fine load, and the longest code, whose
 # line output edge comes down the whole return chain.
@@ -113,9 +116,11 @@ def wave_path(session, name):
     return session.dir / f"{name}.txt"
 
 
-def write_control(stop, name, vectors, step="100p", max_step=None):
+def write_control(stop, name, vectors, step="100p", max_step=None, saved=False):
+    """Control block of a transient that writes `vectors`; with `saved`, the run keeps only those."""
     limit = f" 0 {max_step}" if max_step else ""
-    return (".control\n"
+    keep = f".save {' '.join(vectors)}\n" if saved else ""
+    return (keep + ".control\n"
             f"tran {step} {stop:.6g}{limit} uic\n"
             "set wr_singlescale\n"
             "set wr_vecnames\n"
@@ -349,7 +354,7 @@ STAGE_NODES = [f"v(xpath.xline.f{i})" for i in range(1, STAGES)] \
     + [f"v(xpath.xline.r{i})" for i in range(1, STAGES)]
 
 
-def sweep_deck(session, codes, name, stage_probes=False, klu=False):
+def sweep_deck(session, codes, name, stage_probes=False, klu=False, clear=SETTLE, saved=False):
     vdd = session.corner.vdd
     levels, code_steps, slots, stop_ps = sweep_schedule(codes)
     deck = path_deck(session, f"dqs_path code sweep {name}", klu=klu)
@@ -358,16 +363,16 @@ def sweep_deck(session, codes, name, stage_probes=False, klu=False):
              "rpad pad_src pad 50\n"
              f"varm arm_src 0 {pwl([(0.0, 0.0), (4e-9, vdd)], 100e-12)}\n"
              "rarm arm_src arm 500\n"
-             f"vring ring_src 0 {pwl([(0.0, vdd), (SETTLE, 0.0)], 100e-12)}\n"
+             f"vring ring_src 0 {pwl([(0.0, vdd), (clear, 0.0)], 100e-12)}\n"
              "rring ring_src ring_en 500\n")
     deck += code_sources([(t * 1e-12, code) for t, code in code_steps], vdd)
     vectors = list(SWEEP_NODES.values()) + (STAGE_NODES if stage_probes else [])
-    return deck + write_control(stop_ps * 1e-12, name, vectors), slots
+    return deck + write_control(stop_ps * 1e-12, name, vectors, saved=saved), slots
 
 
-def run_sweep(session, codes, name, stage_probes=False, klu=False):
+def run_sweep(session, codes, name, stage_probes=False, klu=False, clear=SETTLE, saved=False):
     """Simulate the codes in one transient and return the waveforms with the slot windows in s."""
-    deck, slots = sweep_deck(session, codes, name, stage_probes, klu)
+    deck, slots = sweep_deck(session, codes, name, stage_probes, klu, clear, saved)
     session.run(name, deck, expect=["done"])
     vectors = list(SWEEP_NODES.values()) + (STAGE_NODES if stage_probes else [])
     data = read_columns(wave_path(session, name), ["time"] + vectors)
@@ -425,21 +430,12 @@ def lane_code(pad_delays):
     return nearest_code([pad_delays[code] for code in codes], TARGET_PS * 1e-12)
 
 
-def lead_in(name):
-    """Codes of a sweep part that an earlier part measures, run only to settle the line."""
-    names = list(SWEEP_PARTS)
-    earlier = {code for other in names[:names.index(name)] for code in SWEEP_PARTS[other]}
-    return [code for code in SWEEP_PARTS[name] if code in earlier]
-
-
 def sweep_part(session, name):
     """One deck of the sweep: its slot delays by code, and the long code's waveforms and slot."""
     codes = SWEEP_PARTS[name]
     long = LONG_CODE in codes
-    data, slots = run_sweep(session, codes, name, stage_probes=long, klu=True)
+    data, slots = run_sweep(session, codes, name, stage_probes=long, klu=True, clear=SWEEP_CLEAR, saved=True)
     measured = slot_delays(data, slots, session.corner.vdd)
-    for code in lead_in(name):
-        del measured[code]
     if not long:
         return {"measured": measured}
     return {"measured": measured, "data": data, "slot": next(slot for slot in slots if slot[0] == LONG_CODE)}
@@ -758,7 +754,7 @@ def ring_deck(session, windows):
              "rring ring_src ring_en 500\n")
     deck += code_sources(codes, vdd)
     vectors = ["v(clk_r)", "v(ring_out)", "v(xpath.xline.ring_clock)"]
-    return deck + write_control(time, "dqs_ring", vectors, max_step="20p"), starts, time
+    return deck + write_control(time, "dqs_ring", vectors, max_step="20p", saved=True), starts, time
 
 
 # The sweep's delay guess, scaled to the process, lays out the ring run, so it needs no sweep.
