@@ -1,6 +1,5 @@
 """ngspice runs for the block and lane benches."""
 
-import concurrent.futures
 import os
 import re
 import subprocess
@@ -78,8 +77,6 @@ class Session:
         # benches off CI's critical path run their simulator at a lower priority
         self.niceness = 0
         self.lock = threading.Lock()
-        # outcome of every deck text this session has run, so a deck asked for twice runs once
-        self.outcomes = {}
         (self.dir / ".spiceinit").write_text(
             "set num_threads=1\n"
             f"osdi '{OSDI}/psp103.osdi'\n"
@@ -118,28 +115,12 @@ class Session:
     def run(self, name, deck, expect=(), timeout=3600):
         """Run one deck in the session folder and return its RESULT figures.
 
-        Every name in `expect` must be printed as a number, or the run fails. A deck whose text
-        this session has run already, under any name, is not simulated again: its figures come
-        from that run, and its log names the deck that ran.
+        Every name in `expect` must be printed as a number, or the run fails.
         """
         deck_path = self.dir / f"{name}.sp"
         log_path = self.dir / f"{name}.log"
-        with self.lock:
-            outcome = self.outcomes.get(deck)
-            first = outcome is None
-            if first:
-                outcome = self.outcomes[deck] = concurrent.futures.Future()
         deck_path.write_text(deck)
-        if first:
-            try:
-                returncode, text, _ = self.simulate(name, deck_path, log_path, timeout)
-            except BaseException as error:
-                outcome.set_exception(error)
-                raise
-            outcome.set_result((name, returncode, text))
-        else:
-            ran, returncode, text = outcome.result()
-            log_path.write_text(f"The same deck text ran as {ran}.sp in this session; see {ran}.log.\n")
+        returncode, text, _ = self.simulate(name, deck_path, log_path, timeout)
         return parse_results(name, returncode, text, expect)
 
     def simulate(self, name, deck_path, log_path, timeout):

@@ -38,14 +38,13 @@ The decks keep their circuits, stimuli and step control, with four changes.
 - Every transient of the bench saves only the vectors its control block reads or writes (`.save`).
   The waveforms and timepoints are the same to the last digit, and the runs took 1.5 % (path deck)
   to 8.5 % (pin deck) less CPU.
-- A session runs a deck text only once, so the pin run at the codes the logic found, or at the ZQ
-  codes, takes the driver's run when the codes are the same (the logic's codes at tt, the ZQ codes
-  at ss and ff).
 
-Run side by side at tt under the same load, two decks at a time each (run folders
-build/dev/pair2_base_tt and pair2_two_tt, schematic), the decks took 901 CPU s before and 814 s
-after (the code sweep 296 and 247 s, the `dqs_ends` runs 168 and 146 s, and one pin run fewer), and
-`blocks_cpu_min` went from 16.1 to 14.6. In the runs of the figures below, four decks at a time,
+Run side by side at tt under the same load, two decks at a time each (`python3 -m
+kabdq.bench blocks --corner tt`, schematic), the decks took 901 CPU s before and 814 s
+after (the code sweep 296 and 247 s and the `dqs_ends` runs 168 and 146 s), and `blocks_cpu_min`
+went from 16.1 to 14.6. That run after also left out the pin run at the logic's codes where they
+equal the rule codes (10 s), which the bench as committed simulates again, because a bench runs
+every deck whose figure it prints. In the runs of the figures below, four decks at a time,
 it printed 14.0, 14.1 and 15.8 at tt, ss and ff after, against 15.2, 15.8 and 16.1 before. The
 accepted timepoints of the path and read step decks came to 8606, 8602 and 8722 after, against
 9380, 9149 and 9609. At tt, deck by deck:
@@ -58,7 +57,7 @@ accepted timepoints of the path and read step decks came to 8606, 8602 and 8722 
 
 Every figure and table entry at tt, ss and ff is the same as before to the last printed digit,
 except the DQS path figures and the model rows below (`python3 -m kabdq.bench blocks --corner C`,
-run folders build/dev/base_C before and two_C after, schematic). The path figures move by up to
+schematic). The path figures move by up to
 0.9 ps (`dqs_line_dcd_ps` at ss), within the picosecond that where a slot sits in its deck was
 found to move them. In the tables `dqs_insertion_ps` moved by at most 0.38 ps, `dqs_delay_ps` by
 0.44 ps, `rx_dcd_ps` by 0.91 ps, `max_step_ps` by 0.21 ps and `ring_period_ps` by 1.1 ps (through
