@@ -72,7 +72,7 @@ crossed: python
 dqs-static:
 	$(PYTHON) -m kabdq.blocks.dqs_path --static --corner $(CORNER) --dir build/dqs-static/$(CORNER)
 
-# the direct 128-code DQS delay sweep, too long for CI; its figures are recorded in doc/notes
+# the direct 128-code DQS delay sweep, too long for CI
 dqs-sweep:
 	$(PYTHON) -m kabdq.blocks.dqs_path --full-sweep --corner $(CORNER) --dir build/dqs-sweep/$(CORNER)
 

@@ -122,13 +122,15 @@ outside CI and record their figures in `doc/notes/`: `make crossed` (each block'
 at the crossed corners), `make dqs-static CORNER=ss` (the DQS step from static boundary codes) and
 `make dqs-sweep CORNER=ss` (all 128 delay codes directly).
 
-In CI the lane is the longest chain: its block runs, the logic's training on the model and one
-transient of about 32 CPU minutes a corner. The lane takes the block decks it shares with
-`blocks` at the same corner from a cache under `build/deck-cache/`, keyed by the deck and every
-file it reads, so each runs once (doc/notes/lane-cpu-time.md). The key holds only the cells a
-deck reaches, so under a fault only the decks with the patched cell run again. Each deck starts as
-soon as its inputs exist. The cases run their simulator at the lowest priority, because nothing
-waits for them, and fill the cores that the block runs, the mismatch samples and the lane leave.
+In CI the lane is the longest chain: its own block runs at the corner's temperature, the logic's
+training on the model and one transient of 128 bits. Benches share no results. Every bench
+simulates every deck whose figure it prints, in its own run folder, and each ngspice run prints its
+CPU seconds in the bench's log. The six terminating slices of each pin run as one instance of six
+copies, with the count carried to every device and wire load (doc/notes/slice-merge.md), and the
+lane saves only the vectors it reads and drives its clocks from sources that set no breakpoints
+(doc/notes/lane-cpu-time.md). The driver's and the slicer's faults are caught by the short `pin`
+and `trim` benches. The cases, `pin` and `trim` run their simulator at the lowest priority,
+because nothing waits for them.
 
 ## Training and codes
 
