@@ -88,6 +88,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     session = Session.from_environment(args.dir, args.corner, ["slicer", "deser"])
+    # nothing waits for this bench, so it runs at the lowest priority as the cases do
+    session.niceness = 19
     try:
         figures = run(session)
     except (SimulationError, model.ModelError, ValueError) as error:
