@@ -171,7 +171,8 @@ reading of the revised plan added L11 to L15. Building the logic added L16.
      - A matched rppd and cmim section ahead of both slicer inputs, which is also their secondary
        protection, holds the data back against the strobe (``doc/notes/code0-early.md``).
      - ``cases`` prints ``code0_early_ps`` at every corner (row of ``signoff/cases.toml``, at least
-       0 ps). ``lane`` prints ``read_sample_offset_ui``.
+       0 ps). ``lane`` prints ``read_sample_offset_ui`` and ``read_fall_offset_ui``, each slicer's
+       clock against the centre of its eye's width.
    * - L2
      - DQS step and monotonicity were judged on a table assembled from one traversal, which
        carries the settling of each code change (25.9 ps for code 3 to 4 at ss against 11.2 and
@@ -264,7 +265,8 @@ reading of the revised plan added L11 to L15. Building the logic added L16.
      - major
      - The sample point is the right edge of the first eye less half the width of the next eye.
      - Logic bench cases ``l14_code0_at_centre`` and ``l14_code0_early``; ``timing_margin_ui``
-       at every corner; lane ``read_sample_offset_ui``.
+       at every corner; lane ``read_sample_offset_ui`` with ``read_setup_ps`` and
+       ``read_hold_ps``.
    * - L15
      - The CI budget left out the lane's own block runs and the cost of static delay codes.
      - major
