@@ -80,11 +80,17 @@ Every other figure of the bench is the same to the last printed digit at every c
 - The trim path's step limit at 100 ps instead of 50 ps. It took 623 timepoints instead of 666.
 - The DQ Vref deck on the default truncation tolerance instead of `trtol=1`. It took 219
   timepoints and 1197 iterations instead of 473 and 2431, and 65 CPU s instead of 101, but
-  `dqs_vref_skew_ps` came to 0.0049 ps instead of 0.00084 ps.
+  `dqs_vref_skew_ps` came to 0.0049 ps instead of 0.00084 ps. Both lie three orders below the
+  row's 5 ps, so this is the first change to take up next.
+- The code-0 deck on the default truncation tolerance. It took 97 CPU s instead of 228 at tt
+  (the deck alone, two runs side by side), but `code0_early_ps` came to 69.0 ps instead of 74.8 ps
+  and `code0_data_spread_ps` to 298.9 ps instead of 310.1 ps, so the deck keeps `trtol=1`.
 
 ## Where it stands
 
-The bench took 16.8, 15.5 and 19.4 CPU minutes at tt, ss and ff after the changes (the sum of
+In the CI run at commit 9fb543f the bench printed 18.0, 16.2 and 19.9 CPU minutes at tt, ss and
+ff (`cases_cpu_min`, schematic), with every deck simulated. In the development runs it took
+16.8, 15.5 and 19.4 CPU minutes at tt, ss and ff after the changes (the sum of
 `cases_cpu_min` of the two halves), against 19.7, 17.0 and 23.0 before, both on the loaded
 machine. The accepted timepoints of the changed decks fell as at tt, the trim path from 942 to
 567 at ss and from 1622 to 944 at ff. Scaled to the quiet machine, that is about 13 minutes a

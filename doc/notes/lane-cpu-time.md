@@ -111,3 +111,12 @@ so the lane is not yet within 8. At ss the bench printed 13.4 CPU s a bit after 
 (7,172 timepoints over 138.8 ns, no bit error), where the serialiser's 5,805 ps put the
 postamble's end 50 ps before edge 10.
 
+
+With the slices merged as well (doc/notes/slice-merge.md), the CI run at commit 9fb543f printed
+10.8, 10.5 and 12.3 CPU s a bit at tt, ss and ff (schematic), with 7,213, 7,176 and 7,557
+timepoints over 138.8 ns, against 13.1, 13.7 and 13.7 CPU s a bit in the CI run at commit 1b82616.
+The merge took fewer timepoints off than transistors, because the slices switch only at the pad's
+edges, and the lane stays above 8 CPU s a bit at every corner (`lane_cpu_time` in
+`signoff/pending`). What is left is about 3,300 PSP transistors evaluated at every Newton
+iteration, most of them in the idle stages of the delay line and the Vref decoder, which the lane
+must keep as drawn.
