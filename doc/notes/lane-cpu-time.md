@@ -115,8 +115,8 @@ postamble's end 50 ps before edge 10.
 With the slices merged as well (doc/notes/slice-merge.md), the CI run at commit 9fb543f printed
 10.8, 10.5 and 12.3 CPU s a bit at tt, ss and ff (schematic), with 7,213, 7,176 and 7,557
 timepoints over 138.8 ns, against 13.1, 13.7 and 13.7 CPU s a bit in the CI run at commit 1b82616.
-The merge took fewer timepoints off than transistors, because the slices switch only at the pad's
-edges, and the lane stays above 8 CPU s a bit at every corner (`lane_cpu_time` in
+The merge leaves the timepoints where they were and takes about a fifth off each of them, as its
+share of the transistors (867 of 4,180) says, and the lane stays above 8 CPU s a bit at every corner (`lane_cpu_time` in
 `signoff/pending`). What is left is about 3,300 PSP transistors evaluated at every Newton
 iteration, most of them in the idle stages of the delay line and the Vref decoder, which the lane
 must keep as drawn.
