@@ -25,41 +25,46 @@ code can be measured in picoseconds without traffic.
 
 Every figure below is from the schematic with estimated wire loads, or from the model where the
 last column says M. No block is drawn yet. The figures come from the CI run of 2026-12-21 at
-commit 1b82616 (`.ci/run` on a clean clone, `signoff run signoff/lane.toml` and `signoff run
-signoff/cases.toml`), and the last column names the bench:
+commit 9fb543f (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/lane.toml`
+and `signoff run signoff/cases.toml`), and the last column names the bench:
 
 - B: `blocks` bench (`python3 -m kabdq.bench blocks`), with the byte-lane run of the model inside it (M)
 - L: `lane` bench (`python3 -m kabdq.bench lane`), with the lane training of the model inside it (M)
 - C: `cases` bench of `signoff/cases.toml` (`python3 -m kabdq.bench cases`)
+- P: `pin` bench of `signoff/cases.toml` (`python3 -m kabdq.pin`)
+- T: `trim` bench of `signoff/cases.toml` (`python3 -m kabdq.trim`), with the logic's offset step on the model (M)
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, whole lane (`bit_errors`) | 0 | 0 | 0 | 0 | L |
 | bits compared (64 written, 64 read) | at least 127 | 128 | 128 | 128 | L |
-| read eye at the slicer gates, height (mV) | at least 150 (ss) | 415 | 383 | 450 | L |
-| read eye width (UI) | at least 0.6 (ss) | 0.93 | 0.91 | 0.93 | L |
-| model read eye height against the lane (%) | at most 20 | 0.6 | 0.1 | 1.8 | L, M |
-| read sample point against the eye centre (UI) |  | -0.24 | -0.03 | -0.23 | L |
-| write eye at the DRAM pin, height (mV) | stretch, at least 150 | 438 | 414 | 463 | L |
+| read eye at the slicer gates, height (mV) | at least 150 (ss) | 415 | 385 | 449 | L |
+| read eye width (UI) | at least 0.6 (ss) | 0.93 | 0.92 | 0.94 | L |
+| model read eye height against the lane (%) | at most 20 | 0.7 | 0.4 | 1.4 | L, M |
+| clk_r against the centre of its eye (UI) |  | -0.02 | +0.08 | -0.03 | L |
+| clk_f against the centre of its eye (UI) |  | +0.06 | +0.17 | +0.05 | L |
+| clk_r setup, hold at the slicer gates (ps) |  | 346, 384 | 424, 296 | 341, 394 | L |
+| clk_f setup, hold at the slicer gates (ps) |  | 409, 319 | 488, 229 | 406, 327 | L |
+| write eye at the DRAM pin, height (mV) | stretch, at least 150 | 437 | 413 | 463 | L |
 | write eye width (UI) | stretch, at least 0.6 | 0.90 | 0.89 | 0.91 | L |
-| energy per DQ bit (pJ) | at most 40 (tt) | 10.4 | 9.3 | 11.5 | L |
-| CPU seconds a bit |  | 13.1 | 13.7 | 13.7 | L |
+| energy per DQ bit (pJ) | at most 40 (tt) | 9.4 | 8.4 | 10.4 | L |
+| CPU seconds a bit of the transient | at most 8 (budget) | 10.8 | 10.5 | 12.3 | L |
 | driver pull-up after ZQ, seven slices (ohm) | 30.6 to 37.4 | 34.36 | 34.94 | 32.89 | B |
 | driver pull-down after ZQ (ohm) | 30.6 to 37.4 | 34.15 | 35.72 | 32.24 | B |
-| termination after ZQ, six slices (ohm) | 36 to 44 | 40.09 | 40.77 | 38.38 | B |
+| termination after ZQ, six slices (ohm) | 36 to 44 | 40.09 | 40.77 | 38.37 | B |
 | ZQ pull-up trip code, straight |  | 36 | 54 | 22 | B |
 | ZQ pull-up trip code, swapped |  | 36 | 56 | 22 | B |
 | training converged on the model | 1 | 1 | 1 | 1 | B, M |
 | bin switch, new-bin word clocks to valid data | at most 16 | 13 | 13 | 14 | B, M |
 | bin switch searches, errors | 0, 0 | 0 | 0 | 0 | B, M |
 | model assertion failures | 0 | 0 | 0 | 0 | B, M |
-| timing margin at 1e-12, 15 ps rms jitter (UI) | stretch, at least 0.25 | 0.447 | 0.260 | 0.500 | B, M |
-| boot training time, full bin (us) | stretch | 52.7 | 49.3 | 60.0 | B, M |
+| timing margin at 1e-12, 15 ps rms jitter (UI) | stretch, at least 0.25 | 0.493 | 0.260 | 0.500 | B, M |
+| boot training time, full bin (us) | stretch | 52.8 | 49.3 | 60.0 | B, M |
 | Vref step (mV) | at most 8 | 6.45 | 6.13 | 6.78 | B |
 | DQS delay range (ns) | at least 1.0 (ff) | 2.03 | 2.84 | 1.49 | B |
-| DQS delay step (ps) | at most 30 (ss) | 17.8 | 26.1 | 19.1 | B |
-| DQS pad to slicer clock at code 0 (ps) | stretch, at most 300 | 407 | 553 | 316 | B |
-| blocks bench CPU minutes |  | 12.2 | 12.0 | 12.4 | B |
+| DQS delay step (ps) | at most 30 (ss) | 17.8 | 26.3 | 19.2 | B |
+| DQS pad to slicer clock at code 0 (ps) | stretch, at most 300 | 406 | 553 | 316 | B |
+| blocks bench CPU minutes | at most 8 (budget) | 12.5 | 12.5 | 12.4 | B |
 | data eye centre less code-0 slicer clock (ps) | at least 0 | 74.8 | -68.6 | 161.3 | C |
 | clk_r against clk_f over 20 Vref codes (ps) | at most 5 | 0.001 | 0.005 | 0.000 | C |
 | DQS receiver duty-cycle distortion (ps) | at most 25 | 7.7 | 13.1 | 3.2 | C |
@@ -68,27 +73,35 @@ signoff/cases.toml`), and the last column names the bench:
 | slicer decisions at Vref 0.80 and 0.95 V, errors | 0 | 0 | 0 | 0 | C |
 | offset-trim decisions through ring mode, errors | 0 | 0 | 0 | 0 | C |
 | serialiser duty-cycle distortion (ps) | at most 20 | 2.7 | 4.3 | 4.9 | C |
+| cases bench CPU minutes | at most 8 (budget) | 18.0 | 16.2 | 19.9 | C |
+| slice resistance reversals over 64 codes | 0 | 0 | 0 | 0 | P |
+| merged against separate slices, pad edges (ps) | at most 0.5 | 1e-5 | 1e-6 | 3e-6 | P |
+| merged against separate slices, ohms | at most 0.01 | 0 | 0 | 0 | P |
+| slicer trim converged on the model | 1 | 1 | 1 | 1 | T, M |
 
 The lane's codes, arm cycle and word alignment are those the logic found on the model at the same
 corner (Vref 34, 33 and 35 and delay codes 3, 0 and 11 at tt, ss and ff in the lane's one-bit
 training). At ss the code-0 strobe comes 69 ps after the data eye's centre at the slicer gates
 (`code0_early_ps`, listed in `signoff/pending`), so the logic samples at code 0 there, still
-inside the eye. At tt and ff the lane samples about a quarter of a UI before the best phase of the
-gate eye (`read_sample_offset_ui`), although the logic placed its sample point on the model's
-eye; this is listed in `signoff/pending` as not traced yet. The lane runs 128 bits, and because
-ngspice's devices are silent in transient, that count is all its error figure says. No error
-rate is claimed; the timing margin is a model estimate with 15 ps rms of random jitter. The
-mismatch run (30 samples at tt) gives a slicer offset after trim of 11.88 mV at worst against 12,
-and drive, pull-down and termination of 33.50 to 34.61, 32.91 to 34.84 and 39.01 to 40.42 ohm.
-The logic bench prints `failures = 0` and `reset_unknowns = 0`. Each of the three faults is
-caught: the driver's leg order moves `drv_pu_ohm`, the slicer's trim node stops the training
-(`training_converged = 0` at every corner), and the read-gate rounding fails the logic bench.
-That CI run took 46.0 minutes of wall time and 240 CPU minutes on 8 cores, within the budget of
-60 and 300. A second CI run at commit 1da1395, which changes no deck, printed every figure the
-same but took 60.7 minutes and 310 CPU minutes, because the machine took about 45 % longer for
-the same work (the unit tests took 33.4 s against 23.0 s). CI therefore has no margin for the machine's own spread,
-listed as `ci_time`. The `blocks` bench costs 12.0 to 12.4 CPU minutes a corner in the first run
-and 15.7 to 16.1 in the second, against the 6 of the plan, listed as `blocks_cpu_time`.
+inside the eye. Each slicer's clock is measured against the centre of its own eye's width at the
+gates. The rise slicer lies within 0.08 UI of it at every corner, and the fall slicer samples
+0.17 UI late at ss, because the falling strobe reaches it about 72 ps late (listed as
+`read_fall_offset`). The lane runs 128 bits, and because ngspice's devices are silent in
+transient, that count is all its error figure says. No error rate is claimed; the timing margin
+is a model estimate with 15 ps rms of random jitter. The mismatch run (30 samples at tt) gives a
+slicer offset after trim of 11.88 mV at worst against 12, and drive, pull-down and termination of
+33.50 to 34.61, 32.91 to 34.84 and 39.01 to 40.42 ohm. The logic bench prints `failures = 0` and
+`reset_unknowns = 0`. Each of the three faults is caught: the driver's leg order gives 31
+resistance reversals in the `pin` bench, the slicer's trim node stops the logic's offset step in
+the `trim` bench (`offset_trim_converged = 0`) at every corner, and the read-gate rounding fails
+the logic bench (19 failures).
+
+The energy is 1.0 pJ a bit lower than in earlier runs because the lane's drivers now let go on
+the first word-clock edge after the write postamble, so the run no longer holds both lines low
+for one more word (doc/notes/lane-cpu-time.md). That CI run took 47.2 minutes of wall time and
+234.6 CPU minutes on 8 cores, with every deck of every bench simulated, against the budget of 35
+and 170. The lane, `blocks` and `cases` each miss their share, and all four are listed in
+`signoff/pending` with their recorded attempts.
 
 `doc/plots/channel_loss.png` shows the channel's loss, and `doc/plots/read_eye_tt.png` the read
 eye at the slicer input from the first lane run at tt, before the read-path repairs (the eye is
@@ -163,11 +176,11 @@ transient, and prints `bit_errors` only when every read-back matches. The temper
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | one leaf block a file; `circuits/levels/` holds the pin and DQS-path levels above them |
+| `circuits/` | one leaf block a file; `circuits/levels/` holds the levels above them: the pin with its six terminating slices as one instance (`io_pin`), the same pin with separate slices for the mismatch bench (`io_pin_slices`) and the DQS path |
 | `rtl/` | the training logic `phy_ctrl` and its modules, synthesisable SystemVerilog |
 | `model/` | the behavioural lane model and its byte-lane and lane-training tops |
 | `benches/` | the channel deck, the bench parts (channel, DRAM model) and block deck templates |
-| `kabdq/` | the bench script (`python3 -m kabdq.bench blocks`, `cases` or `lane`), the tables, the model and logic runners, the mismatch bench, the lane deck, codes and measurements |
+| `kabdq/` | the bench script (`python3 -m kabdq.bench blocks`, `cases` or `lane`), the short `pin` and `trim` benches, the tables, the model and logic runners, the mismatch bench, the lane deck, codes and measurements |
 | `tests/` | tests of the measurements, the logic bench and the reset test (`tests/logic/`), fault patches (`tests/faults/`); `tests/cases/` holds inputs written here |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review, design notes and plots |
