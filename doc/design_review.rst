@@ -109,10 +109,10 @@ the project's own configuration, ``signoff/cases.toml``, at every corner.
        2 CPU s a bit.
      - minor
      - Numbers corrected. The lane records its CPU time.
-     - ``lane`` prints ``cpu_s_per_bit``: about 21 CPU s a bit at tt on the first cut, and 13.1
-       to 13.7 on KLU in the CI run of 2026-12-21 at commit 1b82616 (schematic), against the
-       corrected 17 to 18, but 17.0 to 18.1 in the run at 1da1395 on a slower machine. CI wall
-       time is recorded with each landing (``ci_time`` in ``signoff/pending``).
+     - ``lane`` prints ``cpu_s_per_bit``: about 21 CPU s a bit at tt on the first cut, and 10.5
+       to 12.3 in the CI run of 2026-12-21 at commit 9fb543f (schematic), with the slices merged
+       and the idle time trimmed (T3, T4). CI wall time is recorded with each landing
+       (``ci_time`` in ``signoff/pending``).
    * - S1
      - Resetting the deserialiser pointers by the gate loses a word not yet read when two
        one-word reads have one idle word between them.

@@ -34,7 +34,7 @@ drawn yet.
 ## Codes of each bin
 
 The logic trains both bins at boot on the model of each corner (the byte-lane run of the `blocks`
-bench in the CI run of 2026-12-21 at commit 1b82616, model, bit 0 of the byte lane). The termination uses the
+bench in the CI run of 2026-12-21 at commit 9fb543f, model, bit 0 of the byte lane). The termination uses the
 pull-up code on six slices. A set is converted, not searched, when the bin changes.
 
 | Code | Bits | tt full | tt half | ss full | ss half | ff full | ff half |
@@ -42,10 +42,10 @@ pull-up code on six slices. A set is converted, not searched, when the bin chang
 | Driver pull-up (`pu`) | 6 | 35 | 35 | 52 | 52 | 24 | 24 |
 | Driver pull-down (`pd`) | 6 | 36 | 36 | 52 | 52 | 28 | 28 |
 | Vref | 6 | 35 | 33 | 34 | 32 | 35 | 35 |
-| DQS delay | 7 | 3 | 27 | 0 | 13 | 9 | 40 |
+| DQS delay | 7 | 2 | 26 | 0 | 13 | 9 | 40 |
 | Slicer trim, rise, bit 0 | 5 | 15 | 15 | 16 | 16 | 15 | 15 |
 | Slicer trim, fall, bit 0 | 5 | 16 | 16 | 17 | 17 | 16 | 16 |
-| Sample point (ps after the strobe, bit index) |  | 383, 0 | 774, 0 | 349, 0 | 740, 0 | 366, 0 | 757, 0 |
+| Sample point (ps after the strobe, bit index) |  | 367, 0 | 758, 0 | 349, 0 | 740, 0 | 367, 0 | 758, 0 |
 | Read-gate flight stored (ps) |  | 7813 | 7813 | 7813 | 7813 | 7813 | 7813 |
 | Read latency (CK cycles) |  | 6 | 3 | 6 | 3 | 6 | 3 |
 
@@ -58,19 +58,25 @@ a code reaches the blocks only after its read-back matches.
 
 The full table of block and lane figures, with the run behind each, is in the README. The lane
 figures at the three corners are these (`lane` bench in the CI run of 2026-12-21 at commit
-1b82616, schematic, on the codes the logic found on the model):
+9fb543f, schematic, on the codes the logic found on the model). Each slicer's clock is given
+against the centre of its own eye's width at the slicer gates, with the distances to the eye's
+edges.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | bit errors | 0 | 0 | 0 |
 | bits compared | 128 | 128 | 128 |
-| read eye height at the slicer gates (mV) | 415 | 383 | 450 |
-| read eye width (UI) | 0.93 | 0.91 | 0.93 |
-| model read eye against the lane (%) | 0.6 | 0.1 | 1.8 |
-| write eye height (mV) | 438 | 414 | 463 |
+| read eye height at the slicer gates (mV) | 415 | 385 | 449 |
+| read eye width (UI) | 0.93 | 0.92 | 0.94 |
+| model read eye against the lane (%) | 0.7 | 0.4 | 1.4 |
+| clk_r against its eye's centre (UI) | -0.02 | +0.08 | -0.03 |
+| clk_r setup, hold (ps) | 346, 384 | 424, 296 | 341, 394 |
+| clk_f against its eye's centre (UI) | +0.06 | +0.17 | +0.05 |
+| clk_f setup, hold (ps) | 409, 319 | 488, 229 | 406, 327 |
+| write eye height (mV) | 437 | 413 | 463 |
 | write eye width (UI) | 0.90 | 0.89 | 0.91 |
-| energy per DQ bit (pJ) | 10.4 | 9.3 | 11.5 |
-| CPU s a bit | 13.1 | 13.7 | 13.7 |
+| energy per DQ bit (pJ) | 9.4 | 8.4 | 10.4 |
+| CPU s a bit of the transient | 10.8 | 10.5 | 12.3 |
 
 ## Energy
 
@@ -87,14 +93,16 @@ driver sinks from the DRAM's 40 ohm. The bench DRAM's own driver supply is not c
 | DQS pin, all supplies, at one eighth | 1.43 |
 | Total (row at most 40) | 10.28 |
 
-The CI run of 2026-12-21 at commit 1b82616 gives 10.4 pJ per DQ bit at tt in all (lane bench, schematic). The
-read command now goes out with the drivers' release, so the window counts one word less of
-turnaround than the split above.
+The CI run of 2026-12-21 at commit 9fb543f gives 9.4 pJ per DQ bit at tt in all (lane bench,
+schematic). The read command goes out with the drivers' release, and the drivers let go on the
+first word-clock edge after the write postamble, so the window no longer counts the word in which
+they held both lines low against the DRAM's termination (1.0 pJ a bit), which the split above
+still holds.
 
 ## Training time
 
-Boot training of the full bin takes 52.7 us at tt, 49.3 us at ss and 60.0 us at ff on the
-model (byte-lane run of the `blocks` bench, CI run of 2026-12-21 at commit 1b82616, model). It
+Boot training of the full bin takes 52.8 us at tt, 49.3 us at ss and 60.0 us at ff on the
+model (byte-lane run of the `blocks` bench, CI run of 2026-12-21 at commit 9fb543f, model). It
 covers ZQ pull-up and pull-down (straight and swapped), both slicer trims of every bit, the ring
 measurement, the read gate, the joint eye search and the Vref level sweep. A bin switch gives
 valid read data within 13 of the new bin's word clocks at tt and ss and 14 at ff, with no search.
@@ -103,6 +111,8 @@ valid read data within 13 of the new bin's word clocks at tt and ss and 14 at ff
 
 Every unmet row and every part not built yet is listed in `signoff/pending` with its reason. The
 main ones: the code-0 strobe at ss comes after the data eye's centre at the slicer gates
-(`code0_early_ps`), the OpenROAD flow, the budget script and the drawn sampler are not built,
-and the blocks bench takes about 12.2 CPU minutes a corner against the 6 it should. A lane run
+(`code0_early_ps`) and the falling strobe reaches its slicer about 72 ps late, the OpenROAD flow,
+the budget script and the drawn sampler are not built, and CI takes 47 minutes and 235 CPU
+minutes on 8 cores against 35 and 170 (the lane 10.5 to 12.3 CPU s a bit against 8, `blocks`
+12.4 to 12.5 and `cases` 16.2 to 19.9 CPU minutes a corner against 8). A lane run
 of 128 bits proves no error rate, because ngspice's devices are silent in transient.
