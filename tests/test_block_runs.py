@@ -1,12 +1,12 @@
 import functools
 import tempfile
 import unittest
-from pathlib import Path
 from types import SimpleNamespace
 from unittest import mock
 
 from kabdq.blocks import dqs_path, zq
 from kabdq.interface import CK
+from tests.decks import deck_session
 
 CK_PS = CK * 1e12
 
@@ -14,10 +14,7 @@ CK_PS = CK * 1e12
 class DeckTest(unittest.TestCase):
 
     def session(self, folder):
-        netlist = Path(folder) / "cells.spice"
-        netlist.write_text("* no cells\n")
-        return SimpleNamespace(corner=SimpleNamespace(vdd=1.2), netlist=netlist,
-                               deck_prelude=lambda title: f"* {title}\n")
+        return deck_session(folder)
 
     def test_klu_only_where_asked(self):
         with tempfile.TemporaryDirectory() as folder:

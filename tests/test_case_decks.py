@@ -1,12 +1,11 @@
 import tempfile
 import unittest
-from pathlib import Path
-from types import SimpleNamespace
 
 import numpy
 
 from kabdq.blocks import dqs_path, trim_path
 from kabdq.interface import WORD
+from tests.decks import deck_session
 
 
 class WordReadsTest(unittest.TestCase):
@@ -38,10 +37,7 @@ class WordReadsTest(unittest.TestCase):
 class SkewDeckTest(unittest.TestCase):
 
     def session(self, folder):
-        netlist = Path(folder) / "cells.spice"
-        netlist.write_text("* no cells\n")
-        return SimpleNamespace(corner=SimpleNamespace(vdd=1.2), netlist=netlist,
-                               deck_prelude=lambda title: f"* {title}\n")
+        return deck_session(folder)
 
     def test_sweep_slots_move_earlier_whole(self):
         with tempfile.TemporaryDirectory() as folder:
