@@ -25,3 +25,8 @@ Both columns are the whole lane bench (`python3 -m kabdq.bench lane --corner tt`
 `--corner ss`, schematic). Setup and hold add up to each slicer's eye width (730 ps and 727 ps at
 tt). The clk_f edge sits 0.08 UI later in its eye than the clk_r edge at both corners, because
 the falling strobe reaches its slicer late.
+
+In the CI run at commit 9fb543f, with the terminating slices merged, the same figures came to
+-0.024, +0.082 and -0.034 UI for clk_r and +0.058, +0.166 and +0.051 UI for clk_f at tt, ss and ff
+(schematic). The fall slicer at ss lies outside the 0.1 UI the sample point should hold, which the
+even strobe must mend (`read_fall_offset` in `signoff/pending`).
