@@ -35,19 +35,33 @@ def print_figures(figures, stream=sys.stdout):
     stream.flush()
 
 
-def run_short(name, session, run):
-    """A short bench: its figures with `NAME_cpu_s`, the CPU seconds of its simulations, printed, and
-    the exit status."""
+def run_short(name, session, run, errors=()):
+    """A short bench: its figures with `NAME_cpu_s`, the CPU seconds of the bench and every
+    simulator it waited for, printed, and the exit status."""
     started = time.time()
     try:
         figures = run(session)
-    except SimulationError as error:
-        print(f"simulation failed: {error}", file=sys.stderr)
+    except (SimulationError, *errors) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
         return 1
-    figures[f"{name}_cpu_s"] = session.cpu_seconds
+    figures[f"{name}_cpu_s"] = 60 * cpu_minutes()
     print(f"# {name}: {time.time() - started:.1f} s", file=sys.stderr)
     print_figures(figures)
     return 0
+
+
+def short_bench(name, cells, run, argv=None, description=None, errors=()):
+    """Command line of a short bench of the cases configuration at the corner signoff gives, or at
+    --corner in a run folder of its own."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--corner", default=None, help="development runs outside signoff")
+    parser.add_argument("--dir", default=None, help="run folder for development runs")
+    args = parser.parse_args(argv)
+
+    session = Session.from_environment(args.dir, args.corner, cells)
+    # nothing waits for these benches, so they run at the lowest priority as the cases do
+    session.niceness = 19
+    return run_short(name, session, run, errors)
 
 
 def run_blocks(session, mode, only=None):

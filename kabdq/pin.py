@@ -1,6 +1,5 @@
 """The `pin` command bench: the slice's code order, and io_pin against its separate slices."""
 
-import argparse
 import concurrent.futures
 import sys
 
@@ -13,7 +12,7 @@ from kabdq.measure.resistance import pull_down_ohm, pull_up_ohm
 from kabdq.measure.sampler import crossings
 from kabdq.measure.tables import nearest_code, reversals
 from kabdq.sources import code_bits
-from kabdq.spice import ROOT, Session, SimulationError, read_columns
+from kabdq.spice import ROOT, SimulationError, read_columns
 
 IO_PIN_SLICES = ROOT / "circuits" / "levels" / "io_pin_slices.sp"
 CELLS = ["predrv", "drv_slice", "pad"]
@@ -247,17 +246,9 @@ def run(session):
 
 
 def main(argv=None):
-    from kabdq.bench import run_short
+    from kabdq.bench import short_bench
 
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default=None, help="development runs outside signoff")
-    parser.add_argument("--dir", default=None, help="run folder for development runs")
-    args = parser.parse_args(argv)
-
-    session = Session.from_environment(args.dir, args.corner, CELLS)
-    # nothing waits for this bench, so it runs at the lowest priority as the cases do
-    session.niceness = 19
-    return run_short("pin", session, run)
+    return short_bench("pin", CELLS, run, argv, __doc__)
 
 
 if __name__ == "__main__":

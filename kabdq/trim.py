@@ -3,14 +3,12 @@ logic's slicer offset step on the model with that trim table. The model's other 
 hand-made placeholders, because a run without mismatch makes the step's outcome depend on the trim
 table alone."""
 
-import argparse
-import resource
 import sys
 import time
 
 from kabdq import model
 from kabdq.blocks import slicer_deser
-from kabdq.spice import Session, SimulationError
+from kabdq.spice import SimulationError
 
 TRIM_CODES = slicer_deser.TRIM_CODES
 
@@ -55,12 +53,6 @@ def residual(offsets, code):
     return offsets[code]
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def run(session):
     started = time.time()
     figures = slicer_deser.run(session)
@@ -76,28 +68,10 @@ def run(session):
     return figures
 
 
-def print_figures(figures):
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-
-
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default=None, help="development runs outside signoff")
-    parser.add_argument("--dir", default=None, help="run folder for development runs")
-    args = parser.parse_args(argv)
+    from kabdq.bench import short_bench
 
-    session = Session.from_environment(args.dir, args.corner, ["slicer", "deser"])
-    # nothing waits for this bench, so it runs at the lowest priority as the cases do
-    session.niceness = 19
-    try:
-        figures = run(session)
-    except (SimulationError, model.ModelError, ValueError) as error:
-        print(f"trim bench failed: {error}", file=sys.stderr)
-        return 1
-    figures["trim_cpu_s"] = cpu_seconds()
-    print_figures(figures)
-    return 0
+    return short_bench("trim", ["slicer", "deser"], run, argv, __doc__, (model.ModelError, ValueError))
 
 
 if __name__ == "__main__":
