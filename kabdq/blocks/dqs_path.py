@@ -133,11 +133,6 @@ def edges(data, column, level, rising):
     return crossings(data["time"], data[column], level, "rise" if rising else "fall")
 
 
-def saved(vectors):
-    """A .save line for the vectors a case reads, so the run keeps no other node."""
-    return f".save {' '.join(vectors)}\n"
-
-
 # receiver duty cycle
 
 
@@ -174,7 +169,7 @@ def rx_deck(session):
     for index in range(len(RX_CASES)):
         vectors += [f"v(pad{index})", f"v(rx{index})"]
     vectors.append("v(rx_off)")
-    return deck + saved(vectors) + write_control(stop, "dqs_rx", vectors), stop
+    return deck + write_control(stop, "dqs_rx", vectors, saved=True), stop
 
 
 def rx_figures(session):
@@ -283,7 +278,7 @@ def gate_deck(session):
              "xline_in gated line_f1 vdd line_r0 vdd vdd vss vdd vss delay_line_stage\n")
     stop = stop_ps * 1e-12
     # only edge counts are taken here, so the quiet stretches may take long steps
-    return deck + saved(["v(gated)"]) + write_control(stop, "dqs_gate", ["v(gated)"], step="1n"), checks
+    return deck + write_control(stop, "dqs_gate", ["v(gated)"], step="1n", saved=True), checks
 
 
 def gate_figures(session):
@@ -655,7 +650,7 @@ def vref_deck(session):
                      f"xcw_{clock}_{name} {clock}_{name} vss cparasitic c=7.5f\n")
         vectors += [f"v(clk_r_{name})", f"v(clk_f_{name})"]
     stop = STATIC_FIRST_RISE + VREF_CYCLES * CK + 1e-9
-    return deck + saved(vectors) + write_control(stop, "dqs_vref", vectors), vectors
+    return deck + write_control(stop, "dqs_vref", vectors, saved=True), vectors
 
 
 def vref_codes():
@@ -709,7 +704,7 @@ def skew_deck(session):
              "rring ring_src ring_en 500\n")
     deck += code_sources([(moved(t), code) for t, code in code_steps], vdd)
     vectors = list(SWEEP_NODES.values())
-    deck += saved(vectors) + write_control(moved(stop_ps), "dqs_skew", vectors)
+    deck += write_control(moved(stop_ps), "dqs_skew", vectors, saved=True)
     return deck, [(code, moved(start), moved(stop)) for code, start, stop in slots]
 
 
@@ -932,7 +927,7 @@ def code0_deck(session):
                  f"xdeser_{name}_2 {name}_ck_b {name}_ck vdd vss deser_clkinv\n"
                  f"xcw_{name} {name} vss cparasitic c=7.5f\n")
     stop = dram_first + CHANNEL_FLIGHT + (CODE0_BITS + 1) * UI + 0.8e-9
-    return deck + saved(CODE0_VECTORS) + write_control(stop, "dqs_code0", CODE0_VECTORS), bits
+    return deck + write_control(stop, "dqs_code0", CODE0_VECTORS, saved=True), bits
 
 
 CODE0_VECTORS = ["v(dqs_pad)", "v(dq_pad)", "v(vref)", "v(xpath.vref_dqs)", "v(clk_r)", "v(clk_f)",

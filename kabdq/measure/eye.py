@@ -113,13 +113,6 @@ def eye_opening(time, volts, bits, t_first, ui, threshold, skip_ends=False, step
             "left": left_edge, "right": right_edge, "bits": int(used.size)}
 
 
-def differential_eye_opening(time, positive, negative, bits, t_first, ui, skip_ends=False, step=1e-12):
-    """Return the eye of positive - negative against 0 V, as eye_opening does."""
-    time, positive = waveform("positive", time, positive)
-    time, negative = waveform("negative", time, negative)
-    return eye_opening(time, positive - negative, bits, t_first, ui, 0.0, skip_ends, step)
-
-
 def _crossing_phases(time, volts, threshold, span, t_first, ui):
     """Return the crossings within span and the first and last of their phases from t_first, as one cluster."""
     found = crossings(time, volts, threshold, "both")
