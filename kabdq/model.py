@@ -46,7 +46,7 @@ CODE_OFF_OHM = 1e9
 SOURCES = {
     "byte_lane": ["rtl/phy_pkg.sv", "rtl", "model/lane_model.sv", "tests/logic/phy_ctrl_rules.sv", "model/byte_lane.sv"],
     "lane_train": ["rtl/phy_pkg.sv", "rtl", "model/lane_model.sv", "model/lane_train.sv"],
-    "model_check": ["model/lane_model.sv", "model/model_check.sv"],
+    "model_check": ["rtl/phy_pkg.sv", "model/lane_model.sv", "model/model_check.sv"],
 }
 TOPS = ("model_check", "lane_train", "byte_lane")
 BYTE_LANE_FIGURES = ["training_converged", "bin_switch_clocks", "bin_switch_searches", "bin_switch_errors",
@@ -54,7 +54,7 @@ BYTE_LANE_FIGURES = ["training_converged", "bin_switch_clocks", "bin_switch_sear
                      "model_eye_right_ps", "sample_point_ps", "sample_k", "drift_ps", "read_bits_checked"]
 # codes and tag of each bin's set after boot training, printed as full_<code> and half_<code>
 BIN_CODES = (["pu", "pd", "vref", "dqs_delay", "trim_rise0", "trim_fall0", "sample_ps", "sample_k", "flight_ps",
-              "latency_ck", "tag_bin", "tag_temperature_band", "tag_supply_band"]
+              "latency_ck", "arm_rise_step", "arm_fall_step", "tag_bin", "tag_temperature_band", "tag_supply_band"]
              + [f"trim_{edge}{bit}" for bit in range(1, 8) for edge in ("rise", "fall")])
 BYTE_LANE_FIGURES += [f"{bin_name}_{code}" for bin_name in ("full", "half") for code in BIN_CODES]
 LANE_TRAIN_FIGURES = ["pu", "pd", "vref", "dqs_delay", "trim_rise", "trim_fall", "tag_bin", "tag_temperature_band",

@@ -54,7 +54,9 @@ module byte_lane;
   logic [6:0] dqs_delay;
   logic [5*DQ_BITS-1:0] trim_rise, trim_fall;
   logic zq_en, zq_phase, zq_swap, zq_clk;
-  logic cal_en, ring_en, rx_en, arm, ptr_rst, oe, odt_en, wen;
+  logic cal_en, ring_en, rx_en, ptr_rst, oe, odt_en, wen;
+  logic [3:0] arm_word;
+  logic arm_half;
 
   // block outputs
   logic zq_cmp;
@@ -380,11 +382,13 @@ module byte_lane;
 
   task automatic print_set(input string name, input int set_bin);
     logic [31:0] value;
-    string fields [8];
-    int numbers [8];
-    fields = '{"pu", "pd", "vref", "dqs_delay", "sample_ps", "sample_k", "flight_ps", "latency_ck"};
-    numbers = '{F_PU, F_PD, F_VREF, F_DELAY, F_SAMPLE_PS, F_SAMPLE_K, F_FLIGHT_PS, F_LATENCY_CK};
-    for (int index = 0; index < 8; index++) begin
+    string fields [10];
+    int numbers [10];
+    fields = '{"pu", "pd", "vref", "dqs_delay", "sample_ps", "sample_k", "flight_ps", "latency_ck", "arm_rise_step",
+               "arm_fall_step"};
+    numbers = '{F_PU, F_PD, F_VREF, F_DELAY, F_SAMPLE_PS, F_SAMPLE_K, F_FLIGHT_PS, F_LATENCY_CK, F_ARM_RISE,
+                F_ARM_FALL};
+    for (int index = 0; index < 10; index++) begin
       read_register(R_SET + 8'(16 * set_bin + numbers[index]), value);
       $display("%s_%s = %0d", name, fields[index], value);
     end
@@ -507,6 +511,8 @@ module byte_lane;
     $display("writes_dropped = %0d", writes_dropped);
     $display("bursts_read = %0d", model.bursts_read);
     $display("gate_misses = %0d", model.gate_misses);
+    $display("gate_late = %0d", model.gate_late);
+    $display("gate_overruns = %0d", model.gate_overruns);
     $display("rule_failures = %0d", dut.rules.rule_failures);
     $display("model_only_failures = %0d", model.assert_failures);
     $display("bench_failures = %0d", bench_failures);

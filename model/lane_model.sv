@@ -4,7 +4,9 @@
 // Every value comes from the corner's tables (read at time 0 from +tables=FILE), interpolated
 // linearly in temperature, and is evaluated once per strobe edge rather than at picosecond events.
 // The bench DRAM is part of the model: it answers cmd_rd with a read burst dram_rl_ps later and
-// records the words of a write burst.
+// records the words of a write burst. The arm serialiser and the read gate follow their circuits
+// edge by edge: the arm's edges are rebuilt on the CK grid of the bin in force, and the gate
+// opens, counts falling strobe edges and closes on the arm as dqs_gate does.
 module lane_model #(
   parameter int DQ_BITS = 1
 ) (
@@ -29,7 +31,8 @@ module lane_model #(
   input  logic                  cal_en,
   input  logic                  ring_en,
   input  logic                  rx_en,
-  input  logic                  arm,
+  input  logic [3:0]            arm_word,
+  input  logic                  arm_half,
   input  logic                  ptr_rst,
   input  logic                  oe,
   input  logic                  odt_en,
@@ -53,6 +56,7 @@ module lane_model #(
 );
 
   localparam real DRAM_RL_PS = 4710.0;
+  localparam int  ARM_EDGES = 64;
   localparam int  DRAM_WL_WORDS = 1;
   localparam real RZQ_OHM = 240.0;
   localparam real UI_FULL_PS = 781.25;
@@ -93,6 +97,7 @@ module lane_model #(
   bit  zq_open;
   bit  flight_set;
   real flight_ps;
+  real dram_rl_ps;
   real extra_offset_mv;
   int  offset_bit;
   int  seed;
@@ -139,9 +144,19 @@ module lane_model #(
   bit  burst_open [HISTORY];
   int  burst_head;
   int  burst_tail;
-  real arm_rise_ps;
-  real arm_fall_ps;
   bit  gate_passing;
+
+  // arm at the gate, as times of its edges
+  real arm_edge_ps [ARM_EDGES];
+  bit  arm_edge_level [ARM_EDGES];
+  int  arm_edge_count;
+  bit  arm_level;
+  real last_clk_ps;
+
+  // read gate: open latch, ready latch and the count of falling edges since it opened
+  bit  gate_open;
+  bit  gate_ready;
+  int  gate_count;
 
   // deserialiser
   logic [7:0] word_bits [DQ_BITS];
@@ -166,6 +181,8 @@ module lane_model #(
   // statistics
   int  assert_failures;
   int  gate_misses;
+  int  gate_late;
+  int  gate_overruns;
   int  bursts_read;
   int  word0_bank;
   bit  word0_seen;
@@ -468,7 +485,7 @@ module lane_model #(
     real preamble_ps, t0;
     int slot;
     bit level;
-    preamble_ps = flight_set ? command_ps + flight_ps - pad_ps() : command_ps + DRAM_RL_PS;
+    preamble_ps = flight_set ? command_ps + flight_ps - pad_ps() : command_ps + dram_rl_ps;
     t0 = preamble_ps + 2.0 * ui_ps;
     if (preamble_ps < line_free_ps) fail("read burst overlaps the one before it at the DRAM");
     line_free_ps = t0 + (BURST_BITS + 1) * ui_ps;
@@ -532,20 +549,66 @@ module lane_model #(
     end
   endfunction
 
+  // Strobe edge n of a burst at the pad: -1 the preamble's fall, 0 to 63 the data edges, 64 the
+  // postamble's rise
+  function automatic real edge_pad_ps(int burst, int n);
+    return burst_t0[burst] + (n < 0 ? -2.0 : real'(n)) * burst_ui[burst] + pad_ps();
+  endfunction
+
   function automatic void read_edge(int burst, int n);
     real clock_ps [DQ_BITS];
     real edge_ps;
-    edge_ps = burst_t0[burst] + n * burst_ui[burst] + pad_ps() + strobe_ps(dqs_delay);
+    bit fall;
+    fall = n % 2 != 0;
+    edge_ps = edge_pad_ps(burst, n) + strobe_ps(dqs_delay);
     for (int bit_index = 0; bit_index < DQ_BITS; bit_index++)
       clock_ps[bit_index] = edge_ps + skew_ps[bit_index]
-                          + (n % 2 == 0 ? 0.5 : -0.5) * at_temp(dcd_row[0], dcd_row[1], dcd_row[2]);
+                          + (fall ? -0.5 : 0.5) * at_temp(dcd_row[0], dcd_row[1], dcd_row[2]);
     if (oe) fail("read burst at the pad while our driver is on");
     if (!odt_en) fail("read burst at the pad without termination");
-    strobe_edge(n % 2 == 1, clock_ps);
+    strobe_edge(fall, clock_ps);
     if (n == 0 && !word0_seen) begin
       word0_seen = 1;
       word0_bank = write_pointer;
     end
+  endfunction
+
+  // arm at the gate just before `when`
+  function automatic bit arm_at(real when);
+    int first;
+    first = arm_edge_count > ARM_EDGES ? arm_edge_count - ARM_EDGES : 0;
+    for (int entry = arm_edge_count - 1; entry >= first; entry--)
+      if (arm_edge_ps[entry % ARM_EDGES] < when) return arm_edge_level[entry % ARM_EDGES];
+    return arm_edge_count > first ? !arm_edge_level[first % ARM_EDGES] : 1'b0;
+  endfunction
+
+  // One strobe edge at the gate. While DQS is high and the gate closed, ready is set. A fall
+  // with arm high opens a ready gate without passing, and so does arm rising while DQS is low,
+  // which shows here as arm high at the next rise. Each fourth fall after opening samples arm and
+  // closes the gate after that fall if arm is low. Returns whether the edge passes.
+  function automatic bit gate_edge(bit fall, real when);
+    bit armed;
+    armed = arm_at(when);
+    if (!fall) begin
+      if (!gate_open && gate_ready && armed) begin
+        gate_open = 1;
+        gate_ready = 0;
+        gate_count = 0;
+      end
+      if (!gate_open) gate_ready = 1;
+      return gate_open;
+    end
+    if (gate_open) begin
+      gate_count = (gate_count + 1) % 4;
+      if (gate_count == 0 && !armed) gate_open = 0;
+      return 1;
+    end
+    if (gate_ready && armed) begin
+      gate_open = 1;
+      gate_ready = 0;
+      gate_count = 0;
+    end
+    return 0;
   endfunction
 
   // per bit clock: read bursts, ring mode
@@ -563,32 +626,44 @@ module lane_model #(
     now = $realtime;
     set_conditions();
 
-    // read bursts whose strobe edges have reached the slicers
+    // ring mode clears the gate
+    if (ring_en) begin
+      gate_open = 0;
+      gate_ready = 0;
+    end
+
+    // Read bursts whose strobe edges have reached the slicers. A burst counts as read when the
+    // gate opened in its preamble; one opened on a later fall counts late, and a gate still open
+    // at the postamble passes its rise.
     gate_passing = 0;
     while (burst_tail < burst_head) begin
+      int n;
+      bit passed;
       burst = burst_tail % HISTORY;
-      if (burst_edge[burst] < 0) begin
-        preamble_pad = burst_t0[burst] - 2.0 * burst_ui[burst] + pad_ps();
-        if (now < preamble_pad) break;
-        // the gate opens on the preamble only if arm rose a CK or more before it and stayed up
-        burst_open[burst] = rx_en && !ring_en && arm_rise_ps >= 0.0
-                         && arm_rise_ps <= preamble_pad - 2.0 * burst_ui[burst]
-                         && (arm || arm_fall_ps > preamble_pad);
-        if (!burst_open[burst]) gate_misses++;
-        else bursts_read++;
-        burst_edge[burst] = 0;
-      end
-      while (burst_edge[burst] < BURST_BITS
-             && burst_t0[burst] + burst_edge[burst] * burst_ui[burst] + pad_ps() + strobe_ps(dqs_delay)
-                <= now) begin
-        if (burst_open[burst]) read_edge(burst, burst_edge[burst]);
-        burst_edge[burst]++;
-      end
-      if (burst_edge[burst] < BURST_BITS) begin
-        gate_passing = burst_open[burst];
+      n = burst_edge[burst];
+      if (edge_pad_ps(burst, n) + strobe_ps(dqs_delay) > now) begin
+        gate_passing = gate_open && n >= 0;
         break;
       end
-      burst_tail++;
+      passed = 0;
+      if (rx_en && !ring_en) begin
+        // DQS idles high ahead of every preamble
+        if (n < 0 && !gate_open) gate_ready = 1;
+        passed = gate_edge(n < 0 || (n < BURST_BITS && n % 2 == 1), edge_pad_ps(burst, n));
+      end
+      if (n == 0) begin
+        burst_open[burst] = passed;
+        if (passed) bursts_read++;
+        else gate_misses++;
+      end
+      if (passed && n > 0 && !burst_open[burst]) begin
+        gate_late++;
+        burst_open[burst] = 1;
+      end
+      if (passed && n == BURST_BITS) gate_overruns++;
+      if (passed) read_edge(burst, n);
+      burst_edge[burst]++;
+      if (burst_edge[burst] > BURST_BITS) burst_tail++;
     end
 
     // ring mode, whole loop periods on a phase accumulator
@@ -649,6 +724,7 @@ module lane_model #(
   // time zero
   initial begin
     string path;
+    int dram_rl_whole;
     zq_cmp = 0;
     sr_rise = '0;
     rise_latch = '0;
@@ -685,8 +761,14 @@ module lane_model #(
     cached_temp = 1e9;
     cached_vdd = 1e9;
     set_conditions();
-    arm_rise_ps = -1.0;
-    arm_fall_ps = -1.0;
+    if (!$value$plusargs("dram_rl_ps=%d", dram_rl_whole)) dram_rl_whole = int'(DRAM_RL_PS);
+    dram_rl_ps = real'(dram_rl_whole);
+    arm_edge_count = 0;
+    arm_level = 0;
+    last_clk_ps = 0.0;
+    gate_open = 0;
+    gate_ready = 1;
+    gate_count = 0;
     line_free_ps = 0.0;
     last_delay = dqs_delay;
   end
@@ -699,14 +781,30 @@ module lane_model #(
   assign trim_rise_rb = trim_rise;
   assign trim_fall_rb = trim_fall;
 
-  always @(posedge arm) arm_rise_ps = $realtime;
-  always @(negedge arm) arm_fall_ps = $realtime;
-
   always @(posedge bit_clk) bit_step();
+
+  // Arm serialiser: the word presented after the last edge rises or falls at slot i of the CK
+  // grid, ARM_SER_CK cycles of the bin in force after that edge, half a CK later with arm_half.
+  function automatic void arm_words(real now);
+    real ck_ps, slot_ps;
+    ck_ps = (now - last_clk_ps) / 4.0;
+    for (int i = 0; i < 4; i++)
+      if ((arm_word[i] === 1'b1) != arm_level) begin
+        arm_level = arm_word[i] === 1'b1;
+        slot_ps = last_clk_ps + (phy_pkg::ARM_SER_CK + i + (arm_half ? 0.5 : 0.0)) * ck_ps;
+        if (arm_edge_count > 0 && slot_ps <= arm_edge_ps[(arm_edge_count - 1) % ARM_EDGES])
+          fail("arm edges out of order");
+        arm_edge_ps[arm_edge_count % ARM_EDGES] = slot_ps;
+        arm_edge_level[arm_edge_count % ARM_EDGES] = arm_level;
+        arm_edge_count++;
+      end
+    last_clk_ps = now;
+  endfunction
 
   // word-clock side: commands, ZQ, rules on the controls
   always @(posedge clk) begin
     set_conditions();
+    arm_words($realtime);
     if (ptr_rst) begin
       rise_slot = 0;
       write_pointer = 0;

@@ -40,7 +40,9 @@ module lane_train;
   logic [6:0] dqs_delay;
   logic [5*DQ_BITS-1:0] trim_rise, trim_fall;
   logic zq_en, zq_phase, zq_swap, zq_clk;
-  logic cal_en, ring_en, rx_en, arm, ptr_rst, oe, odt_en, wen;
+  logic cal_en, ring_en, rx_en, ptr_rst, oe, odt_en, wen;
+  logic [3:0] arm_word;
+  logic arm_half;
 
   // block outputs
   logic zq_cmp;
@@ -82,22 +84,48 @@ module lane_train;
     @(negedge clk) value = reg_rdata;
   endtask
 
-  // read timing seen at the model: command edge, arm edge, edge of the first read word
+  // Read timing seen at the model, in word-clock edges from the command edge: the command, the
+  // arm words (each presented after the edge it is counted at) and the first read word
+  int edges = 0;
   int command_word = -1;
-  int arm_word = -1;
-  int arm_fall_word = -1;
+  int arm_rise_word = 0;
+  int arm_fall_word = 0;
+  int arm_rise_bits = 0;
+  int arm_fall_bits = 0;
+  bit arm_rise_seen = 0;
+  bit arm_fall_seen = 0;
+  bit arm_half_seen = 0;
+  bit arm_bin = 0;
   int valid_word = -1;
   always @(posedge clk) begin
     if (cmd_rd) begin
-      command_word = words;
-      arm_word = -1;
-      arm_fall_word = -1;
+      command_word = edges;
+      arm_rise_seen = 0;
+      arm_fall_seen = 0;
+      arm_bin = bin;
       valid_word = -1;
     end
-    if (arm && arm_word < 0 && command_word >= 0) arm_word = words - 1;
-    if (!arm && arm_word >= 0 && arm_fall_word < 0) arm_fall_word = words - 1;
-    if (rd_valid && valid_word < 0 && command_word >= 0) valid_word = words;
+    if (command_word >= 0 && !arm_rise_seen && arm_word != 4'd0) begin
+      arm_rise_seen = 1;
+      arm_rise_word = edges - 1 - command_word;
+      arm_rise_bits = arm_word;
+      arm_half_seen = arm_half;
+    end else if (arm_rise_seen && !arm_fall_seen && arm_word != 4'hF) begin
+      arm_fall_seen = 1;
+      arm_fall_word = edges - 1 - command_word;
+      arm_fall_bits = arm_word;
+    end
+    if (rd_valid && valid_word < 0 && command_word >= 0) valid_word = edges;
+    edges++;
   end
+
+  // Step of an arm edge from its word and bits: the rise at the first 1, the fall at the first 0
+  function automatic int arm_step(input int word, input int bits, input bit rise, input bit half,
+                                  input bit in_half);
+    int slot = 0;
+    while (slot < 4 && bits[slot] != rise) slot++;
+    return in_half ? 8 * word + 2 * slot + int'(half) + 2 * ARM_SER_CK : 4 * word + slot + ARM_SER_CK;
+  endfunction
 
   // user reads, checked against the bursts the model's DRAM sent
   bit dut_booted = 1'b0;
@@ -214,8 +242,15 @@ module lane_train;
     $display("tag_bin = %0d", tag[5]);
     $display("tag_temperature_band = %0d", tag[4:2]);
     $display("tag_supply_band = %0d", tag[1:0]);
-    $display("arm_cycle = %0d", arm_word - command_word);
-    $display("arm_fall_cycle = %0d", arm_fall_word - command_word);
+    $display("arm_cycle = %0d", arm_rise_word);
+    $display("arm_fall_cycle = %0d", arm_fall_word);
+    $display("arm_rise_word = %0d", arm_rise_word);
+    $display("arm_rise_bits = %0d", arm_rise_bits);
+    $display("arm_fall_word = %0d", arm_fall_word);
+    $display("arm_fall_bits = %0d", arm_fall_bits);
+    $display("arm_half = %0d", arm_half_seen);
+    $display("arm_rise_step = %0d", arm_step(arm_rise_word, arm_rise_bits, 1'b1, arm_half_seen, arm_bin));
+    $display("arm_fall_step = %0d", arm_step(arm_fall_word, arm_fall_bits, 1'b0, arm_half_seen, arm_bin));
     $display("word0_bank = %0d", model.word0_bank);
     $display("word0_edge = %0d", first_word_edge(6'(set_fields[F_LATENCY_CK])));
     $display("first_valid_edge = %0d", valid_word - command_word);

@@ -17,7 +17,9 @@ module model_check;
   logic [5*DQ_BITS-1:0] trim_rise = {DQ_BITS{5'd16}};
   logic [5*DQ_BITS-1:0] trim_fall = {DQ_BITS{5'd16}};
   logic zq_en = 1'b0, zq_phase = 1'b0, zq_swap = 1'b0, zq_clk = 1'b0;
-  logic cal_en = 1'b0, ring_en = 1'b0, rx_en = 1'b1, arm = 1'b0, ptr_rst = 1'b1;
+  logic cal_en = 1'b0, ring_en = 1'b0, rx_en = 1'b1, ptr_rst = 1'b1;
+  logic [3:0] arm_word = 4'd0;
+  logic arm_half = 1'b0;
   logic oe = 1'b0, odt_en = 1'b1, wen = 1'b0, cmd_rd = 1'b0, cmd_wr = 1'b0;
   logic [8*DQ_BITS-1:0] tx_word = '0;
   logic zq_cmp, ring_out;
@@ -110,24 +112,36 @@ module model_check;
     trim_fall[4:0] = 5'd16;
   endtask
 
-  // one read burst, armed at arm_ps after the command edge; errors over the banks' last four words
-  task automatic read_burst(input real arm_ps, output int errors, output int opened);
-    int misses, sent;
-    realtime command;
+  // One read burst in the full bin, the arm from step rise to step fall (full-bin CK from the
+  // command edge, arm words presented from the word of cmd_rd on), after the gate is cleared by
+  // ring_en and the pointers reset. Errors are counted over the banks' last four words; opened
+  // is a gate opened in the preamble, late one opened on a later fall, overrun one still open at
+  // the postamble.
+  task automatic read_burst(input int rise, input int fall, output int errors, output int opened,
+                            output int late, output int overrun);
+    int misses, lates, overruns, sent;
     ptr_rst = 1'b1;
-    arm = 1'b0;
+    ring_en = 1'b1;
+    @(negedge clk) ring_en = 1'b0;
     repeat (2) @(negedge clk);
     ptr_rst = 1'b0;
     misses = model.gate_misses;
+    lates = model.gate_late;
+    overruns = model.gate_overruns;
     sent = model.sent_count;
     @(negedge clk) cmd_rd = 1'b1;
-    @(posedge clk) command = $realtime;
-    @(negedge clk) cmd_rd = 1'b0;
-    #(command + arm_ps - $realtime);
-    arm = 1'b1;
-    repeat (16) @(negedge clk);
-    arm = 1'b0;
+    for (int word = 0; word < 16; word++) begin
+      if (word == 1) cmd_rd = 1'b0;
+      for (int i = 0; i < 4; i++)
+        arm_word[i] = 4 * word + i + phy_pkg::ARM_SER_CK - 4 >= rise
+                      && 4 * word + i + phy_pkg::ARM_SER_CK - 4 < fall;
+      @(negedge clk);
+    end
+    arm_word = 4'd0;
+    repeat (4) @(negedge clk);
     opened = model.gate_misses == misses;
+    late = model.gate_late - lates;
+    overrun = model.gate_overruns - overruns;
     errors = 0;
     for (int bit_index = 0; bit_index < DQ_BITS; bit_index++)
       for (int word = 4; word < 8; word++)
@@ -135,7 +149,7 @@ module model_check;
           errors += banks[32 * bit_index + 8 * (word % 4) + j] !== model.sent_bits[sent % 16][bit_index][8 * word + j];
   endtask
 
-  int code, errors, opened, first_changed, second_changed;
+  int code, errors, opened, late, overrun, last_step, first_changed, second_changed;
   real period;
 
   initial begin
@@ -166,13 +180,27 @@ module model_check;
     $display("ring_out_period_64_hot_ps = %0.2f", period);
     celsius = 25.0;
 
+    // The gate opens on the preamble for every arm step up to the last one before the strobe's
+    // first rise; a read holds the arm for ARM_LENGTH_FULL steps.
     dqs_delay = 7'd20;
     repeat (2) @(negedge clk);
-    read_burst(WORD_PS + 100.0, errors, opened);
+    last_step = -1;
+    for (int step = 0; step < 12; step++) begin
+      read_burst(step, step + phy_pkg::ARM_LENGTH_FULL, errors, opened, late, overrun);
+      if (opened) last_step = step;
+    end
+    $display("gate_last_step = %0d", last_step);
+    read_burst(last_step - 2, last_step - 2 + phy_pkg::ARM_LENGTH_FULL, errors, opened, late, overrun);
     $display("read_errors_early_arm = %0d", errors);
     $display("read_opened_early_arm = %0d", opened);
-    read_burst(8562.0 - 1500.0, errors, opened);
+    $display("read_overrun_early_arm = %0d", overrun);
+    read_burst(last_step + 1, last_step + 1 + phy_pkg::ARM_LENGTH_FULL, errors, opened, late, overrun);
     $display("read_opened_late_arm = %0d", opened);
+    $display("read_late_late_arm = %0d", late);
+    read_burst(last_step - 2, last_step + 2 + phy_pkg::ARM_LENGTH_FULL, errors, opened, late, overrun);
+    $display("read_overrun_late_fall = %0d", overrun);
+    read_burst(last_step - 2, last_step - 6 + phy_pkg::ARM_LENGTH_FULL, errors, opened, late, overrun);
+    $display("read_errors_early_fall = %0d", errors);
     $display("word0_bank = %0d", model.word0_bank);
 
     model.report_eye();

@@ -56,7 +56,8 @@ module code_store #(
   output logic [15:0] set_code0_ps,
   output logic [15:0] set_flight_ps,
   output logic [5:0] set_latency_ck,
-  output logic [3:0] set_arm_word,
+  output logic [6:0] set_arm_rise,
+  output logic [6:0] set_arm_fall,
   output logic [15:0] set_sample_ps,
   output logic [2:0] set_sample_k,
   output logic [5:0] set_level,
@@ -99,22 +100,27 @@ module code_store #(
   logic [1:0] pass_supply [2];
   logic pass_done_once [2];
 
-  // Read-gate latency and arm word of each set in its own bin, registered to keep the
+  // Read-gate latency and arm steps of each set in its own bin, registered to keep the
   // rounding off the read path. They follow a new flight time one clock later.
   logic [5:0] latency [2];
-  logic [3:0] arm [2];
+  logic [6:0] arm_rise [2];
+  logic [6:0] arm_fall [2];
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       latency[0] <= '0;
       latency[1] <= '0;
-      arm[0] <= '0;
-      arm[1] <= '0;
+      arm_rise[0] <= '0;
+      arm_rise[1] <= '0;
+      arm_fall[0] <= '0;
+      arm_fall[1] <= '0;
     end else begin
       latency[0] <= latency_ck(flight_set[0], 1'b0);
       latency[1] <= latency_ck(flight_set[1], 1'b1);
-      arm[0] <= arm_word(flight_set[0], 1'b0);
-      arm[1] <= arm_word(flight_set[1], 1'b1);
+      arm_rise[0] <= arm_rise_step(flight_set[0]);
+      arm_rise[1] <= arm_rise_step(flight_set[1]);
+      arm_fall[0] <= arm_fall_step(arm_rise_step(flight_set[0]), 1'b0);
+      arm_fall[1] <= arm_fall_step(arm_rise_step(flight_set[1]), 1'b1);
     end
   end
 
@@ -156,7 +162,8 @@ module code_store #(
   assign set_code0_ps = code0_set[bin];
   assign set_flight_ps = flight_set[bin];
   assign set_latency_ck = latency[bin];
-  assign set_arm_word = arm[bin];
+  assign set_arm_rise = arm_rise[bin];
+  assign set_arm_fall = arm_fall[bin];
   assign set_sample_ps = sample_ps_set[bin];
   assign set_sample_k = sample_k_set[bin];
   assign set_level = level_set[bin];
@@ -395,11 +402,11 @@ module code_store #(
         F_CODE0_PS: reg_data = {16'd0, code0_set[set_bin]};
         F_FLIGHT_PS: reg_data = {16'd0, flight_set[set_bin]};
         F_LATENCY_CK: reg_data = {26'd0, latency[set_bin]};
-        F_ARM_WORD: reg_data = {28'd0, arm[set_bin]};
+        F_ARM_RISE: reg_data = {25'd0, arm_rise[set_bin]};
         // word alignment, the first word edge and the bit shift k (bank 0 holds word 0)
         F_ALIGNMENT: reg_data = {16'd0, 2'd0, 1'b0, first_word_edge(latency[set_bin]),
                                  5'd0, sample_k_set[set_bin]};
-        F_ARM_FALL: reg_data = {27'd0, arm_fall_word(latency[set_bin])};
+        F_ARM_FALL: reg_data = {25'd0, arm_fall[set_bin]};
         F_LEVEL: reg_data = {26'd0, level_set[set_bin]};
         F_VALID: reg_data = {26'd0, trained[set_bin][5], trained[set_bin][4], trained[set_bin][3],
                              trained[set_bin][2], trained[set_bin][1], trained[set_bin][0]};

@@ -39,7 +39,8 @@ module phy_ctrl #(
   output logic cal_en,
   output logic ring_en,
   output logic rx_en,
-  output logic arm,
+  output logic [3:0] arm_word,
+  output logic arm_half,
   output logic ptr_rst,
   output logic oe,
   output logic odt_en,
@@ -117,8 +118,8 @@ module phy_ctrl #(
   logic [5*DQ_BITS-1:0] drive_trim_fall;
   logic sequencer_ptr_rst;
   logic train_read_start;
-  logic [3:0] train_arm_rise;
-  logic [4:0] train_arm_fall;
+  logic [6:0] train_arm_rise;
+  logic [6:0] train_arm_fall;
   logic [4:0] train_first_edge;
   logic [5:0] result_pu;
   logic [5:0] result_pd;
@@ -141,8 +142,8 @@ module phy_ctrl #(
 
   // word port
   logic read_start;
-  logic [3:0] read_arm_rise;
-  logic [4:0] read_arm_fall;
+  logic [6:0] read_arm_rise;
+  logic [6:0] read_arm_fall;
   logic [4:0] read_first_edge;
   logic read_busy;
   logic [8*DQ_BITS-1:0] read_word;
@@ -156,7 +157,8 @@ module phy_ctrl #(
   logic user_read_start;
   logic [3:0] reads_held;
   logic [5:0] user_latency;
-  logic [3:0] user_arm;
+  logic [6:0] user_arm_rise;
+  logic [6:0] user_arm_fall;
 
   // scheduler
   logic [TRIGGERS-1:0] pending;
@@ -329,7 +331,8 @@ module phy_ctrl #(
     .set_code0_ps(set_code0_ps),
     .set_flight_ps(set_flight_ps),
     .set_latency_ck(user_latency),
-    .set_arm_word(user_arm),
+    .set_arm_rise(user_arm_rise),
+    .set_arm_fall(user_arm_fall),
     .set_sample_ps(set_sample_ps),
     .set_sample_k(set_sample_k),
     .set_level(set_level),
@@ -381,20 +384,22 @@ module phy_ctrl #(
   assign user_read_start = (rd_req || reads_held != 4'd0) && bin_req == bin && !pass_active && !sequencer_busy
                            && set_valid && readback_match && !write_busy && !read_busy;
   assign read_start = sequencer_busy ? train_read_start : user_read_start;
-  assign read_arm_rise = sequencer_busy ? train_arm_rise : user_arm;
-  assign read_arm_fall = sequencer_busy ? train_arm_fall : arm_fall_word(user_latency);
+  assign read_arm_rise = sequencer_busy ? train_arm_rise : user_arm_rise;
+  assign read_arm_fall = sequencer_busy ? train_arm_fall : user_arm_fall;
   assign read_first_edge = sequencer_busy ? train_first_edge : first_word_edge(user_latency);
 
   word_port #(.DQ_BITS(DQ_BITS)) port (
     .clk(clk),
     .rst_n(rst_n),
+    .bin(bin),
     .read_start(read_start),
     .arm_rise(read_arm_rise),
     .arm_fall(read_arm_fall),
     .first_edge(read_first_edge),
     .banks(banks),
     .cmd_rd(cmd_rd),
-    .arm(arm),
+    .arm_word(arm_word),
+    .arm_half(arm_half),
     .odt_en(odt_en),
     .read_busy(read_busy),
     .read_word(read_word),

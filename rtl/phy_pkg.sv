@@ -28,6 +28,13 @@ package phy_pkg;
   localparam int WORD_PS_FULL = 6250;
   localparam int WORD_PS_HALF = 12500;
 
+  // Arm serialiser. Its own latency is ARM_SER_CK cycles of CK in the bin in force, and a read
+  // holds the arm for ARM_LENGTH full-bin CK, which puts its fall midway between the 28th and
+  // 32nd falling strobe edges, where the gate samples it.
+  localparam int ARM_SER_CK = 4;
+  localparam int ARM_LENGTH_FULL = 32;
+  localparam int ARM_LENGTH_HALF = 62;
+
   // register map
   localparam logic [7:0] R_ID = 8'h00;
   localparam logic [7:0] R_STATUS = 8'h01;
@@ -60,7 +67,7 @@ package phy_pkg;
   localparam int F_CODE0_PS = 7;
   localparam int F_FLIGHT_PS = 8;
   localparam int F_LATENCY_CK = 9;
-  localparam int F_ARM_WORD = 10;
+  localparam int F_ARM_RISE = 10;
   localparam int F_ALIGNMENT = 11;
   localparam int F_ARM_FALL = 12;
   localparam int F_VALID = 13;
@@ -150,34 +157,67 @@ package phy_pkg;
     return cycles;
   endfunction
 
-  // Arm rises on the last word edge at least one CK before the stored flight, which is the
-  // earliest the preamble can fall. Like the latency, this is a thermometer code and its step.
-  function automatic logic [3:0] arm_word(input logic [15:0] flight_ps, input logic bin);
+  // Step s counts full-bin CK (1562.5 ps) from the word-clock edge that samples cmd_rd high. A
+  // stored flight is the centre of its bracket, (j + 1/2) x 1562.5 ps, so j is its whole steps.
+  function automatic logic [5:0] flight_step(input logic [15:0] flight_ps);
     logic [20:0] flight_eps;
-    logic [16:0] reached;
-    logic [3:0] word;
+    logic [64:0] reached;
+    logic [5:0] step;
     flight_eps = {2'b00, flight_ps, 3'b000};
     reached = '0;
     reached[0] = 1'b1;
-    for (int n = 1; n < 16; n++) begin
-      reached[n] = bin ? flight_eps >= 21'(n * 8 * WORD_PS_HALF + 2 * CK_EPS_FULL)
-                       : flight_eps >= 21'(n * 8 * WORD_PS_FULL + CK_EPS_FULL);
+    for (int n = 1; n < 64; n++) reached[n] = flight_eps >= 21'(n * CK_EPS_FULL);
+    step = 6'd0;
+    for (int n = 1; n < 64; n++) begin
+      step = step | ({6{reached[n] && !reached[n+1]}} & 6'(n));
     end
-    word = 4'd0;
-    for (int n = 1; n < 16; n++) begin
-      word = word | ({4{reached[n] && !reached[n+1]}} & 4'(n));
+    return step;
+  endfunction
+
+  // The gate opens on an arm that rises anywhere in the preamble, so the last passing step
+  // brackets the strobe's first rising edge, one CK of the bin after the preamble's fall. That
+  // CK comes off before the bracket's centre is taken.
+  function automatic logic [15:0] gate_flight_ps(input logic [6:0] last_step, input logic bin);
+    logic [6:0] preamble_step;
+    preamble_step = last_step - (bin ? 7'd2 : 7'd1);
+    return 16'((32'(preamble_step) * 32'd6250 + 32'd3125 + 32'd2) >> 2);
+  endfunction
+
+  // A read arms one full-bin CK before the earliest preamble in both bins
+  function automatic logic [6:0] arm_rise_step(input logic [15:0] flight_ps);
+    logic [5:0] step;
+    step = flight_step(flight_ps);
+    return step == 6'd0 ? 7'd0 : 7'(step) - 7'd1;
+  endfunction
+
+  function automatic logic [6:0] arm_fall_step(input logic [6:0] rise_step, input logic bin);
+    return rise_step + 7'(bin ? ARM_LENGTH_HALF : ARM_LENGTH_FULL);
+  endfunction
+
+  // CK slot of the bin that holds step s, counted from the start of the word presented with
+  // cmd_rd. In the half bin an odd step is the same slot retimed on CK's falling edge.
+  function automatic logic [7:0] arm_slot(input logic [6:0] step, input logic bin);
+    return bin ? 8'(step >> 1) + 8'd4 - 8'(ARM_SER_CK) : 8'(step) + 8'd4 - 8'(ARM_SER_CK);
+  endfunction
+
+  // Arm word k of a read (word 0 goes with cmd_rd), bit i the arm for CK slot 4 k + i
+  function automatic logic [3:0] arm_bits(input logic [5:0] word, input logic [7:0] rise_slot,
+                                          input logic [7:0] fall_slot);
+    logic [3:0] bits;
+    for (int i = 0; i < 4; i++) begin
+      bits[i] = {word, 2'(i)} >= rise_slot && {word, 2'(i)} < fall_slot;
     end
-    return word;
+    return bits;
+  endfunction
+
+  // Edge after the command edge at which the arm words have ended
+  function automatic logic [5:0] arm_end_edge(input logic [7:0] fall_slot);
+    return 6'(((9'(fall_slot) + 9'd3) >> 2) - 9'd1);
   endfunction
 
   // Word-clock edge of the first word read, three words behind the end of word 0
   function automatic logic [4:0] first_word_edge(input logic [5:0] latency);
     return 5'((7'(latency) + 7'd4) >> 2) + 5'd3;
-  endfunction
-
-  // Arm falls inside the last word of the burst, so the gate closes after it
-  function automatic logic [4:0] arm_fall_word(input logic [5:0] latency);
-    return 5'((7'(latency) + 7'd4) >> 2) + 5'd7;
   endfunction
 
 endpackage

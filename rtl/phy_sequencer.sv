@@ -59,8 +59,8 @@ module phy_sequencer #(
 
   // training reads
   output logic read_start,
-  output logic [3:0] read_arm_rise,
-  output logic [4:0] read_arm_fall,
+  output logic [6:0] read_arm_rise,
+  output logic [6:0] read_arm_fall,
   output logic [4:0] read_first_edge,
   input  logic read_busy,
   input  logic read_done,
@@ -100,7 +100,7 @@ module phy_sequencer #(
   localparam int ZQ_LIMIT = 80;
   localparam int TRIM_LIMIT = 48;
   localparam int RING_LIMIT = 4;
-  localparam int GATE_LIMIT = 16;
+  localparam int GATE_LIMIT = 44;
   localparam int EYE_LIMIT = 576;
   localparam int READBACK_LIMIT = 16;
 
@@ -115,6 +115,7 @@ module phy_sequencer #(
   localparam int VREF_SETTLE = 16;
   localparam int ZQ_SETTLE = 2;
   localparam int PTR_RESET_WORDS = 2;
+  localparam int GATE_CLEAR_WORDS = 1;
 
   // Ring mode for offset trimming runs at code 64, which clocks the slicers slowly enough at
   // ss; the ring measurement takes codes 0 and 64, so ps per code is a shift.
@@ -129,7 +130,7 @@ module phy_sequencer #(
     S_TRIM_BEGIN, S_TRIM_CODE_WAIT, S_TRIM_RING, S_TRIM_SET, S_TRIM_SETTLE, S_TRIM_DECIDE, S_TRIM_END,
     S_RING_STOP, S_RING_CODE, S_RING_REST, S_RING_WARM, S_RING_WINDOW, S_RING_DIVIDE, S_RING_END,
     S_PTR_RESET,
-    S_GATE_BEGIN, S_GATE_READ, S_GATE_WAIT, S_GATE_JUDGE,
+    S_GATE_BEGIN, S_GATE_READ, S_GATE_WAIT, S_GATE_JUDGE, S_GATE_CLEAR,
     S_EYE_BEGIN, S_EYE_SET, S_EYE_SETTLE, S_EYE_READ, S_EYE_WAIT, S_EYE_JUDGE, S_EYE_CHOOSE,
     S_EYE_GAP, S_EYE_CONVERT, S_EYE_PLACE, S_EYE_LEVEL, S_EYE_END,
     S_COMMIT_WAIT, S_COMMIT, S_CONVERT_WAIT,
@@ -238,33 +239,43 @@ module phy_sequencer #(
   assign fresh = burst != last_burst;
   assign read_pass = fresh && (bit_errors == '0);
 
-  // gate sweep
-  logic [3:0] gate_arm;
-  logic [3:0] gate_good;
+  // Gate sweep. A read at step s is the one that step would give as the last passing step, and
+  // it passes only with the whole burst: a gate opened on a later falling edge passes fewer
+  // than 32 of them, so the last word never loads and its bank still holds word 3, which breaks
+  // the sequence in the trailing bits beyond the sample point's k.
+  logic [6:0] gate_step;
+  logic [6:0] gate_good;
   logic gate_any;
+  logic gate_pass;
+  logic [5:0] gate_latency;
+  logic gate_done;
 
-  // the gate sweep reads late and holds arm long, the eye reads on the trained flight
+  assign gate_pass = read_pass && read_tail <= {1'b0, result_sample_k};
+
+  // the eye reads on the trained flight
   logic [5:0] latency;
-  logic [3:0] arm_rise;
+  logic [6:0] arm_rise;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       latency <= '0;
       arm_rise <= '0;
+      gate_latency <= '0;
     end else begin
       latency <= latency_ck(result_flight_ps, bin);
-      arm_rise <= arm_word(result_flight_ps, bin);
+      arm_rise <= arm_rise_step(result_flight_ps);
+      gate_latency <= latency_ck(gate_flight_ps(gate_step, bin), bin);
     end
   end
 
   always_comb begin
     if (state == S_GATE_READ || state == S_GATE_WAIT) begin
-      read_arm_rise = gate_arm;
-      read_arm_fall = 5'(gate_arm) + 5'd14;
-      read_first_edge = 5'(gate_arm) + 5'd12;
+      read_arm_rise = gate_step;
+      read_arm_fall = arm_fall_step(gate_step, bin);
+      read_first_edge = first_word_edge(gate_latency);
     end else begin
       read_arm_rise = arm_rise;
-      read_arm_fall = arm_fall_word(latency);
+      read_arm_fall = arm_fall_step(arm_rise, bin);
       read_first_edge = first_word_edge(latency);
     end
   end
@@ -451,9 +462,10 @@ module phy_sequencer #(
       divide_dividend <= '0;
       divide_divisor <= '0;
       last_burst <= '0;
-      gate_arm <= '0;
+      gate_step <= '0;
       gate_good <= '0;
       gate_any <= 1'b0;
+      gate_done <= 1'b0;
       eye_sweep <= '0;
       eye_phase <= '0;
       eye_code <= '0;
@@ -879,14 +891,15 @@ module phy_sequencer #(
             end
           end
 
-          // Read gate. The latest arm word that still opens the gate brackets the flight to one
-          // word, and the lower end of that bracket is kept, so arm is never late in either
-          // bin. A read that finds the gate shut loads no bank, so its burst equals the last one.
+          // Read gate. The arm is swept one full-bin CK a step from the first step of word 0,
+          // and the last step of the first passing run brackets the first rising strobe edge.
+          // A read that finds the gate shut loads no bank, so its burst equals the last one.
           S_GATE_BEGIN: begin
             value_started[V_GATE] <= 1'b1;
             search_start <= 1'b1;
-            gate_arm <= '0;
+            gate_step <= '0;
             gate_any <= 1'b0;
+            gate_done <= 1'b0;
             decisions <= '0;
             // the first read only refreshes the reference burst
             gate_good <= '0;
@@ -907,24 +920,42 @@ module phy_sequencer #(
           S_GATE_JUDGE: begin
             decisions <= decisions + 1'b1;
             last_burst <= burst;
+            wait_count <= 11'(GATE_CLEAR_WORDS);
+            ring_en <= 1'b1;
+            state <= S_GATE_CLEAR;
             if (decisions == 10'd0) begin
-              state <= S_GATE_READ;
-            end else if (fresh && decisions != 10'(GATE_LIMIT)) begin
-              gate_good <= gate_arm;
+              // reference read, judged by the next one
+            end else if (gate_pass && decisions != 10'(GATE_LIMIT - 1)) begin
+              gate_good <= gate_step;
               gate_any <= 1'b1;
-              gate_arm <= gate_arm + 4'd1;
-              state <= S_GATE_READ;
+              gate_step <= gate_step + 7'd1;
+            end else if (!gate_pass && !gate_any && decisions != 10'(GATE_LIMIT - 1)) begin
+              gate_step <= gate_step + 7'd1;
             end else begin
-              if (!fresh && gate_any) begin
-                // w x Tw + CK, the earliest flight that lets arm word w open the gate, with
-                // the full bin's 1562.5 ps taken up to 1563
-                result_flight_ps <= 16'(32'(gate_good) * 32'(word_ps) + (bin ? 32'd3125 : 32'd1563));
+              gate_done <= 1'b1;
+              // a pass below the preamble's own step would put the flight before the command
+              if (!gate_pass && gate_any && gate_good >= (bin ? 7'd2 : 7'd1)) begin
+                result_flight_ps <= gate_flight_ps(gate_good, bin);
                 value_converged[V_GATE] <= 1'b1;
                 commit_values[V_GATE] <= 1'b1;
               end else begin
                 value_timeout[V_GATE] <= 1'b1;
               end
-              state <= S_EYE_BEGIN;
+            end
+          end
+
+          // A late arm leaves the gate open past the burst and an early one closes it before
+          // the last word, so every read ends with the gate cleared by ring_en and the
+          // deserialiser pointers reset.
+          S_GATE_CLEAR: begin
+            if (wait_count == 0) begin
+              ring_en <= 1'b0;
+              ptr_rst <= 1'b1;
+              wait_count <= 11'(PTR_RESET_WORDS);
+              after_pointer_reset <= gate_done ? S_EYE_BEGIN : S_GATE_READ;
+              state <= S_PTR_RESET;
+            end else begin
+              wait_count <= wait_count - 1'b1;
             end
           end
 

@@ -1,22 +1,26 @@
 `timescale 1ps/1fs
 
 // Read and write bursts of eight words on the word clock, one at a time. A read issues cmd_rd,
-// arms the gate on the words given and takes the eight words from the deserialiser banks in
-// ring order from its first word edge, counting from the edge that samples cmd_rd high. A
-// write issues cmd_wr and passes the eight words on to the serialiser one word after that edge.
+// arms the gate through the arm serialiser from the rise step to the fall step given, one bit a
+// CK cycle and the first word together with cmd_rd, and takes the eight words from the
+// deserialiser banks in ring order from its first word edge, counting from the edge that samples
+// cmd_rd high. A write issues cmd_wr and passes the eight words on to the serialiser one word
+// after that edge.
 module word_port #(
   parameter int DQ_BITS = 8
 ) (
   input  logic clk,
   input  logic rst_n,
+  input  logic bin,
 
   input  logic read_start,
-  input  logic [3:0] arm_rise,
-  input  logic [4:0] arm_fall,
+  input  logic [6:0] arm_rise,
+  input  logic [6:0] arm_fall,
   input  logic [4:0] first_edge,
   input  logic [32*DQ_BITS-1:0] banks,
   output logic cmd_rd,
-  output logic arm,
+  output logic [3:0] arm_word,
+  output logic arm_half,
   output logic odt_en,
   output logic read_busy,
   output logic [8*DQ_BITS-1:0] read_word,
@@ -33,13 +37,16 @@ module word_port #(
   output logic write_busy
 );
 
+  import phy_pkg::*;
+
   typedef enum logic [1:0] {READ_IDLE, READ_COMMAND, READ_RUN} read_state_t;
 
   read_state_t read_state;
   logic [5:0] read_cycle;
   logic [5:0] next_cycle;
-  logic [3:0] arm_rise_held;
-  logic [4:0] arm_fall_held;
+  logic [7:0] rise_slot;
+  logic [7:0] fall_slot;
+  logic [5:0] arm_end;
   logic [4:0] first_edge_held;
   logic [5:0] last_edge;
   logic [2:0] word_index;
@@ -47,8 +54,8 @@ module word_port #(
 
   assign next_cycle = read_cycle + 6'd1;
   assign word_index = 3'(next_cycle - 6'(first_edge_held));
-  assign last_edge = (6'(first_edge_held) + 6'd7 > 6'(arm_fall_held)) ? 6'(first_edge_held) + 6'd7
-                                                                        : 6'(arm_fall_held);
+  assign arm_end = arm_end_edge(fall_slot);
+  assign last_edge = (6'(first_edge_held) + 6'd7 > arm_end) ? 6'(first_edge_held) + 6'd7 : arm_end;
 
   // word of the bank that holds word_index, bank 0 holding word 0
   always_comb begin
@@ -62,11 +69,12 @@ module word_port #(
     if (!rst_n) begin
       read_state <= READ_IDLE;
       read_cycle <= '0;
-      arm_rise_held <= '0;
-      arm_fall_held <= '0;
+      rise_slot <= '0;
+      fall_slot <= '0;
       first_edge_held <= '0;
       cmd_rd <= 1'b0;
-      arm <= 1'b0;
+      arm_word <= '0;
+      arm_half <= 1'b0;
       odt_en <= 1'b0;
       read_word <= '0;
       read_word_valid <= 1'b0;
@@ -79,8 +87,10 @@ module word_port #(
         READ_IDLE: begin
           if (read_start && !write_busy) begin
             cmd_rd <= 1'b1;
-            arm_rise_held <= arm_rise;
-            arm_fall_held <= arm_fall;
+            rise_slot <= arm_slot(arm_rise, bin);
+            fall_slot <= arm_slot(arm_fall, bin);
+            arm_word <= arm_bits(6'd0, arm_slot(arm_rise, bin), arm_slot(arm_fall, bin));
+            arm_half <= bin && arm_rise[0];
             first_edge_held <= first_edge;
             read_state <= READ_COMMAND;
           end
@@ -89,13 +99,13 @@ module word_port #(
           // this edge samples cmd_rd high, cycle 0 of the read
           cmd_rd <= 1'b0;
           read_cycle <= '0;
-          arm <= arm_rise_held == 4'd0;
+          arm_word <= arm_bits(6'd1, rise_slot, fall_slot);
           odt_en <= 1'b1;
           read_state <= READ_RUN;
         end
         default: begin
           read_cycle <= next_cycle;
-          arm <= (next_cycle >= 6'(arm_rise_held)) && (next_cycle < 6'(arm_fall_held));
+          arm_word <= arm_bits(next_cycle + 6'd1, rise_slot, fall_slot);
           if (next_cycle >= 6'(first_edge_held) && next_cycle <= 6'(first_edge_held) + 6'd7) begin
             read_word <= bank_word;
             read_word_valid <= 1'b1;
@@ -104,7 +114,8 @@ module word_port #(
             end
           end
           if (next_cycle >= last_edge) begin
-            arm <= 1'b0;
+            arm_word <= '0;
+            arm_half <= 1'b0;
             odt_en <= 1'b0;
             read_done <= 1'b1;
             read_state <= READ_IDLE;

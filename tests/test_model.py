@@ -229,9 +229,16 @@ class ModelKnownAnswerTest(unittest.TestCase):
                 self.assertAlmostEqual(self.figures[name], expect, delta=UI_PS / 8 + 1)
 
     def test_read_gate_and_data(self):
+        # the arm may rise up to the strobe's first rising edge, one CK after the preamble's fall
+        first_rise = model.DRAM_RL_PS + self.tables["dqs_pad_ps"][1][0] + 2 * UI_PS
+        self.assertEqual(self.figures["gate_last_step"], math.ceil(first_rise / (2 * UI_PS)) - 1)
         self.assertEqual(self.figures["read_opened_early_arm"], 1)
         self.assertEqual(self.figures["read_errors_early_arm"], 0)
+        self.assertEqual(self.figures["read_overrun_early_arm"], 0)
         self.assertEqual(self.figures["read_opened_late_arm"], 0)
+        self.assertEqual(self.figures["read_late_late_arm"], 1)
+        self.assertEqual(self.figures["read_overrun_late_fall"], 1)
+        self.assertGreater(self.figures["read_errors_early_fall"], 0)
         self.assertEqual(self.figures["model_assert_failures"], 0)
 
     def test_eye_against_the_tables(self):

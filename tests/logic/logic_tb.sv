@@ -51,7 +51,9 @@ module logic_tb;
   logic [6:0] dqs_delay;
   logic [5*DQ_BITS-1:0] trim_rise, trim_fall;
   logic zq_en, zq_phase, zq_swap, zq_clk;
-  logic cal_en, ring_en, rx_en, arm, ptr_rst, oe, odt_en, wen;
+  logic cal_en, ring_en, rx_en, ptr_rst, oe, odt_en, wen;
+  logic [3:0] arm_word;
+  logic arm_half;
 
   // Block outputs
   logic zq_cmp, model_zq_cmp;

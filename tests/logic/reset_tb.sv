@@ -45,7 +45,9 @@ module reset_tb;
   logic [5*DQ_BITS-1:0] trim_rise;
   logic [5*DQ_BITS-1:0] trim_fall;
   logic zq_en, zq_phase, zq_swap, zq_clk;
-  logic cal_en, ring_en, rx_en, arm, ptr_rst, oe, odt_en, wen;
+  logic cal_en, ring_en, rx_en, ptr_rst, oe, odt_en, wen;
+  logic [3:0] arm_word;
+  logic arm_half;
   logic cmd_rd, cmd_wr;
   logic [8*DQ_BITS-1:0] tx_word;
   logic [31:0] reg_rdata;
@@ -55,10 +57,11 @@ module reset_tb;
   always #(WORD_PERIOD / 2.0) clk = ~clk;
 
   // Output bits seen unknown
-  localparam int OUTPUTS = 25;
+  localparam int OUTPUTS = 26;
   string names [OUTPUTS] = '{"bin", "bin_ack", "rd_word", "rd_valid", "pu", "pd", "vref",
       "dqs_delay", "trim_rise", "trim_fall", "zq_en", "zq_phase", "zq_swap", "zq_clk", "cal_en",
-      "ring_en", "rx_en", "arm", "ptr_rst", "oe", "odt_en", "wen", "cmd_rd", "cmd_wr", "tx_word"};
+      "ring_en", "rx_en", "arm_word", "ptr_rst", "oe", "odt_en", "wen", "cmd_rd", "cmd_wr", "tx_word",
+      "arm_half"};
   localparam int WIDE = 8 * DQ_BITS > 32 ? 8 * DQ_BITS : 32;
   logic [WIDE-1:0] unknown [OUTPUTS];
   logic [31:0] unknown_rdata;
@@ -89,7 +92,7 @@ module reset_tb;
     unknown[14] |= xz(cal_en, 1);
     unknown[15] |= xz(ring_en, 1);
     unknown[16] |= xz(rx_en, 1);
-    unknown[17] |= xz(arm, 1);
+    unknown[17] |= xz(arm_word, 4);
     unknown[18] |= xz(ptr_rst, 1);
     unknown[19] |= xz(oe, 1);
     unknown[20] |= xz(odt_en, 1);
@@ -97,6 +100,7 @@ module reset_tb;
     unknown[22] |= xz(cmd_rd, 1);
     unknown[23] |= xz(cmd_wr, 1);
     unknown[24] |= xz(tx_word, 8 * DQ_BITS);
+    unknown[25] |= xz(arm_half, 1);
   endtask
 
   task automatic sample_rdata();
