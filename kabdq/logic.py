@@ -43,6 +43,11 @@ CASES = {
     "l12_dither_2lsb": (NO_MISMATCH, False),
     "deferral_bound": (NO_MISMATCH, False),
     "gate_rounding": (NO_MISMATCH, False),
+    "gate_example_2800": (NO_MISMATCH + ["+flight_ps=2800"], False),
+    "gate_flights_full": (NO_MISMATCH, False),
+    "gate_flights_half": (NO_MISMATCH, False),
+    "t13_half_rerun_switch": (NO_MISMATCH, False),
+    "gate_flight_sweep": (NO_MISMATCH, False),
 }
 
 

@@ -952,7 +952,8 @@ module phy_sequencer #(
               ring_en <= 1'b0;
               ptr_rst <= 1'b1;
               wait_count <= 11'(PTR_RESET_WORDS);
-              after_pointer_reset <= gate_done ? S_EYE_BEGIN : S_GATE_READ;
+              if (gate_done) after_pointer_reset <= S_EYE_BEGIN;
+              else after_pointer_reset <= S_GATE_READ;
               state <= S_PTR_RESET;
             end else begin
               wait_count <= wait_count - 1'b1;

@@ -181,6 +181,13 @@ class ExpectationTest(unittest.TestCase):
             with self.subTest(name=name):
                 self.assertEqual(int(self.figures[name]), cycles)
 
+    def test_gate_bracket(self):
+        # 2.8 ns lies in (1562.5, 3125], a flight on a step's end belongs to the step below
+        expected = {"step_2800": 1, "step_3125": 1, "step_3126": 2, "centre_1": 2344, "centre_2": 3906}
+        for name, value in expected.items():
+            with self.subTest(name=name):
+                self.assertEqual(int(self.figures[name]), value)
+
     def test_eye_edges_from_the_later_crossings(self):
         # ones hold from the rise crossing at 4050 ps, zeros from the fall crossing at 4090 ps,
         # and each bit ends at the next bit's crossing one UI later

@@ -17,6 +17,10 @@ module logic_tb;
   localparam real DITHER_PERIOD_PS = 20.0e6;
   localparam real DITHER_SPAN_PS = 1.0e9;
   localparam real DRAM_RL_PS = 4710.0;
+  // read-gate cases: the review's flight whose half-bin bracket the old arm shared with 6.3 ns,
+  // and the sweep's step
+  localparam real GATE_FLIGHT_PS = 7900.0;
+  localparam real SWEEP_STEP_PS = 50.0;
   localparam int TEMP_EDGE = 50;
   localparam int HYSTERESIS = 2;
 
@@ -397,18 +401,8 @@ module logic_tb;
           $sformatf("%s: %0.2f ps a code from the ring, table %0.2f", what,
                     real'(value) / 256.0, step_expected));
 
-    // Read gate: the stored flight rounded up, and the lower end of a one-word bracket that holds
-    // the true flight, because the word-clock grid finds the flight to one word of the bin it was
-    // found in
+    check_gate(half, what);
     read_set(half, phy_pkg::F_FLIGHT_PS, stored_flight);
-    read_set(half, phy_pkg::F_LATENCY_CK, value);
-    check(value == latency_cycles(real'(stored_flight), half),
-          $sformatf("%s: read latency %0d CK for a stored flight of %0d ps, rounded up %0d", what,
-                    value, stored_flight, latency_cycles(real'(stored_flight), half)));
-    check(real'(stored_flight) <= true_flight + 0.5
-          && true_flight < real'(stored_flight) + word_ps(searched ? half : !half),
-          $sformatf("%s: stored flight %0d ps, true flight %s", what, stored_flight,
-                    ps_text(true_flight)));
 
     // Sample point
     eye.measure();
@@ -451,6 +445,42 @@ module logic_tb;
     $display("# %s: at the strobe %s the eye spans %0.1f to %0.1f mV about %0.1f mV (code %0.2f), Vref code %0d is %0.1f mV, level code %0d",
              what, ps_text(strobe), eye.bottom_at, eye.top_at, sample_level, sample_trip, code,
              tables.at("vref_share", code, celsius) * tables.vddq_mv(), value);
+  endtask
+
+  // Read gate of one set against the true flight, whichever bin found it. The stored flight is
+  // the centre of the full-bin CK bracket that holds the true flight, and the latency is that
+  // flight rounded up exactly as the true flight is. The arm rises one to two full-bin CK before
+  // the preamble and falls at least one full-bin CK inside the window where the gate samples it,
+  // after the 28th falling strobe edge and before the 32nd.
+  task automatic check_gate(input bit half, input string what);
+    int stored;
+    int latency;
+    int rise;
+    int fall;
+    real true_flight = flight_ps >= 0.0 ? flight_ps : nominal_flight_ps();
+    real ui = ui_ps(half);
+    real rise_ps;
+    real fall_ps;
+    read_set(half, phy_pkg::F_FLIGHT_PS, stored);
+    read_set(half, phy_pkg::F_LATENCY_CK, latency);
+    read_set(half, phy_pkg::F_ARM_RISE, rise);
+    read_set(half, phy_pkg::F_ARM_FALL, fall);
+    rise_ps = real'(rise) * STEP_PS;
+    fall_ps = real'(fall) * STEP_PS;
+    check(stored == bracket_centre_ps(flight_step(true_flight)),
+          $sformatf("%s: stored flight %0d ps, true flight %s in the bracket centred on %0d ps", what,
+                    stored, ps_text(true_flight), bracket_centre_ps(flight_step(true_flight))));
+    check(latency == latency_cycles(true_flight, half) && latency == latency_cycles(real'(stored), half),
+          $sformatf("%s: read latency %0d CK, stored flight %0d ps and true flight %s round up to %0d and %0d",
+                    what, latency, stored, ps_text(true_flight), latency_cycles(real'(stored), half),
+                    latency_cycles(true_flight, half)));
+    check(rise_ps >= true_flight - 2.0 * STEP_PS && rise_ps < true_flight - STEP_PS + 0.5,
+          $sformatf("%s: arm rises at step %0d (%s) for a preamble at %s", what, rise, ps_text(rise_ps),
+                    ps_text(true_flight)));
+    check(fall_ps >= true_flight + 57.0 * ui + STEP_PS && fall_ps <= true_flight + 65.0 * ui - STEP_PS
+          && (!half || (fall - rise) % 2 == 0),
+          $sformatf("%s: arm falls at step %0d (%s), the gate samples it from %s to %s", what, fall,
+                    ps_text(fall_ps), ps_text(true_flight + 57.0 * ui), ps_text(true_flight + 65.0 * ui)));
   endtask
 
   task automatic check_set(input bit half, input bit searched, input string what);
@@ -619,6 +649,119 @@ module logic_tb;
             $sformatf("a flight of %0d ps rounds to %0d CK full and %0d half, not %0d and %0d",
                       flights[n], full, half, full_cycles[n], half_cycles[n]));
     end
+    // 2.8 ns: last passing steps 2 and 3 (the first rising strobe edge one CK of the bin after
+    // the preamble), stored as 2344 ps and armed at step 0, falling at 32 and 62
+    check(phy_pkg::gate_flight_ps(7'd2, 1'b0) == 16'd2344 && phy_pkg::gate_flight_ps(7'd3, 1'b1) == 16'd2344,
+          $sformatf("last passing steps 2 and 3 store %0d and %0d ps, not 2344",
+                    phy_pkg::gate_flight_ps(7'd2, 1'b0), phy_pkg::gate_flight_ps(7'd3, 1'b1)));
+    check(phy_pkg::arm_rise_step(16'd2344) == 7'd0 && phy_pkg::arm_fall_step(7'd0, 1'b0) == 7'd32
+          && phy_pkg::arm_fall_step(7'd0, 1'b1) == 7'd62,
+          "2344 ps does not arm from step 0 to 32 and 62");
+  endtask
+
+  // Read-gate cases. A pass runs in the bin in force after the model's flight is set, and user
+  // reads must open the gate on every preamble and close it inside every burst.
+  task automatic rerun_at(input real flight, input string what);
+    int passes_before = passes;
+    int timeouts = value_timeout[phy_pkg::V_GATE];
+    flight_ps = flight;
+    model.flight_ps = flight;
+    model.flight_set = 1'b1;
+    pulse_warm_reset();
+    wait_pass_start(passes_before, PASS_LIMIT_WORDS, what);
+    wait_idle(PASS_LIMIT_WORDS, what);
+    check(value_timeout[phy_pkg::V_GATE] == timeouts, {what, ": read gate timed out"});
+  endtask
+
+  task automatic gate_reads(input int bursts, input string what);
+    int misses = model.gate_misses;
+    int late = model.gate_late;
+    int overruns = model.gate_overruns;
+    user_reads(bursts, what);
+    check(model.gate_misses == misses && model.gate_late == late && model.gate_overruns == overruns,
+          $sformatf("%s: the gate missed %0d preambles, opened late %0d times and overran %0d bursts",
+                    what, model.gate_misses - misses, model.gate_late - late,
+                    model.gate_overruns - overruns));
+  endtask
+
+  // The plan's 2.8 ns example: stored as 2344 ps, 2 CK of the full bin and 1 of the half bin,
+  // found in the full bin, converted, and found again in the half bin
+  task automatic case_gate_example();
+    int value;
+    boot(1'b0, case_name);
+    check_converged(case_name);
+    check_set(1'b0, 1'b1, case_name);
+    read_set(1'b0, phy_pkg::F_FLIGHT_PS, value);
+    check(value == 2344, $sformatf("2.8 ns stored as %0d ps", value));
+    read_set(1'b0, phy_pkg::F_LATENCY_CK, value);
+    check(value == 2, $sformatf("2.8 ns gives %0d CK of the full bin", value));
+    read_set(1'b1, phy_pkg::F_LATENCY_CK, value);
+    check(value == 1, $sformatf("2.8 ns gives %0d CK of the half bin", value));
+    gate_reads(USER_BURSTS, case_name);
+    switch_bin(1'b1, {case_name, " to half"});
+    rerun_at(2800.0, {case_name, " half-bin rerun"});
+    check_set(1'b1, 1'b1, {case_name, " half-bin rerun"});
+    read_set(1'b1, phy_pkg::F_FLIGHT_PS, value);
+    check(value == 2344, $sformatf("2.8 ns stored as %0d ps in the half bin", value));
+    gate_reads(USER_BURSTS, {case_name, " half-bin rerun"});
+  endtask
+
+  // Flights one full-bin CK apart across a whole word of the bin, each found by a pass there
+  task automatic case_gate_flights(input bit half);
+    boot(1'b0, case_name);
+    check_converged(case_name);
+    if (half) switch_bin(1'b1, {case_name, " to half"});
+    for (int n = 0; n <= int'(word_ps(half) / STEP_PS); n++) begin
+      string what = $sformatf("%s at %s", case_name, ps_text(GATE_FLIGHT_PS + real'(n) * STEP_PS));
+      rerun_at(GATE_FLIGHT_PS + real'(n) * STEP_PS, what);
+      check_set(half, 1'b1, what);
+      check_gate(!half, {what, " converted"});
+      gate_reads(USER_BURSTS, what);
+    end
+  endtask
+
+  // A gate step rerun in the half bin, then a switch to the full bin, which must read correctly
+  // on the converted flight with no search
+  task automatic case_half_rerun_switch();
+    real flights [2] = '{6300.0, GATE_FLIGHT_PS};
+    boot(1'b0, case_name);
+    check_converged(case_name);
+    foreach (flights[n]) begin
+      string what = $sformatf("%s at %s", case_name, ps_text(flights[n]));
+      int misses;
+      switch_bin(1'b1, {what, " to half"});
+      rerun_at(flights[n], {what, " half-bin rerun"});
+      check_set(1'b1, 1'b1, {what, " half-bin rerun"});
+      gate_reads(USER_BURSTS, {what, " half-bin rerun"});
+      misses = model.gate_misses + model.gate_late + model.gate_overruns;
+      switch_bin(1'b0, {what, " to full"});
+      check(model.gate_misses + model.gate_late + model.gate_overruns == misses,
+            {what, ": the gate missed a preamble or overran a burst after the switch"});
+    end
+  endtask
+
+  // Flights 50 ps apart over one word of each bin, each found by a pass in that bin: the stored
+  // flight, its rounding and the arm of both sets against the true flight, and a read
+  task automatic case_gate_sweep();
+    int flights = 0;
+    int failed = 0;
+    boot(1'b0, case_name);
+    check_converged(case_name);
+    for (int half = 0; half < 2; half++) begin
+      if (half == 1) request_bin(1'b1, ACK_LIMIT_WORDS, case_name);
+      for (int n = 0; n < int'(word_ps(half[0]) / SWEEP_STEP_PS); n++) begin
+        int problems_before = problems;
+        real flight = nominal_flight_ps() + real'(n) * SWEEP_STEP_PS;
+        string what = $sformatf("%s in bin %0d at %s", case_name, half, ps_text(flight));
+        rerun_at(flight, what);
+        check_gate(half[0], what);
+        check_gate(!half[0], {what, " converted"});
+        gate_reads(1, what);
+        flights++;
+        failed += int'(problems > problems_before);
+      end
+    end
+    $display("# %s: %0d flights, %0d failed", case_name, flights, failed);
   endtask
 
   // 1.05 ns of delay range with 0.2 ns insertion: ring step right in both bins, in the half
@@ -880,6 +1023,11 @@ module logic_tb;
       "l12_dither_2lsb": case_dither(2);
       "deferral_bound": case_deferral();
       "gate_rounding": case_gate_rounding();
+      "gate_example_2800": case_gate_example();
+      "gate_flights_full": case_gate_flights(1'b0);
+      "gate_flights_half": case_gate_flights(1'b1);
+      "t13_half_rerun_switch": case_half_rerun_switch();
+      "gate_flight_sweep": case_gate_sweep();
       default: check(1'b0, "unknown case");
     endcase
 

@@ -31,6 +31,18 @@ package logic_tb_pkg;
     return cycles;
   endfunction
 
+  // Read-gate bracket: a flight lies in (j, j + 1] full-bin CK after the command edge, and the
+  // stored flight is the bracket's centre to the nearest ps
+  localparam real STEP_PS = 1562.5;
+
+  function automatic int flight_step(input real flight_ps);
+    return int'($ceil(flight_ps / STEP_PS)) - 1;
+  endfunction
+
+  function automatic int bracket_centre_ps(input int step);
+    return int'($floor((real'(step) + 0.5) * STEP_PS + 0.5));
+  endfunction
+
   // Provenance bands, each edge in the band above it
   function automatic int temperature_band(input int celsius);
     int edges [4] = '{-10, 20, 50, 80};

@@ -46,6 +46,13 @@ module logic_tb_pkg_test;
     $display("latency_9375_half = %0d", latency_cycles(9375.0, 1'b1));
     $display("latency_9390_half = %0d", latency_cycles(9390.0, 1'b1));
 
+    // Read-gate bracket
+    $display("step_2800 = %0d", flight_step(2800.0));
+    $display("step_3125 = %0d", flight_step(3125.0));
+    $display("step_3126 = %0d", flight_step(3126.0));
+    $display("centre_1 = %0d", bracket_centre_ps(1));
+    $display("centre_2 = %0d", bracket_centre_ps(2));
+
     // Eyes
     full = new(tables, 1'b0, 25.0);
     full.measure();
