@@ -25,51 +25,98 @@ def tool(name):
     return path
 
 
-# Each line the bench prints is "name value". Latency cases are flight ps, bin, then the
-# expected latency in CK, arm word, first word edge and arm fall word.
+# Each line the bench prints is "name value". Latency cases are stored flight ps, bin, then the
+# latency in CK, the arm's rise and fall steps, the first word edge and the rise and fall slots.
+# Gate cases are the last passing step and bin, then the stored flight. Arm word cases are word,
+# rise slot and fall slot, then the word and the edge at which the arm words end.
 TIMING_BENCH = r"""
 `timescale 1ps/1fs
 module timing_bench;
   import phy_pkg::*;
   task automatic show(input logic [15:0] flight, input logic bin);
     logic [5:0] latency;
+    logic [6:0] rise;
+    logic [6:0] fall;
     latency = latency_ck(flight, bin);
-    $display("timing %0d %0d %0d %0d %0d %0d", flight, bin, latency, arm_word(flight, bin),
-             first_word_edge(latency), arm_fall_word(latency));
+    rise = arm_rise_step(flight);
+    fall = arm_fall_step(rise, bin);
+    $display("timing %0d %0d %0d %0d %0d %0d %0d %0d", flight, bin, latency, rise, fall,
+             first_word_edge(latency), arm_slot(rise, bin), arm_slot(fall, bin));
+  endtask
+  task automatic gate(input logic [6:0] last_step, input logic bin);
+    $display("gate %0d %0d %0d", last_step, bin, gate_flight_ps(last_step, bin));
+  endtask
+  task automatic word(input logic [5:0] index, input logic [7:0] rise_slot, input logic [7:0] fall_slot);
+    $display("word %0d %0d %0d %0d %0d", index, rise_slot, fall_slot, arm_bits(index, rise_slot, fall_slot),
+             arm_end_edge(fall_slot));
   endtask
   initial begin
+    show(16'd2344, 1'b0);
+    show(16'd2344, 1'b1);
     show(16'd2800, 1'b0);
-    show(16'd2800, 1'b1);
-    show(16'd3140, 1'b0);
+    show(16'd8594, 1'b0);
+    show(16'd8594, 1'b1);
+    show(16'd10156, 1'b1);
     show(16'd9375, 1'b0);
     show(16'd9376, 1'b0);
-    show(16'd9375, 1'b1);
-    show(16'd10937, 1'b0);
-    show(16'd10937, 1'b1);
     show(16'd0, 1'b0);
-    show(16'd7812, 1'b0);
-    show(16'd7813, 1'b0);
-    show(16'd14062, 1'b1);
+    show(16'd781, 1'b0);
+    show(16'd64844, 1'b0);
+    gate(7'd2, 1'b0);
+    gate(7'd3, 1'b1);
+    gate(7'd6, 1'b0);
+    gate(7'd7, 1'b1);
+    gate(7'd1, 1'b0);
+    gate(7'd42, 1'b0);
+    word(6'd0, 8'd0, 8'd32);
+    word(6'd0, 8'd2, 8'd33);
+    word(6'd1, 8'd2, 8'd33);
+    word(6'd8, 8'd2, 8'd33);
+    word(6'd9, 8'd2, 8'd33);
+    word(6'd8, 8'd36, 8'd68);
+    word(6'd9, 8'd36, 8'd68);
     $finish;
   end
 endmodule
 """
 
-# flight ps, bin: latency CK, arm word, first word edge, arm fall word
+# stored flight ps, bin: latency CK, rise step, fall step, first word edge, rise slot, fall slot
 TIMING_EXPECTED = {
-    (2800, 0): (2, 0, 4, 8),
-    (2800, 1): (1, 0, 4, 8),
-    (3140, 0): (3, 0, 4, 8),
-    (9375, 0): (6, 1, 5, 9),
-    (9376, 0): (7, 1, 5, 9),
-    (9375, 1): (3, 0, 4, 8),
-    (10937, 0): (7, 1, 5, 9),
-    (10937, 1): (4, 0, 5, 9),
-    (0, 0): (0, 0, 4, 8),
-    (7812, 0): (5, 0, 5, 9),
-    (7813, 0): (6, 1, 5, 9),
-    # a full-bin bracket converted to the half bin: (14062 - 3125) / 12500 = 0.87, word 0
-    (14062, 1): (5, 0, 5, 9),
+    # the 2.8 ns example: 2 CK full and 1 half, armed from step 0 to 32 and 62
+    (2344, 0): (2, 0, 32, 4, 0, 32),
+    (2344, 1): (1, 0, 62, 4, 0, 31),
+    (2800, 0): (2, 0, 32, 4, 0, 32),
+    (8594, 0): (6, 4, 36, 5, 4, 36),
+    (8594, 1): (3, 4, 66, 4, 2, 33),
+    # step 5 in the half bin is slot 2 retimed on CK's falling edge
+    (10156, 1): (4, 5, 67, 5, 2, 33),
+    (9375, 0): (6, 5, 37, 5, 5, 37),
+    (9376, 0): (7, 5, 37, 5, 5, 37),
+    (0, 0): (0, 0, 32, 4, 0, 32),
+    (781, 0): (1, 0, 32, 4, 0, 32),
+    (64844, 0): (42, 40, 72, 14, 40, 72),
+}
+
+# last passing step, bin: stored flight, the centre of the preamble's bracket one CK of the bin
+# before the first rising strobe edge
+GATE_EXPECTED = {
+    (2, 0): (2344,),
+    (3, 1): (2344,),
+    (6, 0): (8594,),
+    (7, 1): (8594,),
+    (1, 0): (781,),
+    (42, 0): (64844,),
+}
+
+# word, rise slot, fall slot: arm bits, edge at which the arm words end
+WORD_EXPECTED = {
+    (0, 0, 32): (15, 7),
+    (0, 2, 33): (12, 8),
+    (1, 2, 33): (15, 8),
+    (8, 2, 33): (1, 8),
+    (9, 2, 33): (0, 8),
+    (8, 36, 68): (0, 16),
+    (9, 36, 68): (15, 16),
 }
 
 # A commit of the eye in one bin and the conversion into the other. Each case gives the
@@ -207,11 +254,13 @@ def parse(text, name, key_fields):
 
 class LogicArithmetic(unittest.TestCase):
     def test_read_timing_rounds_flight_up(self):
-        rows = parse(run_icarus(TIMING_BENCH, "timing_bench"), "timing", 2)
-        self.assertEqual(set(rows), set(TIMING_EXPECTED))
-        for key, expected in TIMING_EXPECTED.items():
-            with self.subTest(flight=key):
-                self.assertEqual(rows[key], expected)
+        text = run_icarus(TIMING_BENCH, "timing_bench")
+        for name, expected in (("timing", TIMING_EXPECTED), ("gate", GATE_EXPECTED), ("word", WORD_EXPECTED)):
+            rows = parse(text, name, 2 if name != "word" else 3)
+            self.assertEqual(set(rows), set(expected), name)
+            for key, values in expected.items():
+                with self.subTest(kind=name, case=key):
+                    self.assertEqual(rows[key], values)
 
     def test_conversion_to_other_bin(self):
         rows = parse(run_icarus(CONVERSION_BENCH, "conversion_bench"), "conversion", 5)
