@@ -13,29 +13,37 @@
 * holds a 300 mV step long enough to turn a 10 mV decision two bits later.
 xfront_p inp front_p vss rppd w=1u l=2u b=0 m=1
 xfront_n inn front_n vss rppd w=1u l=2u b=0 m=1
+* A third section from inn feeds the + gate in calibration, so the gates keep separate sections
+* there as they do in reading. On one shared section the kickback of the unbalanced trim banks
+* was shunted between the gates, and the trim moved the threshold less than in reading.
+xfront_c inn front_c vss rppd w=1u l=2u b=0 m=1
 * clamps at the junction areas of the kit cell's antenna diodes
 xclamp_down_p vdd front_p vss diodevss_2kv dev_a=2 dev_p=7.5 sub_a=10 sub_p=13
 xclamp_up_p vdd front_p vss diodevdd_2kv dev_a=3.2 dev_p=11.2 sub_a=10 sub_p=13
 xclamp_down_n vdd front_n vss diodevss_2kv dev_a=2 dev_p=7.5 sub_a=10 sub_p=13
 xclamp_up_n vdd front_n vss diodevdd_2kv dev_a=3.2 dev_p=11.2 sub_a=10 sub_p=13
+xclamp_down_c vdd front_c vss diodevss_2kv dev_a=2 dev_p=7.5 sub_a=10 sub_p=13
+xclamp_up_c vdd front_c vss diodevdd_2kv dev_a=3.2 dev_p=11.2 sub_a=10 sub_p=13
 xcfront_p front_p vss cap_cmim w=2.5u l=2.5u
 xcfront_n front_n vss cap_cmim w=2.5u l=2.5u
+xcfront_c front_c vss cap_cmim w=2.5u l=2.5u
 
 * calibration switches
-* Each gate reaches its section through one switch of the same size, the + gate from inp or,
-* with cal_en, from the inn section. The - gate carries a second switch held off to match the
-* idle one on the + gate.
+* Each gate reaches its section through one switch of the same size, the + gate from front_p or,
+* with cal_en, from front_c. Every section carries one switch pair only, because a section with
+* more junctions recovers from kickback more slowly and turns common-mode kickback into offset.
+* The idle switch on the - gate matches the idle one on the + gate and runs to inn.
 * 12 um and 24 um keep a switch below 1.3 kohm at the POD low (0.55 V) at ss and -40 C.
 xcalinv_n cal_b cal_en vss vss sg13_lv_nmos w=1u l=0.13u
 xcalinv_p cal_b cal_en vdd vdd sg13_lv_pmos w=2u l=0.13u
 xpad_n front_p cal_b gate_p vss sg13_lv_nmos w=12u l=0.13u ng=4
 xpad_p front_p cal_en gate_p vdd sg13_lv_pmos w=24u l=0.13u ng=4
-xcal_n front_n cal_en gate_p vss sg13_lv_nmos w=12u l=0.13u ng=4
-xcal_p front_n cal_b gate_p vdd sg13_lv_pmos w=24u l=0.13u ng=4
+xcal_n front_c cal_en gate_p vss sg13_lv_nmos w=12u l=0.13u ng=4
+xcal_p front_c cal_b gate_p vdd sg13_lv_pmos w=24u l=0.13u ng=4
 xref_n front_n vdd gate_n vss sg13_lv_nmos w=12u l=0.13u ng=4
 xref_p front_n vss gate_n vdd sg13_lv_pmos w=24u l=0.13u ng=4
-xrefoff_n front_n vss gate_n vss sg13_lv_nmos w=12u l=0.13u ng=4
-xrefoff_p front_n vdd gate_n vdd sg13_lv_pmos w=24u l=0.13u ng=4
+xrefoff_n inn vss gate_n vss sg13_lv_nmos w=12u l=0.13u ng=4
+xrefoff_p inn vdd gate_n vdd sg13_lv_pmos w=24u l=0.13u ng=4
 
 * input pair and tail
 * The 10 um pair gives about 5 mV of offset sigma for about 6 mV of kickback into 2 pF.
