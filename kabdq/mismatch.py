@@ -26,6 +26,12 @@ SLICER_STOP = 0.55e-9
 WINDOW = 0.048
 STEPS = 11
 
+# Calibration-mode offset at both codes of the flip, by bisection on a current driven from the
+# - gate into the + gate, in amperes. The gates then differ by the current times the two closed
+# switches (about 300 ohm at tt), and that difference is read at the flip. The window holds about
+# 18 mV at tt, three times the largest trim step.
+CAL_WINDOW = 60e-6
+
 # The sample is one ngspice run of three circuits: the slicers, then zq_cal, then the pin, each
 # loaded by `source` from the one before. The pin is io_pin_slices, whose seven slices are
 # separate copies, because every device draws its own mismatch. A search runs on its own circuit,
@@ -49,7 +55,8 @@ def slicer_text(name, vdd):
              f"cref_{name} vref_{name} 0 {VREF_FARAD}",
              f"vdiff_{name} pad_source_{name} vref_source_{name} 0",
              f"rpad_{name} pad_source_{name} pad_{name} 50",
-             f"vcal_{name} cal_{name} 0 0"]
+             f"vcal_{name} cal_{name} 0 0",
+             f"iprobe_{name} xslicer_{name}.gate_n xslicer_{name}.gate_p 0"]
     lines += [f"vt{bit}_{name} t{bit}_{name} 0 0" for bit in range(TRIM_BITS)]
     lines += [f"xclock_{name} slicer_clock_source clk_{name} vdd 0 slicer_bench_clock",
               f"xslicer_{name} pad_{name} vref_{name} clk_{name} "
@@ -152,6 +159,39 @@ def trim_search():
     return lines
 
 
+def calibration_search(end):
+    """Both slicers at once, with cal_en high at their `end` trim codes: the gate difference at
+    which the decision flips, found on the probe current."""
+    lines = [f"alter vcal_{name} dc = $&vdd_level" for name in SLICERS]
+    for name in SLICERS:
+        lines += set_bits(f"vt{{bit}}_{name}", f"trim_{end}_{name}", TRIM_BITS)
+        lines += [f"let below_{name} = -{CAL_WINDOW}", f"let above_{name} = {CAL_WINDOW}"]
+    lines += ["let step = 0", f"while step lt {STEPS}"]
+    for name in SLICERS:
+        lines += [f"let middle_{name} = (below_{name} + above_{name}) / 2",
+                  f"alter iprobe_{name} dc = $&middle_{name}"]
+    lines += slicer_step()
+    for name in SLICERS:
+        lines += [f"if decision_{name} gt 0", f"let above_{name} = middle_{name}",
+                  "else", f"let below_{name} = middle_{name}", "end"]
+    lines += ["let step = step + 1", "end"]
+    for name in SLICERS:
+        lines += [f"let middle_{name} = (below_{name} + above_{name}) / 2",
+                  f"alter iprobe_{name} dc = $&middle_{name}"]
+    lines += ["op"]
+    for name in SLICERS:
+        lines += [f"let offset_mv = 1000 * (v(xslicer_{name}.gate_p) - v(xslicer_{name}.gate_n))",
+                  f"let probe_ua = 1e6 * middle_{name}",
+                  f"let span_ua = 1e6 * (above_{name} - below_{name})",
+                  f'echo "RESULT calibration_{end}_{name} $&offset_mv"',
+                  f'echo "RESULT probe_{end}_{name} $&probe_ua"',
+                  f'echo "RESULT probe_span_{end}_{name} $&span_ua"']
+    lines += ["destroy all"]
+    lines += [f"alter iprobe_{name} dc = 0" for name in SLICERS]
+    lines += [f"alter vcal_{name} dc = 0" for name in SLICERS]
+    return lines
+
+
 def residual_search(end):
     """Both slicers at once, in normal mode at their `end` trim codes: input offset by bisection."""
     lines = []
@@ -246,7 +286,8 @@ def sample_deck(session):
     lines += [".control",
               f"let vdd_level = {vdd}", f"let half_level = {vdd / 2}", f"let worst_margin = {vdd}",
               "let slowest = 0"] + zq.DECLARED + declared
-    lines += trim_search() + residual_search("low") + residual_search("high")
+    lines += trim_search() + calibration_search("low") + calibration_search("high")
+    lines += residual_search("low") + residual_search("high")
     lines += [f"source {ZQ_CIRCUIT}"] + zq_search()
     lines += [f"source {PIN_CIRCUIT}"]
     for side in ("pu", "pd"):
@@ -256,6 +297,20 @@ def sample_deck(session):
 
 
 # results
+
+def kept_code(low_mv, high_mv):
+    """The code the logic keeps from its calibration-mode offsets at the low and high code of the
+    flip ('low' or 'high').
+
+    The logic keeps the code whose share of ones lies nearer one half. With the slicer's noise
+    about either code, the expected shares are Phi(-low/sigma) and Phi(-high/sigma), and the
+    first lies nearer one half exactly when the low code's offset is the smaller in magnitude,
+    whatever sigma is. An exact tie keeps the high code, as the logic does.
+    """
+    low_mv = finite_scalar("low calibration offset", low_mv)
+    high_mv = finite_scalar("high calibration offset", high_mv)
+    return "low" if abs(low_mv) < abs(high_mv) else "high"
+
 
 def nearer_zero(low_mv, high_mv):
     """The residual of the trim code nearer zero, and which code it was ('low' or 'high')."""
@@ -288,13 +343,26 @@ def slicer_figures(results):
         residuals = {end: bisection_offset(results[f"residual_{end}_{name}"],
                                            results[f"span_{end}_{name}"])
                      for end in ("low", "high")}
-        # The logic ends on the upper code of the flip, so that code's residual is the figure;
-        # the code nearer zero is printed beside it to show what a finer rule would gain.
+        for end in ("low", "high"):
+            bisection_offset(results[f"probe_{end}_{name}"], results[f"probe_span_{end}_{name}"],
+                             window_mv=1e6 * CAL_WINDOW)
+        calibration = {end: finite_scalar("calibration offset", results[f"calibration_{end}_{name}"])
+                       for end in ("low", "high")}
+        kept = kept_code(calibration["low"], calibration["high"])
+
+        # The kept code's residual is the figure. Beside it stand the upper code, where the
+        # logic used to end, and the code nearer zero in reading, the best a rule can do.
         nearer, _ = nearer_zero(residuals["low"], residuals["high"])
-        figures[f"offset_{name}_mv"] = residuals["high"]
+        figures[f"offset_{name}_mv"] = residuals[kept]
+        figures[f"offset_{name}_upper_mv"] = residuals["high"]
         figures[f"offset_{name}_nearer_mv"] = nearer
-        figures[f"trim_{name}"] = high
-    figures["offset_mv"] = max(abs(figures[f"offset_{name}_mv"]) for name in SLICERS)
+        figures[f"calibration_{name}_shift_mv"] = max(
+            (calibration[end] - residuals[end] for end in ("low", "high")), key=abs)
+        figures[f"trim_{name}"] = high - (kept == "low")
+    for worst, each in (("offset_mv", "offset_{}_mv"), ("offset_upper_mv", "offset_{}_upper_mv"),
+                        ("offset_nearer_mv", "offset_{}_nearer_mv")):
+        figures[worst] = max(abs(figures[each.format(name)]) for name in SLICERS)
+    figures["calibration_shift_mv"] = max((figures[f"calibration_{name}_shift_mv"] for name in SLICERS), key=abs)
     return figures
 
 
@@ -346,7 +414,7 @@ def expected_names():
     names = []
     for name in SLICERS:
         names += [f"trim_{item}_{name}" for item in SEARCH_ITEMS]
-        names += [f"{kind}_{end}_{name}" for kind in ("residual", "span")
+        names += [f"{kind}_{end}_{name}" for kind in ("residual", "span", "calibration", "probe", "probe_span")
                   for end in ("low", "high")]
     for side in ("pu", "pd"):
         names += [f"{side}_{swap}_{item}" for swap in (0, 1)

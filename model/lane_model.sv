@@ -57,6 +57,12 @@ module lane_model #(
   localparam real RZQ_OHM = 240.0;
   localparam real UI_FULL_PS = 781.25;
   localparam real SKEW_SIGMA_PS = 10.0;
+
+  // Input-referred noise of a slicer decision: the pair's channel noise over its integration of
+  // about 50 ps at gm near 3 mS, with the integrating nodes' kT/C, is about 0.4 mV rms. The
+  // offset step counts decisions near its flip, so calibration decisions carry it; read
+  // decisions stay as noiseless as the eye tables they come from.
+  localparam real DECISION_NOISE_MV = 0.4;
   localparam int  BURST_BITS = 64;
   localparam int  STEP_MAX = 4096;
   localparam int  TRANSITIONS = 256;
@@ -187,6 +193,22 @@ module lane_model #(
     random_state ^= random_state >> 17;
     random_state ^= random_state << 5;
     return (real'(random_state) + 1.0) / 4294967297.0;
+  endfunction
+
+  // decision noise draws from its own generator, so the other draws keep their order
+  int unsigned noise_state;
+
+  function automatic real noise_mv();
+    real first, second;
+    noise_state ^= noise_state << 13;
+    noise_state ^= noise_state >> 17;
+    noise_state ^= noise_state << 5;
+    first = (real'(noise_state) + 1.0) / 4294967297.0;
+    noise_state ^= noise_state << 13;
+    noise_state ^= noise_state >> 17;
+    noise_state ^= noise_state << 5;
+    second = (real'(noise_state) + 1.0) / 4294967297.0;
+    return DECISION_NOISE_MV * $sqrt(-2.0 * $ln(first)) * $cos(6.283185307179586 * second);
   endfunction
 
   function automatic real normal();
@@ -499,7 +521,7 @@ module lane_model #(
 
   function automatic logic slice(int bit_index, bit fall, real when);
     real input_mv;
-    input_mv = cal_en ? vref_mv(vref) : line_mv(bit_index, when);
+    input_mv = cal_en ? vref_mv(vref) + noise_mv() : line_mv(bit_index, when);
     return input_mv > vref_mv(vref) + offset_mv(bit_index, fall);
   endfunction
 
@@ -669,6 +691,8 @@ module lane_model #(
 
     random_state = 32'h9e3779b9 ^ (seed * 32'h85ebca6b);
     if (random_state == 0) random_state = 1;
+    noise_state = 32'h7f4a7c15 ^ (seed * 32'h2545f491);
+    if (noise_state == 0) noise_state = 1;
     for (int bit_index = 0; bit_index < DQ_BITS; bit_index++) begin
       offset_rise_z[bit_index] = normal();
       offset_fall_z[bit_index] = normal();

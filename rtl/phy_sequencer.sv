@@ -99,6 +99,9 @@ module phy_sequencer #(
   // two delay sweeps of 128 codes, one Vref sweep of 64 and up to two level sweeps of 64.
   localparam int ZQ_LIMIT = 80;
   localparam int TRIM_LIMIT = 48;
+  // Reads counted at each code of a flip. They are not decisions of the search and stay outside
+  // TRIM_LIMIT.
+  localparam int TRIM_COUNT = 16;
   localparam int RING_LIMIT = 4;
   localparam int GATE_LIMIT = 16;
   localparam int EYE_LIMIT = 576;
@@ -126,7 +129,8 @@ module phy_sequencer #(
   typedef enum logic [5:0] {
     S_IDLE,
     S_ZQ_BEGIN, S_ZQ_CODE, S_ZQ_SETTLE, S_ZQ_CLOCK, S_ZQ_WAIT, S_ZQ_DECIDE, S_ZQ_END,
-    S_TRIM_BEGIN, S_TRIM_CODE_WAIT, S_TRIM_RING, S_TRIM_SET, S_TRIM_SETTLE, S_TRIM_DECIDE, S_TRIM_END,
+    S_TRIM_BEGIN, S_TRIM_CODE_WAIT, S_TRIM_RING, S_TRIM_SET, S_TRIM_SETTLE, S_TRIM_DECIDE, S_TRIM_COUNT,
+    S_TRIM_END,
     S_RING_STOP, S_RING_CODE, S_RING_REST, S_RING_WARM, S_RING_WINDOW, S_RING_DIVIDE, S_RING_END,
     S_PTR_RESET,
     S_GATE_BEGIN, S_GATE_READ, S_GATE_WAIT, S_GATE_JUDGE,
@@ -185,6 +189,23 @@ module phy_sequencer #(
   logic [SLICERS-1:0] decision_held;
   logic [1:0] decision_agree;
   logic trim_keep;
+
+  // counts of ones over both codes of each flip, upper code first
+  logic trim_counting;
+  logic trim_count_low;
+  logic [4:0] trim_reads;
+  logic [6*SLICERS-1:0] trim_ones;
+  logic [6*SLICERS-1:0] trim_ones_next;
+  logic trim_unsettled;
+
+  always_comb begin
+    for (int s = 0; s < SLICERS; s++)
+      trim_ones_next[6*s +: 6] = trim_ones[6*s +: 6] + 6'(decision_second[s] & trim_done[s]);
+  end
+
+  // A slicer whose flip is found may dither at its code, so only the slicers still searching
+  // must agree from read to read.
+  assign trim_unsettled = ((decision_second ^ decision_held) & ~trim_done) != '0;
 
   // slicer decisions cross from the SR latches through two flops
   always_ff @(posedge clk or negedge rst_n) begin
@@ -444,6 +465,10 @@ module phy_sequencer #(
       decision_held <= '0;
       decision_agree <= '0;
       trim_keep <= 1'b0;
+      trim_counting <= 1'b0;
+      trim_count_low <= 1'b0;
+      trim_reads <= '0;
+      trim_ones <= '0;
       ring_second <= 1'b0;
       ring_start_count <= '0;
       period_code0 <= '0;
@@ -646,6 +671,9 @@ module phy_sequencer #(
             end
             trim_done <= '0;
             trim_have_prev <= 1'b0;
+            trim_counting <= 1'b0;
+            trim_count_low <= 1'b0;
+            trim_ones <= '0;
             decisions <= '0;
             readback_wait <= '0;
             wait_count <= 11'(RING_REST);
@@ -697,7 +725,8 @@ module phy_sequencer #(
           S_TRIM_SETTLE: begin
             if (wait_count == 0) begin
               decision_held <= decision_second;
-              state <= S_TRIM_DECIDE;
+              trim_reads <= '0;
+              state <= trim_counting ? S_TRIM_COUNT : S_TRIM_DECIDE;
             end else begin
               wait_count <= wait_count - 1'b1;
             end
@@ -705,13 +734,15 @@ module phy_sequencer #(
 
           // three reads in a row must agree before a decision counts
           S_TRIM_DECIDE: begin
-            if (decision_second != decision_held) begin
+            if (trim_unsettled) begin
               decision_held <= decision_second;
               decision_agree <= '0;
               decisions <= decisions + 1'b1;
               if (decisions == 10'(TRIM_LIMIT - 1)) begin
                 trim_keep <= 1'b1;
-                state <= S_TRIM_END;
+                trim_counting <= 1'b1;
+                readback_wait <= '0;
+                state <= S_TRIM_SET;
               end
             end else if (decision_agree != 2'd2) begin
               decision_agree <= decision_agree + 1'b1;
@@ -736,10 +767,28 @@ module phy_sequencer #(
               readback_wait <= '0;
               if (decisions == 10'(TRIM_LIMIT - 1)) begin
                 trim_keep <= 1'b1;
-                state <= S_TRIM_END;
-              end else begin
-                state <= S_TRIM_SET;
+                trim_counting <= 1'b1;
               end
+              state <= S_TRIM_SET;
+            end
+          end
+
+          // Every slicer that found its flip is read TRIM_COUNT times at the upper code and as
+          // many at the lower one. The code whose share of ones lies nearer one half is kept,
+          // which is the lower code when the ones over both codes number fewer than TRIM_COUNT,
+          // and the upper code on a tie.
+          S_TRIM_COUNT: begin
+            trim_ones <= trim_ones_next;
+            trim_reads <= trim_reads + 1'b1;
+            if (trim_reads == 5'(TRIM_COUNT - 1)) begin
+              readback_wait <= '0;
+              for (int s = 0; s < SLICERS; s++) begin
+                if (trim_done[s] && !trim_count_low) trim_code[5*s +: 5] <= trim_code[5*s +: 5] - 5'd1;
+                if (trim_done[s] && trim_count_low && trim_ones_next[6*s +: 6] >= 6'(TRIM_COUNT))
+                  trim_code[5*s +: 5] <= trim_code[5*s +: 5] + 5'd1;
+              end
+              trim_count_low <= 1'b1;
+              state <= trim_count_low ? S_TRIM_END : S_TRIM_SET;
             end
           end
 

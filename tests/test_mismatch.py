@@ -54,6 +54,23 @@ class NearerZeroTest(unittest.TestCase):
                 mismatch.nearer_zero(low, high)
 
 
+class KeptCodeTest(unittest.TestCase):
+
+    def test_smaller_calibration_offset_in_both_orders(self):
+        self.assertEqual(mismatch.kept_code(-1.0, 3.5), "low")
+        self.assertEqual(mismatch.kept_code(-3.5, 1.0), "high")
+        self.assertEqual(mismatch.kept_code(-0.2, 0.4), "low")
+        self.assertEqual(mismatch.kept_code(-0.4, 0.2), "high")
+
+    def test_tie_keeps_the_high_code(self):
+        self.assertEqual(mismatch.kept_code(-2.0, 2.0), "high")
+
+    def test_garbled_fails(self):
+        for low, high in ((float("nan"), 1.0), (None, 1.0), (1.0, "2")):
+            with self.subTest(low=low, high=high), self.assertRaises(ValueError):
+                mismatch.kept_code(low, high)
+
+
 class BisectionTest(unittest.TestCase):
 
     def test_inside_the_window(self):
@@ -100,41 +117,60 @@ class SampleTest(unittest.TestCase):
 
     def test_recorded_sample(self):
         figures = mismatch.run(CannedSession(self, self.text, MISMATCH_HEADER))
-        self.assertAlmostEqual(figures["offset_rise_mv"], 9.35156)
-        self.assertAlmostEqual(figures["offset_rise_nearer_mv"], 4.33594)
-        self.assertAlmostEqual(figures["offset_fall_nearer_mv"], 4.10156)
-        self.assertAlmostEqual(figures["offset_mv"], max(abs(figures["offset_rise_mv"]), abs(figures["offset_fall_mv"])))
-        self.assertEqual(figures["trim_rise"], 17)
-        self.assertEqual((figures["zq_pu_code"], figures["zq_pd_code"]), (37, 36))
-        self.assertEqual(figures["zq_decisions"], 24)
-        self.assertAlmostEqual(figures["drv_pu_ohm"], 0.6 / 0.0178917, places=3)
-        self.assertAlmostEqual(figures["drv_pd_ohm"], 0.6 / 0.017588, places=3)
-        self.assertAlmostEqual(figures["odt_ohm"], 0.6 / 0.0153438, places=3)
+        # the rise slicer keeps its upper code 15, the fall slicer its lower code 14
+        self.assertAlmostEqual(figures["offset_rise_mv"], 1.19531)
+        self.assertAlmostEqual(figures["offset_fall_mv"], -0.351562)
+        self.assertEqual((figures["trim_rise"], figures["trim_fall"]), (15, 14))
+        self.assertAlmostEqual(figures["offset_fall_upper_mv"], 4.66406)
+        self.assertAlmostEqual(figures["offset_mv"], 1.19531)
+        self.assertAlmostEqual(figures["offset_upper_mv"], 4.66406)
+        self.assertAlmostEqual(figures["offset_nearer_mv"], 1.19531)
+        self.assertAlmostEqual(figures["calibration_rise_shift_mv"], 0.657283 - 1.19531)
+        self.assertAlmostEqual(figures["calibration_shift_mv"], 3.7789 - 4.66406)
+        self.assertEqual((figures["zq_pu_code"], figures["zq_pd_code"]), (36, 36))
+        self.assertEqual(figures["zq_decisions"], 21)
+        self.assertAlmostEqual(figures["drv_pu_ohm"], 0.6 / 0.0175636, places=3)
+        self.assertAlmostEqual(figures["drv_pd_ohm"], 0.6 / 0.0175281, places=3)
+        self.assertAlmostEqual(figures["odt_ohm"], 0.6 / 0.015025, places=3)
+
+    def test_calibration_offsets_choose_the_code(self):
+        # swapping the fall slicer's calibration offsets in magnitude moves it to the upper code
+        text = self.text.replace("calibration_low_fall -1.17273", "calibration_low_fall -3.7789")
+        text = text.replace("calibration_high_fall 3.7789", "calibration_high_fall 1.17273")
+        figures = mismatch.run(CannedSession(self, text, MISMATCH_HEADER))
+        self.assertEqual(figures["trim_fall"], 15)
+        self.assertAlmostEqual(figures["offset_mv"], 4.66406)
+
+    def test_pinned_probe_fails(self):
+        text = re.sub(r"^RESULT probe_low_rise .*$", "RESULT probe_low_rise 59.99", self.text, flags=re.M)
+        with self.assertRaisesRegex(SimulationError, "pinned"):
+            mismatch.run(CannedSession(self, text, MISMATCH_HEADER))
 
     def test_worst_slicer_by_magnitude_in_both_orders(self):
         for rise, fall, worst in (("-6.5", "2.0", 6.5), ("2.0", "-6.5", 6.5)):
             text = re.sub(r"^RESULT residual_high_rise .*$", f"RESULT residual_high_rise {rise}",
                           self.text, flags=re.M)
-            text = re.sub(r"^RESULT residual_high_fall .*$", f"RESULT residual_high_fall {fall}",
+            text = re.sub(r"^RESULT residual_low_fall .*$", f"RESULT residual_low_fall {fall}",
                           text, flags=re.M)
             with self.subTest(rise=rise, fall=fall):
                 figures = mismatch.run(CannedSession(self, text, MISMATCH_HEADER))
                 self.assertAlmostEqual(figures["offset_mv"], worst)
 
     def test_chopped_code_must_match_the_deck(self):
-        text = self.text.replace("RESULT pu_code 37", "RESULT pu_code 36")
+        text = self.text.replace("RESULT pu_code 36", "RESULT pu_code 37")
         with self.assertRaisesRegex(SimulationError, "chopped"):
             mismatch.run(CannedSession(self, text, MISMATCH_HEADER))
 
     def test_missing_or_garbled_result_fails(self):
         for text in (self.text.replace("RESULT pin_odt", "RESULT pin_odd"),
-                     self.text.replace("residual_high_fall 9.35156", "residual_high_fall nine"),
-                     self.text.replace("span_low_rise 0.046875", "span_low_rise 0.09375")):
+                     self.text.replace("residual_high_fall 4.66406", "residual_high_fall nine"),
+                     self.text.replace("span_low_rise 0.046875", "span_low_rise 0.09375"),
+                     self.text.replace("RESULT calibration_high_rise", "RESULT calibration_hi_rise")):
             with self.subTest(), self.assertRaises(SimulationError):
                 mismatch.run(CannedSession(self, text, MISMATCH_HEADER))
 
     def test_pull_up_current_sign_fails(self):
-        text = self.text.replace("RESULT pin_up 0.0178917", "RESULT pin_up -0.0178917")
+        text = self.text.replace("RESULT pin_up 0.0175636", "RESULT pin_up -0.0175636")
         with self.assertRaises(SimulationError):
             mismatch.run(CannedSession(self, text, MISMATCH_HEADER))
 
