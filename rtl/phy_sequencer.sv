@@ -726,7 +726,8 @@ module phy_sequencer #(
             if (wait_count == 0) begin
               decision_held <= decision_second;
               trim_reads <= '0;
-              state <= trim_counting ? S_TRIM_COUNT : S_TRIM_DECIDE;
+              if (trim_counting) state <= S_TRIM_COUNT;
+              else state <= S_TRIM_DECIDE;
             end else begin
               wait_count <= wait_count - 1'b1;
             end
@@ -788,7 +789,8 @@ module phy_sequencer #(
                   trim_code[5*s +: 5] <= trim_code[5*s +: 5] + 5'd1;
               end
               trim_count_low <= 1'b1;
-              state <= trim_count_low ? S_TRIM_END : S_TRIM_SET;
+              if (trim_count_low) state <= S_TRIM_END;
+              else state <= S_TRIM_SET;
             end
           end
 

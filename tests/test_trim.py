@@ -140,8 +140,21 @@ class OffsetStepModelTest(unittest.TestCase):
             model.write_tables(tables, trim.offset_tables(TT, offsets), ["test"])
             return model.run_offset_step(tables, Path(folder) / "run", 25.0, 1200.0)
 
-    def test_search_ends_on_the_first_code_above_zero(self):
-        # the sweep crosses zero between codes 14 and 15, and 10 mV moves the crossing by two codes
+    def test_count_keeps_the_code_nearer_zero(self):
+        # The sweep crosses zero between codes 14 and 15. Within the decision noise of 0.4 mV the
+        # count sees which of the two lies nearer zero, in either order.
+        offsets = trim.sweep_offsets(sweep_figures())
+        for near, code in ((14, 14), (15, 15)):
+            shift = (-0.3 if near == 14 else 0.3) - offsets[near]
+            with self.subTest(near=near):
+                found = self.offset_step([value + shift for value in offsets])
+                self.assertEqual(found["offset_trim_converged"], 1)
+                self.assertEqual((found["trim_rise_code"], found["trim_fall_code"]), (code, code))
+
+    def test_search_ends_on_the_flip(self):
+        # Both codes of the flip lie over 1 mV from zero, so every read at the lower code is a 1
+        # and every read at the upper code a 0, and the tie keeps the upper code. 10 mV moves the
+        # crossing by two codes.
         offsets = trim.sweep_offsets(sweep_figures())
         for shift, code in ((0.0, 15), (10.0, 13), (-10.0, 17)):
             with self.subTest(shift=shift):

@@ -4,6 +4,7 @@ import numpy
 
 from kabdq.interface import CK, POD_LOW_SHARE, POD_MID_SHARE, UI, WORD
 from kabdq.measure.banks import bank_errors, capture_setup, johnson_index, read_sweep
+from kabdq.measure import finite_scalar
 from kabdq.measure.decisions import calibration_flip, decision_wrong
 from kabdq.measure.prbs import prbs7
 from kabdq.measure.sampler import crossings
@@ -19,6 +20,13 @@ VREF_OHM = 2000
 VREF_FARAD = 2e-12
 
 TRIM_CODES = 32
+
+# Trim at each common mode before the decisions, as the logic trims: a search for the flip with
+# cal_en high, then the calibration-mode offset at both codes of the flip by a probe current
+# from the - gate into the + gate, and the code with the smaller offset kept. Eight halvings of
+# 60 uA find that offset to about 0.1 mV, ample to tell the two codes apart.
+PROBE_WINDOW = 60e-6
+PROBE_STEPS = 8
 
 # bisection windows in volts
 FULL_WINDOW = 0.128
@@ -260,11 +268,102 @@ vcal cal_en 0 {{vdd}}
 
 # decisions at both ends of the common-mode range
 
+def code_lines(label, variable):
+    """Control lines that put the trim code held in `variable` on the slicer `label`."""
+    lines = []
+    for bit in range(5):
+        value = f"floor({variable} / {2 ** bit}) - 2 * floor({variable} / {2 ** (bit + 1)})"
+        lines += [f"let level = vdd_level * ({value})", f"alter vt{bit}_{label} dc = $&level"]
+    return lines
+
+
+def trim_control(outputs):
+    """Control lines that trim every slicer of `outputs` (label: plus and minus output nodes) by
+    the logic's rule, one short transient from the operating point a decision, all slicers at
+    once. Slicer `label` is driven by the sources vt0_label to vt4_label and iprobe_label."""
+    labels = list(outputs)
+    step = ["tran 20p 0.55n", "let last = length(time) - 1"]
+    step += [f"let decision_{label} = (v({plus})[last] - v({minus})[last]) gt 0"
+             for label, (plus, minus) in outputs.items()]
+    step += ["destroy all"]
+
+    # the flip: code 0 decides high and code 31 low, five halvings close the span
+    lines = []
+    for label in labels:
+        lines += [f"let low_{label} = 0", f"let high_{label} = {TRIM_CODES - 1}"]
+    for end in ("low", "high"):
+        for label in labels:
+            lines += code_lines(label, f"{end}_{label}")
+        lines += step
+        lines += [f"let {end}_decision_{label} = decision_{label}" for label in labels]
+    lines += ["let round = 0", "while round lt 5"]
+    for label in labels:
+        lines += [f"let middle_{label} = floor((low_{label} + high_{label}) / 2)"]
+        lines += code_lines(label, f"middle_{label}")
+    lines += step
+    for label in labels:
+        lines += [f"if (high_{label} - low_{label}) gt 1", f"if decision_{label} eq 1",
+                  f"let low_{label} = middle_{label}", "else", f"let high_{label} = middle_{label}",
+                  "end", "end"]
+    lines += ["let round = round + 1", "end"]
+
+    # calibration-mode offset at either code, on the probe current
+    for end in ("low", "high"):
+        for label in labels:
+            lines += code_lines(label, f"{end}_{label}")
+            lines += [f"let below_{label} = -{PROBE_WINDOW}", f"let above_{label} = {PROBE_WINDOW}"]
+        lines += ["let round = 0", f"while round lt {PROBE_STEPS}"]
+        for label in labels:
+            lines += [f"let probe_{label} = (below_{label} + above_{label}) / 2",
+                      f"alter iprobe_{label} dc = $&probe_{label}"]
+        lines += step
+        for label in labels:
+            lines += [f"if decision_{label} gt 0", f"let above_{label} = probe_{label}",
+                      "else", f"let below_{label} = probe_{label}", "end"]
+        lines += ["let round = round + 1", "end"]
+        for label in labels:
+            lines += [f"let {end}_probe_{label} = (below_{label} + above_{label}) / 2",
+                      f"alter iprobe_{label} dc = 0"]
+
+    # The probe current sees the same two switches at both codes, so the smaller current is the
+    # smaller offset. A tie keeps the high code, as the logic does.
+    for label in labels:
+        lines += [f"let kept_{label} = high_{label}",
+                  f"if abs(low_probe_{label}) lt abs(high_probe_{label})", f"let kept_{label} = low_{label}", "end"]
+        lines += code_lines(label, f"kept_{label}")
+        lines += [f'echo "RESULT trim_{label} $&kept_{label}"',
+                  f'echo "RESULT flip_low_{label} $&low_{label}"',
+                  f'echo "RESULT flip_low_decision_{label} $&low_decision_{label}"',
+                  f'echo "RESULT flip_high_decision_{label} $&high_decision_{label}"']
+        for end in ("low", "high"):
+            lines += [f"let probe_ua = 1e6 * {end}_probe_{label}", f'echo "RESULT probe_{end}_{label} $&probe_ua"']
+    return lines
+
+
+def trimmed_code(results, label):
+    """The code a slicer's trim loop kept, checked against its flip and its probe currents."""
+    low = finite_scalar(f"{label} flip code", results[f"flip_low_{label}"])
+    code = finite_scalar(f"{label} kept code", results[f"trim_{label}"])
+    if low != round(low) or not 0 <= low < TRIM_CODES - 1:
+        raise ValueError(f"{label}: flip code {low!r} is not a code below {TRIM_CODES - 1}")
+    flip = [finite_scalar(f"{label} decision", results[f"flip_{end}_decision_{label}"]) for end in ("low", "high")]
+    if flip != [1, 0]:
+        raise ValueError(f"{label}: no flip between trim codes 0 and {TRIM_CODES - 1}")
+    probes = [finite_scalar(f"{label} probe", results[f"probe_{end}_{label}"]) for end in ("low", "high")]
+    edge = 1e6 * PROBE_WINDOW * (1 - 2 ** -PROBE_STEPS)
+    if any(abs(probe) >= edge for probe in probes):
+        raise ValueError(f"{label}: calibration offset at the edge of the probe window ({probes} uA)")
+    if code != (low if abs(probes[0]) < abs(probes[1]) else low + 1):
+        raise ValueError(f"{label}: kept code {code} is not the flip code with the smaller offset")
+    return int(code)
+
+
 def decisions(session, vdd):
     """Decisions of 10 mV at 0.80 V and 0.95 V, with both slicers of a pair on one Vref node.
 
-    Each 10 mV decision follows a large opposite one on the same slicer. A third Vref node
-    carries a slicer alone, for the kickback of one slicer without its partner.
+    Each slicer of a pair is first trimmed at its common mode by the logic's rule. Each 10 mV
+    decision then follows a large opposite one on the same slicer. A third Vref node carries a
+    slicer alone at the middle code, for the kickback of one slicer without its partner.
     """
     # pad minus Vref for each bit, rise slicer on even bits, fall slicer on odd bits
     sequence = [0.3, -0.3, -0.01, 0.01, -0.3, 0.3, 0.01, -0.01]
@@ -281,16 +380,29 @@ def decisions(session, vdd):
         fall_clock += [(moment, level), (moment + clock_edge, vdd - level)]
     deck = session.deck_prelude("slicer decisions at both ends of the common-mode range")
     deck += BENCH_CELLS
+    # While trimming, the rise clock follows the fall clock's first edge, so every slicer decides
+    # at 0.1 ns of each short transient.
     deck += f"""
 vdd vdd 0 {{vdd}}
-vclock_rise rise_source 0 {pwl_text(rise_clock)}
+vclock_rise rise_pattern 0 {pwl_text(rise_clock)}
 vclock_fall fall_source 0 {pwl_text(fall_clock)}
+vtrim_mode trim_mode 0 0
+brise rise_source 0 v = v(trim_mode) * v(fall_source) + (1 - v(trim_mode)) * v(rise_pattern)
 xclock_rise rise_source clk_r vdd 0 slicer_bench_clock
 xclock_fall fall_source clk_f vdd 0 slicer_bench_clock
 vlow t_low 0 0
 vhigh t_high 0 {{vdd}}
+vcal cal_en 0 0
 """
     pairs = (("low", 0.80), ("high", 0.95))
+    labels = [f"{side}_{name}" for name, _ in pairs for side in ("rise", "fall")]
+
+    def trims(label):
+        return " ".join(f"t{bit}_{label}" for bit in range(5))
+
+    for label in labels:
+        deck += "".join(f"vt{bit}_{label} t{bit}_{label} 0 0\n" for bit in range(5))
+        deck += f"iprobe_{label} x{label}.gate_n x{label}.gate_p 0\n"
     for name, common in pairs:
         points = [(0, common + sequence[0])]
         for index, value in enumerate(sequence[1:], start=1):
@@ -302,8 +414,8 @@ rpad_{name} pad_source_{name} pad_{name} 50
 vref_{name} vref_source_{name} 0 {common}
 rref_{name} vref_source_{name} vref_{name} {VREF_OHM}
 cref_{name} vref_{name} 0 {VREF_FARAD}
-xrise_{name} pad_{name} vref_{name} clk_r t_low t_low t_low t_low t_high t_low rise_p_{name} rise_n_{name} vdd 0 slicer
-xfall_{name} pad_{name} vref_{name} clk_f t_low t_low t_low t_low t_high t_low fall_p_{name} fall_n_{name} vdd 0 slicer
+xrise_{name} pad_{name} vref_{name} clk_r {trims("rise_" + name)} cal_en rise_p_{name} rise_n_{name} vdd 0 slicer
+xfall_{name} pad_{name} vref_{name} clk_f {trims("fall_" + name)} cal_en fall_p_{name} fall_n_{name} vdd 0 slicer
 xload_rise_{name} rise_p_{name} rise_n_{name} vdd 0 slicer_bench_load
 xload_fall_{name} fall_p_{name} fall_n_{name} vdd 0 slicer_bench_load
 """
@@ -323,7 +435,12 @@ xload_alone alone_p alone_n vdd 0 slicer_bench_load
     saves = ["v(clk_r)", "v(clk_f)"] + [f"v(vref_{name})" for name in ("low", "high", "alone")]
     saves += [f"v({side}_{polarity}_{name})" for name, _ in pairs
               for side in ("rise", "fall") for polarity in "pn"]
-    control = [".save " + " ".join(saves), ".control", f"tran 5p {stop * 1e9:.4f}n 0 50p", f"let half = {vdd / 2}"]
+    control = [".save " + " ".join(saves), ".control", f"let vdd_level = {vdd}", "let level = 0",
+               "let round = 0", "let probe_ua = 0", "alter vtrim_mode dc = 1", "alter vcal dc = $&vdd_level"]
+    control += trim_control({f"{side}_{name}": (f"{side}_p_{name}", f"{side}_n_{name}")
+                             for name, _ in pairs for side in ("rise", "fall")})
+    control += ["alter vtrim_mode dc = 0", "alter vcal dc = 0",
+                f"tran 5p {stop * 1e9:.4f}n 0 50p", f"let half = {vdd / 2}"]
     checks = []
     for name, _ in pairs:
         for side, clock in (("rise", "clk_r"), ("fall", "clk_f")):
@@ -358,7 +475,10 @@ xload_alone alone_p alone_n vdd 0 slicer_bench_load
     expect = [f"split_{label}" for label, _ in checks]
     expect += [f"delay_{label}" for label, value in checks if abs(value) < 0.05]
     expect += ["kick_low", "kick_high", "kick_alone"]
+    expect += [f"{item}_{label}" for label in labels
+               for item in ("trim", "flip_low", "flip_low_decision", "flip_high_decision", "probe_low", "probe_high")]
     results = session.run("slicer_decisions", deck, expect=expect)
+    codes = {label: trimmed_code(results, label) for label in labels}
 
     small = [(label, value) for label, value in checks if abs(value) < 0.05]
     errors = sum(decision_wrong(results[f"split_{label}"], value, vdd) for label, value in small)
@@ -368,6 +488,7 @@ xload_alone alone_p alone_n vdd 0 slicer_bench_load
         "slicer_decision_ps": max(delays) * 1e12,
         "slicer_kickback_mv": max(results["kick_low"], results["kick_high"]) * 1e3,
         "slicer_kickback_alone_mv": results["kick_alone"] * 1e3,
+        **{f"slicer_cm_trim_{label}": code for label, code in codes.items()},
     }
 
 
