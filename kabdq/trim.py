@@ -46,6 +46,27 @@ def table_comments(session):
     ]
 
 
+def flip_codes(offsets):
+    """The codes either side of the sweep's zero, the lower one last below zero, or None where the
+    sweep does not cross zero upward."""
+    for code in range(1, len(offsets)):
+        if offsets[code - 1] <= 0 < offsets[code]:
+            return code - 1, code
+    return None
+
+
+def calibration_shift(read_mv, calibration_mv):
+    """Calibration-mode offset less the read offset at either code of the flip, the larger in
+    magnitude, in mV and in steps of the flip."""
+    if len(read_mv) != 2 or len(calibration_mv) != 2:
+        raise ValueError("a calibration shift needs the two codes of the flip")
+    step = read_mv[1] - read_mv[0]
+    if not step > 0:
+        raise ValueError(f"the read offsets {read_mv} do not rise across the flip")
+    shift = max((cal - read for cal, read in zip(calibration_mv, read_mv)), key=abs)
+    return shift, shift / step
+
+
 def residual(offsets, code):
     """Offset in mV left at the code the logic chose."""
     if not 0 <= code < len(offsets):
@@ -58,6 +79,17 @@ def run(session):
     figures = slicer_deser.run(session)
     print(f"# slicer_trim: {time.time() - started:.1f} s", file=sys.stderr)
     offsets = sweep_offsets(figures)
+
+    # The calibration path is measured at the flip only; a sweep with no flip (a broken trim)
+    # goes on to the model, whose search then times out.
+    flip = flip_codes(offsets)
+    if flip is None:
+        print("# trim: the sweep crosses no zero, so no calibration offsets", file=sys.stderr)
+    else:
+        calibration = slicer_deser.calibration_offsets(session, session.corner.vdd, flip)
+        shift, steps = calibration_shift([offsets[code] for code in flip], calibration)
+        figures["trim_calibration_shift_mv"] = shift
+        figures["trim_calibration_shift_steps"] = steps
 
     path = session.dir / "offset_tables.txt"
     model.write_tables(path, offset_tables(session.corner, offsets), table_comments(session))

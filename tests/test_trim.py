@@ -131,6 +131,29 @@ class TrimBenchTest(unittest.TestCase):
                 trim.residual(offsets, code)
 
 
+class CalibrationShiftTest(unittest.TestCase):
+
+    def test_flip_codes(self):
+        offsets = trim.sweep_offsets(sweep_figures())
+        self.assertEqual(trim.flip_codes(offsets), (14, 15))
+        self.assertEqual(trim.flip_codes([-3.0, 0.0, 2.0]), (1, 2))
+        self.assertIsNone(trim.flip_codes([-95.0] * 32))
+        self.assertIsNone(trim.flip_codes([-value for value in offsets]))
+
+    def test_larger_shift_in_both_orders(self):
+        self.assertEqual(trim.calibration_shift([-2.0, 3.0], [-2.5, 3.2]), (-0.5, -0.1))
+        self.assertEqual(trim.calibration_shift([-2.0, 3.0], [-1.8, 2.0]), (-1.0, -0.2))
+        shift, steps = trim.calibration_shift([-4.0, 1.0], [-4.1, 0.9])
+        self.assertAlmostEqual(shift, -0.1)
+        self.assertAlmostEqual(steps, -0.02)
+
+    def test_falling_or_missing_codes_fail(self):
+        for read, calibration in (([3.0, -2.0], [3.0, -2.0]), ([1.0, 1.0], [1.0, 1.0]), ([1.0], [1.0]),
+                                  ([-2.0, 3.0], [1.0])):
+            with self.subTest(read=read, calibration=calibration), self.assertRaises(ValueError):
+                trim.calibration_shift(read, calibration)
+
+
 class OffsetStepModelTest(unittest.TestCase):
     """The logic's offset step on the model (needs `python3 -m kabdq.model build`)."""
 

@@ -117,8 +117,9 @@ def guarded(session, *benches):
 
 # trim sweep
 
-def trim_sweep(session, vdd):
-    deck = session.deck_prelude("slicer offset against trim code")
+def single_slicer(session, vdd, title):
+    """A deck's circuit of one slicer clocked at 0.1 ns, with its pad, Vref, cal_en and trim sources."""
+    deck = session.deck_prelude(title)
     deck += BENCH_CELLS
     deck += f"""
 vdd vdd 0 {{vdd}}
@@ -141,6 +142,11 @@ vcal cal_en 0 0
     deck += ".nodeset " + " ".join(f"v({node})={vdd:g}" for node in precharged)
     deck += f" v(xslicer.tail)={POD_MID_SHARE * vdd - 0.08:g} v(xload.done_b)={vdd:g} "
     deck += " ".join(f"v(xload.{node})=0" for node in ("outp_b", "outn_b", "done", "xdone.mid")) + "\n"
+    return deck
+
+
+def trim_sweep(session, vdd):
+    deck = single_slicer(session, vdd, "slicer offset against trim code")
 
     # One transient per bisection step. The window for each code starts from the previous
     # code's offset, and any result pinned at a window edge is searched again over the full span.
@@ -209,6 +215,52 @@ vcal cal_en 0 0
     for code, offset in enumerate(offsets):
         figures[f"slicer_trim_offset_{code:02d}_mv"] = offset
     return figures
+
+
+def calibration_offsets(session, vdd, codes):
+    """Offset in calibration mode at each of `codes`, in mV at the gates: a probe current from the
+    - gate into the + gate is bisected to the flip and the gate difference read there."""
+    deck = single_slicer(session, vdd, "slicer offset in calibration mode")
+    deck += "iprobe xslicer.gate_n xslicer.gate_p 0\n"
+    control = [".save v(outp) v(outn) v(xslicer.gate_p) v(xslicer.gate_n)", ".control",
+               f"let vdd_level = {vdd}", "alter vcal dc = $&vdd_level"]
+    for code in codes:
+        for bit, set_bit in enumerate(code_bits(code, 5)):
+            control.append(f"alter vt{bit} dc = {set_bit * vdd}")
+        control += [f"let below = -{PROBE_WINDOW}", f"let above = {PROBE_WINDOW}", "let step = 0",
+                    f"while step lt {FULL_STEPS}",
+                    "let middle = (below + above) / 2",
+                    "alter iprobe dc = $&middle",
+                    "tran 20p 0.55n",
+                    "let last = length(v(outp)) - 1",
+                    "if (v(outp)[last] - v(outn)[last]) gt 0",
+                    "let above = middle",
+                    "else",
+                    "let below = middle",
+                    "end",
+                    "destroy all",
+                    "let step = step + 1",
+                    "end",
+                    "let middle = (below + above) / 2",
+                    "alter iprobe dc = $&middle",
+                    "op",
+                    "let offset_mv = 1000 * (v(xslicer.gate_p) - v(xslicer.gate_n))",
+                    "let probe_ua = 1e6 * middle",
+                    f'echo "RESULT calibration_{code} $&offset_mv"',
+                    f'echo "RESULT probe_{code} $&probe_ua"',
+                    "destroy all"]
+    control += [".endc", ".end"]
+    deck += "\n".join(control) + "\n"
+    expect = [f"{item}_{code}" for code in codes for item in ("calibration", "probe")]
+    results = session.run("slicer_calibration_offset", deck, expect=expect)
+    edge = 1e6 * PROBE_WINDOW * (1 - 2 ** -FULL_STEPS)
+    offsets = []
+    for code in codes:
+        probe = finite_scalar(f"probe current at code {code}", results[f"probe_{code}"])
+        if abs(probe) >= edge:
+            raise SimulationError(f"slicer_calibration_offset: code {code} at the edge of the probe window")
+        offsets.append(finite_scalar(f"calibration offset at code {code}", results[f"calibration_{code}"]))
+    return offsets
 
 
 def trim_figures(offsets):
