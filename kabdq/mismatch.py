@@ -71,6 +71,10 @@ def slicer_text(name, vdd):
     nodes += [f"v(xslicer_{name}.tail)={POD_MID_SHARE * vdd - 0.08:g}",
               f"v(xload_{name}.done_b)={vdd:g}"]
     nodes += [f"v(xload_{name}.{node})=0" for node in ("outp_b", "outn_b", "done", "xdone.mid")]
+    # Gates and sections start at Vref, since with the probe current on the operating point
+    # otherwise needs gmin stepping and once in 30 samples met a singular matrix.
+    nodes += [f"v(xslicer_{name}.{node})={POD_MID_SHARE * vdd:g}"
+              for node in ("gate_p", "gate_n", "front_p", "front_n", "front_c")]
     lines.append(".nodeset " + " ".join(nodes))
     return "\n".join(lines) + "\n"
 

@@ -23,10 +23,11 @@ TRIM_CODES = 32
 
 # Trim at each common mode before the decisions, as the logic trims: a search for the flip with
 # cal_en high, then the calibration-mode offset at both codes of the flip by a probe current
-# from the - gate into the + gate, and the code with the smaller offset kept. Eight halvings of
-# 60 uA find that offset to about 0.1 mV, ample to tell the two codes apart.
+# from the - gate into the + gate, and the code with the smaller offset kept. Six halvings of
+# 60 uA find that offset to about 0.3 mV at tt, enough to tell the two codes apart.
 PROBE_WINDOW = 60e-6
-PROBE_STEPS = 8
+PROBE_STEPS = 6
+PROBED_NODES = ("gate_p", "gate_n", "front_p", "front_n", "front_c")
 
 # bisection windows in volts
 FULL_WINDOW = 0.128
@@ -222,6 +223,8 @@ def calibration_offsets(session, vdd, codes):
     - gate into the + gate is bisected to the flip and the gate difference read there."""
     deck = single_slicer(session, vdd, "slicer offset in calibration mode")
     deck += "iprobe xslicer.gate_n xslicer.gate_p 0\n"
+    # with the probe current on, the operating point needs the gates and sections near Vref
+    deck += ".nodeset " + " ".join(f"v(xslicer.{node})={POD_MID_SHARE * vdd:g}" for node in PROBED_NODES) + "\n"
     control = [".save v(outp) v(outn) v(xslicer.gate_p) v(xslicer.gate_n)", ".control",
                f"let vdd_level = {vdd}", "alter vcal dc = $&vdd_level"]
     for code in codes:
@@ -339,10 +342,17 @@ def trim_control(outputs):
              for label, (plus, minus) in outputs.items()]
     step += ["destroy all"]
 
-    # the flip: code 0 decides high and code 31 low, five halvings close the span
-    lines = []
+    # Vectors made before the first analysis live in the constant plot, which outlasts every
+    # transient's `destroy all`.
+    lines = ["let last = 0"]
     for label in labels:
-        lines += [f"let low_{label} = 0", f"let high_{label} = {TRIM_CODES - 1}"]
+        lines += [f"let {item}_{label} = 0" for item in
+                  ("decision", "low", "high", "middle", "low_decision", "high_decision", "below", "above",
+                   "probe", "low_probe", "high_probe", "kept")]
+
+    # the flip: code 0 decides high and code 31 low, five halvings close the span
+    for label in labels:
+        lines += [f"let high_{label} = {TRIM_CODES - 1}"]
     for end in ("low", "high"):
         for label in labels:
             lines += code_lines(label, f"{end}_{label}")
@@ -455,6 +465,20 @@ vcal cal_en 0 0
     for label in labels:
         deck += "".join(f"vt{bit}_{label} t{bit}_{label} 0 0\n" for bit in range(5))
         deck += f"iprobe_{label} x{label}.gate_n x{label}.gate_p 0\n"
+    # Precharged start values and the gates at Vref let each trim step's operating point converge
+    # without gmin stepping, as in the trim sweep.
+    nodes = []
+    instances = [(f"x{side}_{name}", f"xload_{side}_{name}", (f"{side}_p_{name}", f"{side}_n_{name}"), common)
+                 for name, common in pairs for side in ("rise", "fall")]
+    instances.append(("xalone", "xload_alone", ("alone_p", "alone_n"), POD_MID_SHARE * vdd))
+    for slicer, load, outputs, common in instances:
+        nodes += [f"v({output})={vdd:g}" for output in outputs]
+        nodes += [f"v({slicer}.int_{polarity})={vdd:g}" for polarity in "pn"]
+        nodes += [f"v({slicer}.trim_{polarity}{weight})={vdd:g}" for polarity in "pn" for weight in "01234x"]
+        nodes += [f"v({slicer}.tail)={common - 0.08:g}", f"v({load}.done_b)={vdd:g}"]
+        nodes += [f"v({load}.{node})=0" for node in ("outp_b", "outn_b", "done", "xdone.mid")]
+        nodes += [f"v({slicer}.{node})={common:g}" for node in PROBED_NODES]
+    deck += ".nodeset " + " ".join(nodes) + "\n"
     for name, common in pairs:
         points = [(0, common + sequence[0])]
         for index, value in enumerate(sequence[1:], start=1):
