@@ -23,10 +23,10 @@ TRIM_CODES = 32
 
 # Trim at each common mode before the decisions, as the logic trims: a search for the flip with
 # cal_en high, then the calibration-mode offset at both codes of the flip by a probe current
-# from the - gate into the + gate, and the code with the smaller offset kept. Six halvings of
-# 60 uA find that offset to about 0.3 mV at tt, enough to tell the two codes apart.
+# from the - gate into the + gate, and the code with the smaller offset kept. Eight halvings of
+# 60 uA find that offset to about 0.1 mV, so a tie is rare and keeps the upper code.
 PROBE_WINDOW = 60e-6
-PROBE_STEPS = 6
+PROBE_STEPS = 8
 PROBED_NODES = ("gate_p", "gate_n", "front_p", "front_n", "front_c")
 
 # bisection windows in volts
