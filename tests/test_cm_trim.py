@@ -5,25 +5,22 @@ from kabdq.blocks import slicer_deser
 from tests.decks import deck_session
 
 
-def results(low=14, kept=14, probes=(-2.0, 5.0), decisions=(1, 0), label="fall_high"):
+def results(low=14, kept=14, probe=-2.0, high_nearer=0, decisions=(1, 0), label="fall_high"):
     return {f"flip_low_{label}": low, f"trim_{label}": kept,
             f"flip_low_decision_{label}": decisions[0], f"flip_high_decision_{label}": decisions[1],
-            f"probe_low_{label}": probes[0], f"probe_high_{label}": probes[1]}
+            f"probe_low_{label}": probe, f"high_nearer_{label}": high_nearer}
 
 
 class TrimmedCodeTest(unittest.TestCase):
 
-    def test_smaller_probe_keeps_its_code_in_both_orders(self):
+    def test_high_code_decision_picks_the_code(self):
         self.assertEqual(slicer_deser.trimmed_code(results(), "fall_high"), 14)
-        self.assertEqual(slicer_deser.trimmed_code(results(kept=15, probes=(-5.0, 2.0)), "fall_high"), 15)
-
-    def test_tie_keeps_the_high_code(self):
-        self.assertEqual(slicer_deser.trimmed_code(results(kept=15, probes=(-3.0, 3.0)), "fall_high"), 15)
+        self.assertEqual(slicer_deser.trimmed_code(results(kept=15, high_nearer=1), "fall_high"), 15)
 
     def test_wrong_kept_code_fails(self):
-        for kept, probes in ((15, (-2.0, 5.0)), (14, (-5.0, 2.0)), (13, (-2.0, 5.0))):
-            with self.subTest(kept=kept, probes=probes), self.assertRaisesRegex(ValueError, "kept"):
-                slicer_deser.trimmed_code(results(kept=kept, probes=probes), "fall_high")
+        for kept, high_nearer in ((15, 0), (14, 1), (13, 0), (16, 1)):
+            with self.subTest(kept=kept, high_nearer=high_nearer), self.assertRaisesRegex(ValueError, "kept"):
+                slicer_deser.trimmed_code(results(kept=kept, high_nearer=high_nearer), "fall_high")
 
     def test_no_flip_fails(self):
         for decisions in ((1, 1), (0, 0), (0, 1)):
@@ -32,15 +29,14 @@ class TrimmedCodeTest(unittest.TestCase):
 
     def test_probe_at_the_window_edge_fails(self):
         edge = 1e6 * slicer_deser.PROBE_WINDOW
-        for probes in ((-edge, 1.0), (1.0, edge)):
-            with self.subTest(probes=probes), self.assertRaisesRegex(ValueError, "edge"):
-                slicer_deser.trimmed_code(results(kept=14 if abs(probes[0]) < abs(probes[1]) else 15,
-                                                  probes=probes), "fall_high")
+        for probe in (-edge, edge):
+            with self.subTest(probe=probe), self.assertRaisesRegex(ValueError, "edge"):
+                slicer_deser.trimmed_code(results(probe=probe), "fall_high")
 
     def test_missing_or_garbled_fails(self):
-        garbled = results(probes=(float("nan"), 5.0))
-        with self.assertRaises(ValueError):
-            slicer_deser.trimmed_code(garbled, "fall_high")
+        for garbled in (results(probe=float("nan")), results(high_nearer=0.5), results(high_nearer=None)):
+            with self.subTest(garbled=garbled), self.assertRaises(ValueError):
+                slicer_deser.trimmed_code(garbled, "fall_high")
         for low in (31, 14.5, None):
             with self.subTest(low=low), self.assertRaises(ValueError):
                 slicer_deser.trimmed_code(results(low=low), "fall_high")

@@ -22,9 +22,9 @@ VREF_FARAD = 2e-12
 TRIM_CODES = 32
 
 # Trim at each common mode before the decisions, as the logic trims: a search for the flip with
-# cal_en high, then the calibration-mode offset at both codes of the flip by a probe current
-# from the - gate into the + gate, and the code with the smaller offset kept. Eight halvings of
-# 60 uA find that offset to about 0.1 mV, so a tie is rare and keeps the upper code.
+# cal_en high, then the code of the flip with the smaller calibration-mode offset kept, which a
+# probe current from the - gate into the + gate finds. Eight halvings of 60 uA put the low
+# code's offset within about 0.1 mV.
 PROBE_WINDOW = 60e-6
 PROBE_STEPS = 8
 PROBED_NODES = ("gate_p", "gate_n", "front_p", "front_n", "front_c")
@@ -348,7 +348,7 @@ def trim_control(outputs):
     for label in labels:
         lines += [f"let {item}_{label} = 0" for item in
                   ("decision", "low", "high", "middle", "low_decision", "high_decision", "below", "above",
-                   "probe", "low_probe", "high_probe", "kept")]
+                   "probe", "low_probe", "kept")]
 
     # the flip: code 0 decides high and code 31 low, five halvings close the span
     for label in labels:
@@ -369,41 +369,42 @@ def trim_control(outputs):
                   "end", "end"]
     lines += ["let round = round + 1", "end"]
 
-    # calibration-mode offset at either code, on the probe current
-    for end in ("low", "high"):
-        for label in labels:
-            lines += code_lines(label, f"{end}_{label}")
-            lines += [f"let below_{label} = -{PROBE_WINDOW}", f"let above_{label} = {PROBE_WINDOW}"]
-        lines += ["let round = 0", f"while round lt {PROBE_STEPS}"]
-        for label in labels:
-            lines += [f"let probe_{label} = (below_{label} + above_{label}) / 2",
-                      f"alter iprobe_{label} dc = $&probe_{label}"]
-        lines += step
-        for label in labels:
-            lines += [f"if decision_{label} gt 0", f"let above_{label} = probe_{label}",
-                      "else", f"let below_{label} = probe_{label}", "end"]
-        lines += ["let round = round + 1", "end"]
-        for label in labels:
-            lines += [f"let {end}_probe_{label} = (below_{label} + above_{label}) / 2",
-                      f"alter iprobe_{label} dc = 0"]
-
-    # The probe current sees the same two switches at both codes, so the smaller current is the
-    # smaller offset. A tie keeps the high code, as the logic does.
+    # Calibration-mode offset at the low code, on the probe current. The high code then decides
+    # once with the opposite current: a 1 means its offset lies nearer zero than the low code's,
+    # since the current meets the same two switches at both codes.
     for label in labels:
-        lines += [f"let kept_{label} = high_{label}",
-                  f"if abs(low_probe_{label}) lt abs(high_probe_{label})", f"let kept_{label} = low_{label}", "end"]
+        lines += code_lines(label, f"low_{label}")
+        lines += [f"let below_{label} = -{PROBE_WINDOW}", f"let above_{label} = {PROBE_WINDOW}"]
+    lines += ["let round = 0", f"while round lt {PROBE_STEPS}"]
+    for label in labels:
+        lines += [f"let probe_{label} = (below_{label} + above_{label}) / 2",
+                  f"alter iprobe_{label} dc = $&probe_{label}"]
+    lines += step
+    for label in labels:
+        lines += [f"if decision_{label} gt 0", f"let above_{label} = probe_{label}",
+                  "else", f"let below_{label} = probe_{label}", "end"]
+    lines += ["let round = round + 1", "end"]
+    for label in labels:
+        lines += [f"let low_probe_{label} = (below_{label} + above_{label}) / 2",
+                  f"let probe_{label} = -low_probe_{label}", f"alter iprobe_{label} dc = $&probe_{label}"]
+        lines += code_lines(label, f"high_{label}")
+    lines += step
+    for label in labels:
+        lines += [f"let kept_{label} = low_{label} + decision_{label}", f"alter iprobe_{label} dc = 0"]
         lines += code_lines(label, f"kept_{label}")
         lines += [f'echo "RESULT trim_{label} $&kept_{label}"',
                   f'echo "RESULT flip_low_{label} $&low_{label}"',
                   f'echo "RESULT flip_low_decision_{label} $&low_decision_{label}"',
-                  f'echo "RESULT flip_high_decision_{label} $&high_decision_{label}"']
-        for end in ("low", "high"):
-            lines += [f"let probe_ua = 1e6 * {end}_probe_{label}", f'echo "RESULT probe_{end}_{label} $&probe_ua"']
+                  f'echo "RESULT flip_high_decision_{label} $&high_decision_{label}"',
+                  f"let probe_ua = 1e6 * low_probe_{label}",
+                  f'echo "RESULT probe_low_{label} $&probe_ua"',
+                  f'echo "RESULT high_nearer_{label} $&decision_{label}"']
     return lines
 
 
 def trimmed_code(results, label):
-    """The code a slicer's trim loop kept, checked against its flip and its probe currents."""
+    """The code a slicer's trim loop kept, checked against its flip, its probe current and the
+    high code's decision."""
     low = finite_scalar(f"{label} flip code", results[f"flip_low_{label}"])
     code = finite_scalar(f"{label} kept code", results[f"trim_{label}"])
     if low != round(low) or not 0 <= low < TRIM_CODES - 1:
@@ -411,11 +412,13 @@ def trimmed_code(results, label):
     flip = [finite_scalar(f"{label} decision", results[f"flip_{end}_decision_{label}"]) for end in ("low", "high")]
     if flip != [1, 0]:
         raise ValueError(f"{label}: no flip between trim codes 0 and {TRIM_CODES - 1}")
-    probes = [finite_scalar(f"{label} probe", results[f"probe_{end}_{label}"]) for end in ("low", "high")]
-    edge = 1e6 * PROBE_WINDOW * (1 - 2 ** -PROBE_STEPS)
-    if any(abs(probe) >= edge for probe in probes):
-        raise ValueError(f"{label}: calibration offset at the edge of the probe window ({probes} uA)")
-    if code != (low if abs(probes[0]) < abs(probes[1]) else low + 1):
+    probe = finite_scalar(f"{label} probe", results[f"probe_low_{label}"])
+    if abs(probe) >= 1e6 * PROBE_WINDOW * (1 - 2 ** -PROBE_STEPS):
+        raise ValueError(f"{label}: calibration offset at the edge of the probe window ({probe} uA)")
+    high_nearer = finite_scalar(f"{label} high code's decision", results[f"high_nearer_{label}"])
+    if high_nearer not in (0, 1):
+        raise ValueError(f"{label}: the high code decided {high_nearer!r}")
+    if code != low + high_nearer:
         raise ValueError(f"{label}: kept code {code} is not the flip code with the smaller offset")
     return int(code)
 
@@ -552,7 +555,7 @@ xload_alone alone_p alone_n vdd 0 slicer_bench_load
     expect += [f"delay_{label}" for label, value in checks if abs(value) < 0.05]
     expect += ["kick_low", "kick_high", "kick_alone"]
     expect += [f"{item}_{label}" for label in labels
-               for item in ("trim", "flip_low", "flip_low_decision", "flip_high_decision", "probe_low", "probe_high")]
+               for item in ("trim", "flip_low", "flip_low_decision", "flip_high_decision", "probe_low", "high_nearer")]
     results = session.run("slicer_decisions", deck, expect=expect)
     codes = {label: trimmed_code(results, label) for label in labels}
 

@@ -1,16 +1,45 @@
-# Trim code after the flip
+# Trim code at the flip
 
-The logic ends each slicer trim on the first code that decides low at zero input, the upper
-code of the flip. In calibration mode that flip lies about half a code above the zero of the
-normal-mode offset, so the upper code leaves more residual than the code below it. Without
-mismatch at tt both slicers flip between codes 15 and 16 and the residual offset is 0.59 mV at
-code 15 and 6.30 mV at code 16 (`mismatch` deck on the tt models without mismatch, schematic).
+The logic's offset step walks each slicer's trim code with `cal_en` high until the decision at
+zero input flips between two adjacent codes. It then reads every slicer that found its flip 16
+times at the upper code of the flip and 16 times at the lower one, on the word clock with the
+slicers clocked by the ring, and keeps the code whose share of ones lies nearer one half. That is
+the lower code when the ones over both codes number fewer than 16, and the upper code on a tie.
+A slicer whose search timed out keeps the code it ended on. While the search runs, a slicer that
+has found its flip may dither from read to read without holding back the others.
 
-Over the 30 samples of the `mismatch` bench (seeds 1 to 30, before the slicer repair) the upper
-code left 5.0 to 10.7 mV, against 0.8 to 5.2 mV for the code nearer zero residual. `offset_mv`
-now follows the logic's own rule, the upper code, and the code nearer zero is printed beside it
-as `offset_rise_nearer_mv` and `offset_fall_nearer_mv`. With the repaired slicer the CI run of
-2026-12-20 gives 7.0 to 11.9 mV at the upper code against the 12 mV limit, and 0.6 to 6.8 mV at
-the code nearer zero, so the calibration mode's shift of about one code now costs nearly all the
-margin. A trim rule that knows which side of the flip lies nearer zero, or a calibration path
-with the same offset as normal mode, would win it back.
+The count works because the slicer's own noise, about 0.4 mV rms, spreads the decisions at a code
+whose offset lies within about 1 mV of zero. The model gives calibration decisions that noise,
+from a generator of its own so the other draws keep their order, and keeps read decisions
+noiseless. When both codes lie more than about 1 mV from zero, every read at the lower code is a
+1 and every read at the upper code a 0, and the tie keeps the upper code, whose residual is
+then at most the step less about 1 mV. In the limit of many reads the rule keeps the code whose
+calibration offset is the smaller in magnitude, whatever the noise, and the `mismatch` bench
+applies it in that form: it measures the calibration offset of both codes by a probe current
+between the gates (note "Slicer offset in calibration and in reading") and keeps the smaller.
+
+## Figures
+
+Before the repair the calibration threshold sat about one code below the read threshold, so the
+upper code of the flip left 7.0 to 11.9 mV over the 30 samples of the CI run of 2026-12-20,
+against the 12 mV limit, and the code nearer zero 0.6 to 6.8 mV.
+
+The run below is `signoff sim signoff/lane.toml mismatch -j 2` at tt on the schematic (30
+samples, run folder build/mismatch_run2). `offset_mv` is the residual at the code the rule keeps,
+for the worse slicer of each sample. `offset_upper_mv` is the same at the upper code of the flip,
+where the logic used to end, and `offset_nearer_mv` at the code nearer zero in reading, the best a
+rule can do. `calibration_shift_mv` is calibration less reading at the codes of the flip, the
+larger in magnitude of both slicers.
+
+| Figure | Limit | Lowest | Highest | Mean |
+|---|---|---|---|---|
+| `offset_mv` | at most 12 (aim 8) | 0.35 | 3.73 | 1.83 |
+| `offset_upper_mv` | | 1.48 | 5.98 | 4.32 |
+| `offset_nearer_mv` | | 0.35 | 3.07 | 1.53 |
+| `calibration_shift_mv` (magnitude) | | 0.58 | 1.33 | 0.98 |
+| CPU seconds a sample | at most 90 | 34.9 | 48.1 | 41.7 |
+
+The rule keeps the lower code for 32 of the 60 slicers. For 10 of them it keeps the code
+farther from zero in reading, because calibration still sits about 1 mV below reading, and then
+leaves 2.6 to 3.7 mV where the nearer code would leave 1.9 to 2.7 mV. The calibration search adds
+about 7 CPU seconds to a sample, 22 short transients of both slicers.
