@@ -43,3 +43,24 @@ The rule keeps the lower code for 32 of the 60 slicers. For 10 of them it keeps 
 farther from zero in reading, because calibration still sits about 1 mV below reading, and then
 leaves 2.6 to 3.7 mV where the nearer code would leave 1.9 to 2.7 mV. The calibration search adds
 about 7 CPU seconds to a sample, 22 short transients of both slicers.
+
+## On the model
+
+The `trim` bench (`signoff sim signoff/cases.toml trim --corner tt,ss,ff -j 2`, run folder
+build/trim_run1, schematic) runs the logic's offset step with the counts on the model with the
+corner's trim sweep. The faulty rows come from the same command in a copy of the project with the
+`slicer_trim_node` patch applied and the model binaries copied in (build/fault_copy).
+
+| Corner | Slicer | Offset at codes 15, 16 (mV) | Codes kept (rise, fall) | Offset at the code (mV) | `offset_trim_converged` | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | sound | -3.14, 2.44 | 16, 16 | 2.44 | 1 | 33.2 |
+| ss | sound | -3.20, 2.06 | 16, 16 | 2.06 | 1 | 23.3 |
+| ff | sound | -3.08, 3.13 | 16, 16 | 3.13 | 1 | 27.7 |
+| tt | faulty | -97.45, -98.28 | 31, 31 | -98.7 | 0 | 26.4 |
+| ss | faulty | -90.95, -91.63 | 31, 31 | -92.0 | 0 | 22.1 |
+| ff | faulty | -108.36, -109.19 | 31, 31 | -109.7 | 0 | 27.9 |
+
+Without mismatch every flip lies more than 1 mV from zero on both sides, so the count ties and
+keeps the upper code, which is also the code nearer zero at all three corners. With the fault the
+sweep crosses no zero, the bench measures no calibration offsets, and the search times out at
+code 31.
