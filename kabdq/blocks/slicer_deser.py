@@ -4,6 +4,7 @@ import numpy
 
 from kabdq.interface import CK, POD_LOW_SHARE, POD_MID_SHARE, UI, WORD
 from kabdq.measure.banks import bank_errors, capture_setup, johnson_index, read_sweep
+from kabdq.measure import finite_scalar
 from kabdq.measure.decisions import calibration_flip, decision_wrong
 from kabdq.measure.prbs import prbs7
 from kabdq.measure.sampler import crossings
@@ -19,6 +20,14 @@ VREF_OHM = 2000
 VREF_FARAD = 2e-12
 
 TRIM_CODES = 32
+
+# Trim at each common mode before the decisions, as the logic trims: a search for the flip with
+# cal_en high, then the code of the flip with the smaller calibration-mode offset kept, which a
+# probe current from the - gate into the + gate finds. Eight halvings of 60 uA put the low
+# code's offset within about 0.1 mV.
+PROBE_WINDOW = 60e-6
+PROBE_STEPS = 8
+PROBED_NODES = ("gate_p", "gate_n", "front_p", "front_n", "front_c")
 
 # bisection windows in volts
 FULL_WINDOW = 0.128
@@ -109,8 +118,9 @@ def guarded(session, *benches):
 
 # trim sweep
 
-def trim_sweep(session, vdd):
-    deck = session.deck_prelude("slicer offset against trim code")
+def single_slicer(session, vdd, title):
+    """A deck's circuit of one slicer clocked at 0.1 ns, with its pad, Vref, cal_en and trim sources."""
+    deck = session.deck_prelude(title)
     deck += BENCH_CELLS
     deck += f"""
 vdd vdd 0 {{vdd}}
@@ -133,6 +143,11 @@ vcal cal_en 0 0
     deck += ".nodeset " + " ".join(f"v({node})={vdd:g}" for node in precharged)
     deck += f" v(xslicer.tail)={POD_MID_SHARE * vdd - 0.08:g} v(xload.done_b)={vdd:g} "
     deck += " ".join(f"v(xload.{node})=0" for node in ("outp_b", "outn_b", "done", "xdone.mid")) + "\n"
+    return deck
+
+
+def trim_sweep(session, vdd):
+    deck = single_slicer(session, vdd, "slicer offset against trim code")
 
     # One transient per bisection step. The window for each code starts from the previous
     # code's offset, and any result pinned at a window edge is searched again over the full span.
@@ -203,6 +218,54 @@ vcal cal_en 0 0
     return figures
 
 
+def calibration_offsets(session, vdd, codes):
+    """Offset in calibration mode at each of `codes`, in mV at the gates: a probe current from the
+    - gate into the + gate is bisected to the flip and the gate difference read there."""
+    deck = single_slicer(session, vdd, "slicer offset in calibration mode")
+    deck += "iprobe xslicer.gate_n xslicer.gate_p 0\n"
+    # with the probe current on, the operating point needs the gates and sections near Vref
+    deck += ".nodeset " + " ".join(f"v(xslicer.{node})={POD_MID_SHARE * vdd:g}" for node in PROBED_NODES) + "\n"
+    control = [".save v(outp) v(outn) v(xslicer.gate_p) v(xslicer.gate_n)", ".control",
+               f"let vdd_level = {vdd}", "alter vcal dc = $&vdd_level"]
+    for code in codes:
+        for bit, set_bit in enumerate(code_bits(code, 5)):
+            control.append(f"alter vt{bit} dc = {set_bit * vdd}")
+        control += [f"let below = -{PROBE_WINDOW}", f"let above = {PROBE_WINDOW}", "let step = 0",
+                    f"while step lt {FULL_STEPS}",
+                    "let middle = (below + above) / 2",
+                    "alter iprobe dc = $&middle",
+                    "tran 20p 0.55n",
+                    "let last = length(v(outp)) - 1",
+                    "if (v(outp)[last] - v(outn)[last]) gt 0",
+                    "let above = middle",
+                    "else",
+                    "let below = middle",
+                    "end",
+                    "destroy all",
+                    "let step = step + 1",
+                    "end",
+                    "let middle = (below + above) / 2",
+                    "alter iprobe dc = $&middle",
+                    "op",
+                    "let offset_mv = 1000 * (v(xslicer.gate_p) - v(xslicer.gate_n))",
+                    "let probe_ua = 1e6 * middle",
+                    f'echo "RESULT calibration_{code} $&offset_mv"',
+                    f'echo "RESULT probe_{code} $&probe_ua"',
+                    "destroy all"]
+    control += [".endc", ".end"]
+    deck += "\n".join(control) + "\n"
+    expect = [f"{item}_{code}" for code in codes for item in ("calibration", "probe")]
+    results = session.run("slicer_calibration_offset", deck, expect=expect)
+    edge = 1e6 * PROBE_WINDOW * (1 - 2 ** -FULL_STEPS)
+    offsets = []
+    for code in codes:
+        probe = finite_scalar(f"probe current at code {code}", results[f"probe_{code}"])
+        if abs(probe) >= edge:
+            raise SimulationError(f"slicer_calibration_offset: code {code} at the edge of the probe window")
+        offsets.append(finite_scalar(f"calibration offset at code {code}", results[f"calibration_{code}"]))
+    return offsets
+
+
 def trim_figures(offsets):
     """Step, range and reversals of an offset table in mV indexed by code."""
     return {
@@ -260,11 +323,112 @@ vcal cal_en 0 {{vdd}}
 
 # decisions at both ends of the common-mode range
 
+def code_lines(label, variable):
+    """Control lines that put the trim code held in `variable` on the slicer `label`."""
+    lines = []
+    for bit in range(5):
+        value = f"floor({variable} / {2 ** bit}) - 2 * floor({variable} / {2 ** (bit + 1)})"
+        lines += [f"let level = vdd_level * ({value})", f"alter vt{bit}_{label} dc = $&level"]
+    return lines
+
+
+def trim_control(outputs):
+    """Control lines that trim every slicer of `outputs` (label: plus and minus output nodes) by
+    the logic's rule, one short transient from the operating point a decision, all slicers at
+    once. Slicer `label` is driven by the sources vt0_label to vt4_label and iprobe_label."""
+    labels = list(outputs)
+    step = ["tran 20p 0.55n", "let last = length(time) - 1"]
+    step += [f"let decision_{label} = (v({plus})[last] - v({minus})[last]) gt 0"
+             for label, (plus, minus) in outputs.items()]
+    step += ["destroy all"]
+
+    # Vectors made before the first analysis live in the constant plot, which outlasts every
+    # transient's `destroy all`.
+    lines = ["let last = 0"]
+    for label in labels:
+        lines += [f"let {item}_{label} = 0" for item in
+                  ("decision", "low", "high", "middle", "low_decision", "high_decision", "below", "above",
+                   "probe", "low_probe", "kept")]
+
+    # the flip: code 0 decides high and code 31 low, five halvings close the span
+    for label in labels:
+        lines += [f"let high_{label} = {TRIM_CODES - 1}"]
+    for end in ("low", "high"):
+        for label in labels:
+            lines += code_lines(label, f"{end}_{label}")
+        lines += step
+        lines += [f"let {end}_decision_{label} = decision_{label}" for label in labels]
+    lines += ["let round = 0", "while round lt 5"]
+    for label in labels:
+        lines += [f"let middle_{label} = floor((low_{label} + high_{label}) / 2)"]
+        lines += code_lines(label, f"middle_{label}")
+    lines += step
+    for label in labels:
+        lines += [f"if (high_{label} - low_{label}) gt 1", f"if decision_{label} eq 1",
+                  f"let low_{label} = middle_{label}", "else", f"let high_{label} = middle_{label}",
+                  "end", "end"]
+    lines += ["let round = round + 1", "end"]
+
+    # Calibration-mode offset at the low code, on the probe current. The high code then decides
+    # once with the opposite current: a 1 means its offset lies nearer zero than the low code's,
+    # since the current meets the same two switches at both codes.
+    for label in labels:
+        lines += code_lines(label, f"low_{label}")
+        lines += [f"let below_{label} = -{PROBE_WINDOW}", f"let above_{label} = {PROBE_WINDOW}"]
+    lines += ["let round = 0", f"while round lt {PROBE_STEPS}"]
+    for label in labels:
+        lines += [f"let probe_{label} = (below_{label} + above_{label}) / 2",
+                  f"alter iprobe_{label} dc = $&probe_{label}"]
+    lines += step
+    for label in labels:
+        lines += [f"if decision_{label} gt 0", f"let above_{label} = probe_{label}",
+                  "else", f"let below_{label} = probe_{label}", "end"]
+    lines += ["let round = round + 1", "end"]
+    for label in labels:
+        lines += [f"let low_probe_{label} = (below_{label} + above_{label}) / 2",
+                  f"let probe_{label} = -low_probe_{label}", f"alter iprobe_{label} dc = $&probe_{label}"]
+        lines += code_lines(label, f"high_{label}")
+    lines += step
+    for label in labels:
+        lines += [f"let kept_{label} = low_{label} + decision_{label}", f"alter iprobe_{label} dc = 0"]
+        lines += code_lines(label, f"kept_{label}")
+        lines += [f'echo "RESULT trim_{label} $&kept_{label}"',
+                  f'echo "RESULT flip_low_{label} $&low_{label}"',
+                  f'echo "RESULT flip_low_decision_{label} $&low_decision_{label}"',
+                  f'echo "RESULT flip_high_decision_{label} $&high_decision_{label}"',
+                  f"let probe_ua = 1e6 * low_probe_{label}",
+                  f'echo "RESULT probe_low_{label} $&probe_ua"',
+                  f'echo "RESULT high_nearer_{label} $&decision_{label}"']
+    return lines
+
+
+def trimmed_code(results, label):
+    """The code a slicer's trim loop kept, checked against its flip, its probe current and the
+    high code's decision."""
+    low = finite_scalar(f"{label} flip code", results[f"flip_low_{label}"])
+    code = finite_scalar(f"{label} kept code", results[f"trim_{label}"])
+    if low != round(low) or not 0 <= low < TRIM_CODES - 1:
+        raise ValueError(f"{label}: flip code {low!r} is not a code below {TRIM_CODES - 1}")
+    flip = [finite_scalar(f"{label} decision", results[f"flip_{end}_decision_{label}"]) for end in ("low", "high")]
+    if flip != [1, 0]:
+        raise ValueError(f"{label}: no flip between trim codes 0 and {TRIM_CODES - 1}")
+    probe = finite_scalar(f"{label} probe", results[f"probe_low_{label}"])
+    if abs(probe) >= 1e6 * PROBE_WINDOW * (1 - 2 ** -PROBE_STEPS):
+        raise ValueError(f"{label}: calibration offset at the edge of the probe window ({probe} uA)")
+    high_nearer = finite_scalar(f"{label} high code's decision", results[f"high_nearer_{label}"])
+    if high_nearer not in (0, 1):
+        raise ValueError(f"{label}: the high code decided {high_nearer!r}")
+    if code != low + high_nearer:
+        raise ValueError(f"{label}: kept code {code} is not the flip code with the smaller offset")
+    return int(code)
+
+
 def decisions(session, vdd):
     """Decisions of 10 mV at 0.80 V and 0.95 V, with both slicers of a pair on one Vref node.
 
-    Each 10 mV decision follows a large opposite one on the same slicer. A third Vref node
-    carries a slicer alone, for the kickback of one slicer without its partner.
+    Each slicer of a pair is first trimmed at its common mode by the logic's rule. Each 10 mV
+    decision then follows a large opposite one on the same slicer. A third Vref node carries a
+    slicer alone at the middle code, for the kickback of one slicer without its partner.
     """
     # pad minus Vref for each bit, rise slicer on even bits, fall slicer on odd bits
     sequence = [0.3, -0.3, -0.01, 0.01, -0.3, 0.3, 0.01, -0.01]
@@ -281,16 +445,43 @@ def decisions(session, vdd):
         fall_clock += [(moment, level), (moment + clock_edge, vdd - level)]
     deck = session.deck_prelude("slicer decisions at both ends of the common-mode range")
     deck += BENCH_CELLS
+    # While trimming, the rise clock follows the fall clock's first edge, so every slicer decides
+    # at 0.1 ns of each short transient.
     deck += f"""
 vdd vdd 0 {{vdd}}
-vclock_rise rise_source 0 {pwl_text(rise_clock)}
+vclock_rise rise_pattern 0 {pwl_text(rise_clock)}
 vclock_fall fall_source 0 {pwl_text(fall_clock)}
+vtrim_mode trim_mode 0 0
+brise rise_source 0 v = v(trim_mode) * v(fall_source) + (1 - v(trim_mode)) * v(rise_pattern)
 xclock_rise rise_source clk_r vdd 0 slicer_bench_clock
 xclock_fall fall_source clk_f vdd 0 slicer_bench_clock
 vlow t_low 0 0
 vhigh t_high 0 {{vdd}}
+vcal cal_en 0 0
 """
     pairs = (("low", 0.80), ("high", 0.95))
+    labels = [f"{side}_{name}" for name, _ in pairs for side in ("rise", "fall")]
+
+    def trims(label):
+        return " ".join(f"t{bit}_{label}" for bit in range(5))
+
+    for label in labels:
+        deck += "".join(f"vt{bit}_{label} t{bit}_{label} 0 0\n" for bit in range(5))
+        deck += f"iprobe_{label} x{label}.gate_n x{label}.gate_p 0\n"
+    # Precharged start values and the gates at Vref let each trim step's operating point converge
+    # without gmin stepping, as in the trim sweep.
+    nodes = []
+    instances = [(f"x{side}_{name}", f"xload_{side}_{name}", (f"{side}_p_{name}", f"{side}_n_{name}"), common)
+                 for name, common in pairs for side in ("rise", "fall")]
+    instances.append(("xalone", "xload_alone", ("alone_p", "alone_n"), POD_MID_SHARE * vdd))
+    for slicer, load, outputs, common in instances:
+        nodes += [f"v({output})={vdd:g}" for output in outputs]
+        nodes += [f"v({slicer}.int_{polarity})={vdd:g}" for polarity in "pn"]
+        nodes += [f"v({slicer}.trim_{polarity}{weight})={vdd:g}" for polarity in "pn" for weight in "01234x"]
+        nodes += [f"v({slicer}.tail)={common - 0.08:g}", f"v({load}.done_b)={vdd:g}"]
+        nodes += [f"v({load}.{node})=0" for node in ("outp_b", "outn_b", "done", "xdone.mid")]
+        nodes += [f"v({slicer}.{node})={common:g}" for node in PROBED_NODES]
+    deck += ".nodeset " + " ".join(nodes) + "\n"
     for name, common in pairs:
         points = [(0, common + sequence[0])]
         for index, value in enumerate(sequence[1:], start=1):
@@ -302,8 +493,8 @@ rpad_{name} pad_source_{name} pad_{name} 50
 vref_{name} vref_source_{name} 0 {common}
 rref_{name} vref_source_{name} vref_{name} {VREF_OHM}
 cref_{name} vref_{name} 0 {VREF_FARAD}
-xrise_{name} pad_{name} vref_{name} clk_r t_low t_low t_low t_low t_high t_low rise_p_{name} rise_n_{name} vdd 0 slicer
-xfall_{name} pad_{name} vref_{name} clk_f t_low t_low t_low t_low t_high t_low fall_p_{name} fall_n_{name} vdd 0 slicer
+xrise_{name} pad_{name} vref_{name} clk_r {trims("rise_" + name)} cal_en rise_p_{name} rise_n_{name} vdd 0 slicer
+xfall_{name} pad_{name} vref_{name} clk_f {trims("fall_" + name)} cal_en fall_p_{name} fall_n_{name} vdd 0 slicer
 xload_rise_{name} rise_p_{name} rise_n_{name} vdd 0 slicer_bench_load
 xload_fall_{name} fall_p_{name} fall_n_{name} vdd 0 slicer_bench_load
 """
@@ -323,7 +514,12 @@ xload_alone alone_p alone_n vdd 0 slicer_bench_load
     saves = ["v(clk_r)", "v(clk_f)"] + [f"v(vref_{name})" for name in ("low", "high", "alone")]
     saves += [f"v({side}_{polarity}_{name})" for name, _ in pairs
               for side in ("rise", "fall") for polarity in "pn"]
-    control = [".save " + " ".join(saves), ".control", f"tran 5p {stop * 1e9:.4f}n 0 50p", f"let half = {vdd / 2}"]
+    control = [".save " + " ".join(saves), ".control", f"let vdd_level = {vdd}", "let level = 0",
+               "let round = 0", "let probe_ua = 0", "alter vtrim_mode dc = 1", "alter vcal dc = $&vdd_level"]
+    control += trim_control({f"{side}_{name}": (f"{side}_p_{name}", f"{side}_n_{name}")
+                             for name, _ in pairs for side in ("rise", "fall")})
+    control += ["alter vtrim_mode dc = 0", "alter vcal dc = 0",
+                f"tran 5p {stop * 1e9:.4f}n 0 50p", f"let half = {vdd / 2}"]
     checks = []
     for name, _ in pairs:
         for side, clock in (("rise", "clk_r"), ("fall", "clk_f")):
@@ -358,7 +554,10 @@ xload_alone alone_p alone_n vdd 0 slicer_bench_load
     expect = [f"split_{label}" for label, _ in checks]
     expect += [f"delay_{label}" for label, value in checks if abs(value) < 0.05]
     expect += ["kick_low", "kick_high", "kick_alone"]
+    expect += [f"{item}_{label}" for label in labels
+               for item in ("trim", "flip_low", "flip_low_decision", "flip_high_decision", "probe_low", "high_nearer")]
     results = session.run("slicer_decisions", deck, expect=expect)
+    codes = {label: trimmed_code(results, label) for label in labels}
 
     small = [(label, value) for label, value in checks if abs(value) < 0.05]
     errors = sum(decision_wrong(results[f"split_{label}"], value, vdd) for label, value in small)
@@ -368,6 +567,7 @@ xload_alone alone_p alone_n vdd 0 slicer_bench_load
         "slicer_decision_ps": max(delays) * 1e12,
         "slicer_kickback_mv": max(results["kick_low"], results["kick_high"]) * 1e3,
         "slicer_kickback_alone_mv": results["kick_alone"] * 1e3,
+        **{f"slicer_cm_trim_{label}": code for label, code in codes.items()},
     }
 
 
