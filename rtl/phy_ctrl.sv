@@ -70,6 +70,7 @@ module phy_ctrl #(
   logic pass_start;
   logic pass_forced;
   logic pass_commit;
+  logic read_abort;
   logic pass_abort;
   logic pass_rerun;
   logic [TRIGGERS-1:0] pass_trigger;
@@ -254,6 +255,7 @@ module phy_ctrl #(
     .cal_en(cal_en),
     .ring_en(ring_en),
     .ptr_rst(sequencer_ptr_rst),
+    .read_abort(read_abort),
     .zq_cmp(zq_cmp),
     .sr_rise(sr_rise),
     .sr_fall(sr_fall),
@@ -393,6 +395,7 @@ module phy_ctrl #(
     .rst_n(rst_n),
     .bin(bin),
     .read_start(read_start),
+    .read_abort(read_abort),
     .arm_rise(read_arm_rise),
     .arm_fall(read_arm_fall),
     .first_edge(read_first_edge),

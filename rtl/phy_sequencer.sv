@@ -50,6 +50,7 @@ module phy_sequencer #(
   output logic cal_en,
   output logic ring_en,
   output logic ptr_rst,
+  output logic read_abort,
 
   input  logic zq_cmp,
   input  logic [DQ_BITS-1:0] sr_rise,
@@ -259,6 +260,17 @@ module phy_sequencer #(
 
   assign fresh = burst != last_burst;
   assign read_pass = fresh && (bit_errors == '0);
+
+  // pointers moved by the ring since their last reset
+  logic ring_ran;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) ring_ran <= 1'b1;
+    else if (ptr_rst) ring_ran <= 1'b0;
+    else if (ring_en) ring_ran <= 1'b1;
+  end
+
+  assign read_abort = state == S_ABORT;
 
   // Gate sweep. A read at step s is the one that step would give as the last passing step, and
   // it passes only with the whole burst: a gate opened on a later falling edge passes fewer
@@ -1309,20 +1321,24 @@ module phy_sequencer #(
             end
           end
 
-          // an aborted pass drops its results; the deserialiser pointers are reset in case the
-          // ring ran
+          // An aborted pass drops its results. The deserialiser pointers are reset only if the
+          // ring ran since their last reset, because every word here delays the bin switch.
           default: begin
-            drive_pu <= set_pu;
-            drive_pd <= set_pd;
-            drive_vref <= set_trained[V_EYE] ? set_vref : VREF_START;
-            drive_delay <= set_delay;
-            drive_trim_rise <= set_trim_rise;
-            drive_trim_fall <= set_trim_fall;
             if (!read_busy) begin
+              drive_pu <= set_pu;
+              drive_pd <= set_pd;
+              drive_vref <= set_trained[V_EYE] ? set_vref : VREF_START;
+              drive_delay <= set_delay;
+              drive_trim_rise <= set_trim_rise;
+              drive_trim_fall <= set_trim_fall;
+            end
+            if (!read_busy && ring_ran) begin
               ptr_rst <= 1'b1;
               wait_count <= 11'(PTR_RESET_WORDS);
               after_pointer_reset <= S_IDLE;
               state <= S_PTR_RESET;
+            end else if (!read_busy) begin
+              state <= S_IDLE;
             end
           end
 

@@ -14,6 +14,7 @@ module word_port #(
   input  logic bin,
 
   input  logic read_start,
+  input  logic read_abort,
   input  logic [6:0] arm_rise,
   input  logic [6:0] arm_fall,
   input  logic [4:0] first_edge,
@@ -113,7 +114,9 @@ module word_port #(
               burst[64*i + 8*int'(word_index) +: 8] <= bank_word[8*i +: 8];
             end
           end
-          if (next_cycle >= last_edge) begin
+          // an aborted read ends two words after its arm words, once arm_ser has let the arm fall and
+          // the burst has passed the pad, its last banks unread
+          if (next_cycle >= last_edge || (read_abort && next_cycle >= arm_end + 6'd2)) begin
             arm_word <= '0;
             arm_half <= 1'b0;
             odt_en <= 1'b0;
