@@ -27,7 +27,7 @@ LOGIC_SOURCE_OHM = 200
 LEAD_WORDS = 2
 GAP_WORDS = 1
 VECTORS = ["v(arm)"]
-STEP_LIMIT = 20e-12
+STEP_LIMIT = 100e-12
 
 
 def rise_word(position):
@@ -114,7 +114,7 @@ def deck(session, bin_name):
     word = 4 * period
     changes = [FIRST_EDGE + index * word + LOGIC_DELAY for index in range(len(words))]
     lines = [session.deck_prelude(f"arm_ser in the {bin_name} bin, every bit position and arm_half"),
-             ".option klu",
+             ".option klu trtol=1",
              f"vdd vdd 0 {powered_pwl([(0.0, vdd)])}"]
     lines.append("* clocks through a clock buffer's impedance")
     for name, delay, interval in (("ck_i", FIRST_EDGE, period), ("wclk", FIRST_EDGE, word)):
