@@ -41,8 +41,9 @@ model-%:
 logic-build:
 	$(PYTHON) -m kabdq.logic --build
 
+# RL, the DRAM's read latency in ps (e.g. RL=4710), runs the lane at another latency outside CI
 lane: build
-	$(PYTHON) -m kabdq.bench lane --corner $(CORNER) --dir $(RUN)
+	$(PYTHON) -m kabdq.bench lane --corner $(CORNER) --dir $(RUN) $(if $(RL),--dram-rl-ps $(RL))
 
 blocks: build
 	$(PYTHON) -m kabdq.bench blocks --corner $(CORNER) --dir $(RUN)

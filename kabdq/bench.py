@@ -24,7 +24,7 @@ LANE_BENCHES = ["write_path", "driver", "slicer_deser", "dqs_path"]
 MODEL_ROWS = ["training_converged", "bin_switch_clocks", "bin_switch_searches", "bin_switch_errors",
               "model_assert_failures", "timing_margin_ui", "training_time_us", "model_eye_mv",
               "sample_point_ps", "sample_k", "drift_ps", "read_bits_checked"]
-CASE_BENCHES = ["write_path", "slicer_deser", "dqs_path", "trim_path"]
+CASE_BENCHES = ["write_path", "slicer_deser", "dqs_path", "trim_path", "arm_path"]
 
 
 def print_figures(figures, stream=sys.stdout):
@@ -164,6 +164,8 @@ def main(argv=None):
     parser.add_argument("--dir", default=None, help="run folder for development runs")
     parser.add_argument("--only", nargs="*", help="block benches to run (development)")
     parser.add_argument("--cells", nargs="*", help="circuits/ files for the netlist (development)")
+    parser.add_argument("--dram-rl-ps", type=int, default=None,
+                        help="the lane's DRAM read latency in ps, for runs outside CI")
     args = parser.parse_args(argv)
 
     session = Session.from_environment(args.dir, args.corner, args.cells)
@@ -183,7 +185,7 @@ def main(argv=None):
             figures["cases_cpu_min"] = cpu_minutes()
         if args.mode == "lane":
             from kabdq import lane
-            figures.update(lane.run(session, figures, path))
+            figures.update(lane.run(session, figures, path, args.dram_rl_ps))
     except SimulationError as error:
         print(f"simulation failed: {error}", file=sys.stderr)
         return 1

@@ -70,6 +70,11 @@ def dqs_gate_bench(session):
     return dqs_path.gate_figures(session)
 
 
+def arm_ser_bench(session):
+    from kabdq.blocks import arm_path
+    return arm_path.cases(session)
+
+
 def dqs_delay_bench(session):
     # The direct codes include both return inputs of stage 0 with every fine load, so the buffer
     # skew of this sweep covers the codes of the separate skew case. Step and reversals combine
@@ -144,7 +149,10 @@ BENCHES = [
           ("slicer_trim_step_mv", "slicer_trim_range_mv", "slicer_trim_reversals",
            "slicer_decision_ps", "slicer_kickback_mv")),
     Bench("dqs_rx", dqs_rx_bench, "dqs_path", READ_PATH_FILES, ("dqs_rx_dcd_ps",), ("dqs_rx_delay_ps",)),
-    Bench("dqs_gate", dqs_gate_bench, "dqs_path", READ_PATH_FILES, ("gate_arm_errors", "gate_gapped_errors")),
+    Bench("dqs_gate", dqs_gate_bench, "dqs_path", READ_PATH_FILES + ("clkdiv.sp", "arm_ser.sp"),
+          ("gate_arm_errors", "gate_gapped_errors")),
+    Bench("arm_ser", arm_ser_bench, "arm_path", ("clkdiv.sp", "arm_ser.sp", "dqs_gate.sp"), ("arm_ser_step_errors",),
+          ("arm_ser_clock_to_q_ps", "arm_ser_full_latency_ps", "arm_ser_half_latency_ps")),
     Bench("dqs_delay", dqs_delay_bench, "dqs_path", READ_PATH_FILES + ("slicer.sp", "deser.sp"),
           ("dqs_range_ns", "dqs_step_ps", "dqs_reversals", "dqs_insertion_ps", "dqs_buf_skew_ps"),
           ("dqs_static_step_ps", "dqs_path_dcd_ps", "dqs_line_dcd_ps", "dqs_assembly_error_ps",

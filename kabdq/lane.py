@@ -95,14 +95,51 @@ def channel_delay(vdd):
     return channel_check.channel_delay(channel_fit.pod_write(channel_fit.LumpedChannel().abcd, vdd))
 
 
+ARM_KEYS = ("arm_rise_word", "arm_rise_bits", "arm_fall_word", "arm_fall_bits", "arm_half")
+
+
+def arm_words(training):
+    """The logic's arm words counted from the command edge, and the CK steps of the arm's rise and
+    fall in the full bin, which the lane runs.
+
+    A rise in cycle p is the word 1111 shifted left by p, a fall after cycle p - 1 is 2^p - 1, the
+    words between are 1111, and step s = 4 w + p + ARM_SER_CK counts full-bin CK from the command
+    edge.
+    """
+    from kabdq.blocks.arm_path import ARM_SER_CK, fall_word, rise_word
+
+    missing = [key for key in ARM_KEYS if key not in training]
+    if missing:
+        raise SimulationError(f"lane: the training gives no {', '.join(missing)}")
+    try:
+        rise_at, rise_bits, fall_at, fall_bits, half = (int(training[key]) for key in ARM_KEYS)
+    except (TypeError, ValueError) as error:
+        raise SimulationError(f"lane: arm words of the training are not integers: {error}") from error
+    rises = [position for position in range(4) if rise_word(position) == rise_bits]
+    falls = [position for position in range(4) if fall_word(position) == fall_bits]
+    if not rises or not falls:
+        raise SimulationError(f"lane: arm words {rise_bits:#x} and {fall_bits:#x} are no rise and fall")
+    rise_step = 4 * rise_at + rises[0] + ARM_SER_CK
+    fall_step = 4 * fall_at + falls[0] + ARM_SER_CK
+    if half != 0:
+        raise SimulationError("lane: the full bin arms with arm_half low")
+    if rise_at < 0 or fall_step <= rise_step:
+        raise SimulationError(f"lane: the arm rises at step {rise_step} and falls at step {fall_step}")
+    words = [0] * rise_at + [rise_bits] + [0b1111] * (fall_at - rise_at - 1) + [fall_bits]
+    if fall_at == rise_at:
+        words = [0] * rise_at + [rise_bits & fall_bits]
+    return words, rise_step, fall_step
+
+
 @dataclass
 class Plan:
     """Times of the run, in seconds, from the block runs at this corner and the logic's training.
 
     The word-clock logic changes its outputs LOGIC_DELAY after a word-clock edge. The reset is
     released after edge 0 and the eight words are presented at edges 1 to 8. The read command is
-    sampled on edge `command`, and arm, the word alignment and the bank of each word are the
-    logic's, counted from that edge as the model's DRAM counts them.
+    sampled on edge `command`, and the arm words, the word alignment and the bank of each word are
+    the logic's, counted from that edge as the model's DRAM counts them. The arm words go to
+    arm_ser, which moves the arm on full-bin CK steps.
     """
     vdd: float
     ser_latency: float
@@ -139,8 +176,11 @@ class Plan:
         self.windows["dram_drive"] = (drive_on, self.read_first_edge_dram + (BITS + 2) * UI)
         self.windows["dram_odt"] = (0.0, drive_on - 0.1e-9)
         self.windows["ptr_rst"] = (0.0, logic_edge(self.command - 2))
-        self.windows["arm"] = (logic_edge(self.command + self.training["arm_cycle"]),
-                               logic_edge(self.command + self.training["arm_fall_cycle"]))
+        self.arm_words, self.arm_rise_step, self.arm_fall_step = arm_words(self.training)
+        for name in ("arm_rise_step", "arm_fall_step"):
+            if name in self.training and int(self.training[name]) != getattr(self, name):
+                raise SimulationError(f"lane: the training's {name} {self.training[name]} is not the "
+                                      f"step of its words, {getattr(self, name)}")
         self.bank_reads = [(edge(self.command + self.training["word0_edge"] + word),
                             (self.training["word0_bank"] + word) % 4) for word in range(WORDS)]
         self.stop = self.bank_reads[-1][0] + 0.3e-9
@@ -156,8 +196,8 @@ class Plan:
         preamble_pad = self.read_first_edge_pad - CK
         if self.windows["odt_dq"][0] > preamble_pad - CK:
             raise SimulationError("lane: our termination would come on less than a cycle before the preamble")
-        if self.windows["arm"][0] > preamble_pad - CK:
-            raise SimulationError("lane: the logic arms the gate less than a cycle before the preamble")
+        if edge(self.command) + self.arm_rise_step * CK > preamble_pad - CK:
+            raise SimulationError("lane: the logic arms the gate less than one full-bin CK before the preamble")
         if self.bank_reads[0][0] < self.read_first_edge_pad + WORD:
             raise SimulationError("lane: the logic reads word 0 before its bank can be loaded")
 
@@ -174,6 +214,8 @@ def trained_codes(session, training):
 
 
 def deck(session, plan, code_set):
+    from kabdq.blocks import arm_path
+
     vdd = plan.vdd
     high = f"{vdd:.4g}"
     lines = [session.deck_prelude("kabdq lane, one PRBS7 period written and read"),
@@ -204,7 +246,7 @@ def deck(session, plan, code_set):
         lines.append(f"bd{bit} d{bit}_src 0 {timed_logic(steps)}")
         lines.append(f"rd{bit} d{bit}_src d{bit} {LOGIC_SOURCE_OHM}")
     controls = {"rx_en": [(0.0, vdd)], "ring_en": [(0.0, 0.0)], "cal_en": [(0.0, 0.0)]}
-    for name in ("rst_n", "wen", "oe_dq", "oe_dqs", "odt_dq", "odt_dqs", "arm", "ptr_rst"):
+    for name in ("rst_n", "wen", "oe_dq", "oe_dqs", "odt_dq", "odt_dqs", "ptr_rst"):
         start, stop = plan.windows[name]
         steps = [(0.0, vdd)] if start <= 0 else [(0.0, 0.0), (start, vdd)]
         if stop is not None:
@@ -213,6 +255,8 @@ def deck(session, plan, code_set):
     for name, steps in controls.items():
         lines.append(f"b{name} {name}_src 0 {timed_logic(steps)}")
         lines.append(f"r{name} {name}_src {name} {LOGIC_SOURCE_OHM}")
+
+    lines += arm_path.source_lines(vdd, CK, [0] * plan.command + plan.arm_words + [0], reset=False)
 
     lines.append("\n* codes, static register outputs")
     for code in code_set:
@@ -233,6 +277,7 @@ def deck(session, plan, code_set):
     lines.append("\n* read path")
     lines.append(f"xvref {' '.join(CODE_NETS['vref'])} vref vddq_dq 0 vref_ladder")
     delay = " ".join(CODE_NETS["dqs_delay"])
+    lines.append(arm_path.INSTANCE.format(vdd="vdd_dqs", vss="0"))
     lines.append(f"xdqs dqs_pad iref rx_en arm ring_en {delay} clk_r clk_f ring_out vdd_dqs 0 dqs_path")
     lines.append("* ring_out runs to the word-clock logic, one gate input there")
     lines.append("xring_out_load ring_out ring_out_b vdd_dqs 0 dqs_gate_inv")
@@ -429,9 +474,10 @@ def analyse(session, plan, code_set, started_cpu, training):
     return figures
 
 
-def run(session, figures, path=None):
+def run(session, figures, path=None, dram_rl_ps=None):
     """Tables from this corner's block runs, the logic's boot training on the model, then the
-    transistor lane on the codes, arm cycle and word alignment it found."""
+    transistor lane on the codes, arm words and word alignment it found. A DRAM read latency other
+    than the model's default goes to both the model and the lane's DRAM."""
     from kabdq import model
     from kabdq.blocks import tables
 
@@ -439,12 +485,15 @@ def run(session, figures, path=None):
     if path is None:
         path = tables.write_file(session, figures, generator="python3 -m kabdq.bench lane", far_rows=False)
     try:
-        training = model.run_lane_train(path, session.dir / "lane_train", corner.temp, 1e3 * corner.vdd)
+        arguments = () if dram_rl_ps is None else (f"+dram_rl_ps={int(dram_rl_ps)}",)
+        training = model.run_lane_train(path, session.dir / "lane_train", corner.temp, 1e3 * corner.vdd,
+                                        arguments=arguments)
     except model.ModelError as error:
         raise SimulationError(f"lane: {error}") from error
+    latency = model.DRAM_RL_PS if dram_rl_ps is None else int(dram_rl_ps)
     plan = Plan(vdd=corner.vdd, ser_latency=1e-12 * figures["ser_latency_ps"],
                 channel_delay=channel_delay(corner.vdd), training=training,
-                dram_read_latency=1e-12 * model.DRAM_RL_PS)
+                dram_read_latency=1e-12 * latency)
     code_set = trained_codes(session, training)
     present = codebook.Conditions.present("full", corner.temp, corner.vdd)
     stale = code_set.stale(present)
@@ -453,8 +502,10 @@ def run(session, figures, path=None):
     started = session.cpu_seconds
     session.run("lane", deck(session, plan, code_set), expect=["lane_done"], timeout=8400)
     found = analyse(session, plan, code_set, started, training)
-    for name in ("pu", "pd", "vref", "dqs_delay", "trim_rise", "trim_fall", "arm_cycle", "word0_edge", "word0_bank"):
+    for name in ("pu", "pd", "vref", "dqs_delay", "trim_rise", "trim_fall", "word0_edge", "word0_bank"):
         found[f"logic_{name}"] = training[name]
+    for name in ("arm_rise_step", "arm_fall_step"):
+        found[f"logic_{name}"] = getattr(plan, name)
     return found
 
 
@@ -486,6 +537,7 @@ def main(argv=None):
     parser.add_argument("--from-run", required=True, help="folder with command.log and tables.txt")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir", default=None)
+    parser.add_argument("--dram-rl-ps", type=int, default=None, help="DRAM read latency, ps")
     args = parser.parse_args(argv)
 
     session = Session.from_environment(args.dir, args.corner)
@@ -493,7 +545,7 @@ def main(argv=None):
         tables_path = Path(args.from_run).resolve() / "tables.txt"
         if not tables_path.exists():
             raise SimulationError(f"no {tables_path}")
-        figures = run(session, earlier_figures(args.from_run), tables_path)
+        figures = run(session, earlier_figures(args.from_run), tables_path, args.dram_rl_ps)
     except SimulationError as error:
         print(f"simulation failed: {error}", file=sys.stderr)
         return 1

@@ -14,9 +14,12 @@ CASES = Path(__file__).resolve().parent / "cases"
 PS = 1e-12
 NS = 1e-9
 
-# the logic's training at tt on tables_tt_lane.txt
+# The logic's training at tt on tables_tt_lane.txt, its arm as words on CK: the arm rises at CK
+# step 4 (bit 1 of word 0) and falls at step 36 (after bit 0 of word 8), a CK after the burst's
+# seventh group of four DQS falls and a CK and a half ahead of the eighth.
 TRAINING = {"pu": 36, "pd": 37, "vref": 35, "dqs_delay": 10, "trim_rise": 15, "trim_fall": 15, "tag_bin": 0,
-            "tag_temperature_band": 2, "tag_supply_band": 1, "arm_cycle": 1, "arm_fall_cycle": 9,
+            "tag_temperature_band": 2, "tag_supply_band": 1, "arm_rise_word": 0, "arm_rise_bits": 0b1110,
+            "arm_fall_word": 8, "arm_fall_bits": 0b0001, "arm_half": 0,
             "word0_bank": 0, "word0_edge": 5, "sample_k": 0, "model_eye_mv": 350.87}
 
 
@@ -38,7 +41,7 @@ class PlanTest(unittest.TestCase):
         self.assertEqual(found.command, 10)
         self.assertAlmostEqual(found.windows["oe_dq"][1], 63.65 * NS, delta=0.1 * PS)
         self.assertAlmostEqual(found.windows["odt_dq"][0], 69.9 * NS, delta=0.1 * PS)
-        self.assertAlmostEqual(found.windows["arm"][0], 69.9 * NS, delta=0.1 * PS)
+        self.assertEqual((found.arm_rise_step, found.arm_fall_step), (4, 36))
         self.assertAlmostEqual(found.read_first_edge_pad, (63.5 + 4.71 + 1.5625 + 3.85) * NS, delta=0.1 * PS)
         self.assertAlmostEqual(found.bank_reads[0][0], 94.75 * NS, delta=0.1 * PS)
         self.assertEqual([bank for _, bank in found.bank_reads], [0, 1, 2, 3, 0, 1, 2, 3])
@@ -60,8 +63,7 @@ class PlanTest(unittest.TestCase):
         last_bit = found.write_first_bit + lane.BITS * UI
         breaks = {"oe_dq": (found.windows["oe_dq"][0], last_bit + 0.4 * UI),
                   "dram_odt": (0.0, last_bit + 3.8 * NS),
-                  "odt_dq": (found.read_first_edge_pad - 2 * CK + 10 * PS, None),
-                  "arm": (found.read_first_edge_pad - 2 * CK + 10 * PS, found.windows["arm"][1])}
+                  "odt_dq": (found.read_first_edge_pad - 2 * CK + 10 * PS, None)}
         for name, window in breaks.items():
             with self.subTest(window=name):
                 broken = plan(5712 * PS)
@@ -74,6 +76,50 @@ class PlanTest(unittest.TestCase):
             broken.check()
         with self.assertRaises(SimulationError):
             plan(5712 * PS, word0_edge=1)
+
+    def test_an_arm_a_step_later_is_refused(self):
+        # Step 4 lies at 69.75 ns, 0.75 ns ahead of the limit one CK before the preamble at the pad
+        # (72.06 ns); step 5 lies 0.81 ns past it.
+        self.assertAlmostEqual(lane.edge(10) + 4 * CK, 69.75 * NS, delta=0.1 * PS)
+        with self.assertRaises(SimulationError):
+            plan(5712 * PS, arm_rise_bits=0b1100)
+        with self.assertRaises(SimulationError):
+            plan(5712 * PS, arm_rise_word=1, arm_rise_bits=0b1111)
+
+
+class ArmWordsTest(unittest.TestCase):
+
+    def test_words_and_steps(self):
+        words, rise, fall = lane.arm_words(TRAINING)
+        self.assertEqual(words, [0b1110] + [0b1111] * 7 + [0b0001])
+        self.assertEqual((rise, fall), (4, 36))
+        words, rise, fall = lane.arm_words(dict(TRAINING, arm_rise_word=1, arm_rise_bits=0b1000,
+                                                arm_fall_word=2, arm_fall_bits=0b0000))
+        self.assertEqual(words, [0, 0b1000, 0b0000])
+        self.assertEqual((rise, fall), (10, 11))
+
+    def test_rise_and_fall_in_one_word(self):
+        words, rise, fall = lane.arm_words(dict(TRAINING, arm_rise_word=2, arm_rise_bits=0b1110,
+                                                arm_fall_word=2, arm_fall_bits=0b0111))
+        self.assertEqual(words, [0, 0, 0b0110])
+        self.assertEqual((rise, fall), (12, 14))
+
+    def test_the_training_steps_must_agree(self):
+        self.assertEqual(lane.arm_words(dict(TRAINING, arm_rise_step=4, arm_fall_step=36))[1:], (4, 36))
+        for changes in ({"arm_rise_step": 5}, {"arm_fall_step": 35}):
+            with self.subTest(changes=changes), self.assertRaises(SimulationError):
+                plan(5712 * PS, **changes)
+
+    def test_missing_or_garbled_words_fail(self):
+        for changes in ({"arm_rise_bits": 0b0101}, {"arm_fall_bits": 0b0110}, {"arm_rise_bits": 0},
+                        {"arm_fall_word": 0, "arm_fall_bits": 0b0001}, {"arm_half": 1},
+                        {"arm_rise_word": "x"}, {"arm_rise_word": -1}):
+            with self.subTest(changes=changes), self.assertRaises(SimulationError):
+                lane.arm_words(dict(TRAINING, **changes))
+        training = dict(TRAINING)
+        del training["arm_fall_bits"]
+        with self.assertRaises(SimulationError):
+            lane.arm_words(training)
 
 
 class DeckTest(unittest.TestCase):
@@ -100,8 +146,30 @@ class DeckTest(unittest.TestCase):
         supplies = ["v" + name for name in lane.SUPPLIES_DQ + lane.SUPPLIES_DQS] + ["iiref"]
         codes = ["v" + net for nets in lane.CODE_NETS.values() for net in nets]
         self.assertEqual(sorted(fixed), sorted(supplies + codes))
-        for name in ("bck_i", "bck_q", "bwclk", "bd0", "boe_dq", "barm", "bdram_dq", "bdram_dqs", "bdram_odt"):
+        for name in ("bck_i", "bck_q", "bwclk", "bd0", "boe_dq", "barm_word0", "barm_half", "bdram_dq",
+                     "bdram_dqs", "bdram_odt"):
             self.assertIn(f"\n{name} ", text)
+
+    def test_arm_from_arm_ser_on_the_words(self):
+        session = types.SimpleNamespace(corner=types.SimpleNamespace(name="tt"), dir=Path("lane_tt"),
+                                        deck_prelude=lambda title: f"* {title}\n")
+        found = plan(5712 * PS)
+        text = lane.deck(session, found, lane.trained_codes(session, TRAINING))
+        self.assertIn("\nxarm arm_word0 arm_word1 arm_word2 arm_word3 arm_half ck_i ck2 ck2_b ck4 ck4_b arm "
+                      "vdd_dqs 0 arm_ser\n", text)
+        self.assertIn("\nxdqs dqs_pad iref rx_en arm ", text)
+        self.assertNotIn("\nbarm ", text)
+        sources = {line.split()[0]: line.split(" 0 ", 1)[1] for line in text.splitlines()
+                   if line.startswith("barm_")}
+        # word 0 after the command edge 1110, words 1 to 7 1111, word 8 0001, then 0
+        for when, word in ((lane.edge(10) - 1 * NS, 0), (lane.edge(10) + 1 * NS, 0b1110),
+                           (lane.edge(14) + 1 * NS, 0b1111), (lane.edge(18) + 1 * NS, 0b0001),
+                           (lane.edge(19) + 1 * NS, 0)):
+            for bit in range(4):
+                with self.subTest(when=when, bit=bit):
+                    self.assertAlmostEqual(evaluate(sources[f"barm_word{bit}"], when), 1.2 * ((word >> bit) & 1),
+                                           delta=1e-9)
+            self.assertAlmostEqual(evaluate(sources["barm_half"], when), 0.0, delta=1e-9)
 
 
 def evaluate(source, time):

@@ -106,39 +106,58 @@ def word_latency(rising, word_edge, position, half, period):
     return offset
 
 
-def deck(session, bin_name):
-    vdd = session.corner.vdd
-    high = f"{vdd:.4g}"
-    period = CK * BINS[bin_name]
-    words, _, stop = schedule(period)
+def words_from_steps(high, count):
+    """Arm words 0 to count-1, bit p of word w high when CK step 4 w + p + ARM_SER_CK is in `high`."""
+    return [sum(1 << bit for bit in range(4) if 4 * word + bit + ARM_SER_CK in high) for word in range(count)]
+
+
+def source_lines(vdd, period, words, halves=None, first_edge=FIRST_EDGE, reset=True):
+    """Behavioural word-clock logic for arm_ser: words presented a logic delay after word-clock
+    edges 0, 1, ..., arm_half likewise, and with `reset` the clocks from their first edge at
+    first_edge and clkdiv's reset released after edge 0."""
     word = 4 * period
-    changes = [FIRST_EDGE + index * word + LOGIC_DELAY for index in range(len(words))]
-    lines = [session.deck_prelude(f"arm_ser in the {bin_name} bin, every bit position and arm_half"),
-             ".option klu trtol=1",
-             f"vdd vdd 0 {powered_pwl([(0.0, vdd)])}"]
-    lines.append("* clocks through a clock buffer's impedance")
-    for name, delay, interval in (("ck_i", FIRST_EDGE, period), ("wclk", FIRST_EDGE, word)):
-        lines.append(f"b{name} {name}_src 0 {timed_clock(high, delay, interval)}")
-        lines.append(f"r{name} {name}_src {name} {CLOCK_SOURCE_OHM}")
-    lines.append("* word-clock logic, reset released after edge 0")
-    controls = {"rst_n": [(0.0, 0.0), (changes[0], vdd)]}
+    changes = [first_edge + index * word + LOGIC_DELAY for index in range(len(words))]
+    lines = []
+    if reset:
+        high = f"{vdd:.4g}"
+        lines.append("* clocks through a clock buffer's impedance")
+        for name, interval in (("ck_i", period), ("wclk", word)):
+            lines.append(f"b{name} {name}_src 0 {timed_clock(high, first_edge, interval)}")
+            lines.append(f"r{name} {name}_src {name} {CLOCK_SOURCE_OHM}")
+    lines.append("* word-clock logic")
+    controls = {"rst_n": [(0.0, 0.0), (changes[0], vdd)]} if reset else {}
     for bit in range(4):
         controls[f"arm_word{bit}"] = [(0.0, 0.0)] + [(when, vdd * ((value >> bit) & 1))
-                                                      for when, (value, _) in zip(changes, words)]
-    controls["arm_half"] = [(0.0, 0.0)] + [(when, vdd * half) for when, (_, half) in zip(changes, words)]
+                                                      for when, value in zip(changes, words)]
+    halves = halves if halves is not None else [0] * len(words)
+    controls["arm_half"] = [(0.0, 0.0)] + [(when, vdd * half) for when, half in zip(changes, halves)]
     for name, steps in controls.items():
         lines.append(f"b{name} {name}_src 0 {timed_logic(steps)}")
         lines.append(f"r{name} {name}_src {name} {LOGIC_SOURCE_OHM}")
-    lines += ["* blocks",
-              "xdiv ck_i wclk rst_n ck2 ck2_b ck4 ck4_b vdd 0 clkdiv",
-              "xarm arm_word0 arm_word1 arm_word2 arm_word3 arm_half ck_i ck2 ck2_b ck4 ck4_b arm vdd 0 arm_ser",
-              # the read gate's arm inputs, its set gate with the other inputs as when it opens
-              "xgate_arm_b arm arm_b vdd 0 dqs_gate_inv",
-              "xgate_set vdd vdd arm set_b vdd 0 dqs_gate_nand3",
-              "* clock wires, 50 um from the bench buffer and 30 um from clkdiv",
-              "xcw_ck_i ck_i 0 cparasitic c=7.5f",
-              "xcw_ck2 ck2 0 cparasitic c=4.5f", "xcw_ck2_b ck2_b 0 cparasitic c=4.5f",
-              "xcw_ck4 ck4 0 cparasitic c=4.5f", "xcw_ck4_b ck4_b 0 cparasitic c=4.5f"]
+    return lines
+
+
+INSTANCE = "xarm arm_word0 arm_word1 arm_word2 arm_word3 arm_half ck_i ck2 ck2_b ck4 ck4_b arm {vdd} {vss} arm_ser"
+CLOCK_LINES = ["xdiv ck_i wclk rst_n ck2 ck2_b ck4 ck4_b vdd 0 clkdiv",
+               INSTANCE.format(vdd="vdd", vss="0"),
+               "* clock wires, 50 um from the bench buffer and 30 um from clkdiv",
+               "xcw_ck_i ck_i 0 cparasitic c=7.5f",
+               "xcw_ck2 ck2 0 cparasitic c=4.5f", "xcw_ck2_b ck2_b 0 cparasitic c=4.5f",
+               "xcw_ck4 ck4 0 cparasitic c=4.5f", "xcw_ck4_b ck4_b 0 cparasitic c=4.5f"]
+
+
+def deck(session, bin_name):
+    vdd = session.corner.vdd
+    period = CK * BINS[bin_name]
+    words, _, stop = schedule(period)
+    lines = [session.deck_prelude(f"arm_ser in the {bin_name} bin, every bit position and arm_half"),
+             ".option klu trtol=1",
+             f"vdd vdd 0 {powered_pwl([(0.0, vdd)])}"]
+    lines += source_lines(vdd, period, [value for value, _ in words], [half for _, half in words])
+    lines += ["* blocks"] + CLOCK_LINES
+    # the read gate's arm inputs, its set gate with the other inputs as when it opens
+    lines += ["xgate_arm_b arm arm_b vdd 0 dqs_gate_inv",
+              "xgate_set vdd vdd arm set_b vdd 0 dqs_gate_nand3"]
     vectors = " ".join(VECTORS)
     lines += [f".save {vectors}",
               ".control",

@@ -7,6 +7,7 @@ import sys
 import numpy
 
 from kabdq import dram
+from kabdq.blocks import arm_path
 from kabdq.interface import CK, POD_MID_SHARE, UI, WORD
 from kabdq.measure import bit_array, edge_times, positive_scalar
 from kabdq.measure.eye import eye_opening
@@ -29,7 +30,7 @@ SWEEP_CLEAR = 2e-9
 POD_LOW = 0.55
 STAGES = 32
 CODES = 4 * STAGES
-CELLS = ["dqs_rx", "dqs_gate", "delay_line", "dqs_buf", "slicer", "deser"]
+CELLS = ["dqs_rx", "dqs_gate", "delay_line", "dqs_buf", "slicer", "deser", "clkdiv", "arm_ser"]
 
 # A direct run of all 128 codes costs about 20 CPU minutes a corner, far more than the blocks
 # bench has. The bench therefore simulates codes 0 to 11 and 127 directly and builds every other
@@ -220,52 +221,66 @@ def read_pattern(start):
     return steps, burst, time
 
 
+# The arm comes from arm_ser on the bench's CK, so it moves on the full-bin CK steps of the grid
+# below. Every preamble starts a quarter CK after a grid edge, so that no DQS edge meets an arm edge.
+GATE_FIRST_EDGE = SETTLE
+GATE_FIRST_STEP = 12
+GATE_READ_STEPS = 10
+GATE_PAIR_STEPS = 16
+GATE_PAIR_SECOND = 9
+
+
+def grid_ps(step):
+    return GATE_FIRST_EDGE * 1e12 + step * CK_PS
+
+
 def gate_schedule():
-    """Isolated reads with arm swept over one word before the preamble, then gapped pairs."""
+    """Isolated reads armed 0 to 4 CK ahead of the grid edge before their preamble, then gapped
+    pairs whose second arm rises 0 to 4 CK after the edge behind the first burst's last fall.
+
+    Every arm falls on the last grid edge before its burst's fourth falling edge. Returns the DQS
+    levels (ps, level), the CK steps at which arm is high, the check windows and the stop (ps).
+    """
     dqs = [(0.0, 1)]
-    arm = [(0.0, 0)]
+    high = set()
     checks = []
-    time = 10000.0
-    for step in range(9):
-        offset = -WORD_PS + step * WORD_PS / 8
-        steps, burst, end = read_pattern(time)
+    step = GATE_FIRST_STEP
+    for lead in range(5):
+        steps, burst, end = read_pattern(grid_ps(step) + CK_PS / 4)
         dqs += steps
-        arm += [(time + offset, 1), (burst[0][0] + 3500.0, 0)]
+        high.update(range(step - lead, step + 4))
         checks.append(("arm", end + 1000.0, burst))
-        time = end + WORD_PS + 1500.0
-    # arm for the second read may rise from 0.6 ns after the first read's last falling edge
-    for step in range(5):
-        first_steps, first_burst, _ = read_pattern(time)
-        arm += [(time - 3000.0, 1), (first_burst[0][0] + 3500.0, 0)]
-        last_fall = first_burst[-1][0]
-        second = last_fall + 600.0 + WORD_PS
-        second_steps, second_burst, second_end = read_pattern(second)
-        arm += [(last_fall + 600.0 + step * WORD_PS / 4, 1), (second_burst[0][0] + 3500.0, 0)]
+        step += GATE_READ_STEPS
+    for lag in range(5):
+        second = step + GATE_PAIR_SECOND
+        first_steps, first_burst, _ = read_pattern(grid_ps(step) + CK_PS / 4)
+        second_steps, second_burst, second_end = read_pattern(grid_ps(second) + CK_PS / 4)
+        high.update(range(step - 2, step + 4))
+        high.update(range(step + 5 + lag, second + 4))
         dqs += first_steps + second_steps
         checks.append(("gapped", second_end + 1000.0, first_burst + second_burst))
-        time = second_end + 5000.0
+        step += GATE_PAIR_STEPS
     # windows tile the run, so an edge between reads counts against the read that follows
     tiled = []
     start = SETTLE * 1e12
     for kind, stop, burst in checks:
         tiled.append((kind, start, stop, burst))
         start = stop
-    return dqs, sorted(arm), tiled, time
+    return dqs, high, tiled, start
 
 
 def gate_deck(session):
     vdd = session.corner.vdd
-    dqs, arm, checks, stop_ps = gate_schedule()
+    dqs, high, checks, stop_ps = gate_schedule()
     pad_points = [(t * 1e-12, vdd if level else POD_LOW) for t, level in dqs]
-    arm_points = [(t * 1e-12, vdd if level else 0.0) for t, level in arm]
-    deck = common(session, "dqs_gate read windows", precise=False)
+    words = arm_path.words_from_steps(high, int((stop_ps * 1e-12 - GATE_FIRST_EDGE) / WORD) + 1)
+    # a short supply ramp, because clkdiv under a 2 ns ramp from zero stalls the step control
+    deck = common(session, "dqs_gate read windows", precise=False, supply_ramp=0.5e-9)
     # 80 ps from 20 to 80 percent
     deck += (f"vpad pad_src 0 {pwl(pad_points, 133e-12)}\n"
              "rpad pad_src pad 50\n"
              "vvref vref 0 {vref_level}\n"
              "ven en 0 {vdd}\n"
-             f"varm arm_src 0 {pwl(arm_points, 100e-12)}\n"
-             "rarm arm_src arm 500\n"
              # ring_en clears the gate after power-up, and ring_in rests high as clk_r would
              # after a ring run that ended with the gate output low
              f"vring ring_src 0 {pwl([(0.0, vdd), (SETTLE, 0.0)], 100e-12)}\n"
@@ -276,6 +291,11 @@ def gate_deck(session):
              "xcw_gated gated vss cparasitic c=3f\n"
              # the delay line input devices, stage 0 selected as at code 0
              "xline_in gated line_f1 vdd line_r0 vdd vdd vss vdd vss delay_line_stage\n")
+    # The arm comes from arm_ser on clkdiv's clocks, the words a logic delay after each word-clock
+    # edge. Sparse 1.3 stalled on this deck at tt where KLU did not.
+    deck += ".option klu\n"
+    deck += "\n".join(arm_path.source_lines(vdd, CK, words, first_edge=GATE_FIRST_EDGE)
+                      + arm_path.CLOCK_LINES) + "\n"
     stop = stop_ps * 1e-12
     # only edge counts are taken here, so the quiet stretches may take long steps
     return deck + write_control(stop, "dqs_gate", ["v(gated)"], step="1n", saved=True), checks
@@ -1088,6 +1108,7 @@ def main(argv=None):
     mode.add_argument("--full-sweep", action="store_true", help="direct runs of all 128 codes")
     mode.add_argument("--lane-codes", action="store_true", help="the codes entry point of the lane")
     mode.add_argument("--static", action="store_true", help="the sweep and the static boundary copies")
+    mode.add_argument("--gate", action="store_true", help="the read gate's case alone, arm from arm_ser")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir", default=None)
     args = parser.parse_args(argv)
@@ -1095,7 +1116,7 @@ def main(argv=None):
     session = Session.from_environment(args.dir, args.corner, CELLS)
     try:
         figures = full_sweep(session) if args.full_sweep else static_run(session) if args.static \
-            else codes(session)
+            else gate_figures(session) if args.gate else codes(session)
     except SimulationError as error:
         print(f"simulation failed: {error}", file=sys.stderr)
         return 1
