@@ -44,7 +44,8 @@ class ScheduleTest(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             text = arm_path.deck(deck_session(folder), "half")
         self.assertIn("xarm arm_word0 arm_word1 arm_word2 arm_word3 arm_half ck_i ck2 ck2_b ck4 ck4_b arm", text)
-        self.assertIn(f"{2 * CK:.6e}", text)
+        self.assertIn(f"vck_i ck_i_source 0 pulse(0 1.2 ", text)
+        self.assertIn(f" {2 * CK:.5e})\n", text)
         self.assertIn(".save v(arm)", text)
 
 

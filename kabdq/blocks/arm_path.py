@@ -5,7 +5,8 @@ import concurrent.futures
 import sys
 
 from kabdq.interface import CK, WORD
-from kabdq.lane import pwl as powered_pwl, timed_clock, timed_logic
+from kabdq.blocks.write_path import clock
+from kabdq.lane import pwl as powered_pwl, timed_logic
 from kabdq.measure import finite_scalar
 from kabdq.measure.sampler import crossings
 from kabdq.measure.timing import unmatched_windows
@@ -21,7 +22,6 @@ CELLS = ["clkdiv", "arm_ser", "dqs_gate"]
 
 FIRST_EDGE = 1e-9
 LOGIC_DELAY = 150e-12
-CLOCK_SOURCE_OHM = 100
 LOGIC_SOURCE_OHM = 200
 # zero words while clkdiv starts after the reset and before arm_half changes
 LEAD_WORDS = 2
@@ -119,11 +119,12 @@ def source_lines(vdd, period, words, halves=None, first_edge=FIRST_EDGE, reset=T
     changes = [first_edge + index * word + LOGIC_DELAY for index in range(len(words))]
     lines = []
     if reset:
-        high = f"{vdd:.4g}"
+        # Pulse sources set a breakpoint at every ramp corner, so every clock edge is resolved.
+        # With behavioural clocks and a 200 ps step limit, clkdiv's counter once skipped a count at
+        # tt in the read gate's deck.
         lines.append("* clocks through a clock buffer's impedance")
         for name, interval in (("ck_i", period), ("wclk", word)):
-            lines.append(f"b{name} {name}_src 0 {timed_clock(high, first_edge, interval)}")
-            lines.append(f"r{name} {name}_src {name} {CLOCK_SOURCE_OHM}")
+            lines.append(clock(name, name, interval, first_edge, vdd).rstrip("\n"))
     lines.append("* word-clock logic")
     controls = {"rst_n": [(0.0, 0.0), (changes[0], vdd)]} if reset else {}
     for bit in range(4):
@@ -151,7 +152,7 @@ def deck(session, bin_name):
     period = CK * BINS[bin_name]
     words, _, stop = schedule(period)
     lines = [session.deck_prelude(f"arm_ser in the {bin_name} bin, every bit position and arm_half"),
-             ".option klu trtol=1",
+             ".option klu",
              f"vdd vdd 0 {powered_pwl([(0.0, vdd)])}"]
     lines += source_lines(vdd, period, [value for value, _ in words], [half for _, half in words])
     lines += ["* blocks"] + CLOCK_LINES
