@@ -4,7 +4,7 @@ import argparse
 import concurrent.futures
 import sys
 
-from kabdq.interface import CK, WORD
+from kabdq.interface import CK
 from kabdq.blocks.write_path import clock
 from kabdq.lane import pwl as powered_pwl, timed_logic
 from kabdq.measure import finite_scalar

@@ -292,8 +292,9 @@ def gate_deck(session):
              # the delay line input devices, stage 0 selected as at code 0
              "xline_in gated line_f1 vdd line_r0 vdd vdd vss vdd vss delay_line_stage\n")
     # The arm comes from arm_ser on clkdiv's clocks, the words a logic delay after each word-clock
-    # edge. With Sparse 1.3, or with a 1 ns first step, this deck stopped on a timestep too small
-    # at tt and ff, at a different time in each run, so it takes KLU and a 2 ps first step.
+    # edge. With behavioural clocks, Sparse 1.3 or a 1 ns first step stopped this deck on a
+    # timestep too small at tt and ff, at a different time in each run, so it takes KLU and a 2 ps
+    # first step.
     deck += ".option klu\n"
     deck += "\n".join(arm_path.source_lines(vdd, CK, words, first_edge=GATE_FIRST_EDGE)
                       + arm_path.CLOCK_LINES) + "\n"
