@@ -72,9 +72,9 @@ behavioural clocks under its 20 ps step limit.
 
 arm_ser has no reset, so until ck4 first loads a word the tree passes whatever the load register
 held at power-up. In the read gate's deck at tt (build/dev/gate2_tt, saved vectors) `arm` rose
-with the supply and fell 14.1 ns into the run, 11.1 ns after the first clock edge and two CK
-after ck4 first loaded the zero words. The gate ignores it there because ring_en clears the gate
-until 3 ns and the first preamble comes at 22 ns. The lane holds ring_en low from power-up and
-turns the DQS driver on, which is a preamble's fall, 7.4 ns into the run, before arm_ser has
-flushed at about 12 ns, so the gate may open on the write preamble and close after four strobe
-cycles. This was not simulated.
+with the supply and fell 14.1 ns into the run, 11.1 ns after the first clock edge and on the
+first ck_i rising edge after ck4 first loaded the zero words. The gate ignores it there because
+ring_en clears the gate until 3 ns and the first preamble comes at 22 ns. The lane holds ring_en
+low from power-up and turns the DQS driver on, which is a preamble's fall, 7.4 ns into the run,
+before arm_ser has flushed at about 12 ns, so the gate may open on the write preamble and close
+after four strobe cycles. This was not simulated.
