@@ -73,6 +73,7 @@ xm2 pb pa p ck2 ck2_b vdd vss arm_ser_mux
 
 * retiming clocks: ck_i and its complement, swapped by arm_half so the flop moves on the falling
 * edge, with one device of each slave pass gate driven through a pass gate from ck_i in either case
+* ci_b and the four pass gates each carry a clock of the master and the slave and 10 um of wire
 xci ck_i ci_b vdd vss arm_ser_inv wn=1.2u wp=2.4u
 xhalf_b arm_half half_b vdd vss arm_ser_inv
 xrise ck_i c half_b arm_half vdd vss arm_ser_tg wn=1.2u wp=2.4u
@@ -91,6 +92,7 @@ xhold p hq hopen hopen_b vdd vss arm_ser_latch
 * From the clock edge, the output passes a pass gate and two inverters and no stacked gate, so its
 * clock-to-q stays inside a quarter of the full-bin CK at ss.
 xmaster hq rm c_b c vdd vss arm_ser_latch
+* slave about a third of the output inverter it drives
 xslave rm r c c_b vdd vss arm_ser_nlatch wn=0.8u wp=1.6u
 * sized for 100 um of wire and the read gate's two arm inputs
 xout r arm vdd vss arm_ser_inv wn=1.5u wp=3u
