@@ -158,6 +158,7 @@ module lane_model #(
   int  arm_edge_count;
   bit  arm_level;
   real last_clk_ps;
+  real clk_period_ps;
 
   // read gate: open latch, ready latch and the count of falling edges since it opened
   bit  gate_open;
@@ -790,6 +791,7 @@ module lane_model #(
     arm_edge_count = 0;
     arm_level = 0;
     last_clk_ps = 0.0;
+    clk_period_ps = 6250.0;
     gate_open = 0;
     gate_ready = 1;
     gate_count = 0;
@@ -809,26 +811,34 @@ module lane_model #(
 
   // Arm serialiser: the word presented after the last edge rises or falls at slot i of the CK
   // grid, ARM_SER_CK cycles of the bin in force after that edge, half a CK later with arm_half.
-  function automatic void arm_words(real now);
+  // The word is taken at the falling clock edge, because with ARM_SER_CK below 4 its first slot
+  // comes before the next rising edge.
+  function automatic void arm_words();
     real ck_ps, slot_ps;
-    ck_ps = (now - last_clk_ps) / 4.0;
+    ck_ps = clk_period_ps / 4.0;
     for (int i = 0; i < 4; i++)
       if ((arm_word[i] === 1'b1) != arm_level) begin
         arm_level = arm_word[i] === 1'b1;
         slot_ps = last_clk_ps + (phy_pkg::ARM_SER_CK + i + (arm_half ? 0.5 : 0.0)) * ck_ps;
+        if (slot_ps <= $realtime) fail("arm word taken after its first slot");
         if (arm_edge_count > 0 && slot_ps <= arm_edge_ps[(arm_edge_count - 1) % ARM_EDGES])
           fail("arm edges out of order");
         arm_edge_ps[arm_edge_count % ARM_EDGES] = slot_ps;
         arm_edge_level[arm_edge_count % ARM_EDGES] = arm_level;
         arm_edge_count++;
       end
-    last_clk_ps = now;
   endfunction
+
+  always @(posedge clk) begin
+    if (last_clk_ps > 0.0) clk_period_ps = $realtime - last_clk_ps;
+    last_clk_ps = $realtime;
+  end
+
+  always @(negedge clk) arm_words();
 
   // word-clock side: commands, ZQ, rules on the controls
   always @(posedge clk) begin
     set_conditions();
-    arm_words($realtime);
     if (ptr_rst) begin
       rise_slot = 0;
       write_pointer = 0;

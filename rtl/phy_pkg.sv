@@ -31,7 +31,7 @@ package phy_pkg;
   // Arm serialiser. Its own latency is ARM_SER_CK cycles of CK in the bin in force, and a read
   // holds the arm for ARM_LENGTH full-bin CK, which puts its fall midway between the 28th and
   // 32nd falling strobe edges, where the gate samples it.
-  localparam int ARM_SER_CK = 4;
+  localparam int ARM_SER_CK = 3;
   localparam int ARM_LENGTH_FULL = 32;
   localparam int ARM_LENGTH_HALF = 62;
 

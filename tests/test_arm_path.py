@@ -115,3 +115,13 @@ class LatencyTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class LogicLatencyTest(unittest.TestCase):
+    def test_logic_and_model_carry_the_circuit_latency(self):
+        import re
+        from pathlib import Path
+        text = Path(__file__).resolve().parents[1].joinpath("rtl", "phy_pkg.sv").read_text()
+        found = re.findall(r"localparam int ARM_SER_CK = (\d+);", text)
+        self.assertEqual(len(found), 1)
+        self.assertEqual(int(found[0]), arm_path.ARM_SER_CK)

@@ -83,18 +83,18 @@ endmodule
 # stored flight ps, bin: latency CK, rise step, fall step, first word edge, rise slot, fall slot
 TIMING_EXPECTED = {
     # the 2.8 ns example: 2 CK full and 1 half, armed from step 0 to 32 and 62
-    (2344, 0): (2, 0, 32, 4, 0, 32),
-    (2344, 1): (1, 0, 62, 4, 0, 31),
-    (2800, 0): (2, 0, 32, 4, 0, 32),
-    (8594, 0): (6, 4, 36, 5, 4, 36),
-    (8594, 1): (3, 4, 66, 4, 2, 33),
-    # step 5 in the half bin is slot 2 retimed on CK's falling edge
-    (10156, 1): (4, 5, 67, 5, 2, 33),
-    (9375, 0): (6, 5, 37, 5, 5, 37),
-    (9376, 0): (7, 5, 37, 5, 5, 37),
-    (0, 0): (0, 0, 32, 4, 0, 32),
-    (781, 0): (1, 0, 32, 4, 0, 32),
-    (64844, 0): (42, 40, 72, 14, 40, 72),
+    (2344, 0): (2, 0, 32, 4, 1, 33),
+    (2344, 1): (1, 0, 62, 4, 1, 32),
+    (2800, 0): (2, 0, 32, 4, 1, 33),
+    (8594, 0): (6, 4, 36, 5, 5, 37),
+    (8594, 1): (3, 4, 66, 4, 3, 34),
+    # step 5 in the half bin is slot 3 retimed on CK's falling edge
+    (10156, 1): (4, 5, 67, 5, 3, 34),
+    (9375, 0): (6, 5, 37, 5, 6, 38),
+    (9376, 0): (7, 5, 37, 5, 6, 38),
+    (0, 0): (0, 0, 32, 4, 1, 33),
+    (781, 0): (1, 0, 32, 4, 1, 33),
+    (64844, 0): (42, 40, 72, 14, 41, 73),
 }
 
 # last passing step, bin: stored flight, the centre of the preamble's bracket one CK of the bin
