@@ -37,6 +37,8 @@ TABLES = {
     "buf_skew_ps": 1,
     "aperture_ps": 1,
     "max_step_ps": 1,
+    "dcc_ps": 16,
+    "dcc_rise_ps": 16,
 }
 STEP_MAX = 4096
 DRAM_RL_PS = 4710.0
@@ -54,10 +56,10 @@ BYTE_LANE_FIGURES = ["training_converged", "bin_switch_clocks", "bin_switch_sear
                      "model_eye_right_ps", "sample_point_ps", "sample_k", "drift_ps", "read_bits_checked"]
 # codes and tag of each bin's set after boot training, printed as full_<code> and half_<code>
 BIN_CODES = (["pu", "pd", "vref", "dqs_delay", "trim_rise0", "trim_fall0", "sample_ps", "sample_k", "flight_ps",
-              "latency_ck", "tag_bin", "tag_temperature_band", "tag_supply_band"]
+              "latency_ck", "dcc", "tag_bin", "tag_temperature_band", "tag_supply_band"]
              + [f"trim_{edge}{bit}" for bit in range(1, 8) for edge in ("rise", "fall")])
 BYTE_LANE_FIGURES += [f"{bin_name}_{code}" for bin_name in ("full", "half") for code in BIN_CODES]
-LANE_TRAIN_FIGURES = ["pu", "pd", "vref", "dqs_delay", "trim_rise", "trim_fall", "tag_bin", "tag_temperature_band",
+LANE_TRAIN_FIGURES = ["pu", "pd", "vref", "dqs_delay", "dqs_dcc", "trim_rise", "trim_fall", "tag_bin", "tag_temperature_band",
                       "tag_supply_band", "arm_cycle", "arm_fall_cycle", "word0_bank", "word0_edge", "sample_point_ps", "sample_k",
                       "model_eye_mv", "model_eye_left_ps", "model_eye_right_ps", "drift_ps", "read_errors",
                       "training_converged", "model_assert_failures"]
@@ -218,6 +220,8 @@ def placeholder_tables(corner_c=25.0, vddq=1.2):
         tables["buf_skew_ps"].append([2.8])
         tables["aperture_ps"].append([20.0])
         tables["max_step_ps"].append([18.6])
+        tables["dcc_ps"].append([-9.0 * (code - 8) for code in range(16)])
+        tables["dcc_rise_ps"].append([9.0 * max(code - 8, 0) for code in range(16)])
     return tables
 
 
@@ -225,6 +229,8 @@ PLACEHOLDER_COMMENTS = [
     "Placeholder tables for developing the model and the logic. Hand-made, not measured.",
     "Generator: python3 -m kabdq.model placeholder tests/cases/tables_tt.txt",
     "offset_sigma_mv is 5.0 until the mismatch bench measures it.",
+    "dcc_ps is 9 ps a code, earlier clk_f at higher codes, with code 8 at 0. Above code 8 the DCC "
+    "delays clk_r (dcc_rise_ps), below it clk_f.",
     "The code-0 strobe path (300 ps) stands for a repaired path that meets the read timing at code 0.",
 ]
 

@@ -52,6 +52,7 @@ module byte_lane;
   logic [8*DQ_BITS-1:0] tx_word;
   logic [5:0] pu, pd, vref;
   logic [6:0] dqs_delay;
+  logic [3:0] dcc;
   logic [5*DQ_BITS-1:0] trim_rise, trim_fall;
   logic zq_en, zq_phase, zq_swap, zq_clk;
   logic cal_en, ring_en, rx_en, arm, ptr_rst, oe, odt_en, wen;
@@ -63,6 +64,7 @@ module byte_lane;
   logic [32*DQ_BITS-1:0] banks;
   logic [5:0] pu_rb, pd_rb, vref_rb;
   logic [6:0] dqs_delay_rb;
+  logic [3:0] dcc_rb;
   logic [5*DQ_BITS-1:0] trim_rise_rb, trim_fall_rb;
 
   // clocks of the bin the bench runs, which follows `bin` only on bin_ack
@@ -380,11 +382,11 @@ module byte_lane;
 
   task automatic print_set(input string name, input int set_bin);
     logic [31:0] value;
-    string fields [8];
-    int numbers [8];
-    fields = '{"pu", "pd", "vref", "dqs_delay", "sample_ps", "sample_k", "flight_ps", "latency_ck"};
-    numbers = '{F_PU, F_PD, F_VREF, F_DELAY, F_SAMPLE_PS, F_SAMPLE_K, F_FLIGHT_PS, F_LATENCY_CK};
-    for (int index = 0; index < 8; index++) begin
+    string fields [9];
+    int numbers [9];
+    fields = '{"pu", "pd", "vref", "dqs_delay", "sample_ps", "sample_k", "flight_ps", "latency_ck", "dcc"};
+    numbers = '{F_PU, F_PD, F_VREF, F_DELAY, F_SAMPLE_PS, F_SAMPLE_K, F_FLIGHT_PS, F_LATENCY_CK, F_DCC};
+    for (int index = 0; index < 9; index++) begin
       read_register(R_SET + 8'(16 * set_bin + numbers[index]), value);
       $display("%s_%s = %0d", name, fields[index], value);
     end

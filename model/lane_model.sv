@@ -20,6 +20,7 @@ module lane_model #(
   input  logic [5:0]            pd,
   input  logic [5:0]            vref,
   input  logic [6:0]            dqs_delay,
+  input  logic [3:0]            dcc,
   input  logic [5*DQ_BITS-1:0]  trim_rise,
   input  logic [5*DQ_BITS-1:0]  trim_fall,
   input  logic                  zq_en,
@@ -48,6 +49,7 @@ module lane_model #(
   output logic [5:0]            pd_rb,
   output logic [5:0]            vref_rb,
   output logic [6:0]            dqs_delay_rb,
+  output logic [3:0]            dcc_rb,
   output logic [5*DQ_BITS-1:0]  trim_rise_rb,
   output logic [5*DQ_BITS-1:0]  trim_fall_rb
 );
@@ -86,6 +88,8 @@ module lane_model #(
   real buf_skew_row [3];
   real aperture_row [3];
   real max_step_row [3];
+  real dcc_table [3][16];
+  real dcc_rise_table [3][16];
   int  step_count;
 
   // options
@@ -170,6 +174,7 @@ module lane_model #(
   int  word0_bank;
   bit  word0_seen;
   logic [6:0] last_delay;
+  logic [3:0] last_dcc;
 
   // eye of the last report
   real eye_mv;
@@ -212,6 +217,7 @@ module lane_model #(
       "step_rise_mv", "step_fall_mv": return -1;
       "temp_c", "vddq_v", "zq_offset_mv", "offset_sigma_mv", "dqs_pad_ps", "dqs_insertion_ps",
       "step_dt_ps", "rx_dcd_ps", "buf_skew_ps", "aperture_ps", "max_step_ps": return 1;
+      "dcc_ps", "dcc_rise_ps": return 16;
       default: return 0;
     endcase
   endfunction
@@ -292,6 +298,8 @@ module lane_model #(
         "buf_skew_ps": buf_skew_row[t] = value;
         "aperture_ps": aperture_row[t] = value;
         "max_step_ps": max_step_row[t] = value;
+        "dcc_ps": dcc_table[t][index] = value;
+        "dcc_rise_ps": dcc_rise_table[t][index] = value;
         default: ;
       endcase
     end
@@ -300,7 +308,8 @@ module lane_model #(
     // every entry of every table, steps of one length without gaps
     names = '{"temp_c", "vddq_v", "rpu_ohm", "rpd_ohm", "vref_share", "trim_offset_mv", "zq_offset_mv",
               "offset_sigma_mv", "dqs_pad_ps", "dqs_insertion_ps", "dqs_delay_ps", "ring_period_ps",
-              "step_dt_ps", "rx_dcd_ps", "buf_skew_ps", "aperture_ps", "max_step_ps"};
+              "step_dt_ps", "rx_dcd_ps", "buf_skew_ps", "aperture_ps", "max_step_ps", "dcc_ps",
+              "dcc_rise_ps"};
     foreach (names[n])
       for (int row_index = 0; row_index < 3; row_index++)
         for (int entry = 0; entry < expected_entries(names[n]); entry++)
@@ -389,6 +398,17 @@ module lane_model #(
   function automatic real strobe_ps(int code);
     return at_temp(insertion_row[0], insertion_row[1], insertion_row[2])
          + at_temp(delay_table[0][code], delay_table[1][code], delay_table[2][code]);
+  endfunction
+
+  // The DCC moves clk_r as well as clk_f, by loading the split ahead of one driver or the other.
+  function automatic real rise_shift_ps();
+    return at_temp(dcc_rise_table[0][dcc], dcc_rise_table[1][dcc], dcc_rise_table[2][dcc]);
+  endfunction
+
+  // clk_f less clk_r less one UI at the DCC code driven
+  function automatic real fall_lag_ps();
+    return at_temp(dcd_row[0], dcd_row[1], dcd_row[2])
+         + at_temp(dcc_table[0][dcc], dcc_table[1][dcc], dcc_table[2][dcc]);
   endfunction
 
   function automatic real vref_mv(int code);
@@ -537,8 +557,7 @@ module lane_model #(
     real edge_ps;
     edge_ps = burst_t0[burst] + n * burst_ui[burst] + pad_ps() + strobe_ps(dqs_delay);
     for (int bit_index = 0; bit_index < DQ_BITS; bit_index++)
-      clock_ps[bit_index] = edge_ps + skew_ps[bit_index]
-                          + (n % 2 == 0 ? 0.5 : -0.5) * at_temp(dcd_row[0], dcd_row[1], dcd_row[2]);
+      clock_ps[bit_index] = edge_ps + skew_ps[bit_index] + rise_shift_ps() + (n % 2 == 1 ? fall_lag_ps() : 0.0);
     if (oe) fail("read burst at the pad while our driver is on");
     if (!odt_en) fail("read burst at the pad without termination");
     strobe_edge(n % 2 == 1, clock_ps);
@@ -600,7 +619,9 @@ module lane_model #(
         ring_running = 1;
         ring_phase = 0.0;
       end
-      ring_phase += ui_ps / at_temp(ring_table[0][dqs_delay], ring_table[1][dqs_delay], ring_table[2][dqs_delay]);
+      // the loop closes through clk_r, so the DCC's load on it counts on both edges
+      ring_phase += ui_ps / (at_temp(ring_table[0][dqs_delay], ring_table[1][dqs_delay], ring_table[2][dqs_delay])
+                             + 2.0 * rise_shift_ps());
       foreach (clock_ps[bit_index]) clock_ps[bit_index] = now;
       while (ring_phase >= 1.0) begin
         ring_phase -= 1.0;
@@ -689,6 +710,7 @@ module lane_model #(
     arm_fall_ps = -1.0;
     line_free_ps = 0.0;
     last_delay = dqs_delay;
+    last_dcc = dcc;
   end
 
   // block read-back
@@ -696,6 +718,7 @@ module lane_model #(
   assign pd_rb = pd;
   assign vref_rb = vref;
   assign dqs_delay_rb = dqs_delay;
+  assign dcc_rb = dcc;
   assign trim_rise_rb = trim_rise;
   assign trim_fall_rb = trim_fall;
 
@@ -750,6 +773,8 @@ module lane_model #(
     if (dqs_delay != last_delay && ring_en) fail("delay code changed while the ring runs");
     if (dqs_delay != last_delay && gate_passing) fail("delay code changed while a read strobe passes");
     last_delay = dqs_delay;
+    if (dcc != last_dcc && gate_passing) fail("DCC code changed while a read strobe passes");
+    last_dcc = dcc;
   end
 
   // user reads
@@ -838,8 +863,7 @@ module lane_model #(
     end
     height = best;
 
-    sample = strobe_ps(dqs_delay) + skew_ps[bit_index]
-           + (fall ? -0.5 : 0.5) * at_temp(dcd_row[0], dcd_row[1], dcd_row[2]);
+    sample = strobe_ps(dqs_delay) + skew_ps[bit_index] + rise_shift_ps() + (fall ? fall_lag_ps() : 0.0);
     k = 0;
     left = 0.0;
     right = 0.0;

@@ -14,6 +14,7 @@ module model_check;
   logic bin = 1'b0;
   logic [5:0] pu = 6'd1, pd = 6'd1, vref = 6'd30;
   logic [6:0] dqs_delay = 7'd20;
+  logic [3:0] dcc = 4'd8;
   logic [5*DQ_BITS-1:0] trim_rise = {DQ_BITS{5'd16}};
   logic [5*DQ_BITS-1:0] trim_fall = {DQ_BITS{5'd16}};
   logic zq_en = 1'b0, zq_phase = 1'b0, zq_swap = 1'b0, zq_clk = 1'b0;
@@ -25,6 +26,7 @@ module model_check;
   logic [32*DQ_BITS-1:0] banks;
   logic [5:0] pu_rb, pd_rb, vref_rb;
   logic [6:0] dqs_delay_rb;
+  logic [3:0] dcc_rb;
   logic [5*DQ_BITS-1:0] trim_rise_rb, trim_fall_rb;
 
   lane_model #(.DQ_BITS(DQ_BITS)) model (.*, .temp_c(celsius), .vdd_mv(supply_mv));

@@ -34,6 +34,7 @@ module code_store #(
   input  logic [15:0] result_sample_ps,
   input  logic [2:0] result_sample_k,
   input  logic [5:0] result_level,
+  input  logic [3:0] result_dcc,
   output logic convert_done,
   output logic convert_fail,
 
@@ -60,6 +61,7 @@ module code_store #(
   output logic [15:0] set_sample_ps,
   output logic [2:0] set_sample_k,
   output logic [5:0] set_level,
+  output logic [3:0] set_dcc,
   output logic [2:0] pass_temp_band,
   output logic [1:0] pass_supply_band,
   output logic pass_trained,
@@ -90,6 +92,7 @@ module code_store #(
   logic [15:0] sample_ps_set [2];
   logic [2:0] sample_k_set [2];
   logic [5:0] level_set [2];
+  logic [3:0] dcc_set [2];
 
   // tags per bin and value
   logic trained [2][VALUES];
@@ -160,6 +163,7 @@ module code_store #(
   assign set_sample_ps = sample_ps_set[bin];
   assign set_sample_k = sample_k_set[bin];
   assign set_level = level_set[bin];
+  assign set_dcc = dcc_set[bin];
   assign pass_temp_band = pass_temp[bin];
   assign pass_supply_band = pass_supply[bin];
   assign pass_trained = pass_done_once[bin];
@@ -214,6 +218,8 @@ module code_store #(
         sample_ps_set[b] <= '0;
         sample_k_set[b] <= '0;
         level_set[b] <= '0;
+        // the DCC's centre code, no correction
+        dcc_set[b] <= 4'd8;
         pass_temp[b] <= '0;
         pass_supply[b] <= '0;
         pass_done_once[b] <= 1'b0;
@@ -272,6 +278,7 @@ module code_store #(
               code0_set[bin] <= result_code0_ps;
             end
             if (commit_mask[V_GATE]) flight_set[bin] <= result_flight_ps;
+            if (commit_mask[V_DCC]) dcc_set[bin] <= result_dcc;
             if (commit_mask[V_EYE]) begin
               vref_set[bin] <= result_vref;
               delay_set[bin] <= result_delay;
@@ -298,6 +305,9 @@ module code_store #(
           step_set[target] <= step_set[source];
           code0_set[target] <= code0_set[source];
           flight_set[target] <= flight_set[source];
+          // The strobe's duty-cycle distortion is a time set by its edges, not by the rate, so
+          // the DCC code holds in both bins.
+          dcc_set[target] <= dcc_set[source];
           for (int v = 0; v < VALUES; v++) begin
             if (v != V_EYE) begin
               trained[target][v] <= trained[source][v];
@@ -401,7 +411,8 @@ module code_store #(
                                  5'd0, sample_k_set[set_bin]};
         F_ARM_FALL: reg_data = {27'd0, arm_fall_word(latency[set_bin])};
         F_LEVEL: reg_data = {26'd0, level_set[set_bin]};
-        F_VALID: reg_data = {26'd0, trained[set_bin][5], trained[set_bin][4], trained[set_bin][3],
+        F_DCC: reg_data = {28'd0, dcc_set[set_bin]};
+        F_VALID: reg_data = {25'd0, trained[set_bin][6], trained[set_bin][5], trained[set_bin][4], trained[set_bin][3],
                              trained[set_bin][2], trained[set_bin][1], trained[set_bin][0]};
         default: reg_data = '0;
       endcase

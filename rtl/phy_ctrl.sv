@@ -32,6 +32,7 @@ module phy_ctrl #(
   output logic [6:0] dqs_delay,
   output logic [5*DQ_BITS-1:0] trim_rise,
   output logic [5*DQ_BITS-1:0] trim_fall,
+  output logic [3:0] dcc,
   output logic zq_en,
   output logic zq_phase,
   output logic zq_swap,
@@ -55,6 +56,7 @@ module phy_ctrl #(
   input  logic [6:0] dqs_delay_rb,
   input  logic [5*DQ_BITS-1:0] trim_rise_rb,
   input  logic [5*DQ_BITS-1:0] trim_fall_rb,
+  input  logic [3:0] dcc_rb,
   input  logic [7:0] reg_addr,
   output logic [31:0] reg_rdata
 );
@@ -100,6 +102,7 @@ module phy_ctrl #(
   logic [15:0] set_sample_ps;
   logic [2:0] set_sample_k;
   logic [5:0] set_level;
+  logic [3:0] set_dcc;
   logic [2:0] pass_temp_band;
   logic [1:0] pass_supply_band;
   logic pass_trained;
@@ -115,6 +118,7 @@ module phy_ctrl #(
   logic [6:0] drive_delay;
   logic [5*DQ_BITS-1:0] drive_trim_rise;
   logic [5*DQ_BITS-1:0] drive_trim_fall;
+  logic [3:0] drive_dcc;
   logic sequencer_ptr_rst;
   logic train_read_start;
   logic [3:0] train_arm_rise;
@@ -132,6 +136,7 @@ module phy_ctrl #(
   logic [15:0] result_sample_ps;
   logic [2:0] result_sample_k;
   logic [5:0] result_level;
+  logic [3:0] result_dcc;
   logic [VALUES-1:0] commit_mask;
   logic [2:0] commit_temp_band;
   logic [1:0] commit_supply_band;
@@ -239,12 +244,14 @@ module phy_ctrl #(
     .set_sample_ps(set_sample_ps),
     .set_sample_k(set_sample_k),
     .set_level(set_level),
+    .set_dcc(set_dcc),
     .drive_pu(drive_pu),
     .drive_pd(drive_pd),
     .drive_vref(drive_vref),
     .drive_delay(drive_delay),
     .drive_trim_rise(drive_trim_rise),
     .drive_trim_fall(drive_trim_fall),
+    .drive_dcc(drive_dcc),
     .zq_en(zq_en),
     .zq_phase(zq_phase),
     .zq_swap(zq_swap),
@@ -276,6 +283,7 @@ module phy_ctrl #(
     .result_sample_ps(result_sample_ps),
     .result_sample_k(result_sample_k),
     .result_level(result_level),
+    .result_dcc(result_dcc),
     .commit(sequencer_commit),
     .commit_mask(commit_mask),
     .commit_temp_band(commit_temp_band),
@@ -310,6 +318,7 @@ module phy_ctrl #(
     .result_sample_ps(result_sample_ps),
     .result_sample_k(result_sample_k),
     .result_level(result_level),
+    .result_dcc(result_dcc),
     .convert_done(convert_done),
     .convert_fail(convert_fail),
     .value_started(value_started),
@@ -333,6 +342,7 @@ module phy_ctrl #(
     .set_sample_ps(set_sample_ps),
     .set_sample_k(set_sample_k),
     .set_level(set_level),
+    .set_dcc(set_dcc),
     .pass_temp_band(pass_temp_band),
     .pass_supply_band(pass_supply_band),
     .pass_trained(pass_trained),
@@ -354,9 +364,10 @@ module phy_ctrl #(
   assign dqs_delay = sequencer_busy ? drive_delay : set_delay;
   assign trim_rise = sequencer_busy ? drive_trim_rise : set_trim_rise;
   assign trim_fall = sequencer_busy ? drive_trim_fall : set_trim_fall;
+  assign dcc = sequencer_busy ? drive_dcc : set_dcc;
 
   assign readback_match = pu_rb == pu && pd_rb == pd && vref_rb == vref && dqs_delay_rb == dqs_delay
-                          && trim_rise_rb == trim_rise && trim_fall_rb == trim_fall;
+                          && trim_rise_rb == trim_rise && trim_fall_rb == trim_fall && dcc_rb == dcc;
 
   // The deserialiser pointers are held in reset for the first words after reset and after
   // every ring run.
@@ -486,7 +497,8 @@ module phy_ctrl #(
     .vref_rb(vref_rb),
     .dqs_delay_rb(dqs_delay_rb),
     .trim_rise_rb(trim_rise_rb),
-    .trim_fall_rb(trim_fall_rb)
+    .trim_fall_rb(trim_fall_rb),
+    .dcc_rb(dcc_rb)
   );
 
 endmodule

@@ -4,13 +4,14 @@
 package phy_pkg;
 
   // trained values, one counter set and one tag each
-  localparam int VALUES = 6;
+  localparam int VALUES = 7;
   localparam int V_ZQ_PU = 0;
   localparam int V_ZQ_PD = 1;
   localparam int V_TRIM = 2;
   localparam int V_RING = 3;
   localparam int V_GATE = 4;
   localparam int V_EYE = 5;
+  localparam int V_DCC = 6;
 
   // retrain triggers
   localparam int TRIGGERS = 6;
@@ -65,6 +66,7 @@ package phy_pkg;
   localparam int F_ARM_FALL = 12;
   localparam int F_VALID = 13;
   localparam int F_LEVEL = 14;
+  localparam int F_DCC = 15;
   // trims: 8'h80 + 16 * bin + bit, {fall, rise}
   localparam logic [7:0] R_TRIMS = 8'h80;
   localparam logic [7:0] R_TRIM_READBACK = 8'hA0;

@@ -28,6 +28,7 @@ module phy_regs #(
   input  logic [5:0] pd_rb,
   input  logic [5:0] vref_rb,
   input  logic [6:0] dqs_delay_rb,
+  input  logic [3:0] dcc_rb,
   input  logic [5*DQ_BITS-1:0] trim_rise_rb,
   input  logic [5*DQ_BITS-1:0] trim_fall_rb
 );
@@ -58,7 +59,7 @@ module phy_regs #(
       R_PRBS_ERRORS: data = {15'd0, prbs_locked, prbs_errors};
       R_PRBS_ALIGN: data = {28'd0, read_tail};
       R_READBACK: data = {14'd0, vref_rb, pd_rb, pu_rb};
-      R_READBACK_DELAY: data = {25'd0, dqs_delay_rb};
+      R_READBACK_DELAY: data = {21'd0, dcc_rb, dqs_delay_rb};
       default: begin
         if (reg_addr >= R_TRIM_READBACK && int'(trim_bit) < DQ_BITS) begin
           data = {22'd0, trim_fall_rb[5*int'(trim_bit) +: 5], trim_rise_rb[5*int'(trim_bit) +: 5]};

@@ -1,7 +1,8 @@
 `timescale 1ps/1fs
 
 // One training pass on the word clock runs ZQ pull-up and pull-down, slicer offsets through
-// ring mode, ring measurement, read gate and eye centring, then commits what converged. Every
+// ring mode, ring measurement, read gate, the strobe's duty-cycle corrector (DCC) and eye
+// centring, then commits what converged. Every
 // step counts its decisions and ends converged or timed out, and a step that times out leaves
 // the committed value in place (the trims keep the codes their search ended on). During a
 // pass the block ports carry the trial codes held here, and the commit waits until the
@@ -35,6 +36,7 @@ module phy_sequencer #(
   input  logic [15:0] set_sample_ps,
   input  logic [2:0] set_sample_k,
   input  logic [5:0] set_level,
+  input  logic [3:0] set_dcc,
 
   // codes on the block ports during a pass
   output logic [5:0] drive_pu,
@@ -43,6 +45,7 @@ module phy_sequencer #(
   output logic [6:0] drive_delay,
   output logic [5*DQ_BITS-1:0] drive_trim_rise,
   output logic [5*DQ_BITS-1:0] drive_trim_fall,
+  output logic [3:0] drive_dcc,
   output logic zq_en,
   output logic zq_phase,
   output logic zq_swap,
@@ -79,6 +82,7 @@ module phy_sequencer #(
   output logic [15:0] result_sample_ps,
   output logic [2:0] result_sample_k,
   output logic [5:0] result_level,
+  output logic [3:0] result_dcc,
   output logic commit,
   output logic [phy_pkg::VALUES-1:0] commit_mask,
   output logic [2:0] commit_temp_band,
@@ -103,6 +107,9 @@ module phy_sequencer #(
   localparam int GATE_LIMIT = 16;
   localparam int EYE_LIMIT = 576;
   localparam int READBACK_LIMIT = 16;
+  // The DCC step sweeps up to 128 delay codes with one read each, checks its edge, then runs
+  // Vref from code 0 at four DCC codes, DCC_READS reads at most a setting.
+  localparam int DCC_LIMIT = 1000;
 
   // Waits in word clocks. Two words with ring_en low exceed the line's delay at code 127
   // (about 5 ns at ss), so the loop restarts with one edge in it. Sixteen words give the
@@ -122,6 +129,7 @@ module phy_sequencer #(
   localparam logic [5:0] VREF_START = 6'd29;
   localparam logic [5:0] ZQ_START = 6'd32;
   localparam logic [4:0] TRIM_START = 5'd16;
+  localparam logic [3:0] DCC_START = 4'd8;
 
   typedef enum logic [5:0] {
     S_IDLE,
@@ -132,6 +140,7 @@ module phy_sequencer #(
     S_GATE_BEGIN, S_GATE_READ, S_GATE_WAIT, S_GATE_JUDGE,
     S_EYE_BEGIN, S_EYE_SET, S_EYE_SETTLE, S_EYE_READ, S_EYE_WAIT, S_EYE_JUDGE, S_EYE_CHOOSE,
     S_EYE_GAP, S_EYE_CONVERT, S_EYE_PLACE, S_EYE_LEVEL, S_EYE_END,
+    S_DCC_BEGIN, S_DCC_SET, S_DCC_SETTLE, S_DCC_READ, S_DCC_WAIT, S_DCC_JUDGE, S_DCC_CHOOSE, S_DCC_END, S_DCC_REST,
     S_COMMIT_WAIT, S_COMMIT, S_CONVERT_WAIT,
     S_ABORT
   } state_t;
@@ -237,6 +246,54 @@ module phy_sequencer #(
 
   assign fresh = burst != last_burst;
   assign read_pass = fresh && (bit_errors == '0);
+
+  // DCC step. The delay line first finds the last code at which both slicers pass at the
+  // pass's Vref, which puts the later of the two clocks on its eye's right edge. There the
+  // passing Vref codes of each slicer are counted, a run that narrows by about one code a ps
+  // as its clock nears the edge. The DCC code at which the fall slicers' run stops being the
+  // shorter one is found by bisection, so the code evens both clocks to within one DCC step
+  // whichever clock a code moves. Each slicer's bits are judged on their own, and a Vref code
+  // counts as passing only after DCC_READS clean reads, because one burst can pass by luck
+  // near an edge.
+  localparam int DCC_READS = 4;
+  localparam logic [6:0] DCC_MIN_RUN = 7'd4;
+  logic rise_errors;
+  logic fall_errors;
+  logic dcc_rise_now;
+  logic dcc_fall_now;
+  logic [1:0] dcc_phase;
+  logic [6:0] dcc_delay;
+  logic [6:0] dcc_left;
+  logic dcc_in_eye;
+  logic [5:0] dcc_vref;
+  logic [3:0] dcc_code;
+  logic [2:0] dcc_reads;
+  logic dcc_rise_ok;
+  logic dcc_fall_ok;
+  logic dcc_seen;
+  logic [6:0] dcc_rise_run;
+  logic [6:0] dcc_fall_run;
+  logic signed [7:0] dcc_balance;
+  // bisection bounds, each one above the code it stands for, so 0 and 17 lie outside the range
+  logic [4:0] dcc_low;
+  logic [4:0] dcc_high;
+  logic [4:0] dcc_middle;
+  logic signed [7:0] dcc_low_balance;
+  logic signed [7:0] dcc_high_balance;
+  logic dcc_found;
+  logic dcc_keep;
+
+  prbs7_slicer_check #(.DQ_BITS(DQ_BITS)) slicer_check (
+    .burst(burst),
+    .rise_errors(rise_errors),
+    .fall_errors(fall_errors)
+  );
+
+  assign dcc_rise_now = dcc_rise_ok && fresh && !rise_errors;
+  assign dcc_fall_now = dcc_fall_ok && fresh && !fall_errors;
+  // fall run less rise run at the code under test, with this read's Vref code counted
+  assign dcc_balance = 8'(dcc_fall_run) + 8'(dcc_fall_now) - 8'(dcc_rise_run) - 8'(dcc_rise_now);
+  assign dcc_middle = (dcc_low + dcc_high) >> 1;
 
   // gate sweep
   logic [3:0] gate_arm;
@@ -402,6 +459,7 @@ module phy_sequencer #(
       drive_delay <= '0;
       drive_trim_rise <= {DQ_BITS{TRIM_START}};
       drive_trim_fall <= {DQ_BITS{TRIM_START}};
+      drive_dcc <= DCC_START;
       zq_en <= 1'b0;
       zq_phase <= 1'b0;
       zq_swap <= 1'b0;
@@ -422,6 +480,7 @@ module phy_sequencer #(
       result_sample_ps <= '0;
       result_sample_k <= '0;
       result_level <= VREF_START;
+      result_dcc <= DCC_START;
       commit <= 1'b0;
       commit_mask <= '0;
       commit_temp_band <= '0;
@@ -474,6 +533,24 @@ module phy_sequencer #(
       level_retried <= 1'b0;
       level_valid <= 1'b0;
       level_code <= '0;
+      dcc_phase <= '0;
+      dcc_delay <= '0;
+      dcc_left <= '0;
+      dcc_in_eye <= 1'b0;
+      dcc_vref <= '0;
+      dcc_code <= DCC_START;
+      dcc_reads <= '0;
+      dcc_rise_ok <= 1'b0;
+      dcc_fall_ok <= 1'b0;
+      dcc_seen <= 1'b0;
+      dcc_rise_run <= '0;
+      dcc_fall_run <= '0;
+      dcc_low <= '0;
+      dcc_high <= '0;
+      dcc_low_balance <= '0;
+      dcc_high_balance <= '0;
+      dcc_found <= 1'b0;
+      dcc_keep <= 1'b0;
     end else begin
       pass_done <= 1'b0;
       commit <= 1'b0;
@@ -510,6 +587,8 @@ module phy_sequencer #(
               result_flight_ps <= set_flight_ps;
               result_sample_ps <= set_sample_ps;
               result_sample_k <= set_sample_k;
+              result_dcc <= set_dcc;
+              drive_dcc <= set_dcc;
               drive_pu <= set_pu;
               drive_pd <= set_pd;
               drive_vref <= set_trained[V_EYE] ? set_vref : VREF_START;
@@ -639,6 +718,9 @@ module phy_sequencer #(
             cal_en <= 1'b1;
             ring_en <= 1'b0;
             drive_delay <= RING_CODE;
+            // The ring closes through clk_r, which the DCC loads above code 8, so the ring runs
+            // at code 8 and the measured code-0 delay holds whatever code the pass trains.
+            drive_dcc <= DCC_START;
             for (int s = 0; s < SLICERS; s++) begin
               if (!set_trained[V_TRIM]) trim_code[5*s +: 5] <= TRIM_START;
               else if (s < DQ_BITS) trim_code[5*s +: 5] <= set_trim_rise[5*s +: 5];
@@ -924,8 +1006,184 @@ module phy_sequencer #(
               end else begin
                 value_timeout[V_GATE] <= 1'b1;
               end
-              state <= S_EYE_BEGIN;
+              state <= S_DCC_BEGIN;
             end
+          end
+
+          // DCC, ahead of the eye so that the eye is centred on the evened strobe
+          S_DCC_BEGIN: begin
+            value_started[V_DCC] <= 1'b1;
+            search_start <= 1'b1;
+            decisions <= '0;
+            dcc_phase <= 2'd0;
+            dcc_delay <= '0;
+            dcc_left <= '0;
+            dcc_in_eye <= 1'b0;
+            dcc_vref <= result_vref;
+            dcc_code <= result_dcc;
+            dcc_low <= 5'd0;
+            dcc_high <= 5'd17;
+            dcc_found <= 1'b0;
+            dcc_keep <= 1'b0;
+            state <= S_DCC_SET;
+          end
+
+          S_DCC_SET: begin
+            drive_delay <= dcc_delay;
+            drive_vref <= dcc_vref;
+            drive_dcc <= dcc_code;
+            dcc_reads <= '0;
+            dcc_rise_ok <= 1'b1;
+            dcc_fall_ok <= 1'b1;
+            readback_wait <= '0;
+            wait_count <= drive_vref != dcc_vref ? 11'(VREF_SETTLE) : 11'd0;
+            state <= S_DCC_SETTLE;
+          end
+
+          S_DCC_SETTLE: begin
+            if (!readback_match) begin
+              if (readback_wait == 5'(READBACK_LIMIT)) state <= S_DCC_END;
+              else readback_wait <= readback_wait + 1'b1;
+            end else if (wait_count != 0) begin
+              wait_count <= wait_count - 1'b1;
+            end else begin
+              state <= S_DCC_READ;
+            end
+          end
+
+          S_DCC_READ: begin
+            if (!read_busy) begin
+              read_start <= 1'b1;
+              state <= S_DCC_WAIT;
+            end
+          end
+
+          S_DCC_WAIT: begin
+            if (read_done) state <= S_DCC_JUDGE;
+          end
+
+          // The delay sweep reads once a code. The check of its edge and the Vref runs read up
+          // to DCC_READS times a setting, and stop at the first read that both slicers fail.
+          S_DCC_JUDGE: begin
+            decisions <= decisions + 1'b1;
+            last_burst <= burst;
+            dcc_reads <= dcc_reads + 3'd1;
+            dcc_rise_ok <= dcc_rise_now;
+            dcc_fall_ok <= dcc_fall_now;
+            if (decisions == 10'(DCC_LIMIT - 1)) begin
+              state <= S_DCC_END;
+            end else if (dcc_phase != 2'd0 && dcc_reads != 3'(DCC_READS - 1)
+                         && (dcc_phase == 2'd1 ? dcc_rise_now && dcc_fall_now : dcc_rise_now || dcc_fall_now)) begin
+              state <= S_DCC_READ;
+            end else begin
+              case (dcc_phase)
+                // both slicers' right edge, behind a passing run of DCC_MIN_RUN codes or more
+                2'd0: begin
+                  if (dcc_rise_now && dcc_fall_now && !dcc_in_eye) dcc_left <= dcc_delay;
+                  dcc_in_eye <= dcc_rise_now && dcc_fall_now;
+                  if (!(dcc_rise_now && dcc_fall_now) && dcc_in_eye && dcc_delay - dcc_left >= DCC_MIN_RUN) begin
+                    dcc_delay <= dcc_delay - 7'd1;
+                    dcc_phase <= 2'd1;
+                    state <= S_DCC_SET;
+                  end else if (dcc_delay == 7'd127) begin
+                    // The edge lies beyond the delay range (the half bin), so the code converted
+                    // from the other bin stands.
+                    dcc_found <= set_trained[V_DCC];
+                    state <= S_DCC_END;
+                  end else begin
+                    dcc_delay <= dcc_delay + 7'd1;
+                    state <= S_DCC_SET;
+                  end
+                end
+
+                // the edge code must pass every read, else the code before it is taken
+                2'd1: begin
+                  if (dcc_rise_now && dcc_fall_now) begin
+                    dcc_phase <= 2'd2;
+                    dcc_code <= 4'(dcc_middle - 5'd1);
+                    dcc_vref <= '0;
+                    dcc_seen <= 1'b0;
+                    dcc_rise_run <= '0;
+                    dcc_fall_run <= '0;
+                    state <= S_DCC_SET;
+                  end else if (dcc_delay != 7'd0) begin
+                    dcc_delay <= dcc_delay - 7'd1;
+                    state <= S_DCC_SET;
+                  end else begin
+                    state <= S_DCC_END;
+                  end
+                end
+
+                // Vref runs of both slicers at one DCC code, then the next bisection step
+                default: begin
+                  dcc_rise_run <= dcc_rise_run + 7'(dcc_rise_now);
+                  dcc_fall_run <= dcc_fall_run + 7'(dcc_fall_now);
+                  if (dcc_rise_now || dcc_fall_now) dcc_seen <= 1'b1;
+                  if ((dcc_seen && !dcc_rise_now && !dcc_fall_now) || dcc_vref == 6'd63) begin
+                    if (dcc_balance >= 0) begin
+                      dcc_high <= dcc_middle;
+                      dcc_high_balance <= dcc_balance;
+                    end else begin
+                      dcc_low <= dcc_middle;
+                      dcc_low_balance <= dcc_balance;
+                    end
+                    if (dcc_balance >= 0 ? dcc_middle - dcc_low > 5'd1 : dcc_high - dcc_middle > 5'd1) begin
+                      dcc_code <= dcc_balance >= 0 ? 4'(((dcc_low + dcc_middle) >> 1) - 5'd1)
+                                                   : 4'(((dcc_middle + dcc_high) >> 1) - 5'd1);
+                      dcc_vref <= '0;
+                      dcc_seen <= 1'b0;
+                      dcc_rise_run <= '0;
+                      dcc_fall_run <= '0;
+                      state <= S_DCC_SET;
+                    end else begin
+                      state <= S_DCC_CHOOSE;
+                    end
+                  end else begin
+                    dcc_vref <= dcc_vref + 6'd1;
+                    state <= S_DCC_SET;
+                  end
+                end
+              endcase
+            end
+          end
+
+          // The bounds are adjacent. A bound at either end of the range keeps that end's code,
+          // otherwise the code whose runs differ less is taken.
+          S_DCC_CHOOSE: begin
+            if (dcc_high == 5'd17) begin
+              dcc_code <= 4'd15;
+              dcc_keep <= 1'b1;
+            end else if (dcc_low == 5'd0) begin
+              dcc_code <= 4'd0;
+              dcc_keep <= 1'b1;
+            end else begin
+              dcc_code <= dcc_high_balance <= -dcc_low_balance ? 4'(dcc_high - 5'd1) : 4'(dcc_low - 5'd1);
+              dcc_found <= 1'b1;
+            end
+            state <= S_DCC_END;
+          end
+
+          S_DCC_END: begin
+            drive_delay <= result_delay;
+            drive_vref <= result_vref;
+            if (dcc_found) value_converged[V_DCC] <= 1'b1;
+            else value_timeout[V_DCC] <= 1'b1;
+            if (dcc_found || dcc_keep) begin
+              result_dcc <= dcc_code;
+              drive_dcc <= dcc_code;
+              commit_values[V_DCC] <= 1'b1;
+            end else begin
+              result_dcc <= set_dcc;
+              drive_dcc <= set_dcc;
+            end
+            wait_count <= 11'(VREF_SETTLE);
+            state <= S_DCC_REST;
+          end
+
+          // the pass's Vref settles again before the eye reads
+          S_DCC_REST: begin
+            if (wait_count == 0) state <= S_EYE_BEGIN;
+            else wait_count <= wait_count - 1'b1;
           end
 
           // Eye. Sweep 0 finds the sample delay at the start Vref, sweep 3 finds the eye's level
@@ -1235,6 +1493,7 @@ module phy_sequencer #(
             drive_delay <= set_delay;
             drive_trim_rise <= set_trim_rise;
             drive_trim_fall <= set_trim_fall;
+            drive_dcc <= set_dcc;
             if (!read_busy) begin
               ptr_rst <= 1'b1;
               wait_count <= 11'(PTR_RESET_WORDS);

@@ -239,9 +239,12 @@ class ModelKnownAnswerTest(unittest.TestCase):
         self.assertAlmostEqual(self.figures["model_eye_mv"], expect["height"], delta=1.0)
         self.assertAlmostEqual(self.figures["model_eye_left_ps"], expect["left"], delta=3.0)
         self.assertAlmostEqual(self.figures["model_eye_right_ps"], expect["right"], delta=3.0)
-        # the worse slicer is the fall one, half the receiver's duty-cycle distortion early
-        dcd = self.tables["rx_dcd_ps"][1][0]
-        self.assertAlmostEqual(self.figures["sample_point_ps"], expect["strobe"] - dcd / 2, delta=0.01)
+        # clk_r samples at the strobe and clk_f the distortion later at DCC code 8, and the
+        # figure is the slicer nearer an edge of the eye
+        lag = self.tables["rx_dcd_ps"][1][0] + self.tables["dcc_ps"][1][8]
+        samples = (expect["strobe"], expect["strobe"] + lag)
+        worse = min(samples, key=lambda sample: min(sample - expect["left"], expect["right"] - sample))
+        self.assertAlmostEqual(self.figures["sample_point_ps"], worse, delta=0.01)
         self.assertEqual(self.figures["sample_k"], 0)
 
 

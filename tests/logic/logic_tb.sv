@@ -49,6 +49,7 @@ module logic_tb;
   logic [8*DQ_BITS-1:0] tx_word;
   logic [5:0] pu, pd, vref;
   logic [6:0] dqs_delay;
+  logic [3:0] dcc;
   logic [5*DQ_BITS-1:0] trim_rise, trim_fall;
   logic zq_en, zq_phase, zq_swap, zq_clk;
   logic cal_en, ring_en, rx_en, arm, ptr_rst, oe, odt_en, wen;
@@ -60,6 +61,7 @@ module logic_tb;
   logic [32*DQ_BITS-1:0] banks;
   logic [5:0] pu_rb, pd_rb, vref_rb;
   logic [6:0] dqs_delay_rb;
+  logic [3:0] dcc_rb;
   logic [5*DQ_BITS-1:0] trim_rise_rb, trim_fall_rb;
 
   assign temp_c = 8'(temperature_reading);

@@ -29,6 +29,7 @@ module reset_tb;
   logic [5:0] pd_rb = '0;
   logic [5:0] vref_rb = '0;
   logic [6:0] dqs_delay_rb = '0;
+  logic [3:0] dcc_rb = '0;
   logic [5*DQ_BITS-1:0] trim_rise_rb = '0;
   logic [5*DQ_BITS-1:0] trim_fall_rb = '0;
   logic [7:0] reg_addr = '0;
@@ -42,6 +43,7 @@ module reset_tb;
   logic [5:0] pd;
   logic [5:0] vref;
   logic [6:0] dqs_delay;
+  logic [3:0] dcc;
   logic [5*DQ_BITS-1:0] trim_rise;
   logic [5*DQ_BITS-1:0] trim_fall;
   logic zq_en, zq_phase, zq_swap, zq_clk;
@@ -55,10 +57,11 @@ module reset_tb;
   always #(WORD_PERIOD / 2.0) clk = ~clk;
 
   // Output bits seen unknown
-  localparam int OUTPUTS = 25;
+  localparam int OUTPUTS = 26;
   string names [OUTPUTS] = '{"bin", "bin_ack", "rd_word", "rd_valid", "pu", "pd", "vref",
       "dqs_delay", "trim_rise", "trim_fall", "zq_en", "zq_phase", "zq_swap", "zq_clk", "cal_en",
-      "ring_en", "rx_en", "arm", "ptr_rst", "oe", "odt_en", "wen", "cmd_rd", "cmd_wr", "tx_word"};
+      "ring_en", "rx_en", "arm", "ptr_rst", "oe", "odt_en", "wen", "cmd_rd", "cmd_wr", "tx_word",
+      "dcc"};
   localparam int WIDE = 8 * DQ_BITS > 32 ? 8 * DQ_BITS : 32;
   logic [WIDE-1:0] unknown [OUTPUTS];
   logic [31:0] unknown_rdata;
@@ -97,6 +100,7 @@ module reset_tb;
     unknown[22] |= xz(cmd_rd, 1);
     unknown[23] |= xz(cmd_wr, 1);
     unknown[24] |= xz(tx_word, 8 * DQ_BITS);
+    unknown[25] |= xz(dcc, 4);
   endtask
 
   task automatic sample_rdata();
