@@ -233,7 +233,8 @@ def deck(session, plan, code_set):
     lines.append("\n* read path")
     lines.append(f"xvref {' '.join(CODE_NETS['vref'])} vref vddq_dq 0 vref_ladder")
     delay = " ".join(CODE_NETS["dqs_delay"])
-    lines.append(f"xdqs dqs_pad iref rx_en arm ring_en {delay} clk_r clk_f ring_out vdd_dqs 0 dqs_path")
+    # duty-cycle corrector at its centre code 8
+    lines.append(f"xdqs dqs_pad iref rx_en arm ring_en {delay} 0 0 0 vdd_dqs clk_r clk_f ring_out vdd_dqs 0 dqs_path")
     lines.append("* ring_out runs to the word-clock logic, one gate input there")
     lines.append("xring_out_load ring_out ring_out_b vdd_dqs 0 dqs_gate_inv")
     rise = " ".join(CODE_NETS["trim_rise"])

@@ -1,12 +1,13 @@
 * DQS receive path: reference, receiver, read gate, delay line and slicer clock buffer
 
-.subckt dqs_path dqs_pad iref en arm ring_en c0 c1 c2 c3 c4 c5 c6 clk_r clk_f ring_out vdd vss
+.subckt dqs_path dqs_pad iref en arm ring_en c0 c1 c2 c3 c4 c5 c6 dcc0 dcc1 dcc2 dcc3
++ clk_r clk_f ring_out vdd vss
 
 xref vref_dqs vdd vss dqs_ref
 xrx dqs_pad vref_dqs iref en dqs_rx_out vdd vss dqs_rx
 xgate dqs_rx_out arm ring_en clk_r dqs_gated vdd vss dqs_gate
 xline dqs_gated c0 c1 c2 c3 c4 c5 c6 ring_en line_out ring_out vdd vss delay_line
-xbuf line_out clk_r clk_f vdd vss dqs_buf
+xbuf line_out clk_r clk_f dcc0 dcc1 dcc2 dcc3 vdd vss dqs_buf
 
 * receiver, gate, line ends and buffer sit together because the line folds back, 20 um each
 xcw_dqs_rx_out dqs_rx_out vss cparasitic c=3f

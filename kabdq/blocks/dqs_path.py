@@ -48,6 +48,9 @@ FINE_SOURCE = 2
 # line output edge comes down the whole return chain.
 SKEW_CODES = list(range(8)) + [CODES - 1]
 
+# duty-cycle corrector at its centre code 8, dcc0 to dcc3
+DCC_CENTRE = "vss vss vss vdd"
+
 # the lane's rule: the code whose pad-to-clock delay is nearest half a UI
 TARGET_PS = UI_PS / 2
 # Decks that share no results run side by side, one ngspice each, at most this many at once.
@@ -334,7 +337,7 @@ def path_deck(session, title, precise=True, supply_ramp=None, klu=False):
         # same timepoints and crossings as the default solver, with cheaper matrix factors
         deck += ".option klu\n"
     deck += (f".include {ROOT / 'circuits' / 'levels' / 'dqs_path.sp'}\n"
-             "xpath pad iref en arm ring_en c0 c1 c2 c3 c4 c5 c6 clk_r clk_f ring_out "
+             f"xpath pad iref en arm ring_en c0 c1 c2 c3 c4 c5 c6 {DCC_CENTRE} clk_r clk_f ring_out "
              "vdd vss dqs_path\n"
              "ven en 0 {vdd}\n"
              # ring_out runs to the word-clock logic, one gate input there
@@ -540,7 +543,7 @@ def static_deck(session, codes, name, stop, first_rise):
     for code in codes:
         bits = " ".join("vdd" if (code >> bit) & 1 else "vss" for bit in range(7))
         deck += (f"iref{code} vdd iref{code} 50u\n"
-                 f"xpath{code} pad iref{code} en arm ring_en {bits} clk_r{code} clk_f{code} "
+                 f"xpath{code} pad iref{code} en arm ring_en {bits} {DCC_CENTRE} clk_r{code} clk_f{code} "
                  f"ring_out{code} vdd vss dqs_path\n"
                  f"xring_out_load{code} ring_out{code} ring_out_b{code} vdd vss dqs_gate_inv\n")
         names += [f"clk_r{code}", f"clk_f{code}"]
@@ -636,7 +639,7 @@ def vref_deck(session):
     for name, code in vref_codes().items():
         # the DQ Vref of the slicers on this copy's clocks, ladder output resistance and decoupling
         deck += (f"iref_{name} vdd iref_{name} 50u\n"
-                 f"xpath_{name} pad iref_{name} en arm ring_en vss vss vss vss vss vss vss "
+                 f"xpath_{name} pad iref_{name} en arm ring_en vss vss vss vss vss vss vss {DCC_CENTRE} "
                  f"clk_r_{name} clk_f_{name} ring_out_{name} vdd vss dqs_path\n"
                  f"xring_out_load_{name} ring_out_{name} ring_out_b_{name} vdd vss dqs_gate_inv\n"
                  f"vvref_{name} vref_src_{name} 0 {{{vref_share(code)}*vdd}}\n"
@@ -906,8 +909,8 @@ def code0_deck(session):
         deck += (f"rterm_{pin} vdd {pin} {TERMINATION_OHM}\n"
                  f"xpad_{pin} {pin} vdd vss pad\n"
                  f"xcw_{pin} {pin} vss cparasitic c=25f\n")
-    deck += ("xpath dqs_pad iref en arm ring_en vss vss vss vss vss vss vss clk_r clk_f ring_out "
-             "vdd vss dqs_path\n"
+    deck += (f"xpath dqs_pad iref en arm ring_en vss vss vss vss vss vss vss {DCC_CENTRE} clk_r clk_f "
+             "ring_out vdd vss dqs_path\n"
              "ven en 0 {vdd}\n"
              "xring_out_load ring_out ring_out_b vdd vss dqs_gate_inv\n"
              f"varm arm_src 0 {pwl([(0.0, 0.0), (STATIC_ARM, vdd)], 100e-12)}\n"

@@ -78,7 +78,7 @@ def deck(session):
     banks = " ".join(f"q{word}_{bit}" for word in range(4) for bit in range(8))
     lines += [
         f"xvref {vr} vref vddq 0 vref_ladder",
-        f"xdqs dqs_pad iref rx_en arm ring_en {dl} clk_r clk_f ring_out vdd 0 dqs_path",
+        f"xdqs dqs_pad iref rx_en arm ring_en {dl} 0 0 0 vdd clk_r clk_f ring_out vdd 0 dqs_path",
         f"xslicer_rise dq_pad vref clk_r {tr} cal_en rise_p rise_n vdd 0 slicer",
         f"xslicer_fall dq_pad vref clk_f {tf} cal_en fall_p fall_n vdd 0 slicer",
         f"xdeser rise_p rise_n fall_p fall_n clk_r clk_f ptr_rst {banks} sr_rise sr_fall vdd 0 deser",
