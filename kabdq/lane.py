@@ -13,7 +13,7 @@ import numpy
 from kabdq import codes as codebook
 from kabdq import channel_check, channel_fit, dram
 from kabdq.interface import CK, POD_MID_SHARE, UI, WORD
-from kabdq.measure import energy, eye, prbs, sampler
+from kabdq.measure import energy, eye, prbs, sampler, strobe
 from kabdq.sources import pwl_text, powered
 from kabdq.spice import ROOT, Session, SimulationError, read_columns
 
@@ -30,7 +30,7 @@ BITS = 8 * WORDS
 STEP_LIMIT = 20e-12
 SOLVER = ".option klu"
 
-CODE_WIDTHS = {"drv_pu": 6, "drv_pd": 6, "vref": 6, "dqs_delay": 7, "trim_rise": 5, "trim_fall": 5}
+CODE_WIDTHS = {"drv_pu": 6, "drv_pd": 6, "vref": 6, "dqs_delay": 7, "trim_rise": 5, "trim_fall": 5, "dqs_dcc": 4}
 CODE_NETS = {
     "drv_pu": [f"pu{index}" for index in range(6)],
     "drv_pd": [f"pd{index}" for index in range(6)],
@@ -38,6 +38,7 @@ CODE_NETS = {
     "dqs_delay": [f"dl{index}" for index in range(7)],
     "trim_rise": [f"tr{index}" for index in range(5)],
     "trim_fall": [f"tf{index}" for index in range(5)],
+    "dqs_dcc": [f"dc{index}" for index in range(4)],
 }
 # each slicer's input gates, behind its switch, where its read eye is taken
 GATES = {"rise": ("xslicer_rise.gate_p", "xslicer_rise.gate_n"),
@@ -170,7 +171,7 @@ def trained_codes(session, training):
     return codebook.CodeSet(
         codebook.Code(name, int(training[key]), CODE_WIDTHS[name], tag)
         for name, key in (("drv_pu", "pu"), ("drv_pd", "pd"), ("vref", "vref"), ("dqs_delay", "dqs_delay"),
-                          ("trim_rise", "trim_rise"), ("trim_fall", "trim_fall")))
+                          ("trim_rise", "trim_rise"), ("trim_fall", "trim_fall"), ("dqs_dcc", "dqs_dcc")))
 
 
 def deck(session, plan, code_set):
@@ -233,8 +234,8 @@ def deck(session, plan, code_set):
     lines.append("\n* read path")
     lines.append(f"xvref {' '.join(CODE_NETS['vref'])} vref vddq_dq 0 vref_ladder")
     delay = " ".join(CODE_NETS["dqs_delay"])
-    # duty-cycle corrector at its centre code 8
-    lines.append(f"xdqs dqs_pad iref rx_en arm ring_en {delay} 0 0 0 vdd_dqs clk_r clk_f ring_out vdd_dqs 0 dqs_path")
+    dcc = " ".join(CODE_NETS["dqs_dcc"])
+    lines.append(f"xdqs dqs_pad iref rx_en arm ring_en {delay} {dcc} clk_r clk_f ring_out vdd_dqs 0 dqs_path")
     lines.append("* ring_out runs to the word-clock logic, one gate input there")
     lines.append("xring_out_load ring_out ring_out_b vdd_dqs 0 dqs_gate_inv")
     rise = " ".join(CODE_NETS["trim_rise"])
@@ -381,6 +382,12 @@ def analyse(session, plan, code_set, started_cpu, training):
     rise_edges = rise_edges[rise_edges > plan.read_first_edge_pad - UI]
     figures["read_bit_errors"] = read_errors
     figures["read_strobe_edges"] = len(rise_edges)
+    try:
+        figures["read_strobe_dcd_ps"] = 1e12 * strobe.strobe_distortion(
+            rise_edges, sampler.crossings(t, columns["v(clk_f)"], vdd / 2, "rise"), plan.read_first_edge_pad - UI,
+            BITS // 2, UI)
+    except ValueError as error:
+        raise SimulationError(f"lane: slicer clocks over the read burst: {error}") from error
     if readback_errors == 0:
         figures["bit_errors"] = write_errors + read_errors
         figures["bits_compared"] = write_compared + read_compared
@@ -454,7 +461,8 @@ def run(session, figures, path=None):
     started = session.cpu_seconds
     session.run("lane", deck(session, plan, code_set), expect=["lane_done"], timeout=8400)
     found = analyse(session, plan, code_set, started, training)
-    for name in ("pu", "pd", "vref", "dqs_delay", "trim_rise", "trim_fall", "arm_cycle", "word0_edge", "word0_bank"):
+    for name in ("pu", "pd", "vref", "dqs_delay", "dqs_dcc", "trim_rise", "trim_fall", "arm_cycle", "word0_edge",
+                 "word0_bank"):
         found[f"logic_{name}"] = training[name]
     return found
 

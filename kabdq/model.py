@@ -303,12 +303,19 @@ def _run(top, arguments, run_dir, required, out_dir=BUILD):
 
 
 def timing_margin(figures, tables, corner_row=1):
-    """timing_margin_ui from the model eye edges, the sample point, the drift and the corner's terms."""
+    """timing_margin_ui from the model eye edges, the sample point, the drift and the corner's terms.
+
+    The strobe's duty-cycle distortion is what the full bin's trained DCC code (full_dcc) leaves of
+    rx_dcd_ps."""
     from kabdq.measure import margin
     term = {name: tables[name][corner_row][0] for name in ("max_step_ps", "rx_dcd_ps", "buf_skew_ps", "aperture_ps")}
+    code = figures["full_dcc"]
+    if code != int(code) or not 0 <= code < TABLES["dcc_ps"]:
+        raise ValueError(f"full_dcc {code} is not a DCC code")
+    residual = abs(term["rx_dcd_ps"] + tables["dcc_ps"][corner_row][int(code)])
     return margin.timing_margin_ui(sample_ps=figures["sample_point_ps"], eye_left_ps=figures["model_eye_left_ps"],
                                    eye_right_ps=figures["model_eye_right_ps"], ui_ps=UI * 1e12,
-                                   step_ps=term["max_step_ps"], dcd_ps=term["rx_dcd_ps"],
+                                   step_ps=term["max_step_ps"], dcd_ps=residual,
                                    skew_ps=term["buf_skew_ps"], aperture_ps=term["aperture_ps"],
                                    drift_ps=figures["drift_ps"])
 

@@ -108,7 +108,7 @@ module phy_sequencer #(
   localparam int EYE_LIMIT = 576;
   localparam int READBACK_LIMIT = 16;
   // The DCC step sweeps up to 128 delay codes with one read each, checks its edge, then runs
-  // Vref from code 0 at four DCC codes, DCC_READS reads at most a setting.
+  // Vref up from the pass's code at four or five DCC codes, DCC_READS reads at most a setting.
   localparam int DCC_LIMIT = 1000;
 
   // Waits in word clocks. Two words with ring_en low exceed the line's delay at code 127
@@ -248,13 +248,13 @@ module phy_sequencer #(
   assign read_pass = fresh && (bit_errors == '0);
 
   // DCC step. The delay line first finds the last code at which both slicers pass at the
-  // pass's Vref, which puts the later of the two clocks on its eye's right edge. There the
-  // passing Vref codes of each slicer are counted, a run that narrows by about one code a ps
-  // as its clock nears the edge. The DCC code at which the fall slicers' run stops being the
-  // shorter one is found by bisection, so the code evens both clocks to within one DCC step
-  // whichever clock a code moves. Each slicer's bits are judged on their own, and a Vref code
-  // counts as passing only after DCC_READS clean reads, because one burst can pass by luck
-  // near an edge.
+  // pass's Vref, which puts the later of the two clocks on its eye's right edge. There Vref is
+  // stepped up from the pass's code until both slicers fail, and the highest code each passes
+  // marks how far its clock lies from that edge, about one code in 2 ps. The DCC code at which
+  // the fall slicers' highest code stops being the lower one is found by bisection, so the code
+  // evens both clocks to within one DCC step whichever clock a code moves. Each slicer's bits
+  // are judged on their own, and a Vref code counts as passing only after DCC_READS clean reads,
+  // because one burst can pass by luck near an edge.
   localparam int DCC_READS = 4;
   localparam logic [6:0] DCC_MIN_RUN = 7'd4;
   logic rise_errors;
@@ -266,13 +266,15 @@ module phy_sequencer #(
   logic [6:0] dcc_left;
   logic dcc_in_eye;
   logic [5:0] dcc_vref;
+  logic [5:0] dcc_base;
   logic [3:0] dcc_code;
   logic [2:0] dcc_reads;
   logic dcc_rise_ok;
   logic dcc_fall_ok;
   logic dcc_seen;
-  logic [6:0] dcc_rise_run;
-  logic [6:0] dcc_fall_run;
+  logic signed [7:0] dcc_rise_top;
+  logic signed [7:0] dcc_fall_top;
+  logic signed [7:0] dcc_below;
   logic signed [7:0] dcc_balance;
   // bisection bounds, each one above the code it stands for, so 0 and 17 lie outside the range
   logic [4:0] dcc_low;
@@ -291,8 +293,10 @@ module phy_sequencer #(
 
   assign dcc_rise_now = dcc_rise_ok && fresh && !rise_errors;
   assign dcc_fall_now = dcc_fall_ok && fresh && !fall_errors;
-  // fall run less rise run at the code under test, with this read's Vref code counted
-  assign dcc_balance = 8'(dcc_fall_run) + 8'(dcc_fall_now) - 8'(dcc_rise_run) - 8'(dcc_rise_now);
+  // The highest passing Vref codes of the fall and rise slicers at the DCC code under test,
+  // this read's code counted, and one below the run's start for a slicer that never passed.
+  assign dcc_below = 8'(dcc_base) - 8'sd1;
+  assign dcc_balance = (dcc_fall_now ? 8'(dcc_vref) : dcc_fall_top) - (dcc_rise_now ? 8'(dcc_vref) : dcc_rise_top);
   assign dcc_middle = (dcc_low + dcc_high) >> 1;
 
   // gate sweep
@@ -538,13 +542,14 @@ module phy_sequencer #(
       dcc_left <= '0;
       dcc_in_eye <= 1'b0;
       dcc_vref <= '0;
+      dcc_base <= '0;
       dcc_code <= DCC_START;
       dcc_reads <= '0;
       dcc_rise_ok <= 1'b0;
       dcc_fall_ok <= 1'b0;
       dcc_seen <= 1'b0;
-      dcc_rise_run <= '0;
-      dcc_fall_run <= '0;
+      dcc_rise_top <= '0;
+      dcc_fall_top <= '0;
       dcc_low <= '0;
       dcc_high <= '0;
       dcc_low_balance <= '0;
@@ -1020,6 +1025,7 @@ module phy_sequencer #(
             dcc_left <= '0;
             dcc_in_eye <= 1'b0;
             dcc_vref <= result_vref;
+            dcc_base <= result_vref;
             dcc_code <= result_dcc;
             dcc_low <= 5'd0;
             dcc_high <= 5'd17;
@@ -1101,10 +1107,9 @@ module phy_sequencer #(
                   if (dcc_rise_now && dcc_fall_now) begin
                     dcc_phase <= 2'd2;
                     dcc_code <= 4'(dcc_middle - 5'd1);
-                    dcc_vref <= '0;
                     dcc_seen <= 1'b0;
-                    dcc_rise_run <= '0;
-                    dcc_fall_run <= '0;
+                    dcc_rise_top <= dcc_below;
+                    dcc_fall_top <= dcc_below;
                     state <= S_DCC_SET;
                   end else if (dcc_delay != 7'd0) begin
                     dcc_delay <= dcc_delay - 7'd1;
@@ -1114,10 +1119,10 @@ module phy_sequencer #(
                   end
                 end
 
-                // Vref runs of both slicers at one DCC code, then the next bisection step
+                // a Vref run of both slicers at one DCC code, then the next bisection step
                 default: begin
-                  dcc_rise_run <= dcc_rise_run + 7'(dcc_rise_now);
-                  dcc_fall_run <= dcc_fall_run + 7'(dcc_fall_now);
+                  if (dcc_rise_now) dcc_rise_top <= 8'(dcc_vref);
+                  if (dcc_fall_now) dcc_fall_top <= 8'(dcc_vref);
                   if (dcc_rise_now || dcc_fall_now) dcc_seen <= 1'b1;
                   if ((dcc_seen && !dcc_rise_now && !dcc_fall_now) || dcc_vref == 6'd63) begin
                     if (dcc_balance >= 0) begin
@@ -1130,10 +1135,10 @@ module phy_sequencer #(
                     if (dcc_balance >= 0 ? dcc_middle - dcc_low > 5'd1 : dcc_high - dcc_middle > 5'd1) begin
                       dcc_code <= dcc_balance >= 0 ? 4'(((dcc_low + dcc_middle) >> 1) - 5'd1)
                                                    : 4'(((dcc_middle + dcc_high) >> 1) - 5'd1);
-                      dcc_vref <= '0;
+                      dcc_vref <= dcc_base;
                       dcc_seen <= 1'b0;
-                      dcc_rise_run <= '0;
-                      dcc_fall_run <= '0;
+                      dcc_rise_top <= dcc_below;
+                      dcc_fall_top <= dcc_below;
                       state <= S_DCC_SET;
                     end else begin
                       state <= S_DCC_CHOOSE;

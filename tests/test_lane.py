@@ -15,9 +15,9 @@ PS = 1e-12
 NS = 1e-9
 
 # the logic's training at tt on tables_tt_lane.txt
-TRAINING = {"pu": 36, "pd": 37, "vref": 35, "dqs_delay": 10, "trim_rise": 15, "trim_fall": 15, "tag_bin": 0,
+TRAINING = {"pu": 36, "pd": 37, "vref": 34, "dqs_delay": 9, "dqs_dcc": 11, "trim_rise": 15, "trim_fall": 15, "tag_bin": 0,
             "tag_temperature_band": 2, "tag_supply_band": 1, "arm_cycle": 1, "arm_fall_cycle": 9,
-            "word0_bank": 0, "word0_edge": 5, "sample_k": 0, "model_eye_mv": 350.87}
+            "word0_bank": 0, "word0_edge": 5, "sample_k": 0, "model_eye_mv": 350.78}
 
 
 def plan(ser_latency, **changes):

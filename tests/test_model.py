@@ -135,13 +135,32 @@ class FigureTest(unittest.TestCase):
 
 
 class TimingMarginTest(unittest.TestCase):
-    FIGURES = {"model_eye_left_ps": 200.0, "model_eye_right_ps": 900.0, "sample_point_ps": 500.0, "drift_ps": 5.0}
+    FIGURES = {"model_eye_left_ps": 200.0, "model_eye_right_ps": 900.0, "sample_point_ps": 500.0, "drift_ps": 5.0,
+               "full_dcc": 8}
 
     def test_known_answer(self):
         tables = model.read_tables(TABLES)
         # distance 300 ps to the left edge, less 2 x 7.03 x 15 of jitter and 18.6 + 11 + 2.8 + 20 + 5
         expect = (600.0 - 210.9 - 57.4) / UI_PS
         self.assertAlmostEqual(model.timing_margin(self.FIGURES, tables), expect, delta=1e-9)
+
+    def test_trained_dcc_code_leaves_the_residual(self):
+        tables = model.read_tables(TABLES)
+        # code 9 takes 9 ps off the 11 ps, code 11 overshoots to 16 ps
+        for code, residual in ((9, 2.0), (11, 16.0)):
+            with self.subTest(code=code):
+                expect = (600.0 - 210.9 - (18.6 + residual + 2.8 + 20 + 5)) / UI_PS
+                found = model.timing_margin(dict(self.FIGURES, full_dcc=code), tables)
+                self.assertAlmostEqual(found, expect, delta=1e-9)
+
+    def test_missing_or_garbled_dcc_code_fails(self):
+        tables = model.read_tables(TABLES)
+        without = {name: value for name, value in self.FIGURES.items() if name != "full_dcc"}
+        with self.assertRaises(KeyError):
+            model.timing_margin(without, tables)
+        for code in (16, -1, 8.5):
+            with self.subTest(code=code), self.assertRaises(ValueError):
+                model.timing_margin(dict(self.FIGURES, full_dcc=code), tables)
 
     def test_nearer_edge_is_taken_from_either_side(self):
         tables = model.read_tables(TABLES)
@@ -297,6 +316,23 @@ class LaneTrainTest(unittest.TestCase):
         self.assertLess(figures["model_eye_left_ps"], figures["sample_point_ps"])
         self.assertLess(figures["sample_point_ps"], figures["model_eye_right_ps"])
         self.assertGreater(figures["model_eye_mv"], 100.0)
+
+    def test_dcc_evens_the_strobe(self):
+        # clk_f less clk_r less one UI at the trained code within one DCC step of zero, on tables
+        # whose distortion lies between codes and on tables that need the far end of the range
+        for name, distortion in (("tables_tt.txt", None), ("tables_tt_lane.txt", None), ("tables_tt.txt", 50.0),
+                                 ("tables_tt.txt", -40.0)):
+            tables = model.read_tables(CASES / name)
+            with self.subTest(tables=name, distortion=distortion), tempfile.TemporaryDirectory() as folder:
+                path = CASES / name
+                if distortion is not None:
+                    tables["rx_dcd_ps"] = [[distortion]] * 3
+                    path = Path(folder) / "tables.txt"
+                    model.write_tables(path, tables, ["rx_dcd_ps changed for this test"])
+                figures = model.run_lane_train(path, Path(folder) / "run", 25.0, 1200.0)
+                steps = numpy.abs(numpy.diff(tables["dcc_ps"][1]))
+                residual = tables["rx_dcd_ps"][1][0] + tables["dcc_ps"][1][figures["dqs_dcc"]]
+                self.assertLessEqual(abs(residual), steps.max() + 0.01)
 
     def test_measured_tables_train_on_eye_centre(self):
         # One burst passed in the crossing on these tables, and the eye search once took it for the next eye.

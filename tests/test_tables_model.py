@@ -231,13 +231,8 @@ class DelayTablesTest(unittest.TestCase):
         self.assertAlmostEqual(result["dqs_delay_ps"][0], 0.0, delta=1e-9)
         self.assertAlmostEqual(result["dqs_delay_ps"][127], 2032.0, delta=1e-6)
         self.assertAlmostEqual(result["ring_period_ps"][127], 620.0 + 4064.0, delta=1e-6)
-        self.assertEqual(result["rx_dcd_ps"], 20.0)
-
-    def test_larger_distortion_wins_in_either_order(self):
-        line = {code: (300.0 + 16.0 * code) * 1e-12 for code in range(128)}
-        ring = {0: 0.62, 64: 2.668, 127: 4.684}
-        swapped = dict(self.FIGURES, dqs_path_dcd_ps=6.0, dqs_line_dcd_ps=20.0)
-        self.assertEqual(tables.delay_tables(swapped, line, ring)["rx_dcd_ps"], 20.0)
+        # the strobe's distortion comes from the run through the channel
+        self.assertNotIn("rx_dcd_ps", result)
 
     def test_missing_code_fails(self):
         line = {code: (300.0 + 16.0 * code) * 1e-12 for code in range(128) if code != 77}
@@ -428,17 +423,58 @@ class FarTablesTest(unittest.TestCase):
         self.assertAlmostEqual(found["line_ps"][10], 622.0, delta=1e-6)
         self.assertAlmostEqual(found["ring_period_ps"][10], 1020.0 * 622.0 / 460.0, delta=1e-6)
         self.assertAlmostEqual(found["max_step_ps"], 36.0, delta=1e-6)
-        self.assertAlmostEqual(found["rx_dcd_ps"], 12.0, delta=1e-6)
         self.assertAlmostEqual(found["buf_skew_ps"], 3.0, delta=1e-6)
-
-    def test_larger_distortion_wins_in_either_order(self):
-        for pad, total in (((330e-12, 350e-12), (4360e-12, 4372e-12)), ((350e-12, 330e-12), (4372e-12, 4360e-12))):
-            with self.subTest(pad=pad):
-                found = tables.dqs_far_tables(self.measured(pad=pad, total_127=total), self.CORNER)
-                self.assertAlmostEqual(found["rx_dcd_ps"], 20.0, delta=1e-6)
+        self.assertNotIn("rx_dcd_ps", found)
 
     def test_missing_code_fails(self):
         measured = self.measured()
         del measured[127]
         with self.assertRaises(KeyError):
             tables.dqs_far_tables(measured, self.CORNER)
+
+
+
+class DccTablesTest(unittest.TestCase):
+    """dcc_ps and dcc_rise_ps from one buffer a DCC code."""
+
+    @staticmethod
+    def shifts(code):
+        """clk_r and clk_f delays a code adds, in s: 7 ps a code on clk_r above 8, 8 ps on clk_f below."""
+        return 7e-12 * max(code - 8, 0), 8e-12 * max(8 - code, 0)
+
+    def edges(self):
+        clock_r, clock_f = {}, {}
+        for code in range(tables.DCC_CODES):
+            late_r, late_f = self.shifts(code)
+            rises = [1e-9 + cycle * tables.CK + 400e-12 + late_r for cycle in range(4)]
+            clock_r[code] = rises
+            clock_f[code] = [1e-9 + cycle * tables.CK + tables.UI + 430e-12 + late_f for cycle in range(4)]
+        return clock_r, clock_f
+
+    def test_known_answer(self):
+        clock_r, clock_f = self.edges()
+        found = tables.dcc_tables(clock_r, clock_f, 1e-9 + 1.5 * tables.CK)
+        for code in range(tables.DCC_CODES):
+            late_r, late_f = self.shifts(code)
+            with self.subTest(code=code):
+                self.assertAlmostEqual(found["dcc_ps"][code], 1e12 * (late_f - late_r), delta=1e-6)
+                self.assertAlmostEqual(found["dcc_rise_ps"][code], 1e12 * late_r, delta=1e-6)
+        self.assertEqual((found["dcc_ps"][8], found["dcc_rise_ps"][8]), (0.0, 0.0))
+
+    def test_swapped_clocks_flip_the_tables(self):
+        # clk_f read as clk_r pairs each with the next clk_r, so the change of the lag turns over
+        clock_r, clock_f = self.edges()
+        found = tables.dcc_tables(clock_f, clock_r, 1e-9 + 1.5 * tables.CK)
+        self.assertAlmostEqual(found["dcc_ps"][0], -64.0, delta=1e-6)
+        self.assertAlmostEqual(found["dcc_ps"][15], 49.0, delta=1e-6)
+        self.assertAlmostEqual(found["dcc_rise_ps"][0], 64.0, delta=1e-6)
+
+    def test_missing_or_garbled_runs_fail(self):
+        clock_r, clock_f = self.edges()
+        without = {code: edges for code, edges in clock_r.items() if code != 5}
+        nan = {**clock_f, 3: clock_f[3][:3] + [float("nan")]}
+        short = {**clock_r, 12: clock_r[12][:2]}
+        for label, (rises, falls) in {"code missing": (without, clock_f), "not a number": (clock_r, nan),
+                                      "edges missing": (short, clock_f)}.items():
+            with self.subTest(case=label), self.assertRaises(ValueError):
+                tables.dcc_tables(rises, falls, 1e-9 + 1.5 * tables.CK)

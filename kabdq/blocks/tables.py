@@ -16,14 +16,15 @@ from pathlib import Path
 
 import numpy
 
-from kabdq import model
+from kabdq import dram, model
 from kabdq.blocks import driver, dqs_path, slicer_deser
 from kabdq.interface import CK, POD_LOW_SHARE, UI
 from kabdq.lane import channel_delay
-from kabdq.measure import finite_array, finite_scalar, positive_scalar, waveform, whole_number
+from kabdq.measure import edge_times, finite_array, finite_scalar, positive_scalar, waveform, whole_number
 from kabdq.measure.sampler import crossings
+from kabdq.measure.strobe import strobe_distortion
 from kabdq.model import temperature_rows
-from kabdq.sources import POWER_UP
+from kabdq.sources import POWER_UP, pwl_text
 from kabdq.spice import ROOT, Session, SimulationError, read_columns
 
 TRIM_CODES = 32
@@ -69,7 +70,7 @@ SCALARS = ("temp_c", "vddq_v", "zq_offset_mv", "offset_sigma_mv", "dqs_pad_ps", 
            "step_dt_ps", "rx_dcd_ps", "buf_skew_ps", "aperture_ps", "max_step_ps")
 STEP_TABLES = ("step_rise_mv", "step_fall_mv")
 NAMES = SCALARS[:2] + ("rpu_ohm", "rpd_ohm", "vref_share", "trim_offset_mv") + SCALARS[2:6] \
-    + ("dqs_delay_ps", "ring_period_ps", "step_dt_ps") + STEP_TABLES + SCALARS[7:]
+    + ("dqs_delay_ps", "ring_period_ps", "step_dt_ps") + STEP_TABLES + SCALARS[7:] + ("dcc_ps", "dcc_rise_ps")
 
 
 # jobs
@@ -271,7 +272,6 @@ def delay_tables(path_figures, line_delays, ring_ns):
         "dqs_insertion_ps": insertion,
         "dqs_delay_ps": [float(value) for value in added],
         "ring_period_ps": ring_table(periods, added),
-        "rx_dcd_ps": max(path_figures["dqs_path_dcd_ps"], path_figures["dqs_line_dcd_ps"]),
         "buf_skew_ps": path_figures["dqs_buf_skew_ps"],
         "max_step_ps": path_figures["dqs_step_ps"],
     }
@@ -669,6 +669,133 @@ def aperture(session, trim_code, offset_mv):
     return aperture_ps({case: result[name] for case, name in zip(cases, names)}, APERTURE_WINDOW)
 
 
+# strobe through the channel, and the DCC codes
+
+DCC_CODES = 16
+DCC_CENTRE = 8
+DCC_CENTRE_NETS = "vss vss vss vdd"
+# DQS cycles of the channel run, and the first of them that counts. The lag runs 38 to 67 ps
+# over the first four cycles after the preamble at tt, until the line's reflection returns, and
+# stays within 1 ps of 49.5 from then on, which is most of the lane's burst of 32.
+STROBE_CYCLES = 10
+STROBE_SETTLED = 4
+# the buffer copies run this many cycles and the last DCC_COUNTED count
+DCC_CYCLES = 3
+DCC_COUNTED = 2
+DCC_START = 0.6e-9
+DCC_EDGE = 60e-12
+
+
+def strobe_deck(session):
+    """DQS of one read from the bench DRAM through the channel to its terminated pad, the DQS path
+    at delay code 0 and DCC code 8, with the slicer clocks loaded as in the lane."""
+    vdd = session.corner.vdd
+    pad_delay = channel_delay(vdd)
+    # the channel starts uncharged and settles about one flight before the preamble
+    first_edge = dqs_path.CHANNEL_FLIGHT + 2 * UI
+    _, dqs_points = dram.read_burst_pwl([0] * (2 * STROBE_CYCLES), first_edge, UI, vdd)
+    deck = dqs_path.common(session, "DQS through the channel to the slicer clocks",
+                           supply_ramp=dqs_path.STATIC_SUPPLY)
+    deck += ".option klu\n"
+    deck += (f".include {ROOT / 'circuits' / 'levels' / 'dqs_path.sp'}\n"
+             f".include {ROOT / 'benches' / 'parts' / 'channel.sp'}\n"
+             f".include {ROOT / 'benches' / 'parts' / 'dram.sp'}\n"
+             f"vdram_dqs dram_dqs_drive 0 {pwl_text(dqs_points)}\n"
+             "vdram_on dram_on 0 {vdd}\n"
+             "xdram dq_dram dqs_dram vdd vss vdd dram_dqs_drive dram_on vss dram_model\n"
+             "xchannel_dqs dqs_pad dqs_dram channel\n"
+             f"rterm_dqs_pad vdd dqs_pad {dqs_path.TERMINATION_OHM}\n"
+             "xpad_dqs_pad dqs_pad vdd vss pad\n"
+             "xcw_dqs_pad dqs_pad vss cparasitic c=25f\n"
+             f"xpath dqs_pad iref en arm ring_en vss vss vss vss vss vss vss {DCC_CENTRE_NETS} clk_r clk_f "
+             "ring_out vdd vss dqs_path\n"
+             "ven en 0 {vdd}\n"
+             "xring_out_load ring_out ring_out_b vdd vss dqs_gate_inv\n"
+             f"varm arm_src 0 {dqs_path.pwl([(0.0, 0.0), (dqs_path.STATIC_ARM, vdd)], 100e-12)}\n"
+             "rarm arm_src arm 500\n"
+             f"vring ring_src 0 {dqs_path.pwl([(0.0, vdd), (dqs_path.STATIC_CLEAR, 0.0)], 100e-12)}\n"
+             "rring ring_src ring_en 500\n")
+    deck += dqs_path.clock_loads(session, ["clk_r", "clk_f"])
+    # the last fall at the pad and a generous pad-to-clock delay
+    stop = first_edge + STROBE_CYCLES * CK + pad_delay + 1.5e-9
+    settled = first_edge + STROBE_SETTLED * CK + pad_delay
+    return deck + dqs_path.write_control(stop, "dqs_strobe", ["v(clk_r)", "v(clk_f)"], saved=True), settled
+
+
+def strobe_run(session):
+    """rx_dcd_ps: clk_f less clk_r less one UI, mean over the cycles after the line has settled."""
+    deck, settled = strobe_deck(session)
+    session.run("dqs_strobe", deck, expect=["done"])
+    data = read_columns(dqs_path.wave_path(session, "dqs_strobe"), ["time", "v(clk_r)", "v(clk_f)"])
+    level = session.corner.vdd / 2
+    lag = strobe_distortion(crossings(data["time"], data["v(clk_r)"], level, "rise"),
+                            crossings(data["time"], data["v(clk_f)"], level, "rise"),
+                            settled, STROBE_CYCLES - STROBE_SETTLED, UI)
+    return {"rx_dcd_ps": 1e12 * lag}
+
+
+def dcc_deck(session):
+    """One dqs_buf a DCC code, each held static and fed from one source of even duty cycle through
+    a copy of the delay line's output gate, with the path's wires on the clocks.
+
+    The slicer and deserialiser loads are lumped, because they lie behind the clock drivers and
+    a code only loads the split ahead of them, so they move every code alike."""
+    vdd = session.corner.vdd
+    deck = dqs_path.common(session, "dqs_buf slicer clocks against the DCC code", reference=False,
+                           supply_ramp=dqs_path.STATIC_SUPPLY)
+    deck += ".option klu\n"
+    levels = [(0.0, 0)]
+    for cycle in range(DCC_CYCLES):
+        levels += [(DCC_START + cycle * CK, 1), (DCC_START + cycle * CK + UI, 0)]
+    points = [(moment, vdd if level else 0.0) for moment, level in levels]
+    deck += f"vline line_src 0 {dqs_path.pwl(points, DCC_EDGE)}\n"
+    names = []
+    for code in range(DCC_CODES):
+        nets = " ".join("vdd" if (code >> bit) & 1 else "vss" for bit in range(4))
+        # the line's stage-0 return gate drives its output at code 0, after an inverter that
+        # shapes the source's edges
+        deck += (f"xline_a{code} line_src line_b{code} vdd vss delay_line_inv\n"
+                 f"xline_b{code} line_b{code} vdd line_out{code} vdd vss delay_line_nand2 "
+                 "wna=4.2 wnb=5.2 wpa=4.8 wpb=4.8 ng=2\n"
+                 f"xcw_line_out{code} line_out{code} vss cparasitic c=4.5f\n"
+                 f"xbuf{code} line_out{code} clk_r{code} clk_f{code} {nets} vdd vss dqs_buf\n"
+                 f"xcw_ring{code} clk_r{code} vss cparasitic c=4.5f\n"
+                 f"xcw_ring_match{code} clk_f{code} vss cparasitic c=17.5f\n")
+        for clock in ("clk_r", "clk_f"):
+            deck += f"xcl_{clock}{code} {clock}{code} vss cparasitic c=32.5f\n"
+        names += [f"clk_r{code}", f"clk_f{code}"]
+    stop = DCC_START + DCC_CYCLES * CK + 0.3e-9
+    vectors = [f"v({name})" for name in names]
+    return deck + dqs_path.write_control(stop, "dcc_codes", vectors, saved=True), vectors
+
+
+def dcc_tables(clock_r, clock_f, after, cycles=DCC_COUNTED):
+    """dcc_ps and dcc_rise_ps from each code's clk_r and clk_f rises in s, {code: edges}.
+
+    dcc_ps is the change of clk_f less clk_r against code 8, and dcc_rise_ps the change of clk_r,
+    each the mean over the first `cycles` clk_r rises after `after`.
+    """
+    if sorted(clock_r) != list(range(DCC_CODES)) or sorted(clock_f) != list(range(DCC_CODES)):
+        raise ValueError(f"the DCC runs must hold codes 0 to {DCC_CODES - 1} once each")
+    lags, rises = {}, {}
+    for code in range(DCC_CODES):
+        lags[code] = strobe_distortion(clock_r[code], clock_f[code], after, cycles, UI)
+        edges = edge_times(f"clk_r rises of code {code}", clock_r[code])
+        rises[code] = float(numpy.mean(edges[edges > after][:cycles]))
+    return {"dcc_ps": [1e12 * (lags[code] - lags[DCC_CENTRE]) for code in range(DCC_CODES)],
+            "dcc_rise_ps": [1e12 * (rises[code] - rises[DCC_CENTRE]) for code in range(DCC_CODES)]}
+
+
+def dcc_run(session):
+    deck, vectors = dcc_deck(session)
+    session.run("dcc_codes", deck, expect=["done"])
+    data = read_columns(dqs_path.wave_path(session, "dcc_codes"), ["time"] + vectors)
+    level = session.corner.vdd / 2
+    clock_r = {code: crossings(data["time"], data[f"v(clk_r{code})"], level, "rise") for code in range(DCC_CODES)}
+    clock_f = {code: crossings(data["time"], data[f"v(clk_f{code})"], level, "rise") for code in range(DCC_CODES)}
+    return dcc_tables(clock_r, clock_f, DCC_START + (DCC_CYCLES - DCC_COUNTED) * CK - UI / 2)
+
+
 # far temperatures
 
 def dqs_ends(session):
@@ -705,7 +832,6 @@ def dqs_far_tables(measured, corner):
         "dqs_delay_ps": added,
         "ring_period_ps": ring,
         "line_ps": line,
-        "rx_dcd_ps": max(split(0, "pad"), split(last, "total")),
         "buf_skew_ps": max(split(0, "buf"), split(last, "buf")),
         "max_step_ps": corner["max_step_ps"] * ratio,
     }
@@ -807,11 +933,17 @@ def submit_rows(session, jobs, driver_run, slicer_run, path_run, termination_cod
         return tables
 
     steps = jobs.submit("tables, step analysis", step_figures, waves["rise"], waves["fall"], simulates=False)
+
+    strobe = jobs.submit("tables, dqs_strobe", functools.partial(strobe_run, session))
+    dcc = jobs.submit("tables, dcc_codes", functools.partial(dcc_run, session))
     corner = jobs.submit("tables, corner DQS", functools.partial(corner_dqs_tables, session), path_run,
                          simulates=False)
 
-    def rows_of(driver_figures, slicer_figures, step_found, aperture_found, corner_found, *far_found):
+    def rows_of(driver_figures, slicer_figures, step_found, aperture_found, strobe_found, dcc_found, corner_found,
+                *far_found):
         shared = dict(step_found)
+        shared.update(strobe_found)
+        shared.update(dcc_found)
         session.tables["step_start"] = shared.pop("step_start")
         shared["trim_offset_mv"] = trim_table(session, slicer_figures)
         shared["aperture_ps"] = aperture_found
@@ -835,7 +967,7 @@ def submit_rows(session, jobs, driver_run, slicer_run, path_run, termination_cod
                             else [float(rows[celsius][name])] for celsius in temperatures]
         return tables
 
-    return jobs.submit("tables", rows_of, driver_run, slicer_run, steps, aperture_run, corner,
+    return jobs.submit("tables", rows_of, driver_run, slicer_run, steps, aperture_run, strobe, dcc, corner,
                        *far_driver.values(), *ends.values(), simulates=False)
 
 
@@ -846,13 +978,13 @@ def comments(session, codes, generator="python3 -m kabdq.bench blocks", far_rows
                 "training held at the corner's temperature, and no block ran at another temperature."]
     else:
         rows = [
-            "step_rise_mv, step_fall_mv, dqs_pad_ps and trim_offset_mv are measured at the corner's "
-            "temperature only and repeated in every row. The far rows differ in the driver, Vref and "
-            "DQS path tables, which move most with temperature.",
+            "step_rise_mv, step_fall_mv, dqs_pad_ps, trim_offset_mv, rx_dcd_ps, dcc_ps and dcc_rise_ps are "
+            "measured at the corner's temperature only and repeated in every row. The far rows differ in the "
+            "driver, Vref and DQS path tables, which move most with temperature.",
             "Away from the corner's temperature, dqs_delay_ps is the corner's table scaled by the ratio of "
             "the directly simulated code-127 delays, ring_period_ps the corner's scaled by the line delay "
-            "of each code, and max_step_ps by the code-127 ratio. Insertion and rx_dcd_ps come from direct "
-            "runs of codes 0 and 127 at each temperature.",
+            "of each code, and max_step_ps by the code-127 ratio. Insertion comes from direct runs of codes "
+            "0 and 127 at each temperature.",
         ]
     return [
         f"Model tables of corner {corner.name} ({corner.process}, {corner.vdd:g} V), schematic with "
@@ -866,7 +998,10 @@ def comments(session, codes, generator="python3 -m kabdq.bench blocks", far_rows
         *rows,
         "ring_period_ps is P(0) + 2 dqs_delay_ps, corrected by what the ring runs at codes 0, 64 and 127 "
         "find beyond that, spread linearly in code between them.",
-        "rx_dcd_ps is the larger of the pad-to-clock distortion at code 0 and the line's at any code.",
+        "rx_dcd_ps is clk_f less clk_r less one UI at delay code 0 and DCC code 8, for a DQS from the bench DRAM "
+        f"through the channel to the terminated pad, the mean over cycles {STROBE_SETTLED} to {STROBE_CYCLES - 1} "
+        "of a read. dcc_ps and dcc_rise_ps are the change of clk_f less clk_r and of clk_r against code 8, from "
+        "one dqs_buf a code, each code held static.",
         "aperture_ps is how far the data time at which one slicer's decision flips moves between steps "
         f"of {' and '.join(f'{1e3 * value:g}' for value in APERTURE_AMPLITUDES)} mV either side of Vref, "
         "the larger of rising and falling data, measured from the slicer input at the corner's "

@@ -134,10 +134,10 @@ module logic_tb;
   int longest_pass = 0;
   int last_ack_word = -1;
   int last_commit_word = -1;
-  int value_started [6] = '{default: 0};
-  int value_converged [6] = '{default: 0};
-  int value_timeout [6] = '{default: 0};
-  int value_committed [6] = '{default: 0};
+  int value_started [phy_pkg::VALUES] = '{default: 0};
+  int value_converged [phy_pkg::VALUES] = '{default: 0};
+  int value_timeout [phy_pkg::VALUES] = '{default: 0};
+  int value_committed [phy_pkg::VALUES] = '{default: 0};
 
   always @(negedge clk) if (rst_n) begin
     if (dut.pass_start) begin
@@ -158,7 +158,7 @@ module logic_tb;
       acks++;
       last_ack_word = words;
     end
-    for (int v = 0; v < 6; v++) begin
+    for (int v = 0; v < phy_pkg::VALUES; v++) begin
       value_started[v] += int'(dut.value_started[v]);
       value_converged[v] += int'(dut.value_converged[v]);
       value_timeout[v] += int'(dut.value_timeout[v]);
@@ -462,7 +462,7 @@ module logic_tb;
   task automatic check_tags(input bit half, input int celsius_reading, input int millivolt,
                             input string what);
     logic [31:0] tag;
-    for (int v = 0; v < 6; v++) begin
+    for (int v = 0; v < phy_pkg::VALUES; v++) begin
       read_reg(phy_pkg::R_TAGS + 8'(2 * v + int'(half)), tag);
       check(tag[7] && tag[6] && tag[5] == half
             && int'(tag[4:2]) == temperature_band(celsius_reading)
@@ -484,7 +484,7 @@ module logic_tb;
   endtask
 
   task automatic check_converged(input string what);
-    for (int v = 0; v < 6; v++)
+    for (int v = 0; v < phy_pkg::VALUES; v++)
       check(value_converged[v] > 0 && value_timeout[v] == 0,
             $sformatf("%s: value %0d converged %0d times, timed out %0d times", what, v,
                       value_converged[v], value_timeout[v]));
@@ -493,7 +493,7 @@ module logic_tb;
   // Registers against the counted events
   task automatic check_counts(input string what);
     int value;
-    for (int v = 0; v < 6; v++) begin
+    for (int v = 0; v < phy_pkg::VALUES; v++) begin
       read_count(v, 0, value);
       check(value == value_started[v], $sformatf("%s: value %0d started %0d, register %0d",
                                                  what, v, value_started[v], value));
