@@ -677,7 +677,7 @@ DCC_CENTRE_NETS = "vss vss vss vdd"
 # DQS cycles of the channel run, and the first of them that counts. The lag runs 38 to 67 ps
 # over the first four cycles after the preamble at tt, until the line's reflection returns, and
 # stays within 1 ps of 49.5 from then on, which is most of the lane's burst of 32.
-STROBE_CYCLES = 10
+STROBE_CYCLES = 8
 STROBE_SETTLED = 4
 # the buffer copies run this many cycles and the last DCC_COUNTED count
 DCC_CYCLES = 3
