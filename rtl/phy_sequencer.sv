@@ -253,8 +253,8 @@ module phy_sequencer #(
   // marks how far its clock lies from that edge, about one code in 2 ps. The DCC code at which
   // the fall slicers' highest code stops being the lower one is found by bisection, so the code
   // evens both clocks to within one DCC step whichever clock a code moves. Each slicer's bits
-  // are judged on their own, and a Vref code counts as passing only after DCC_READS clean reads,
-  // because one burst can pass by luck near an edge.
+  // are judged on their own, and a pass counts only after two clean reads, or DCC_READS where
+  // the other slicer fails, because one burst can pass by luck near an edge.
   localparam int DCC_READS = 4;
   localparam logic [6:0] DCC_MIN_RUN = 7'd4;
   logic rise_errors;
@@ -1068,8 +1068,9 @@ module phy_sequencer #(
             if (read_done) state <= S_DCC_JUDGE;
           end
 
-          // The delay sweep reads once a code. The check of its edge and the Vref runs read up
-          // to DCC_READS times a setting, and stop at the first read that both slicers fail.
+          // The delay sweep reads once a code. The check of its edge reads DCC_READS times. A
+          // Vref code that both slicers pass is read twice, and one that only one slicer passes
+          // up to DCC_READS times, because that is where a lucky burst would move the balance.
           S_DCC_JUDGE: begin
             decisions <= decisions + 1'b1;
             last_burst <= burst;
@@ -1079,7 +1080,8 @@ module phy_sequencer #(
             if (decisions == 10'(DCC_LIMIT - 1)) begin
               state <= S_DCC_END;
             end else if (dcc_phase != 2'd0 && dcc_reads != 3'(DCC_READS - 1)
-                         && (dcc_phase == 2'd1 ? dcc_rise_now && dcc_fall_now : dcc_rise_now || dcc_fall_now)) begin
+                         && (dcc_phase == 2'd1 ? dcc_rise_now && dcc_fall_now
+                             : dcc_rise_now != dcc_fall_now || dcc_rise_now && dcc_reads == 3'd0)) begin
               state <= S_DCC_READ;
             end else begin
               case (dcc_phase)

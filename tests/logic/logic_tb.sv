@@ -698,7 +698,12 @@ module logic_tb;
     int pass_words = longest_pass > 0 ? longest_pass : words;
     ramp_rate = FASTEST_C_PER_MS;
     wait_pass_start(passes_before, PASS_LIMIT_WORDS, case_name);
-    wait_words(3 * pass_words / 4);
+    // Late in the pass is inside its last step, the eye, and the request follows the end of a
+    // training read, so the switch does not wait for a read that is under way.
+    for (int waited = 0; waited < PASS_LIMIT_WORDS && dut.pass_active
+         && dut.sequencer.state.name().substr(0, 5) != "S_EYE_"; waited++) @(negedge clk);
+    wait_words(pass_words / 8);
+    for (int waited = 0; waited < READ_LIMIT_WORDS && dut.pass_active && !dut.read_done; waited++) @(negedge clk);
     check(dut.pass_active, "the pass ended before the bin request");
     passes_at_abort = passes;
     request_bin(half, ACK_LIMIT_WORDS, {case_name, " in the pass"});
