@@ -382,12 +382,14 @@ def analyse(session, plan, code_set, started_cpu, training):
     rise_edges = rise_edges[rise_edges > plan.read_first_edge_pad - UI]
     figures["read_bit_errors"] = read_errors
     figures["read_strobe_edges"] = len(rise_edges)
+    # A burst whose clocks cannot be paired leaves the figure out, so its row fails and the
+    # rest of the run's figures still print.
     try:
         figures["read_strobe_dcd_ps"] = 1e12 * strobe.strobe_distortion(
             rise_edges, sampler.crossings(t, columns["v(clk_f)"], vdd / 2, "rise"), plan.read_first_edge_pad - UI,
             BITS // 2, UI)
     except ValueError as error:
-        raise SimulationError(f"lane: slicer clocks over the read burst: {error}") from error
+        print(f"lane: no read_strobe_dcd_ps, slicer clocks over the read burst: {error}", file=sys.stderr)
     if readback_errors == 0:
         figures["bit_errors"] = write_errors + read_errors
         figures["bits_compared"] = write_compared + read_compared
