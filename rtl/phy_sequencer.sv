@@ -297,7 +297,7 @@ module phy_sequencer #(
   // this read's code counted, and one below the run's start for a slicer that never passed.
   assign dcc_below = 8'(dcc_base) - 8'sd1;
   assign dcc_balance = (dcc_fall_now ? 8'(dcc_vref) : dcc_fall_top) - (dcc_rise_now ? 8'(dcc_vref) : dcc_rise_top);
-  assign dcc_middle = (dcc_low + dcc_high) >> 1;
+  assign dcc_middle = 5'((6'(dcc_low) + 6'(dcc_high)) >> 1);
 
   // gate sweep
   logic [3:0] gate_arm;
@@ -1135,8 +1135,8 @@ module phy_sequencer #(
                       dcc_low_balance <= dcc_balance;
                     end
                     if (dcc_balance >= 0 ? dcc_middle - dcc_low > 5'd1 : dcc_high - dcc_middle > 5'd1) begin
-                      dcc_code <= dcc_balance >= 0 ? 4'(((dcc_low + dcc_middle) >> 1) - 5'd1)
-                                                   : 4'(((dcc_middle + dcc_high) >> 1) - 5'd1);
+                      dcc_code <= dcc_balance >= 0 ? 4'(((6'(dcc_low) + 6'(dcc_middle)) >> 1) - 6'd1)
+                                                   : 4'(((6'(dcc_middle) + 6'(dcc_high)) >> 1) - 6'd1);
                       dcc_vref <= dcc_base;
                       dcc_seen <= 1'b0;
                       dcc_rise_top <= dcc_below;

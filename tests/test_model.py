@@ -334,6 +334,20 @@ class LaneTrainTest(unittest.TestCase):
                 residual = tables["rx_dcd_ps"][1][0] + tables["dcc_ps"][1][figures["dqs_dcc"]]
                 self.assertLessEqual(abs(residual), steps.max() + 0.01)
 
+    def test_distortion_beyond_the_dcc_range_keeps_the_end_code_and_times_out(self):
+        # 9 ps a code reaches -63 ps at code 15, short of 80 ps
+        tables = model.read_tables(TABLES)
+        tables["rx_dcd_ps"] = [[80.0]] * 3
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "tables.txt"
+            model.write_tables(path, tables, ["rx_dcd_ps beyond the DCC range for this test"])
+            arguments = [f"+tables={path}", "+temp_c=25.0", "+vdd_mv=1200.0", "+no_mismatch"]
+            figures = model._run("lane_train", arguments, Path(folder) / "run", model.LANE_TRAIN_FIGURES)
+            with self.assertRaises(model.ModelError):
+                model.run_lane_train(path, Path(folder) / "again", 25.0, 1200.0)
+        self.assertEqual(figures["dqs_dcc"], 15)
+        self.assertEqual(figures["training_converged"], 0)
+
     def test_measured_tables_train_on_eye_centre(self):
         # One burst passed in the crossing on these tables, and the eye search once took it for the next eye.
         with tempfile.TemporaryDirectory() as folder:
