@@ -31,12 +31,20 @@ at ss.
 
 | Corner | `rx_dcd_ps` | `dcc_ps` at codes 0, 15 | `dcc_rise_ps` at codes 0, 15 | deck CPU s (strobe, codes) |
 |---|---|---|---|---|
-| tt | 49.3 | +58.3, -55.0 | +15.1, +57.4 | 184 (ten cycles), 18 |
+| tt | 49.5 | +58.3, -55.0 | +15.1, +57.4 | 189, 18 |
 | ss | 55.7 | +91.7, -89.5 | +20.5, +92.7 | 185, 18 |
+| ff | 45.7 | +36.6, -35.4 | +10.3, +37.5 | 165, 20 |
 
-The tt figures are the decks run alone (`build/dev/strobe_tt`, `build/dev/dcc_tt`), the ss
-figures the lane bench's own tables (`signoff sim signoff/lane.toml lane --corner ss`, run
-folder `build/signoff/lane.sim.lane/spec/lane/ss`, schematic).
+The tt and ff figures are the two decks run alone (`build/dev/strobe_tt`, `dcc_tt`,
+`strobe_ff`, `dcc_ff`), the ss figures the lane bench's own tables (`signoff sim
+signoff/lane.toml lane --corner ss`, run folder `build/signoff/lane.sim.lane/spec/lane/ss`),
+all schematic. The CPU seconds were taken with the machine fully loaded.
+
+At ff the DCC reaches -35.4 ps at code 15, short of the 45.7 ps it has to take out, so the
+training ends on code 15 with a timeout and the lane's training on the model does not converge
+there. On the ss tables with the ff strobe and DCC tables put in (`build/dev/ss_with_ff_dcc.txt`)
+the logic keeps code 15 and counts the timeout. The units of the DCC need about 1.4 times their
+capacitance for ff, which would make the ss step about 17 ps, still well under a delay step.
 
 ## Model
 
@@ -81,7 +89,13 @@ code 8 the code moves clk_r and leaves clk_f. A second version counted each slic
 passing Vref run from code 0. It converged, but in the half bin its boot pass reached the
 scheduler's 20480-word limit and was cut off at word 20491 (logic bench case `boot_half`,
 `tables_tt_measured.txt`). With runs upward from the pass's code the half bin's boot pass takes
-15092 words and the full bin's 12171 (12.5k on the model at tt against 10k before the DCC).
+15092 words and the full bin's 12171 (12.5k on the model at tt against 10k before the DCC). The
+byte lane's boot training takes 75.6 us on `tables_tt_measured.txt`.
+
+The bisection's bounds first summed in five bits. With every code short of the distortion the
+upper two bounds, 16 and 17, wrapped to a middle of 0, the search started again from code 7,
+and every pass ran into the pass limit (the ss tables with the ff DCC tables, 400096 words
+without a commit). The sums are six bits wide now.
 
 ## Lane
 
