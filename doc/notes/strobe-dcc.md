@@ -103,3 +103,19 @@ The lane drives the trained code into the `dqs_path` pins and prints `read_strob
 mean over the 32 cycles of the read burst of clk_f less clk_r less one UI. The project's rows
 hold it within 25 ps and `read_sample_offset_ui` and `read_fall_offset_ui` within 0.1 UI at
 every corner.
+
+At ss the logic trained DCC code 13 and delay code 0 on the model, and the lane's strobe came out
+even, but both slicers now sample late:
+
+| Figure | before (CI run at 9fb543f) | with the DCC |
+|---|---|---|
+| `read_strobe_dcd_ps` | about +72 | -0.8 |
+| `read_sample_offset_ui` (setup, hold ps) | +0.082 (424, 296) | +0.182 (501, 216) |
+| `read_fall_offset_ui` (setup, hold ps) | +0.166 (488, 229) | +0.181 (500, 217) |
+
+The run is `signoff sim signoff/lane.toml lane --corner ss` (schematic, run folder
+`build/signoff/lane.sim.lane/spec/lane/ss`), with 0 bit errors in 128 bits and a read eye of
+395 mV and 0.918 UI. Above code 8 the DCC evens the strobe by delaying clk_r (65 ps at code 13,
+`dcc_rise_ps`), not by bringing clk_f earlier, and at ss the code-0 strobe already comes after
+the eye's centre, so the delay line cannot take that back. The offsets at ss need the code-0
+strobe earlier (`code0_early_ps`) or a DCC that moves clk_f.
