@@ -109,7 +109,7 @@ even, but both slicers now sample late:
 
 | Figure | before (CI run at 9fb543f) | with the DCC |
 |---|---|---|
-| `read_strobe_dcd_ps` | about +72 | -0.8 |
+| `read_strobe_dcd_ps` | not printed (852 to 854 ps of clk_f less clk_r, review row T11) | -0.8 |
 | `read_sample_offset_ui` (setup, hold ps) | +0.082 (424, 296) | +0.182 (501, 216) |
 | `read_fall_offset_ui` (setup, hold ps) | +0.166 (488, 229) | +0.181 (500, 217) |
 
