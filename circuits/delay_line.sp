@@ -143,11 +143,11 @@ xcw_hit6 hit6 vss cparasitic c=3.6f
 xcw_hit7 hit7 vss cparasitic c=3.6f
 
 * stages, stage 0 next to the output
-* Stage 0 drives the fine load and the buffer, so its return NAND is 1.5 times the others and its
-* turn NAND a little wider to drive it. Any speed stage 0 gains over stage 1 on codes 0 to 3
-* lands whole on the step from code 3 to 4. The wider return NMOS keeps the falling fine step
-* equal to the rising one.
-xstage0 in f1 r1 out hit0 low0 vss vdd vss delay_line_stage ra=4.2 rb=5.2 rpa=4.8 rpb=4.8 ta=1.45 tb=1.45 tpa=1.5
+* Stage 0 drives the fine load and the buffer, so its return NAND is twice the others and its
+* turn NAND 1.8 times as wide. Any speed stage 0 gains over stage 1 on codes 0 to 3 lands whole
+* on the step from code 3 to 4, which a turn NAND 2.4 times as wide pushed to 38 ps at ss. The
+* wider return NMOS keeps the falling fine step equal to the rising one.
+xstage0 in f1 r1 out hit0 low0 vss vdd vss delay_line_stage ra=5.5 rb=6.8 rpa=6.2 rpb=6.2 ta=2.0 tb=2.0 tpa=2.05
 xstage1 f1 f2 r2 r1 hit0 low1 vss vdd vss delay_line_stage
 xstage2 f2 f3 r3 r2 hit0 low2 vss vdd vss delay_line_stage
 xstage3 f3 f4 r4 r3 hit0 vdd vss vdd vss delay_line_stage
@@ -181,18 +181,18 @@ xstage30 f30 f31 r31 r30 hit7 low2 below7 vdd vss delay_line_stage
 xstage31 f31 f32 vdd r31 hit7 vdd below7 vdd vss delay_line_stage
 
 * fine load, code[1:0] switches one and two unit caps onto the output
-* Unit caps and switches scale with the stage 0 return NAND, so a fine step stays a quarter of
-* a stage.
+* Unit caps and switches scale with the stage 0 return NAND. The caps are a little larger than a
+* quarter of a stage, which leaves room in the step from code 3 to 4 for the faster stage 0.
 * The switches are pass gates on the top plates. A switch on the bottom plate lets the
 * floating plate of an off cap swing below ground on a falling edge and load the output.
 xc0_b c0 c0_b vdd vss delay_line_inv
 xc1_b c1 c1_b vdd vss delay_line_inv
-xswitch0_n out c0 fine0 vss sg13_lv_nmos w=1.5u l=0.13u
-xswitch0_p out c0_b fine0 vdd sg13_lv_pmos w=3.0u l=0.13u
-xswitch1_n out c1 fine1 vss sg13_lv_nmos w=3.0u l=0.13u ng=2
-xswitch1_p out c1_b fine1 vdd sg13_lv_pmos w=6.0u l=0.13u ng=2
-xfine0 fine0 vss cap_cmim w=2.8u l=2.8u
-xfine1 fine1 vss cap_cmim w=2.8u l=2.8u m=2
+xswitch0_n out c0 fine0 vss sg13_lv_nmos w=1.95u l=0.13u
+xswitch0_p out c0_b fine0 vdd sg13_lv_pmos w=3.9u l=0.13u
+xswitch1_n out c1 fine1 vss sg13_lv_nmos w=3.9u l=0.13u ng=2
+xswitch1_p out c1_b fine1 vdd sg13_lv_pmos w=7.8u l=0.13u ng=2
+xfine0 fine0 vss cap_cmim w=3.5u l=3.5u
+xfine1 fine1 vss cap_cmim w=3.5u l=3.5u m=2
 
 * ring divider by 16, stopped and held while ring_en is low
 xring_clock out ring_en ring_clock vdd vss delay_line_nand2 wna=0.3 wnb=0.3 wpa=0.3 wpb=0.3

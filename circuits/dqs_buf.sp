@@ -26,10 +26,10 @@ xswitch plate control vdd vdd sg13_lv_pmos w=0.5u l=0.13u m={units}
 
 * split, an inverter on one side and an always-on pass gate of equal delay on the other
 * The pass gate has two thirds of the inverter width, which brings both clocks to the same delay.
-xsplit_p in_b in vdd vdd sg13_lv_pmos w=3.6u l=0.13u
-xsplit_n in_b in vss vss sg13_lv_nmos w=1.8u l=0.13u
-xpass_p in_t vss in vdd sg13_lv_pmos w=2.4u l=0.13u
-xpass_n in_t vdd in vss sg13_lv_nmos w=1.2u l=0.13u
+xsplit_p in_b in vdd vdd sg13_lv_pmos w=5.4u l=0.13u
+xsplit_n in_b in vss vss sg13_lv_nmos w=2.7u l=0.13u
+xpass_p in_t vss in vdd sg13_lv_pmos w=3.6u l=0.13u
+xpass_n in_t vdd in vss sg13_lv_nmos w=1.8u l=0.13u
 
 * weak cross-coupled pair pulls the two crossings together
 xlock_bp in_t in_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
@@ -53,18 +53,18 @@ xlate_f1 dcc3_b dcc1_b late_f1 vdd vss dqs_buf_nand2
 xlate_f2 dcc3_b dcc2_b late_f2 vdd vss dqs_buf_nand2
 xlate_f3 dcc3_b late_f3 vdd vss dqs_buf_inv
 * in_b comes from an inverter that pulls down harder than the pass gate, so its unit is wider
-xload_r0 in_b late_r0 vdd vss dqs_buf_load units=1 c=2.3
-xload_r1 in_b late_r1 vdd vss dqs_buf_load units=2 c=2.3
-xload_r2 in_b late_r2 vdd vss dqs_buf_load units=4 c=2.3
-xload_f0 in_t late_f0 vdd vss dqs_buf_load units=1 c=2.0
-xload_f1 in_t late_f1 vdd vss dqs_buf_load units=2 c=2.0
-xload_f2 in_t late_f2 vdd vss dqs_buf_load units=4 c=2.0
-xload_f3 in_t late_f3 vdd vss dqs_buf_load units=1 c=2.0
+xload_r0 in_b late_r0 vdd vss dqs_buf_load units=1 c=3.2
+xload_r1 in_b late_r1 vdd vss dqs_buf_load units=2 c=3.2
+xload_r2 in_b late_r2 vdd vss dqs_buf_load units=4 c=3.2
+xload_f0 in_t late_f0 vdd vss dqs_buf_load units=1 c=2.45
+xload_f1 in_t late_f1 vdd vss dqs_buf_load units=2 c=2.45
+xload_f2 in_t late_f2 vdd vss dqs_buf_load units=4 c=2.45
+xload_f3 in_t late_f3 vdd vss dqs_buf_load units=1 c=2.45
 
-* drivers, each into one slicer clock and the deserialiser clock pins, about 50 fF, fan-out 3
-xdrive_rp clk_r in_b vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4
-xdrive_rn clk_r in_b vss vss sg13_lv_nmos w=5u l=0.13u ng=4
-xdrive_fp clk_f in_t vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4
-xdrive_fn clk_f in_t vss vss sg13_lv_nmos w=5u l=0.13u ng=4
+* drivers, each into one slicer clock and the deserialiser clock pins, about 50 fF, fan-out 2.5
+xdrive_rp clk_r in_b vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
+xdrive_rn clk_r in_b vss vss sg13_lv_nmos w=6u l=0.13u ng=4
+xdrive_fp clk_f in_t vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
+xdrive_fn clk_f in_t vss vss sg13_lv_nmos w=6u l=0.13u ng=4
 
 .ends dqs_buf

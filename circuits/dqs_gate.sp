@@ -80,11 +80,12 @@ xslave_kp q_b clk slave vdd sg13_lv_pmos w=0.15u l=0.13u
 * y = not ((a or b) and (c or d)). In normal mode a and d carry DQS, in ring mode b and c carry
 * the ring. The PMOS pair on the DQS path is 3.5 times the NMOS width, so the output rises a
 * little faster than it falls and makes up part of the slower rising edge of the line behind it.
+* The ring pair is only as wide as the NMOS, because its drain on the output slows the DQS path.
 .subckt dqs_gate_oai22 a b c d y vdd vss w=2.4
 xpa y a top vdd sg13_lv_pmos w={3.5*w*1u} l=0.13u ng=2
 xpb top b vdd vdd sg13_lv_pmos w={3.5*w*1u} l=0.13u ng=2
-xpc y c side vdd sg13_lv_pmos w={2*w*1u} l=0.13u ng=2
-xpd side d vdd vdd sg13_lv_pmos w={2*w*1u} l=0.13u ng=2
+xpc y c side vdd sg13_lv_pmos w={w*1u} l=0.13u ng=2
+xpd side d vdd vdd sg13_lv_pmos w={w*1u} l=0.13u ng=2
 xna y a mid vss sg13_lv_nmos w={w*1u} l=0.13u ng=2
 xnb y b mid vss sg13_lv_nmos w={w*1u} l=0.13u ng=2
 xnc mid c vss vss sg13_lv_nmos w={w*1u} l=0.13u ng=2

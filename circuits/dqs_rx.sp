@@ -29,27 +29,25 @@ xtail1 tail1 iref vss vss sg13_lv_nmos w=64u l=0.5u ng=16
 xpad_in pad_d pad_in tail1 vss sg13_lv_nmos w=16u l=0.13u ng=4
 xref_in ref_d vref_dqs tail1 vss sg13_lv_nmos w=16u l=0.13u ng=4
 * 580 ohm each, 460 mV of swing
-* The loads carry no bleed current, so the gain stages see an input common mode of VDD less
-* 230 mV and their tails keep 0.25 V or more at ss.
+* The loads carry no bleed current, so the gain stage sees an input common mode of VDD less
+* 230 mV and its tail keeps 0.25 V or more at ss.
 xload_pad vdd pad_d vss rppd w=2u l=4.5u b=0 m=1
 xload_ref vdd ref_d vss rppd w=2u l=4.5u b=0 m=1
 
-* Two identical gain stages with swapped inputs. Each has one fast and one slow
-* output edge, and blending the two paths on one node averages the pair, so the slow
-* edge lands on both DQS edges alike.
+* gain stage
+* One mirror stage and one inverter. The rising output edge comes through the mirror and the
+* falling one does not, which leaves the receiver 9 to 21 ps of duty-cycle distortion over the
+* corners. Two swapped stages blended on one node had half that, but their second path needed an
+* inverter more and held dqs_out until it switched, about 60 ps at ss.
 xrise ref_d pad_d iref rise vdd vss dqs_rx_mirror_stage
-xfall pad_d ref_d iref fall vdd vss dqs_rx_mirror_stage
 
-* powered down, rise idles high and fall low so dqs_out idles low, as for DQS high
+* powered down, rise idles high so dqs_out idles low, as for DQS high
 xoff_rise rise en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xoff_fall fall en_b vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* blend, one inverter from rise and two from fall drive dqs_out
-* The blend PMOS devices are a little wider than usual, because dqs_out rises only once both
-* paths have switched.
-xfall_b fall fall_b vdd vss dqs_rx_inv wn=0.8 wp=1.6
-xblend_r rise dqs_out vdd vss dqs_rx_inv wn=0.8 wp=1.9
-xblend_f fall_b dqs_out vdd vss dqs_rx_inv wn=0.8 wp=1.9
+* output into the read gate's path gate, about 20 fF
+* The NMOS is wider than the usual ratio because the pad's rising edge, which this NMOS passes,
+* reaches the pad through the channel more slowly than its falling edge.
+xout rise dqs_out vdd vss dqs_rx_inv wn=2.6 wp=5.7
 
 .ends dqs_rx
 

@@ -2,7 +2,8 @@ import unittest
 
 import numpy
 
-from kabdq.blocks.dqs_path import boundary_steps, clock_skew, code0_early, static_summary
+from kabdq.blocks.dqs_path import (boundary_steps, clock_skew, code0_early, dcc_figures_from, dcc_table,
+                                   static_summary)
 
 UI = 781.25e-12
 PS = 1e-12
@@ -170,3 +171,54 @@ class ClockSkewTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class DutyCycleCorrectorTest(unittest.TestCase):
+    RISE = 2e-9
+    FALL = RISE + UI
+
+    def clocks(self, offsets):
+        """Clocks whose clk_f less clk_r is UI plus offsets[code], each with an earlier edge too."""
+        clocks_r = [numpy.array([0.5e-9, self.RISE + 120 * PS]) for _ in offsets]
+        clocks_f = [numpy.array([0.4e-9, self.FALL + 120 * PS + offset]) for offset in offsets]
+        return clocks_r, clocks_f
+
+    def test_known_table(self):
+        offsets = [(8 - code) * 10 * PS + 3 * PS for code in range(16)]
+        table = dcc_table(self.RISE, self.FALL, *self.clocks(offsets))
+        self.assertTrue(numpy.allclose(table, UI + numpy.array(offsets), atol=CLOSE))
+        figures = dcc_figures_from(table)
+        self.assertAlmostEqual(figures["dcc_ps"][0], 80 * PS, delta=CLOSE)
+        self.assertAlmostEqual(figures["dcc_up_ps"], -70 * PS, delta=CLOSE)
+        self.assertAlmostEqual(figures["dcc_down_ps"], 80 * PS, delta=CLOSE)
+        self.assertAlmostEqual(figures["dcc_step_max_ps"], 10 * PS, delta=CLOSE)
+        self.assertAlmostEqual(figures["dcc_step_min_ps"], 10 * PS, delta=CLOSE)
+        self.assertAlmostEqual(figures["dcc_centre_skew_ps"], UI + 3 * PS, delta=CLOSE)
+        self.assertEqual(figures["dcc_reversals"], 0)
+
+    def test_unequal_steps_both_orders(self):
+        steps = [12 * PS if code % 2 else 6 * PS for code in range(15)]
+        falling = numpy.concatenate([[0.0], -numpy.cumsum(steps)])
+        for table in (falling, falling[::-1]):
+            with self.subTest(first=table[0]):
+                figures = dcc_figures_from(table)
+                if table[0] == 0.0:
+                    self.assertAlmostEqual(figures["dcc_step_max_ps"], 12 * PS, delta=CLOSE)
+                    self.assertAlmostEqual(figures["dcc_step_min_ps"], 6 * PS, delta=CLOSE)
+                    self.assertEqual(figures["dcc_reversals"], 0)
+                else:
+                    # clk_f later at every step up is the wrong sign
+                    self.assertEqual(figures["dcc_reversals"], 15)
+                    self.assertLess(figures["dcc_step_max_ps"], 0)
+
+    def test_missing_or_garbled_input(self):
+        clocks_r, clocks_f = self.clocks([0.0] * 16)
+        clocks_f[5] = numpy.array([0.4e-9])
+        with self.assertRaises(ValueError):
+            dcc_table(self.RISE, self.FALL, clocks_r, clocks_f)
+        with self.assertRaises(ValueError):
+            dcc_table(self.RISE, self.FALL, clocks_r, clocks_f[:15])
+        with self.assertRaises(ValueError):
+            dcc_figures_from([0.0] * 8)
+        with self.assertRaises(ValueError):
+            dcc_figures_from([0.0] * 8 + [float("nan")] * 8)

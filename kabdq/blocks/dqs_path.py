@@ -29,7 +29,7 @@ SWEEP_CLEAR = 2e-9
 POD_LOW = 0.55
 STAGES = 32
 CODES = 4 * STAGES
-CELLS = ["dqs_rx", "dqs_gate", "delay_line", "dqs_buf", "slicer", "deser"]
+CELLS = ["dqs_ref", "dqs_rx", "dqs_gate", "delay_line", "dqs_buf", "slicer", "deser", "pad"]
 
 # A direct run of all 128 codes costs about 20 CPU minutes a corner, far more than the blocks
 # bench has. The bench therefore simulates codes 0 to 11 and 127 directly and builds every other
@@ -721,6 +721,83 @@ def skew_figures(session):
     return {"dqs_buf_skew_ps": skew * 1e12}
 
 
+# duty-cycle corrector
+
+
+DCC_CODES = 16
+DCC_START = 1.5e-9
+
+
+def dcc_deck(session):
+    """Every DCC code in a static copy of dqs_buf, each driven by a copy of stage 0's return NAND
+    from one source and loaded by the slicer and deserialiser clock pins, for one clock pulse."""
+    vdd = session.corner.vdd
+    deck = session.deck_prelude("dqs_buf duty-cycle corrector codes")
+    deck += (".option trtol=1\n.option klu\n"
+             f"vdd vdd 0 pwl(0 0 {STATIC_SUPPLY:.3e} {{vdd}})\n"
+             "vss vss 0 0\n")
+    # the NAND inverts, so its input falls for the rising edge of in
+    points = [(0.0, vdd), (DCC_START, 0.0), (DCC_START + UI, vdd)]
+    deck += f"vin line_src 0 {pwl(points, 80e-12)}\n"
+    names = []
+    for code in range(DCC_CODES):
+        bits = " ".join("vdd" if (code >> bit) & 1 else "vss" for bit in range(4))
+        deck += (f"xline{code} line_src vdd in{code} vdd vss delay_line_nand2 "
+                 "wna=5.5 wnb=6.8 wpa=6.2 wpb=6.2 ng=2\n"
+                 f"xcw_in{code} in{code} vss cparasitic c=4.5f\n"
+                 f"xbuf{code} in{code} clk_r{code} clk_f{code} {bits} vdd vss dqs_buf\n")
+        names += [f"clk_r{code}", f"clk_f{code}"]
+    deck += clock_loads(session, names)
+    vectors = ["v(in0)"] + [f"v({name})" for name in names]
+    stop = DCC_START + UI + 0.8e-9
+    return deck + write_control(stop, "dqs_dcc", vectors, saved=True), vectors
+
+
+def dcc_table(rise, fall, clocks_r, clocks_f):
+    """clk_f less clk_r in s for each code, with the input's rising edge at rise and falling
+    edge at fall, from the first rising edge of each code's clocks after them."""
+    if len(clocks_r) != len(clocks_f) or not clocks_r:
+        raise ValueError("every code needs both clocks")
+    offsets = []
+    for clock_r, clock_f in zip(clocks_r, clocks_f):
+        to_r = delays_to_next([rise], clock_r)[0]
+        to_f = delays_to_next([fall], clock_f)[0]
+        offsets.append(fall + to_f - (rise + to_r))
+    return numpy.array(offsets)
+
+
+def dcc_figures_from(offsets, centre=8):
+    """Change against the centre code in s, and step figures, from clk_f less clk_r by code.
+
+    Each step up must move clk_f earlier against clk_r, so a step that does not counts as a
+    reversal."""
+    offsets = numpy.asarray(offsets, dtype=float)
+    if offsets.ndim != 1 or offsets.size <= centre or not numpy.isfinite(offsets).all():
+        raise ValueError("the corrector table needs a finite value for every code through the centre")
+    change = offsets - offsets[centre]
+    steps = -numpy.diff(change)
+    return {"dcc_ps": change,
+            "dcc_step_max_ps": float(steps.max()), "dcc_step_min_ps": float(steps.min()),
+            "dcc_reversals": int(numpy.count_nonzero(steps <= 0)),
+            "dcc_up_ps": float(change[-1]), "dcc_down_ps": float(change[0]),
+            "dcc_centre_skew_ps": float(offsets[centre])}
+
+
+def dcc_figures(session):
+    deck, vectors = dcc_deck(session)
+    session.run("dqs_dcc", deck, expect=["done"])
+    data = read_columns(wave_path(session, "dqs_dcc"), ["time"] + vectors)
+    level = session.corner.vdd / 2
+    rise = first_within(edges(data, "v(in0)", level, True), DCC_START - UI, DCC_START + UI)
+    fall = first_within(edges(data, "v(in0)", level, False), rise, rise + 2 * UI)
+    offsets = dcc_table(rise, fall, [edges(data, f"v(clk_r{code})", level, True) for code in range(DCC_CODES)],
+                        [edges(data, f"v(clk_f{code})", level, True) for code in range(DCC_CODES)])
+    figures = dcc_figures_from(offsets)
+    table = figures.pop("dcc_ps")
+    session.tables["dcc_ps"] = {code: value * 1e12 for code, value in enumerate(table)}
+    return {key: value * 1e12 if key.endswith("_ps") else value for key, value in figures.items()}
+
+
 # ring mode
 
 
@@ -1085,21 +1162,38 @@ def full_sweep(session):
     return figures
 
 
+def sweep_dev(session):
+    figures, mean = sweep_figures(session)
+    session.tables["dqs_line_ps"] = {code: mean[code] * 1e12 for code in range(16)}
+    return figures
+
+
+DEV_DECKS = {"sweep": sweep_dev, "ring": ring_figures, "code0": code0_figures, "skew": skew_figures,
+             "vref": vref_figures, "rx": rx_figures, "gate": gate_figures, "dcc": dcc_figures}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="DQS path bench outside signoff")
     mode = parser.add_mutually_exclusive_group(required=True)
     mode.add_argument("--full-sweep", action="store_true", help="direct runs of all 128 codes")
     mode.add_argument("--lane-codes", action="store_true", help="the codes entry point of the lane")
     mode.add_argument("--static", action="store_true", help="the sweep and the static boundary copies")
+    mode.add_argument("--decks", nargs="+", choices=sorted(DEV_DECKS), help="single decks of the benches, in turn")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir", default=None)
     args = parser.parse_args(argv)
 
     session = Session.from_environment(args.dir, args.corner, CELLS)
     try:
-        figures = full_sweep(session) if args.full_sweep else static_run(session) if args.static \
-            else codes(session)
-    except SimulationError as error:
+        if args.decks:
+            figures = {}
+            for name in args.decks:
+                figures.update(DEV_DECKS[name](session))
+        elif args.full_sweep:
+            figures = full_sweep(session)
+        else:
+            figures = static_run(session) if args.static else codes(session)
+    except (SimulationError, ValueError) as error:
         print(f"simulation failed: {error}", file=sys.stderr)
         return 1
     for key, value in figures.items():
