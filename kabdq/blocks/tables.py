@@ -756,7 +756,7 @@ def dcc_deck(session):
         # shapes the source's edges
         deck += (f"xline_a{code} line_src line_b{code} vdd vss delay_line_inv\n"
                  f"xline_b{code} line_b{code} vdd line_out{code} vdd vss delay_line_nand2 "
-                 "wna=4.2 wnb=5.2 wpa=4.8 wpb=4.8 ng=2\n"
+                 "wna=5.5 wnb=6.8 wpa=6.2 wpb=6.2 ng=2\n"
                  f"xcw_line_out{code} line_out{code} vss cparasitic c=4.5f\n"
                  f"xbuf{code} line_out{code} clk_r{code} clk_f{code} {nets} vdd vss dqs_buf\n"
                  f"xcw_ring{code} clk_r{code} vss cparasitic c=4.5f\n"
