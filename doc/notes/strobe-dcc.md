@@ -26,25 +26,27 @@ table takes the mean of cycles 4 to 7.
 A first version changed the DCC code once a cycle inside the channel run. Its table was not
 smooth: code 0 gave +115 ps against +55 ps at code 1 and steps of 1 to 15 ps elsewhere (tt,
 `build/dev/strobe_tt`), because the DCC's switched capacitors carry charge from one code to the
-next. With one static buffer a code the steps are even, 7.0 to 8.4 ps at tt and 10.6 to 13.7 ps
-at ss.
+next. With one static buffer a code the steps are even.
+
+With the strobe path as resized (receiver reference at 75.8 % of VDD, buffer at 1.5 times) the
+tables come to:
 
 | Corner | `rx_dcd_ps` | `dcc_ps` at codes 0, 15 | `dcc_rise_ps` at codes 0, 15 | deck CPU s (strobe, codes) |
 |---|---|---|---|---|
-| tt | 49.5 | +58.3, -55.0 | +15.1, +57.4 | 189, 18 |
-| ss | 55.7 | +91.7, -89.5 | +20.5, +92.7 | 185, 18 |
-| ff | 45.7 | +36.6, -35.4 | +10.3, +37.5 | 165, 20 |
+| tt | -18.7 | +54.1, -50.6 | +18.3, +51.2 | 190, 18 |
+| ss | -35.7 | +79.1, -79.0 | +22.9, +79.1 | 164, 16 |
+| ff | +3.0 | +35.2, -35.3 | +12.8, +36.0 | 188, 21 |
 
 The tt and ff figures are the two decks run alone (`build/dev/strobe_tt`, `dcc_tt`,
 `strobe_ff`, `dcc_ff`), the ss figures the lane bench's own tables (`signoff sim
 signoff/lane.toml lane --corner ss`, run folder `build/signoff/lane.sim.lane/spec/lane/ss`),
-all schematic. The CPU seconds were taken with the machine fully loaded.
+all schematic. The CPU seconds were taken with the machine fully loaded. The steps run 4.0 to
+5.4 ps a code at ff, 5.4 to 8.7 at tt and 8.4 to 13.4 at ss.
 
-At ff the DCC reaches -35.4 ps at code 15, short of the 45.7 ps it has to take out, so the
-training ends on code 15 with a timeout and the lane's training on the model does not converge
-there. On the ss tables with the ff strobe and DCC tables put in (`build/dev/ss_with_ff_dcc.txt`)
-the logic keeps code 15 and counts the timeout. The units of the DCC need about 1.4 times their
-capacitance for ff, which would make the ss step about 17 ps, still well under a delay step.
+Before the resizing, with the reference at 72.7 %, the strobe came 49.5, 55.7 and 45.7 ps late
+at tt, ss and ff, and at ff the DCC reached only -35.4 ps at code 15. There the training ended on
+code 15 with a timeout (the ss tables with the ff strobe and DCC tables put in,
+`build/dev/ss_with_ff_dcc.txt`), which the lane's training on the model refuses.
 
 ## Model
 
@@ -73,8 +75,8 @@ strobe. Each slicer's bits are judged on their own: every second bit of PRBS7 is
    one whose highest codes differ less is taken.
 
 The method holds whichever clock a code moves. The clock that stays put lies inside its eye at
-the pass's Vref, so every run starts from a passing code. The resolution is one DCC step (7 to
-14 ps over the corners) plus a Vref code (about 2 ps). A code passes only after two clean reads,
+the pass's Vref, so every run starts from a passing code. The resolution is one DCC step (4 to
+13 ps over the corners) plus a Vref code (about 2 ps). A code passes only after two clean reads,
 or four where the other slicer fails, because one burst can pass by luck near an edge. A bound
 at either end of the range keeps that end's code and counts a timeout. When the edge lies beyond
 the delay range (the half bin at some corners), the code copied from the other bin stands.
@@ -104,18 +106,16 @@ mean over the 32 cycles of the read burst of clk_f less clk_r less one UI. The p
 hold it within 25 ps and `read_sample_offset_ui` and `read_fall_offset_ui` within 0.1 UI at
 every corner.
 
-At ss the logic trained DCC code 13 and delay code 0 on the model, and the lane's strobe came out
-even, but both slicers now sample late:
+The first lane run at ss, on the path before its resizing, trained DCC code 13 and delay code
+0 on the model. The strobe came out even, but both slicers sampled late:
 
-| Figure | before (CI run at 9fb543f) | with the DCC |
+| Figure | before the DCC (CI run at 9fb543f) | DCC code 13, old path |
 |---|---|---|
 | `read_strobe_dcd_ps` | not printed (852 to 854 ps of clk_f less clk_r, review row T11) | -0.8 |
 | `read_sample_offset_ui` (setup, hold ps) | +0.082 (424, 296) | +0.182 (501, 216) |
 | `read_fall_offset_ui` (setup, hold ps) | +0.166 (488, 229) | +0.181 (500, 217) |
 
-The run is `signoff sim signoff/lane.toml lane --corner ss` (schematic, run folder
-`build/signoff/lane.sim.lane/spec/lane/ss`), with 0 bit errors in 128 bits and a read eye of
-395 mV and 0.918 UI. Above code 8 the DCC evens the strobe by delaying clk_r (65 ps at code 13,
-`dcc_rise_ps`), not by bringing clk_f earlier, and at ss the code-0 strobe already comes after
-the eye's centre, so the delay line cannot take that back. The offsets at ss need the code-0
-strobe earlier (`code0_early_ps`) or a DCC that moves clk_f.
+That run had 0 bit errors in 128 bits and a read eye of 395 mV and 0.918 UI (schematic, its
+logs kept in `build/dev/lane_ss_run1`). Above code 8 the DCC evens the strobe by delaying clk_r
+(65 ps at code 13, `dcc_rise_ps`), not by bringing clk_f earlier, and at ss the code-0 strobe
+already came after the eye's centre, so the delay line could not take that back.
