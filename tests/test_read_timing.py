@@ -178,7 +178,7 @@ class DutyCycleCorrectorTest(unittest.TestCase):
     FALL = RISE + UI
 
     def clocks(self, offsets):
-        """Clocks whose clk_f less clk_r is UI plus offsets[code], each with an earlier edge too."""
+        """Clocks whose clk_f less clk_r less one UI is offsets[code], each with an earlier edge too."""
         clocks_r = [numpy.array([0.5e-9, self.RISE + 120 * PS]) for _ in offsets]
         clocks_f = [numpy.array([0.4e-9, self.FALL + 120 * PS + offset]) for offset in offsets]
         return clocks_r, clocks_f
@@ -186,14 +186,14 @@ class DutyCycleCorrectorTest(unittest.TestCase):
     def test_known_table(self):
         offsets = [(8 - code) * 10 * PS + 3 * PS for code in range(16)]
         table = dcc_table(self.RISE, self.FALL, *self.clocks(offsets))
-        self.assertTrue(numpy.allclose(table, UI + numpy.array(offsets), atol=CLOSE))
+        self.assertTrue(numpy.allclose(table, numpy.array(offsets), atol=CLOSE))
         figures = dcc_figures_from(table)
         self.assertAlmostEqual(figures["dcc_ps"][0], 80 * PS, delta=CLOSE)
         self.assertAlmostEqual(figures["dcc_up_ps"], -70 * PS, delta=CLOSE)
         self.assertAlmostEqual(figures["dcc_down_ps"], 80 * PS, delta=CLOSE)
         self.assertAlmostEqual(figures["dcc_step_max_ps"], 10 * PS, delta=CLOSE)
         self.assertAlmostEqual(figures["dcc_step_min_ps"], 10 * PS, delta=CLOSE)
-        self.assertAlmostEqual(figures["dcc_centre_skew_ps"], UI + 3 * PS, delta=CLOSE)
+        self.assertAlmostEqual(figures["dcc_centre_skew_ps"], 3 * PS, delta=CLOSE)
         self.assertEqual(figures["dcc_reversals"], 0)
 
     def test_unequal_steps_both_orders(self):

@@ -734,6 +734,7 @@ def dcc_deck(session):
     vdd = session.corner.vdd
     deck = session.deck_prelude("dqs_buf duty-cycle corrector codes")
     deck += (".option trtol=1\n.option klu\n"
+             f".param vref_level={{(vdd+{POD_LOW})/2}}\n"
              f"vdd vdd 0 pwl(0 0 {STATIC_SUPPLY:.3e} {{vdd}})\n"
              "vss vss 0 0\n")
     # the NAND inverts, so its input falls for the rising edge of in
@@ -754,15 +755,16 @@ def dcc_deck(session):
 
 
 def dcc_table(rise, fall, clocks_r, clocks_f):
-    """clk_f less clk_r in s for each code, with the input's rising edge at rise and falling
-    edge at fall, from the first rising edge of each code's clocks after them."""
+    """clk_f less clk_r less the input's high time in s for each code, with the input's rising
+    edge at rise and falling edge at fall, from the first rising edge of each code's clocks after
+    them."""
     if len(clocks_r) != len(clocks_f) or not clocks_r:
         raise ValueError("every code needs both clocks")
     offsets = []
     for clock_r, clock_f in zip(clocks_r, clocks_f):
         to_r = delays_to_next([rise], clock_r)[0]
         to_f = delays_to_next([fall], clock_f)[0]
-        offsets.append(fall + to_f - (rise + to_r))
+        offsets.append(to_f - to_r)
     return numpy.array(offsets)
 
 

@@ -4,40 +4,49 @@ At delay code 0 the slicer clock must come no later than the centre of the data 
 gates, or the trained sample point cannot sit on the centre of bit 0. The `dqs_code0` deck of the
 `cases` bench checks this. The bench DRAM sends 24 bits of PRBS7 (from the bit before its run of
 seven ones) with DQS edge-aligned through two equal channels into terminated pads, and the DQS
-path at code 0 clocks both slicers. `code0_early_ps` is the eye centre at the gates less the later
-slicer clock, with the centre halfway between the latest entry into a bit and one UI after the
-earliest.
+path at code 0 (corrector at code 8) clocks both slicers. `code0_early_ps` is the eye centre at
+the gates less the later slicer clock, with the centre halfway between the latest entry into a
+bit and one UI after the earliest.
 
-The row fails at ss because the strobe path is slow against the data. With the channel's edges the
-pad eye of these 24 bits is only about 0.67 UI, and its centre lies about 65 ps after the middle of
-the DQS half-period. The strobe reaches the slicer clocks 445 ps (`clk_r`) and 457 ps (`clk_f`)
-after the pad at tt and 598 and 620 ps at ss, about 50 ps more than the `dqs_path` sweep gives with
-its 80 ps pad edges. A section of rppd and cmim (with a clamp pair) ahead of each slicer's 12/24 um
-switch holds the data back to match, and three sizes of it were tried. Each attempt carries the
-receiver at its design tail current, its own reference and 300 ohm of protection.
+## Failure and cause
 
-| Attempt (`dqs_code0` deck, schematic, ps) | tt | ss | ff |
-|---|---|---|---|
-| 1: 2.5 kohm (1 um by 9.5 um), 100 fF | no result | no result | not run |
-| 2: 1.3 kohm (1 um by 4.75 um), 50 fF | 185 | 53 | 260 |
-| 3: 590 ohm (1 um by 2 um), 9 fF | 73 | -81 | not run |
-| 3a: as 3, receiver without the pass gate on its bias line | 75 | -69 | 161 |
+The row fails at ss and at the slow crossed corners because the strobe path is slow against the
+data. With the channel's edges the pad eye of these 24 bits is only about 0.67 UI, and its centre
+lies about 540 ps after the DQS crossing at ss. A section of rppd and cmim ahead of each slicer
+holds the data back by what the slicer's common-mode case allows (590 ohm and 9 fF; 1.3 kohm and
+50 fF met the row at ss but gave two wrong decisions in that case), so the rest must come from the
+strobe path. The channel's slow edges add about
+55 ps to the path's delay with 80 ps pad edges, most of it in the receiver.
 
-In attempt 1 the data at the gates lagged the pad by 0.7 ns at tt and 0.8 ns at ss, and the lone
-zero at the start of the read never crossed at the gates, so the eye was closed for that pattern.
-Attempt 2 met the row but broke the slicer's common-mode case at ss (`slicer_cm_errors` 2). That
-case asks for a 10 mV decision two bits after a 300 mV step of the other sign, and the section's
-time constant of about 400 ps at ss kept the + gate on the wrong side. Sections of 1.5 and 2 um
-rppd pass that case at ss, and 2.5 um and longer fail. Attempt 3a is the design now.
+## Fix
 
-| Corner (3a) | Pad eye (mV, UI) | Gate eye (mV, UI) | Clock (ps) | Data centre (ps) |
+The strobe path was sized again as one (note on DQS insertion delay), and the receiver's fixed
+reference moved to 75.8 % of VDD (note on the DQS receiver reference). The code-0 clock came
+47 ps earlier at ss and the data centre stayed where it was.
+
+| Corner (`python3 -m kabdq.blocks.dqs_path --decks code0`, schematic) | Before | Now | Clock now (ps) | Data centre now (ps) |
 |---|---|---|---|---|
-| tt | 350, 0.67 | 343, 0.64 | 455 | 530 |
-| ss | 332, 0.67 | 296, 0.61 | 607 | 539 |
-| ff | 367, 0.67 | 357, 0.64 | 356 | 517 |
+| tt | 74.8 | 110.4 | 419.8 | 530.2 |
+| ss | -68.6 | -21.4 | 560.2 | 538.8 |
+| ff | 161.3 | 174.8 | 342.9 | 517.7 |
+| ss_cold (`make crossed`) | -35.8 | SC_NOW | | |
+| ss_hot_bcs (`make crossed`) | -87.8 | SH_NOW | | |
 
-The row is still not met at ss, where the best figure that keeps every other row is -69 ps. A
-larger section breaks `slicer_cm_errors`, so the strobe path must lose about 70 ps at ss. That
-needs the faster receiver and the stage balance of the whole line that the note on DQS insertion
-delay describes. Until then the logic samples at code 0 at ss, late of the eye's centre but still
-inside the eye.
+Before is commit bcbb246 (`build/runs/base_tt`, `base_ss`, `base_ff`, and the crossed-corner
+note), now is the commit of this note (`build/final/<corner>_code0`, `build/final/crossed`).
+
+The row is still missed at ss. Three sizings of the path were run at ss on the way, each with the
+single-stage receiver and the new reference:
+
+| Attempt (`dqs_code0` and sweep decks, ss, schematic) | `code0_early_ps` | `dqs_step_ps` | `dqs_line_dcd_ps` | Run |
+|---|---|---|---|---|
+| 1: buffer at 1.5 times, stage 0 turn NAND 1.8/1.85, receiver output 2.8/5.7 | -26.4 | | | `build/runs/code0_N_ss` |
+| 2: as 1 with the path gate's DQS PMOS pair at 5 times, turn NAND 2.2/2.25, half again the receiver's tail | -6.7 | 35.8 | 54.6 | `build/runs/sweep_T2_ss` |
+| 3: as 2 with the turn NAND at 2.0/2.05 and the usual tail | -16.7 | 29.1 | 55.2 | `build/runs/sweep_V_ss` |
+| now: as 3 with the path gate's PMOS pair back at 3.5 times | -21.4 | 29.3 | 30.8 | `build/final/ss_sweep`, `ss_code0` |
+
+Attempt 2 came nearest but broke the step from code 3 to 4. Attempt 3 balanced the two clocks
+against the channel's slower rising edge (552 and 556 ps after their crossings, against 560 and
+538 ps now) but put the path gate's skew on every code of the line, whose own rise-to-fall
+difference reaches 30 ps at code 127. About 25 ps more must come off the strobe path at ss, or a
+section of a few ps more ahead of the slicers once their common-mode case has margin.

@@ -4,64 +4,59 @@ At delay code 0 a DQS edge crosses the receiver, the read gate's path gate (an O
 and return NANDs of line stage 0 and the two stages of the slicer clock buffer. The lane needs
 this pad-to-clock delay (`dqs_insertion_ps`, pad crossing Vref to `clk_r` on a rising DQS edge
 and to `clk_f` on a falling one) below half a UI, 390 ps, at every corner, or the strobe at code 0
-already lies past the centre of bit 0. The stretch row asks for 300 ps. The path now meets 390 ps
-at ff only, and at tt and ss the lane's code rule picks code 0.
+already lies past the centre of bit 0. The stretch row asks for 300 ps.
 
 ## Cause
 
-The path measured 619 ps at ss and 464 ps at tt, spread over every stage (`dqs_path` sweep deck,
-codes 0 and 1, schematic, with the slicer and deserialiser clock loads, ps from the pad crossing).
-A fan-out-of-4 inverter takes 37 ps at ss.
-
-| Segment | ss rise | ss fall | tt rise | tt fall |
-|---|---|---|---|---|
-| pad to receiver output | 178 | 189 | 148 | 157 |
-| path gate | 67 | 76 | 49 | 55 |
-| turn and return NAND of stage 0 | 187 | 162 | 134 | 116 |
-| clock buffer | 188 | 179 | 133 | 126 |
-| total | 619 | 605 | 464 | 453 |
-
-The receiver's mirror stages switch fully only once the first pair has built up 0.2 to 0.3 V of
-difference, and the blend inverters wait on that slope. The turn NAND of every stage is nearly
-minimum size (1.1 um NMOS in a stack) and drives the 6 to 7 um return input. The return NAND of
-stage 0 drives the fine load switches and the buffer, and the buffer drivers (4 um PMOS) drive
-about 50 fF each. Stage 0 cannot simply be made faster than the others, because codes 0 to 3 turn
-in stage 0 and code 4 turns in stage 1, so whatever stage 0 gains over stage 1 adds to the step
-from code 3 to 4. Only what speeds every code alike comes free.
+Every stage of the path was slow, and the two largest shares could not simply be sped up. The
+receiver blended two mirror stages on its output node, one of them through an extra inverter, so
+its output waited for the slower path. Stage 0 of the line cannot be made much faster than
+stage 1, because codes 0 to 3 turn in stage 0 and code 4 turns in stage 1, so whatever stage 0
+gains lands on the step from code 3 to 4.
 
 ## Fix
 
-| Block (NMOS/PMOS widths) | Before | Now |
+The path was sized again as one, keeping the step rows and the duty-cycle rows.
+
+| Block (NMOS/PMOS widths, um) | Before | Now |
 |---|---|---|
-| `dqs_rx` mirror stages, input pair and mirror | 8 and 12 um | 4 and 6 um, same 400 uA |
-| `dqs_rx` blend inverters | 0.8/1.6 um | 0.8/1.9 um |
-| `dqs_gate` path gate PMOS pair | 3 times the NMOS | 3.5 times the NMOS |
-| `delay_line` stage 0 return NAND | 2.8 and 3.5/3.2 um | 4.2 and 5.2/4.8 um |
-| `delay_line` stage 0 turn NAND | 1.1/1.23 um | 1.45/1.5 um |
-| `delay_line` fine load | 2.1 um unit caps, 1/2 and 2/4 um switches | 2.8 um unit caps, 1.5/3 and 3/6 um switches |
-| `dqs_buf` split inverter, pass gate | 0.9/1.8, 0.75/1.5 um | 1.8/3.6, 1.2/2.4 um |
-| `dqs_buf` drivers | 2/4 um | 5/10 um |
+| `dqs_rx` gain stages | two mirror stages blended, one through an inverter | one mirror stage and one inverter (2.6/5.7) |
+| `dqs_gate` path gate, ring PMOS pair | twice the NMOS | as wide as the NMOS |
+| `delay_line` stage 0 turn NAND | 1.45/1.5 | 2.0/2.05 |
+| `delay_line` stage 0 return NAND | 4.2 and 5.2/4.8 | 5.5 and 6.8/6.2 |
+| `delay_line` fine load | 2.8 um caps, 1.5/3 and 3/6 switches | 3.5 um caps, 1.95/3.9 and 3.9/7.8 switches |
+| `dqs_buf` split inverter, pass gate, drivers | 1.8/3.6, 1.2/2.4, 5/10 | 2.7/5.4, 1.8/3.6, 6/12 |
 
-The path gate, the stage 0 turn NAND and the blend PMOS were set last to bring the rising and
-falling edges to the same delay. Doubling every turn NAND instead gave 551 ps at ss but raised the
-coarse steps to 35 ps and the buffer skew to 13.6 ps. Receiver variants (more tail current, wider
-or shifted blend inverters, a second pair, a cross-coupled pair) gained at most about 20 ps and
-most pushed the duty-cycle distortion past 25 ps.
+The buffer also carries the duty-cycle corrector (note on the corrector), which adds 7 ps at ss
+at code 8. The delay split below is taken from the saved nodes of the `dqs_path` sweep deck at
+code 0 (80 ps pad edges, schematic, ps from the pad crossing, rising and falling DQS edge).
 
-| Figure (`dqs_path` bench, schematic) | tt | ss | ff | Limit |
+| Segment at ss | Before, rise | Before, fall | Now, rise | Now, fall |
 |---|---|---|---|---|
-| `dqs_insertion_ps` (blocks) | 420.1 | 567.2 | 326.4 | 390, stretch 300 |
-| `dqs_step_ps` (blocks) | 18.6 | 29.1 | 19.2 | 30 at ss |
-| `dqs_range_ns` (blocks) | 2.03 | 2.85 | 1.49 | 1.0 at ff |
-| `dqs_delay_code_rule` (blocks) | 0 | 0 | 6 | |
-| `dqs_rx_dcd_ps` (cases) | 11.0 | 16.3 | 4.9 | 25 |
-| `dqs_buf_skew_ps` (cases) | 2.8 | 5.8 | 3.1 | 10 |
+| pad to receiver output | 145.6 | 157.9 | 135.3 | 122.1 |
+| path gate | 63.8 | 74.1 | 57.1 | 71.4 |
+| turn and return NAND of stage 0 | 188.4 | 173.8 | 177.5 | 170.6 |
+| clock buffer | 149.9 | 147.3 | 135.7 | 130.9 |
+| total | 547.8 | 553.0 | 505.6 | 495.0 |
 
-The receiver is now the largest share, about 165 ps at ss. Reaching 390 ps at every corner needs
-a receiver of about 100 ps at ss and faster turn NANDs in every stage, which means retuning the
-fine load and the stage balance of the whole line.
+Before is commit bcbb246 (`build/runs/base_ss`), now is the commit of this note
+(`python3 -m kabdq.blocks.dqs_path --decks sweep --corner ss --dir build/final/ss_sweep`).
 
-The buffer skew in `cases` comes from codes 0 to 7 and 127, which cover both return inputs of
-stage 0 with every fine load and the longest code. Codes 0 to 3 alone are not enough, because the
-skew with the same fine load is 2 to 4 ps larger when stage 0's return NAND is driven from
-stage 1 (ss).
+| Figure (`dqs_path` sweep deck, schematic) | tt before | tt now | ss before | ss now | ff before | ff now | Limit |
+|---|---|---|---|---|---|---|---|
+| `dqs_insertion_ps` | 406.4 | 376.5 | 553.0 | 505.6 | 315.9 | 300.7 | 390, stretch 300 |
+| `dqs_step_ps` | 17.8 | 22.6 | 26.3 | 29.3 | 19.2 | 18.6 | 30 at ss |
+| `dqs_range_ns` | 2.03 | 2.05 | 2.84 | 2.87 | 1.49 | 1.50 | 1.0 at ff |
+| `dqs_reversals` | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| `dqs_line_dcd_ps` | 26.6 | 21.6 | 38.0 | 30.8 | 29.8 | 26.3 | |
+
+A turn NAND of 2.2/2.25 in stage 0 gave 495 ps at ss but a step of 35.8 ps from code 3 to 4, and a
+path gate with its DQS PMOS pair at 5 times the NMOS balanced the channel's edges better but put
+55 ps of duty-cycle distortion on the line table. Other receivers were slower: a mirror stage
+followed by two inverters added 45 ps, and half again the tail current gained 2 to 5 ps while the
+tail fell out of saturation at ss.
+
+The 390 ps the lane needs is now met at tt and ff but not at ss, and the 300 ps stretch row at no
+corner (ff misses it by 0.7 ps). Reaching them
+needs faster stages along the whole line, so that stage 0 can follow without a larger boundary
+step, and a receiver whose speed does not rest on its tail current.
