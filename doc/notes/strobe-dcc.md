@@ -106,16 +106,21 @@ mean over the 32 cycles of the read burst of clk_f less clk_r less one UI. The p
 hold it within 25 ps and `read_sample_offset_ui` and `read_fall_offset_ui` within 0.1 UI at
 every corner.
 
-The first lane run at ss, on the path before its resizing, trained DCC code 13 and delay code
-0 on the model. The strobe came out even, but both slicers sampled late:
+On the resized path the logic trained DCC code 5 and delay code 0 at ss, and every lane row was
+met. The first lane run, on the path before its resizing, trained code 13, and there the strobe
+came out even but both slicers sampled late:
 
-| Figure | before the DCC (CI run at 9fb543f) | DCC code 13, old path |
-|---|---|---|
-| `read_strobe_dcd_ps` | not printed (852 to 854 ps of clk_f less clk_r, review row T11) | -0.8 |
-| `read_sample_offset_ui` (setup, hold ps) | +0.082 (424, 296) | +0.182 (501, 216) |
-| `read_fall_offset_ui` (setup, hold ps) | +0.166 (488, 229) | +0.181 (500, 217) |
+| Figure | before the DCC (CI run at 9fb543f) | DCC code 13, old path | DCC code 5, resized path |
+|---|---|---|---|
+| `read_strobe_dcd_ps` | not printed (852 to 854 ps of clk_f less clk_r, review row T11) | -0.8 | +7.6 |
+| `read_sample_offset_ui` (setup, hold ps) | +0.082 (424, 296) | +0.182 (501, 216) | +0.080 (421, 296) |
+| `read_fall_offset_ui` (setup, hold ps) | +0.166 (488, 229) | +0.181 (500, 217) | +0.097 (439, 288) |
 
-That run had 0 bit errors in 128 bits and a read eye of 395 mV and 0.918 UI (schematic, its
-logs kept in `build/dev/lane_ss_run1`). Above code 8 the DCC evens the strobe by delaying clk_r
+Both runs had 0 bit errors in 128 bits and a read eye of 395 and 386 mV, 0.918 UI (`signoff sim
+signoff/lane.toml lane --corner ss`, schematic, logs kept in `build/dev/lane_ss_run1` and
+`build/dev/lane_ss_run2`). The model left -6.1 ps of distortion at code 5 where the lane shows
++7.6 ps. Above code 8 the DCC evens the strobe by delaying clk_r
 (65 ps at code 13, `dcc_rise_ps`), not by bringing clk_f earlier, and at ss the code-0 strobe
-already came after the eye's centre, so the delay line could not take that back.
+already came after the eye's centre, so the delay line could not take that back. The resized
+path's reference brings the falling strobe 36 ps early instead, which codes below 8 take out by
+delaying clk_f.
