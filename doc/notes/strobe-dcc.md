@@ -1,6 +1,6 @@
 # Even strobe at the slicers
 
-The falling strobe reaches its slicer late, because the receiver's fixed reference lies below the
+The strobe reaches the slicers uneven, because the receiver's fixed reference does not sit at the
 strobe's own midpoint after the channel. The duty-cycle corrector (DCC) in `dqs_buf` takes a
 4-bit code. Above code 8 it loads the split output that drives clk_r, and below code 8 the one
 that drives clk_f. The logic trains the code on the model, and the lane drives it into the
@@ -17,7 +17,8 @@ repeated in every row:
 | `dcc_ps` | change of clk_f less clk_r against code 8, per code | `dcc_codes`: one `dqs_buf` a code, each held static, fed through a copy of the line's stage-0 return gate |
 | `dcc_rise_ps` | change of clk_r against code 8, per code | the same run |
 
-The DQS lag through the channel does not settle at once. At tt it runs 37.6, 53.6, 64.0 and
+The DQS lag through the channel does not settle at once. On the path before its resizing, at tt
+it runs 37.6, 53.6, 64.0 and
 66.7 ps over the first four cycles after the preamble and then stays within 1 ps of 49.5 ps, once
 the line's reflection has returned (cycles 4 to 9: 50.0, 50.0, 49.7, 49.3, 49.1, 49.2 ps). The
 lane's figure is the mean over its burst of 32 cycles, which the settled cycles dominate, so the
@@ -41,7 +42,7 @@ The tt and ff figures are the two decks run alone (`build/dev/strobe_tt`, `dcc_t
 `strobe_ff`, `dcc_ff`), the ss figures the lane bench's own tables (`signoff sim
 signoff/lane.toml lane --corner ss`, run folder `build/signoff/lane.sim.lane/spec/lane/ss`),
 all schematic. The CPU seconds were taken with the machine fully loaded. The steps run 4.0 to
-5.4 ps a code at ff, 5.4 to 8.7 at tt and 8.4 to 13.4 at ss.
+5.9 ps a code at ff, 5.4 to 8.7 at tt and 8.4 to 13.4 at ss.
 
 Before the resizing, with the reference at 72.7 %, the strobe came 49.5, 55.7 and 45.7 ps late
 at tt, ss and ff, and at ff the DCC reached only -35.4 ps at code 15. There the training ended on
