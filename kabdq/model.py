@@ -37,6 +37,8 @@ TABLES = {
     "buf_skew_ps": 1,
     "aperture_ps": 1,
     "max_step_ps": 1,
+    "dcc_ps": 16,
+    "dcc_rise_ps": 16,
 }
 STEP_MAX = 4096
 DRAM_RL_PS = 4710.0
@@ -54,10 +56,10 @@ BYTE_LANE_FIGURES = ["training_converged", "bin_switch_clocks", "bin_switch_sear
                      "model_eye_right_ps", "sample_point_ps", "sample_k", "drift_ps", "read_bits_checked"]
 # codes and tag of each bin's set after boot training, printed as full_<code> and half_<code>
 BIN_CODES = (["pu", "pd", "vref", "dqs_delay", "trim_rise0", "trim_fall0", "sample_ps", "sample_k", "flight_ps",
-              "latency_ck", "arm_rise_step", "arm_fall_step", "tag_bin", "tag_temperature_band", "tag_supply_band"]
+              "latency_ck", "arm_rise_step", "arm_fall_step", "dcc", "tag_bin", "tag_temperature_band", "tag_supply_band"]
              + [f"trim_{edge}{bit}" for bit in range(1, 8) for edge in ("rise", "fall")])
 BYTE_LANE_FIGURES += [f"{bin_name}_{code}" for bin_name in ("full", "half") for code in BIN_CODES]
-LANE_TRAIN_FIGURES = ["pu", "pd", "vref", "dqs_delay", "trim_rise", "trim_fall", "tag_bin", "tag_temperature_band",
+LANE_TRAIN_FIGURES = ["pu", "pd", "vref", "dqs_delay", "dqs_dcc", "trim_rise", "trim_fall", "tag_bin", "tag_temperature_band",
                       "tag_supply_band", "arm_cycle", "arm_fall_cycle", "arm_rise_word", "arm_rise_bits", "arm_fall_word",
                       "arm_fall_bits", "arm_half", "arm_rise_step", "arm_fall_step", "flight_ps", "latency_ck",
                       "word0_bank", "word0_edge", "sample_point_ps", "sample_k",
@@ -220,6 +222,8 @@ def placeholder_tables(corner_c=25.0, vddq=1.2):
         tables["buf_skew_ps"].append([2.8])
         tables["aperture_ps"].append([20.0])
         tables["max_step_ps"].append([18.6])
+        tables["dcc_ps"].append([-9.0 * (code - 8) for code in range(16)])
+        tables["dcc_rise_ps"].append([9.0 * max(code - 8, 0) for code in range(16)])
     return tables
 
 
@@ -227,6 +231,8 @@ PLACEHOLDER_COMMENTS = [
     "Placeholder tables for developing the model and the logic. Hand-made, not measured.",
     "Generator: python3 -m kabdq.model placeholder tests/cases/tables_tt.txt",
     "offset_sigma_mv is 5.0 until the mismatch bench measures it.",
+    "dcc_ps is 9 ps a code, earlier clk_f at higher codes, with code 8 at 0. Above code 8 the DCC "
+    "delays clk_r (dcc_rise_ps), below it clk_f.",
     "The code-0 strobe path (300 ps) stands for a repaired path that meets the read timing at code 0.",
 ]
 
@@ -299,12 +305,19 @@ def _run(top, arguments, run_dir, required, out_dir=BUILD):
 
 
 def timing_margin(figures, tables, corner_row=1):
-    """timing_margin_ui from the model eye edges, the sample point, the drift and the corner's terms."""
+    """timing_margin_ui from the model eye edges, the sample point, the drift and the corner's terms.
+
+    The strobe's duty-cycle distortion is what the full bin's trained DCC code (full_dcc) leaves of
+    rx_dcd_ps."""
     from kabdq.measure import margin
     term = {name: tables[name][corner_row][0] for name in ("max_step_ps", "rx_dcd_ps", "buf_skew_ps", "aperture_ps")}
+    code = figures["full_dcc"]
+    if code != int(code) or not 0 <= code < TABLES["dcc_ps"]:
+        raise ValueError(f"full_dcc {code} is not a DCC code")
+    residual = abs(term["rx_dcd_ps"] + tables["dcc_ps"][corner_row][int(code)])
     return margin.timing_margin_ui(sample_ps=figures["sample_point_ps"], eye_left_ps=figures["model_eye_left_ps"],
                                    eye_right_ps=figures["model_eye_right_ps"], ui_ps=UI * 1e12,
-                                   step_ps=term["max_step_ps"], dcd_ps=term["rx_dcd_ps"],
+                                   step_ps=term["max_step_ps"], dcd_ps=residual,
                                    skew_ps=term["buf_skew_ps"], aperture_ps=term["aperture_ps"],
                                    drift_ps=figures["drift_ps"])
 

@@ -52,6 +52,7 @@ module byte_lane;
   logic [8*DQ_BITS-1:0] tx_word;
   logic [5:0] pu, pd, vref;
   logic [6:0] dqs_delay;
+  logic [3:0] dcc;
   logic [5*DQ_BITS-1:0] trim_rise, trim_fall;
   logic zq_en, zq_phase, zq_swap, zq_clk;
   logic cal_en, ring_en, rx_en, ptr_rst, oe, odt_en, wen;
@@ -65,6 +66,7 @@ module byte_lane;
   logic [32*DQ_BITS-1:0] banks;
   logic [5:0] pu_rb, pd_rb, vref_rb;
   logic [6:0] dqs_delay_rb;
+  logic [3:0] dcc_rb;
   logic [5*DQ_BITS-1:0] trim_rise_rb, trim_fall_rb;
 
   // clocks of the bin the bench runs, which follows `bin` only on bin_ack
@@ -382,13 +384,13 @@ module byte_lane;
 
   task automatic print_set(input string name, input int set_bin);
     logic [31:0] value;
-    string fields [10];
-    int numbers [10];
+    string fields [11];
+    int numbers [11];
     fields = '{"pu", "pd", "vref", "dqs_delay", "sample_ps", "sample_k", "flight_ps", "latency_ck", "arm_rise_step",
-               "arm_fall_step"};
+               "arm_fall_step", "dcc"};
     numbers = '{F_PU, F_PD, F_VREF, F_DELAY, F_SAMPLE_PS, F_SAMPLE_K, F_FLIGHT_PS, F_LATENCY_CK, F_ARM_RISE,
-                F_ARM_FALL};
-    for (int index = 0; index < 10; index++) begin
+                F_ARM_FALL, F_DCC};
+    for (int index = 0; index < 11; index++) begin
       read_register(R_SET + 8'(16 * set_bin + numbers[index]), value);
       $display("%s_%s = %0d", name, fields[index], value);
     end

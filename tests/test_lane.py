@@ -17,10 +17,10 @@ NS = 1e-9
 # The logic's training at tt on tables_tt_lane.txt, its arm as words on CK: the arm rises at CK
 # step 4 (bit 1 of word 0) and falls at step 36 (after bit 0 of word 8), a CK after the burst's
 # seventh group of four DQS falls and a CK and a half ahead of the eighth.
-TRAINING = {"pu": 36, "pd": 37, "vref": 35, "dqs_delay": 10, "trim_rise": 15, "trim_fall": 15, "tag_bin": 0,
+TRAINING = {"pu": 36, "pd": 37, "vref": 34, "dqs_delay": 9, "dqs_dcc": 11, "trim_rise": 15, "trim_fall": 15, "tag_bin": 0,
             "tag_temperature_band": 2, "tag_supply_band": 1, "arm_rise_word": 0, "arm_rise_bits": 0b1110,
             "arm_fall_word": 8, "arm_fall_bits": 0b0001, "arm_half": 0,
-            "word0_bank": 0, "word0_edge": 5, "sample_k": 0, "model_eye_mv": 350.87}
+            "word0_bank": 0, "word0_edge": 5, "sample_k": 0, "model_eye_mv": 350.78}
 
 
 def plan(ser_latency, **changes):

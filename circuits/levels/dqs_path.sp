@@ -1,20 +1,21 @@
 * DQS receive path: reference, receiver, read gate, delay line and slicer clock buffer
 
-.subckt dqs_path dqs_pad iref en arm ring_en c0 c1 c2 c3 c4 c5 c6 clk_r clk_f ring_out vdd vss
+.subckt dqs_path dqs_pad iref en arm ring_en c0 c1 c2 c3 c4 c5 c6 dcc0 dcc1 dcc2 dcc3
++ clk_r clk_f ring_out vdd vss
 
 xref vref_dqs vdd vss dqs_ref
 xrx dqs_pad vref_dqs iref en dqs_rx_out vdd vss dqs_rx
 xgate dqs_rx_out arm ring_en clk_r dqs_gated vdd vss dqs_gate
 xline dqs_gated c0 c1 c2 c3 c4 c5 c6 ring_en line_out ring_out vdd vss delay_line
-xbuf line_out clk_r clk_f vdd vss dqs_buf
+xbuf line_out clk_r clk_f dcc0 dcc1 dcc2 dcc3 vdd vss dqs_buf
 
 * receiver, gate, line ends and buffer sit together because the line folds back, 20 um each
 xcw_dqs_rx_out dqs_rx_out vss cparasitic c=3f
 xcw_dqs_gated dqs_gated vss cparasitic c=3f
 xcw_line_out line_out vss cparasitic c=3f
-* ring return from clk_r to the gate, 30 um, and on clk_f the same wire plus about 13 fF for
-* the 7.2 um of gate the ring input presents, so both slicer clocks keep equal loads
+* ring return from clk_r to the gate, 30 um, and on clk_f the same wire plus about 8.5 fF for
+* the 4.8 um of gate the ring input presents, so both slicer clocks keep equal loads
 xcw_ring clk_r vss cparasitic c=4.5f
-xcw_ring_match clk_f vss cparasitic c=17.5f
+xcw_ring_match clk_f vss cparasitic c=13f
 
 .ends dqs_path

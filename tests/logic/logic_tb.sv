@@ -53,6 +53,7 @@ module logic_tb;
   logic [8*DQ_BITS-1:0] tx_word;
   logic [5:0] pu, pd, vref;
   logic [6:0] dqs_delay;
+  logic [3:0] dcc;
   logic [5*DQ_BITS-1:0] trim_rise, trim_fall;
   logic zq_en, zq_phase, zq_swap, zq_clk;
   logic cal_en, ring_en, rx_en, ptr_rst, oe, odt_en, wen;
@@ -66,6 +67,7 @@ module logic_tb;
   logic [32*DQ_BITS-1:0] banks;
   logic [5:0] pu_rb, pd_rb, vref_rb;
   logic [6:0] dqs_delay_rb;
+  logic [3:0] dcc_rb;
   logic [5*DQ_BITS-1:0] trim_rise_rb, trim_fall_rb;
 
   assign temp_c = 8'(temperature_reading);
@@ -138,10 +140,10 @@ module logic_tb;
   int longest_pass = 0;
   int last_ack_word = -1;
   int last_commit_word = -1;
-  int value_started [6] = '{default: 0};
-  int value_converged [6] = '{default: 0};
-  int value_timeout [6] = '{default: 0};
-  int value_committed [6] = '{default: 0};
+  int value_started [phy_pkg::VALUES] = '{default: 0};
+  int value_converged [phy_pkg::VALUES] = '{default: 0};
+  int value_timeout [phy_pkg::VALUES] = '{default: 0};
+  int value_committed [phy_pkg::VALUES] = '{default: 0};
 
   always @(negedge clk) if (rst_n) begin
     if (dut.pass_start) begin
@@ -162,7 +164,7 @@ module logic_tb;
       acks++;
       last_ack_word = words;
     end
-    for (int v = 0; v < 6; v++) begin
+    for (int v = 0; v < phy_pkg::VALUES; v++) begin
       value_started[v] += int'(dut.value_started[v]);
       value_converged[v] += int'(dut.value_converged[v]);
       value_timeout[v] += int'(dut.value_timeout[v]);
@@ -492,7 +494,7 @@ module logic_tb;
   task automatic check_tags(input bit half, input int celsius_reading, input int millivolt,
                             input string what);
     logic [31:0] tag;
-    for (int v = 0; v < 6; v++) begin
+    for (int v = 0; v < phy_pkg::VALUES; v++) begin
       read_reg(phy_pkg::R_TAGS + 8'(2 * v + int'(half)), tag);
       check(tag[7] && tag[6] && tag[5] == half
             && int'(tag[4:2]) == temperature_band(celsius_reading)
@@ -514,7 +516,7 @@ module logic_tb;
   endtask
 
   task automatic check_converged(input string what);
-    for (int v = 0; v < 6; v++)
+    for (int v = 0; v < phy_pkg::VALUES; v++)
       check(value_converged[v] > 0 && value_timeout[v] == 0,
             $sformatf("%s: value %0d converged %0d times, timed out %0d times", what, v,
                       value_converged[v], value_timeout[v]));
@@ -523,7 +525,7 @@ module logic_tb;
   // Registers against the counted events
   task automatic check_counts(input string what);
     int value;
-    for (int v = 0; v < 6; v++) begin
+    for (int v = 0; v < phy_pkg::VALUES; v++) begin
       read_count(v, 0, value);
       check(value == value_started[v], $sformatf("%s: value %0d started %0d, register %0d",
                                                  what, v, value_started[v], value));
@@ -841,7 +843,12 @@ module logic_tb;
     int pass_words = longest_pass > 0 ? longest_pass : words;
     ramp_rate = FASTEST_C_PER_MS;
     wait_pass_start(passes_before, PASS_LIMIT_WORDS, case_name);
-    wait_words(3 * pass_words / 4);
+    // Late in the pass is inside its last step, the eye, and the request follows the end of a
+    // training read, so the switch does not wait for a read that is under way.
+    for (int waited = 0; waited < PASS_LIMIT_WORDS && dut.pass_active
+         && dut.sequencer.state.name().substr(0, 5) != "S_EYE_"; waited++) @(negedge clk);
+    wait_words(pass_words / 8);
+    for (int waited = 0; waited < READ_LIMIT_WORDS && dut.pass_active && !dut.read_done; waited++) @(negedge clk);
     check(dut.pass_active, "the pass ended before the bin request");
     passes_at_abort = passes;
     request_bin(half, ACK_LIMIT_WORDS, {case_name, " in the pass"});
