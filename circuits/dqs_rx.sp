@@ -23,9 +23,10 @@ xbias_in iref vref_dqs bias_drain vss sg13_lv_nmos w=2u l=0.13u
 xbias bias_drain iref vss vss sg13_lv_nmos w=4u l=0.5u
 xen_b en en_b vdd vss dqs_rx_inv
 xbias_off iref en_b vss vss sg13_lv_nmos w=1u l=0.13u
-* With one gain stage the mirror gate line carries too little gate to ride out the tails' drain
-* kicks, and the read-gate deck stopped on a time step at ss, so the line holds about 0.1 pF.
-xbias_hold iref vss cap_cmim w=8u l=8u
+* With one gain stage the read-gate deck stopped on a time step at ss, with the mirror gate line
+* kicked by the tails' drains, so the line holds 24 fF more. Four times that cap slowed the line's
+* start and left 28 ps of duty-cycle distortion at ff.
+xbias_hold iref vss cap_cmim w=4u l=4u
 
 * input pair with rppd loads, 800 uA in the tail (815 to 890 uA over the corners)
 xtail1 tail1 iref vss vss sg13_lv_nmos w=64u l=0.5u ng=16

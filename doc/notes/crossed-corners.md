@@ -56,7 +56,10 @@ Every row holds at every crossed corner except these:
 
 - `code0_early_ps` is missed at ss_cold (-35.8 ps) and ss_hot_bcs (-87.8 ps), as at the locked ss
   corner (-68.6 ps). The slow strobe path puts the code-0 slicer clock after the data eye's
-  centre, the cause that the note on read timing at code 0 describes.
+  centre, the cause that the note on read timing at code 0 describes. After the strobe path was
+  sized again, the `dqs_code0` bench alone gave 12.9 ps at ss_cold and -41.0 ps at ss_hot_bcs
+  (`python3 -m kabdq.crossed --corners ss_cold ss_hot_bcs --benches dqs_code0`); the other DQS
+  benches of the tables below were not run again on that design.
 - `slicer_cm_errors` is 1 at ff_hot_low. With Vref at 0.95 V the fall slicer decides low on
   +10 mV (bit 3 of the decisions deck, after -0.3 V and -10 mV on the same slicer). The decisions
   deck runs both slicers untrimmed at the middle trim code 16, where this corner's trim sweep

@@ -10,25 +10,27 @@ centre cost the least.
 A unit is a cmim whose lower plate a PMOS holds at VDD while the unit is on. An unselected plate
 follows the split output down and only reverse-biases the switch's drain, so the unit leaves a
 fraction of a femtofarad on the split output. Two other forms cost more insertion delay at code 8
-(`dcc` deck of the buffer alone, ss): NMOS gate loads whose channel the code switches added
+(16 static buffer copies, ss, `build/runs/dcc1_ss`, `dcc3_ss`, `dcc4_ss` against
+`dcc0_ss`): NMOS gate loads whose channel the code switches added
 36 ps, because an unswitched gate still carries its depletion charge, and a PMOS switch on the
 top plate added 16 ps of drain junction. The lower-plate form adds 7 ps at ss.
 
 ## Step against range
 
 The step follows the corner like every gate delay, and the cmim adds its own corner on top (wcs
-at ss, bcs at ff), so the ss step is 2.2 to 2.5 times the ff step. With 16 codes a step of at most
-10 ps at ss leaves about 35 ps of range at ff, and a range of 60 ps at ff needs steps of 17 ps at
-ss. The units are sized between the two.
+at ss, bcs at ff), so the ss step is about 2.4 times the ff step. With 16 codes a step of at most
+10 ps at ss leaves about 30 ps of range at ff, and a range of 60 ps at ff needs steps of about
+20 ps at ss. The units are sized between the two. The steps grow towards the ends of the range,
+because a slower split output also slows the driver behind it.
 
 | Figure (`python3 -m kabdq.blocks.dqs_path --decks dcc`, schematic) | tt | ss | ff |
 |---|---|---|---|
-| clk_f less clk_r, code 15 against code 8 (ps) | TT_UP | SS_UP | FF_UP |
-| clk_f less clk_r, code 0 against code 8 (ps) | TT_DOWN | SS_DOWN | FF_DOWN |
-| step, smallest to largest (ps) | TT_STEPS | SS_STEPS | FF_STEPS |
-| reversals | TT_REV | SS_REV | FF_REV |
-| clk_f less clk_r less one UI at code 8 (ps) | TT_SKEW | SS_SKEW | FF_SKEW |
+| clk_f less clk_r, code 15 against code 8 (ps) | -47.1 | -74.5 | -33.4 |
+| clk_f less clk_r, code 0 against code 8 (ps) | +59.0 | +92.3 | +38.9 |
+| step, smallest to largest (ps) | 4.3 to 8.8 | 6.6 to 14.3 | 3.3 to 6.0 |
+| reversals | 0 | 0 | 0 |
+| clk_f less clk_r less one UI at code 8 (ps) | -3.6 | -2.5 | -1.2 |
 
-The runs are in `build/final/<corner>_cases` (commit of this note). The range of 60 ps each way
-is met at ss and missed at tt upwards and at ff both ways, and the 10 ps step is exceeded at ss.
-Meeting both needs a fifth bit or a unit whose delay does not follow the corner.
+The runs are in `build/final2/<corner>_cases` (commit of this note). The range of 60 ps each way
+is met at ss and missed at tt (47 ps up, 59 ps down) and at ff, and the 10 ps step is exceeded at
+ss. Meeting both needs a fifth bit or a unit whose delay does not follow the corner.

@@ -26,37 +26,41 @@ The path was sized again as one, keeping the step rows and the duty-cycle rows.
 | `delay_line` stage 0 return NAND | 4.2 and 5.2/4.8 | 5.5 and 6.8/6.2 |
 | `delay_line` fine load | 2.8 um caps, 1.5/3 and 3/6 switches | 3.5 um caps, 1.95/3.9 and 3.9/7.8 switches |
 | `dqs_buf` split inverter, pass gate, drivers | 1.8/3.6, 1.2/2.4, 5/10 | 2.7/5.4, 1.8/3.6, 6/12 |
+| `dqs_ref` | 72.7 % of VDD | 75.8 % of VDD (note on the DQS receiver reference) |
 
 The buffer also carries the duty-cycle corrector (note on the corrector), which adds 7 ps at ss
-at code 8. The delay split below is taken from the saved nodes of the `dqs_path` sweep deck at
+at code 8, and the receiver's bias line now holds 24 fF, without which the read-gate deck stopped
+on a time step at ss. The delay split below is taken from the saved nodes of the `dqs_path` sweep deck at
 code 0 (80 ps pad edges, schematic, ps from the pad crossing, rising and falling DQS edge).
 
 | Segment at ss | Before, rise | Before, fall | Now, rise | Now, fall |
 |---|---|---|---|---|
-| pad to receiver output | 145.6 | 157.9 | 135.3 | 122.1 |
-| path gate | 63.8 | 74.1 | 57.1 | 71.4 |
-| turn and return NAND of stage 0 | 188.4 | 173.8 | 177.5 | 170.6 |
-| clock buffer | 149.9 | 147.3 | 135.7 | 130.9 |
-| total | 547.8 | 553.0 | 505.6 | 495.0 |
+| pad to receiver output | 145.6 | 157.9 | 135.5 | 123.7 |
+| path gate | 63.8 | 74.1 | 57.4 | 71.6 |
+| turn and return NAND of stage 0 | 188.4 | 173.8 | 177.6 | 170.7 |
+| clock buffer | 149.9 | 147.3 | 135.8 | 131.0 |
+| total | 547.8 | 553.0 | 506.2 | 497.0 |
 
-Before is commit bcbb246 (`build/runs/base_ss`), now is the commit of this note
-(`python3 -m kabdq.blocks.dqs_path --decks sweep --corner ss --dir build/final/ss_sweep`).
+Before is commit bcbb246 (`build/runs/base_ss`), now is commit 97a9426
+(`python3 -m kabdq.blocks.dqs_path --decks sweep --corner ss --dir build/final2/ss_sweep`), whose
+receiver bias line held 0.1 pF instead of the 24 fF of the commit of this note. The sweep was not
+run again for that change, which moved the receiver's duty-cycle case by up to 4 ps.
 
 | Figure (`dqs_path` sweep deck, schematic) | tt before | tt now | ss before | ss now | ff before | ff now | Limit |
 |---|---|---|---|---|---|---|---|
-| `dqs_insertion_ps` | 406.4 | 376.5 | 553.0 | 505.6 | 315.9 | 300.7 | 390, stretch 300 |
+| `dqs_insertion_ps` | 406.4 | 377.8 | 553.0 | 506.2 | 315.9 | 299.7 | 390, stretch 300 |
 | `dqs_step_ps` | 17.8 | 22.6 | 26.3 | 29.3 | 19.2 | 18.6 | 30 at ss |
-| `dqs_range_ns` | 2.03 | 2.05 | 2.84 | 2.87 | 1.49 | 1.50 | 1.0 at ff |
+| `dqs_range_ns` | 2.03 | 2.05 | 2.84 | 2.86 | 1.49 | 1.50 | 1.0 at ff |
 | `dqs_reversals` | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| `dqs_line_dcd_ps` | 26.6 | 21.6 | 38.0 | 30.8 | 29.8 | 26.3 | |
+| `dqs_line_dcd_ps` | 26.6 | 22.1 | 38.0 | 30.6 | 29.8 | 26.2 | |
 
 A turn NAND of 2.2/2.25 in stage 0 gave 495 ps at ss but a step of 35.8 ps from code 3 to 4, and a
 path gate with its DQS PMOS pair at 5 times the NMOS balanced the channel's edges better but put
 55 ps of duty-cycle distortion on the line table. Other receivers were slower: a mirror stage
-followed by two inverters added 45 ps, and half again the tail current gained 2 to 5 ps while the
-tail fell out of saturation at ss.
+followed by two inverters added 45 ps, and a tail half again as wide gained 2 to 5 ps, because at
+ss the tail runs below saturation and carried 400 uA instead of 600 uA.
 
-The 390 ps the lane needs is now met at tt and ff but not at ss, and the 300 ps stretch row at no
-corner (ff misses it by 0.7 ps). Reaching them
-needs faster stages along the whole line, so that stage 0 can follow without a larger boundary
-step, and a receiver whose speed does not rest on its tail current.
+The 390 ps the lane needs is now met at tt and ff but not at ss, and the 300 ps stretch row only at
+ff, by 0.3 ps. Reaching them at every corner needs faster stages along the whole line, so that
+stage 0 can follow without a larger boundary step, and a receiver whose speed does not rest on its
+tail current.

@@ -16,14 +16,14 @@ code 0). The receiver is therefore back to one mirror stage, now at the smaller 
 The output inverter's NMOS, which passes the pad's rising edge, is wider than the usual ratio
 (2.6/5.7 um), because the channel slows the strobe's rising edge more than its falling one. Even so
 `clk_r` comes 22 ps after `clk_f` in the code-0 deck at ss, and a wider NMOS takes the distortion at
-ff to the limit (24.6 ps at 2.8 um).
+ff past the limit.
 
 | Figure (`python3 -m kabdq.blocks.dqs_path --decks rx`, schematic) | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| `dqs_rx_dcd_ps` before (blend) | RXB_TT | RXB_SS | RXB_FF | 25 |
-| `dqs_rx_dcd_ps` now | RX_TT | RX_SS | RX_FF | 25 |
-| worst pad-to-output delay now (ps) | RXD_TT | RXD_SS | RXD_FF | |
+| `dqs_rx_dcd_ps` before (blend) | 7.7 | 13.1 | 3.2 | 25 |
+| `dqs_rx_dcd_ps` now | 16.2 | 5.8 | 23.6 | 25 |
+| worst pad-to-output delay now (ps) | 138.3 | 158.8 | 128.0 | |
 
 Before is commit bcbb246 (`build/runs/base_<corner>_rx`), now is the commit of this note
-(`build/final/<corner>_cases`). The pad's rising edge is the faster one at tt and ff and the slower
-one at ss, so the margin is least at ff.
+(`build/final3/<corner>_rx`). The pad's rising edge is the faster one at tt and ff, so the margin is
+least at ff.
