@@ -75,8 +75,8 @@ the project's own configuration, ``signoff/cases.toml``, at every corner.
        is transparent only while DQS is low. A DQS-domain counter closes the gate after the
        burst's last falling edge.
      - ``cases`` prints ``gate_arm_errors``, the preamble with the arm time swept over one word
-       cycle, at every corner. Model flight sweep over one word in 50 ps steps in both bins
-       (``python3 -m kabdq.model flight-sweep``). Logic bench cases ``r6_near_zero_full``,
+       cycle, at every corner. Logic bench ``gate_flight_sweep``, over one word in 50 ps steps in
+       both bins. Logic bench cases ``r6_near_zero_full``,
        ``r6_near_zero_half``, ``r6_near_one_full`` and ``r6_near_one_half``. See L16.
    * - R7
      - Two alternating deserialiser banks cannot give 6 ns of margin at every phase, because a
@@ -278,13 +278,12 @@ reading of the revised plan added L11 to L15. Building the logic added L16.
        w Tw + CK <= F < (w + 1) Tw + CK. The middle of that bracket armed the gate one word late
        in the half bin for a quarter of the flights.
      - major
-     - The logic stores the lower end of the bracket, so arm is never late in either bin, and
-       rounds it up per bin in one unit (``phy_pkg::latency_ck``). The arm fall lands inside the
-       last word only for part of the bracket, and the rounding cannot be checked against the
-       true flight, so both stay open (``doc/notes/logic-gate-flight.md``).
-     - Model flight sweep over one word in 50 ps steps in both bins (``python3 -m kabdq.model
-       flight-sweep``). Logic bench cases ``gate_rounding`` (the rounding unit alone),
-       ``r6_near_zero_*`` and ``r6_near_one_*``. Listed in ``signoff/pending``.
+     - First the lower end of the bracket was stored (``doc/notes/logic-gate-flight.md``). The arm
+       now moves on CK through ``arm_ser`` and the bracket's centre is stored (T8, T12, T13), and
+       the rounding is one unit (``phy_pkg::latency_ck``).
+     - Logic bench ``gate_flight_sweep`` (50 ps steps over a word in both bins, against the true
+       flight), ``gate_rounding`` (the rounding unit alone), ``r6_near_zero_*`` and
+       ``r6_near_one_*``.
    * - L17
      - Vref centred on the middle of the passing codes misses the eye in two ways. The half-bin
        eye (673 to 1135 mV at tt) is wider than the ladder (690 to 1097 mV), so every code
@@ -307,8 +306,7 @@ the transistor lane: a clean clone through CI, the lane's waveforms at the slice
 at tt, ss and ff, the new netlists, the deck cache, the eye measurement and the lane's analysis,
 short decks comparing ngspice's instance multiplier with separate copies, and a 40 ns window of
 the tt lane with the terminating slices merged and only the probed vectors saved. A reading of
-the revised plan added T12 to T16. T8 to T14 are taken up by the read-timing work that follows,
-which moves the strobe, and stay open until then.
+the revised plan added T12 to T16. T8 to T14 were taken up by the read-timing work.
 
 .. list-table::
    :header-rows: 1
@@ -382,40 +380,64 @@ which moves the strobe, and stay open until then.
    * - T8
      - The read-gate flight is a word-clock grid value, stored as the bracket's lower end.
      - major
-     - The arm as a 4-bit word retimed on CK by ``arm_ser``, swept one full-bin CK at a time.
-     - Open: taken up by the read-timing work (``gate_flight_resolution`` in ``signoff/pending``).
+     - ``phy_ctrl`` presents the arm as a 4-bit word, one bit a CK cycle, and ``arm_ser``
+       (transistors) retimes it on CK. The gate step sweeps the arm one full-bin CK at a time
+       (``doc/notes/logic-gate-arm-ck.md``, ``doc/notes/arm-ser.md``).
+     - Logic bench cases ``gate_example_2800``, ``gate_flights_full``, ``gate_flights_half`` and
+       ``gate_flight_sweep`` (50 ps steps over a word in both bins, every rounding and arm
+       placement against the true flight). ``cases``: ``gate_arm_errors``,
+       ``gate_gapped_errors`` and ``arm_ser_step_errors`` at every corner.
    * - T9
      - Calibration mode sees about one trim code more offset than read mode.
      - major
-     - Calibration path with the read path's offset, trim ending on the code nearer zero.
-     - Open: taken up by the read-timing work (``offset_mv_margin`` in ``signoff/pending``).
+     - The + gate calibrates through a section of its own from ``inn``, and every input section
+       carries one switch pair, so calibration sees the read offset within 0.13 of a trim step.
+       The trim step reads 16 decisions at each code of the flip and keeps the code nearer zero
+       offset (``doc/notes/slicer-calibration-offset.md``, ``doc/notes/trim-upper-code.md``).
+     - ``mismatch``: ``offset_mv`` with ``offset_upper_mv`` and ``offset_nearer_mv`` beside it.
+       ``trim`` bench at every corner and its fault. ``slicer_cm_errors`` with each slicer
+       trimmed at its common mode first (``doc/notes/slicer-cm-trimmed.md``).
    * - T10
      - The strobe path is about sixteen FO4 delays long at ss, so the code-0 clock comes after the
        data centre.
      - major
-     - The strobe path sized again as one path.
-     - Open: taken up by the read-timing work (``code0_early_ps`` in ``signoff/pending``).
+     - The receiver, path gate, line stage 0 and buffer sized again as one path: 548 to 506 ps at
+       ss (``doc/notes/dqs-insertion.md``). Not enough: ``code0_early_ps`` is still -21.6 ps at
+       ss, with three attempts recorded in ``doc/notes/code0-early.md``.
+     - ``cases``: ``code0_early_ps`` at every corner (listed in ``signoff/pending`` at ss);
+       ``blocks``: ``dqs_insertion_ps`` and the DQS step rows; crossed corners by
+       ``python3 -m kabdq.crossed``.
    * - T11
      - The falling strobe reaches its slicer about 72 ps late.
      - major
-     - The strobe made even at the slicers, its edges independent of the DQ Vref.
-     - Open: taken up by the read-timing work (``dqs_rx_reference_tracking`` and
-       ``rx_dcd_budget`` in ``signoff/pending``).
+     - The receiver's fixed reference moves to the strobe's own midpoint after the channel
+       (75.8 % of VDDQ), and a duty-cycle corrector in ``dqs_buf`` (4-bit cmim loads on either
+       clock) is trained by the logic on the rise and fall slicers' eye edges. The tables'
+       ``rx_dcd_ps`` comes from a DQS that crossed the channel (``doc/notes/dqs-dcc.md``,
+       ``doc/notes/strobe-dcc.md``).
+     - Lane rows ``read_strobe_dcd_ps`` (within 25 ps), ``read_sample_offset_ui`` and
+       ``read_fall_offset_ui`` (within 0.1 UI) at every corner; ``dqs_vref_skew_ps``.
    * - T12
      - A flight stored at the bracket's end lies on the CK grid and rounds to itself.
      - major
-     - The bracket's centre is stored.
-     - Open: taken up by the read-timing work.
+     - The bracket's centre is stored (2.8 ns gives 2344 ps, 2 and 1 cycles), and reads arm one
+       full-bin CK before the preamble.
+     - Logic bench ``gate_example_2800`` and ``gate_flight_sweep``; the fault ``gate_rounding``
+       fails ``logic_failures``.
    * - T13
      - An arm serialiser on CK would step and delay twice as much in the half bin.
      - critical
-     - ``arm_ser`` steps 1.5625 ns in both bins, and its own latency is kept out of the flight.
-     - Open: taken up by the read-timing work.
+     - ``arm_ser`` retimes on CK's falling edge with ``arm_half``, so it steps 1562.5 ps in both
+       bins. Its latency (3 CK of the bin in force) stays out of the stored flight.
+     - Logic bench ``t13_half_rerun_switch`` and ``gate_flights_half``; ``arm_ser_step_errors``
+       in both bins at every corner.
    * - T14
      - Training the strobe reference moves the preamble edge the gate was trained on.
      - major
-     - The strobe evened behind the gate, or the gate step rerun after a trained reference.
-     - Open: taken up by the read-timing work.
+     - The reference is fixed and the strobe is evened behind the gate, in the slicer clock
+       buffer, so the edge the gate sees does not move when the DCC is trained.
+     - Lane ``read_strobe_dcd_ps`` and the gate cases. The receiver is benched to 0.95 V of
+       common mode while its reference lies at 0.956 V at ff (listed in ``signoff/pending``).
    * - T15
      - Merging, ``.save`` and the idle time reach about 8 CPU s a bit, not 6.
      - critical

@@ -39,7 +39,7 @@ def fall_word(position):
 
 
 def arm_edge(word_edge, position, half, period):
-    """The contract's CK edge for an arm change in CK cycle `position` of the word presented after
+    """The CK edge of an arm change in CK cycle `position` of the word presented after
     `word_edge`."""
     return word_edge + (ARM_SER_CK + position) * period + half * period / 2
 

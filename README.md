@@ -17,7 +17,8 @@ code can be measured in picoseconds without traffic.
  word[7:0] -> ser 8:4 (ck4) -> 4:2 (ck2) -> 2:1 (CK_I) -> predrv -> 7 x drv_slice --+-- pad DQ  --- channel --- DRAM model
  CK_Q ---------------------------------> ser_dqs 2:1 -> predrv -> 7 x drv_slice --+-- pad DQS --- channel --- DRAM model
  pad DQ  -> slicer rise, slicer fall (Vref, 5-bit trim, cal switch) -> deser (SR latches, 4 banks of 8) -> words
- pad DQS -> dqs_rx (vs Vref) -> dqs_gate (DQS-low latch, ring NAND) -> delay_line (32 NANDs + 4-step cmim) -> dqs_buf -> clk_r, clk_f
+ pad DQS -> dqs_rx (vs own 75.8 % ref) -> dqs_gate (DQS-low latch, ring NAND) -> delay_line (32 NANDs + 4-step cmim) -> dqs_buf (4-bit DCC) -> clk_r, clk_f
+ arm_word[3:0], arm_half -> arm_ser (CK grid, 3 CK) -> arm -> dqs_gate
  vref_ladder (64 taps, rppd, 2 pF)
 ```
 
@@ -152,15 +153,16 @@ The codes come from the training logic, `phy_ctrl` in `rtl/`, run on the SystemV
 at -40 and 105 C, writes the model tables (`tables.txt` in its run folder), and trains the byte
 lane (eight DQ bits and DQS) on the model through a temperature ramp with bin switches. The `lane`
 bench measures the same tables, trains a one-bit lane on the model at the corner's temperature
-and supply, and then runs the transistor lane on the codes, arm cycle and word alignment that the
+and supply, and then runs the transistor lane on the codes, arm words and word alignment that the
 logic found. It reads the deserialiser banks the logic names, on the word-clock edges it names.
 
 | Step of the boot training | What the logic does |
 |---|---|
 | ZQ pull-up, pull-down | walks the code one decision at a time, straight and with the comparator inputs swapped, and takes the mean trip code; no flip at either end of the range is a time-out that keeps the old code |
-| Slicer offsets | ties both slicer inputs to Vref, clocks the slicers by ring mode and ends each trim on the upper code of the flip |
+| Slicer offsets | ties both slicer inputs to Vref through sections that match the read path, clocks the slicers by ring mode, and after the search reads 16 decisions at each code of the flip and keeps the code nearer zero offset |
 | Ring | counts the divided ring oscillator at codes 0 and 64 to get ps per code and the code-0 delay |
-| Read gate | sweeps the arm word; the flight time is bracketed to one word and stored as the bracket's lower end |
+| Read gate | sweeps the arm one full-bin CK (1562.5 ps) a step in either bin through `arm_ser`; the last passing step brackets the preamble to one full-bin CK, and the bracket's centre is stored as the flight, which rounds up to the latency of each bin |
+| Strobe duty cycle | at the last delay code where both slicers pass, steps Vref up until both fail, and bisects the DCC code in `dqs_buf` until the rise and fall slicers' highest passing codes meet, so both clocks sit alike in their eyes |
 | Eye | searches delay and Vref jointly on PRBS7 reads and places the sample point on the right edge of bit 0's eye less half the next eye's width |
 | Vref level | sweeps Vref at the right edge of bit 0's eye, where the eye is low enough for the ladder to see both edges, and stores the middle as the eye's level; Vref is the middle of the passing codes at the sample point, or the level where the ladder sees one edge or none there (the half bin's eye is wider than the ladder) |
 

@@ -24,7 +24,7 @@ drawn yet.
 | Mode | Controls | What happens |
 |---|---|---|
 | Write | `oe` high, `odt_en` low, `wen` high | The serialiser sends the word on CK_I edges, and DQS follows on CK_Q with a one-cycle low preamble, centred in the data eye. |
-| Read | `oe` low, `odt_en` high, `arm` | Six pull-up slices terminate the pin at 40 ohm to VDDQ. The gate opens on the preamble's falling edge after `arm`, the delay line places the strobe, and the slicers and the deserialiser fill four 8-bit banks. |
+| Read | `oe` low, `odt_en` high, `arm_word`, `arm_half` | Six pull-up slices terminate the pin at 40 ohm to VDDQ. `arm_ser` puts the arm words on the CK grid, 3 CK of the bin after their word-clock edge, and with `arm_half` half a CK later, so the arm moves 1562.5 ps a step in both bins. The gate opens in the preamble after `arm` rises, the delay line places the strobe, the DCC in `dqs_buf` evens the two slicer clocks, and the slicers and the deserialiser fill four 8-bit banks. |
 | Ring | `ring_en` high | The gate NAND closes the DQS path into an oscillator. The divide-by-16 output `ring_out` gives delay per code and the code-0 delay without traffic, and with `cal_en` the ring clocks the slicers during offset trimming. |
 | Offset trim | `cal_en` high | Both slicer inputs are tied to Vref. The decisions leave the deserialiser on `sr_rise` and `sr_fall`. |
 | Idle | `oe`, `odt_en` low, `en` low | Drivers and termination are off and the DQS receiver draws no current. |

@@ -29,7 +29,8 @@ only delay it.
 The block case (`python3 -m kabdq.blocks.arm_path --corner X --dir build/dev/arm_final_X`) runs
 clkdiv and arm_ser from a pulse clock source through 100 ohm, with the read gate's arm inputs as
 the load, once a bin. Every bit position rises in one word and falls in the next, with arm_half
-low and then high. An edge counts as on its CK edge when it follows the contract's time by more
+low and then high. An edge counts as on its CK edge when it follows the time that its word and bit give,
+edge(n) + (ARM_SER_CK + p) T_CK + arm_half T_CK / 2, by more
 than zero and less than a quarter of the full-bin CK (390.6 ps).
 
 | Corner | Latency, full bin (ps) | Latency, half bin (ps) | Clock-to-q (ps) | Step errors | CPU (s) |

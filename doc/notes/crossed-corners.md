@@ -60,13 +60,12 @@ Every row holds at every crossed corner except these:
   sized again, the `dqs_code0` bench alone gave 12.9 ps at ss_cold and -41.0 ps at ss_hot_bcs
   (`python3 -m kabdq.crossed --corners ss_cold ss_hot_bcs --benches dqs_code0`); the other DQS
   benches of the tables below were not run again on that design.
-- `slicer_cm_errors` is 1 at ff_hot_low. With Vref at 0.95 V the fall slicer decides low on
-  +10 mV (bit 3 of the decisions deck, after -0.3 V and -10 mV on the same slicer). The decisions
-  deck runs both slicers untrimmed at the middle trim code 16, where this corner's trim sweep
-  gives +6.9 mV of offset at the POD midpoint (+0.3 mV at code 15), so about two thirds of the
-  10 mV is spent before the common mode moves. The logic trims each slicer with its inputs tied
-  to the Vref in use, and a deck that trims at each common mode first, as the logic does, is not
-  built. Not mended yet.
+- `slicer_cm_errors` was 1 at ff_hot_low. With Vref at 0.95 V the fall slicer decided low on
+  +10 mV, because calibration saw about one trim code more offset than the read and the deck ran
+  the slicers untrimmed at code 16 (+6.9 mV at this corner). With the slicer's calibration
+  sections matched to the read path and the deck trimming each slicer at its common mode first,
+  the errors are 0 at ff_hot_low (`python3 -m kabdq.crossed --corners ff_hot_low --benches
+  slicer`, 2026-12-21; doc/notes/slicer-cm-trimmed.md).
 - The 300 ps stretch row of `dqs_insertion_ps` is missed at every corner, most at ss_hot_bcs
   (550 ps) and ss_cold (528 ps).
 

@@ -5,7 +5,9 @@ Each sample trims both slicers, searches the ZQ pull-up and pull-down on the tra
 termination of `io_pin` at the codes found, all with the kit's mismatch models at tt. The 30
 samples below are those of the CI run of 2026-12-20 (`signoff run signoff/lane.toml`, bench
 `mismatch`, seeds 1 to 30, schematic, with the repaired slicer and its input sections).
-`offset_mv` is the residual at the code the logic's rule picks, the upper code of the flip.
+`offset_mv` was then the residual at the upper code of the flip, the logic's rule at the time.
+The calibration sections now match the read path and the logic keeps the code nearer zero
+offset (doc/notes/trim-upper-code.md), which gave 3.73 mV at worst over the same 30 seeds.
 
 | Figure | Limit | Lowest | Highest | Mean |
 |---|---|---|---|---|
