@@ -163,6 +163,19 @@ def trim_search():
     return lines
 
 
+def bisection(source):
+    """STEPS halvings of both slicers' windows at once, on the sources `source`_rise and _fall."""
+    lines = ["let step = 0", f"while step lt {STEPS}"]
+    for name in SLICERS:
+        lines += [f"let middle_{name} = (below_{name} + above_{name}) / 2",
+                  f"alter {source}_{name} dc = $&middle_{name}"]
+    lines += slicer_step()
+    for name in SLICERS:
+        lines += [f"if decision_{name} gt 0", f"let above_{name} = middle_{name}",
+                  "else", f"let below_{name} = middle_{name}", "end"]
+    return lines + ["let step = step + 1", "end"]
+
+
 def calibration_search(end):
     """Both slicers at once, with cal_en high at their `end` trim codes: the gate difference at
     which the decision flips, found on the probe current."""
@@ -170,15 +183,7 @@ def calibration_search(end):
     for name in SLICERS:
         lines += set_bits(f"vt{{bit}}_{name}", f"trim_{end}_{name}", TRIM_BITS)
         lines += [f"let below_{name} = -{CAL_WINDOW}", f"let above_{name} = {CAL_WINDOW}"]
-    lines += ["let step = 0", f"while step lt {STEPS}"]
-    for name in SLICERS:
-        lines += [f"let middle_{name} = (below_{name} + above_{name}) / 2",
-                  f"alter iprobe_{name} dc = $&middle_{name}"]
-    lines += slicer_step()
-    for name in SLICERS:
-        lines += [f"if decision_{name} gt 0", f"let above_{name} = middle_{name}",
-                  "else", f"let below_{name} = middle_{name}", "end"]
-    lines += ["let step = step + 1", "end"]
+    lines += bisection("iprobe")
     for name in SLICERS:
         lines += [f"let middle_{name} = (below_{name} + above_{name}) / 2",
                   f"alter iprobe_{name} dc = $&middle_{name}"]
@@ -202,15 +207,7 @@ def residual_search(end):
     for name in SLICERS:
         lines += set_bits(f"vt{{bit}}_{name}", f"trim_{end}_{name}", TRIM_BITS)
         lines += [f"let below_{name} = -{WINDOW}", f"let above_{name} = {WINDOW}"]
-    lines += ["let step = 0", f"while step lt {STEPS}"]
-    for name in SLICERS:
-        lines += [f"let middle_{name} = (below_{name} + above_{name}) / 2",
-                  f"alter vdiff_{name} dc = $&middle_{name}"]
-    lines += slicer_step()
-    for name in SLICERS:
-        lines += [f"if decision_{name} gt 0", f"let above_{name} = middle_{name}",
-                  "else", f"let below_{name} = middle_{name}", "end"]
-    lines += ["let step = step + 1", "end"]
+    lines += bisection("vdiff")
     for name in SLICERS:
         lines += [f"let offset_mv = 500 * (below_{name} + above_{name})",
                   f"let span_mv = 1000 * (above_{name} - below_{name})",
