@@ -124,6 +124,9 @@ Run the lane at the typical corner and print its results:
 
     make lane CORNER=tt
 
+`make lane CORNER=tt RL=5500` runs it with the bench DRAM's read latency at 5500 ps instead of
+the default 4710 ps, for the logic and the model as well as the transistor lane.
+
 Run the tests (the build of the logic and the model, the unit tests, then `signoff run` on every
 configuration):
 
