@@ -28,5 +28,19 @@ the falling strobe reaches its slicer late.
 
 In the CI run at commit 9fb543f, with the terminating slices merged, the same figures came to
 -0.024, +0.082 and -0.034 UI for clk_r and +0.058, +0.166 and +0.051 UI for clk_f at tt, ss and ff
-(schematic). The fall slicer at ss lies outside the 0.1 UI the sample point should hold, which the
-even strobe must mend (`read_fall_offset` in `signoff/pending`).
+(schematic). The fall slicer at ss lay outside the 0.1 UI the sample point should hold.
+
+With the receiver's reference at the strobe's own midpoint and the DCC trained by the logic
+(doc/notes/strobe-dcc.md), the lane bench gave these on 2026-12-21 (`python3 -m kabdq.bench lane
+--corner X`, schematic, commit a15c52d):
+
+| Figure | ss | ff |
+|---|---|---|
+| `read_strobe_dcd_ps` | +7.5 | +12.5 |
+| `read_sample_offset_ui` | +0.080 | -0.010 |
+| `read_fall_offset_ui` | +0.096 | +0.006 |
+| trained DCC code, delay code | 5, 0 | 9, 11 |
+
+At ss the delay code is still 0, because the code-0 strobe comes 21 ps after the data centre
+(`code0_early_ps`), so both slicers sit late in their eyes but within 0.1 UI. The lane rows
+`read_strobe_dcd_ps`, `read_sample_offset_ui` and `read_fall_offset_ui` now bind at every corner.
