@@ -32,7 +32,7 @@ In the CI run at commit 9fb543f, with the terminating slices merged, the same fi
 
 With the receiver's reference at the strobe's own midpoint and the DCC trained by the logic
 (doc/notes/strobe-dcc.md), the lane bench gave these on 2026-12-21 (`python3 -m kabdq.bench lane
---corner X`, schematic, commit a15c52d):
+--corner X`, schematic, commit 3aab409):
 
 | Figure | ss | ff |
 |---|---|---|
