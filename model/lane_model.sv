@@ -162,7 +162,6 @@ module lane_model #(
   int  arm_edge_count;
   bit  arm_level;
   real last_clk_ps;
-  real clk_period_ps;
 
   // read gate: open latch, ready latch and the count of falling edges since it opened
   bit  gate_open;
@@ -812,7 +811,6 @@ module lane_model #(
     arm_edge_count = 0;
     arm_level = 0;
     last_clk_ps = 0.0;
-    clk_period_ps = 6250.0;
     gate_open = 0;
     gate_ready = 1;
     gate_count = 0;
@@ -835,10 +833,11 @@ module lane_model #(
   // Arm serialiser: the word presented after the last edge rises or falls at slot i of the CK
   // grid, ARM_SER_CK cycles of the bin in force after that edge, half a CK later with arm_half.
   // The word is taken at the falling clock edge, because with ARM_SER_CK below 4 its first slot
-  // comes before the next rising edge.
+  // comes before the next rising edge. The word clock runs at half duty.
   function automatic void arm_words();
     real ck_ps, slot_ps;
-    ck_ps = clk_period_ps / 4.0;
+    // a quarter of the word in force, from the clock's high phase
+    ck_ps = ($realtime - last_clk_ps) / 2.0;
     for (int i = 0; i < 4; i++)
       if ((arm_word[i] === 1'b1) != arm_level) begin
         arm_level = arm_word[i] === 1'b1;
@@ -852,10 +851,7 @@ module lane_model #(
       end
   endfunction
 
-  always @(posedge clk) begin
-    if (last_clk_ps > 0.0) clk_period_ps = $realtime - last_clk_ps;
-    last_clk_ps = $realtime;
-  end
+  always @(posedge clk) last_clk_ps = $realtime;
 
   always @(negedge clk) arm_words();
 
