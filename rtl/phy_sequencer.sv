@@ -307,6 +307,8 @@ module phy_sequencer #(
   logic signed [7:0] dcc_high_balance;
   logic dcc_found;
   logic dcc_keep;
+  logic dcc_none;
+  logic dcc_raise;
 
   prbs7_slicer_check #(.DQ_BITS(DQ_BITS)) slicer_check (
     .burst(burst),
@@ -321,6 +323,11 @@ module phy_sequencer #(
   assign dcc_below = 8'(dcc_base) - 8'sd1;
   assign dcc_balance = (dcc_fall_now ? 8'(dcc_vref) : dcc_fall_top) - (dcc_rise_now ? 8'(dcc_vref) : dcc_rise_top);
   assign dcc_middle = 5'((6'(dcc_low) + 6'(dcc_high)) >> 1);
+  // A code at which neither slicer passed at any Vref has moved both clocks past their edges at
+  // this delay, because every code moves clk_r as well as clk_f, so the bisection steps back
+  // towards the centre code. Its bound counts as the worst balance.
+  assign dcc_none = !dcc_seen && !dcc_rise_now && !dcc_fall_now;
+  assign dcc_raise = dcc_none ? dcc_code < 4'd8 : dcc_balance < 0;
 
   // pointers moved by the ring since their last reset
   logic ring_ran;
@@ -1222,16 +1229,16 @@ module phy_sequencer #(
                   if (dcc_fall_now) dcc_fall_top <= 8'(dcc_vref);
                   if (dcc_rise_now || dcc_fall_now) dcc_seen <= 1'b1;
                   if ((dcc_seen && !dcc_rise_now && !dcc_fall_now) || dcc_vref == 6'd63) begin
-                    if (dcc_balance >= 0) begin
+                    if (!dcc_raise) begin
                       dcc_high <= dcc_middle;
-                      dcc_high_balance <= dcc_balance;
+                      dcc_high_balance <= dcc_none ? 8'sd127 : dcc_balance;
                     end else begin
                       dcc_low <= dcc_middle;
-                      dcc_low_balance <= dcc_balance;
+                      dcc_low_balance <= dcc_none ? -8'sd127 : dcc_balance;
                     end
-                    if (dcc_balance >= 0 ? dcc_middle - dcc_low > 5'd1 : dcc_high - dcc_middle > 5'd1) begin
-                      dcc_code <= dcc_balance >= 0 ? 4'(((6'(dcc_low) + 6'(dcc_middle)) >> 1) - 6'd1)
-                                                   : 4'(((6'(dcc_middle) + 6'(dcc_high)) >> 1) - 6'd1);
+                    if (!dcc_raise ? dcc_middle - dcc_low > 5'd1 : dcc_high - dcc_middle > 5'd1) begin
+                      dcc_code <= !dcc_raise ? 4'(((6'(dcc_low) + 6'(dcc_middle)) >> 1) - 6'd1)
+                                             : 4'(((6'(dcc_middle) + 6'(dcc_high)) >> 1) - 6'd1);
                       dcc_vref <= dcc_base;
                       dcc_seen <= 1'b0;
                       dcc_rise_top <= dcc_below;
