@@ -33,25 +33,30 @@ drawn yet.
 
 ## Codes of each bin
 
-The logic trains both bins at boot on the model of each corner (the byte-lane run of the `blocks`
-bench in the CI run of 2026-12-21 at commit 9fb543f, model, bit 0 of the byte lane). The termination uses the
-pull-up code on six slices. A set is converted, not searched, when the bin changes.
+The logic trains both bins at boot on the model of each corner (the byte-lane run of the model
+at commit a6b6418 on the tables that the `blocks` bench measured in the CI run of 2026-12-21 at
+commit ba837b2, model, bit 0 of the byte lane). The termination uses the pull-up code on six
+slices. A set is converted, not searched, when the bin changes. The flight is stored in ps, the
+centre of the full-bin CK bracket that holds the preamble, and each bin rounds it up to its own
+CK.
 
 | Code | Bits | tt full | tt half | ss full | ss half | ff full | ff half |
 |---|---|---|---|---|---|---|---|
 | Driver pull-up (`pu`) | 6 | 35 | 35 | 52 | 52 | 24 | 24 |
 | Driver pull-down (`pd`) | 6 | 36 | 36 | 52 | 52 | 28 | 28 |
-| Vref | 6 | 35 | 33 | 34 | 32 | 35 | 35 |
-| DQS delay | 7 | 2 | 26 | 0 | 13 | 9 | 40 |
-| Slicer trim, rise, bit 0 | 5 | 15 | 15 | 16 | 16 | 15 | 15 |
-| Slicer trim, fall, bit 0 | 5 | 16 | 16 | 17 | 17 | 16 | 16 |
-| Sample point (ps after the strobe, bit index) |  | 367, 0 | 758, 0 | 349, 0 | 740, 0 | 367, 0 | 758, 0 |
-| Read-gate flight stored (ps) |  | 7813 | 7813 | 7813 | 7813 | 7813 | 7813 |
-| Read latency (CK cycles) |  | 6 | 3 | 6 | 3 | 6 | 3 |
+| Vref | 6 | 34 | 33 | 34 | 32 | 35 | 35 |
+| DQS delay | 7 | 3 | 27 | 0 | 14 | 10 | 41 |
+| DCC code (8 is the centre) | 4 | 5 | 5 | 4 | 4 | 8 | 8 |
+| Slicer trim, rise, bit 0 | 5 | 16 | 16 | 16 | 16 | 16 | 16 |
+| Slicer trim, fall, bit 0 | 5 | 17 | 17 | 17 | 17 | 17 | 17 |
+| Sample point (ps after the strobe, bit index) |  | 407, 0 | 798, 0 | 421, 0 | 812, 0 | 398, 0 | 789, 0 |
+| Read-gate flight stored (ps) |  | 8594 | 8594 | 8594 | 8594 | 8594 | 8594 |
+| Read latency (CK cycles of the bin) |  | 6 | 3 | 6 | 3 | 6 | 3 |
+| Arm rise and fall (full-bin CK steps after the command edge) |  | 4, 36 | 4, 66 | 4, 36 | 4, 66 | 4, 36 | 4, 66 |
 
 The sample point is stored as a time after the strobe edge at code 0 with its bit index, and each
-bin places it in bit 0's eye. At ss the code-0 strobe already lies past the centre of that eye, so
-the full bin reads at code 0. Each set carries a tag of bin, temperature band and supply band, and
+bin places it in bit 0's eye. At ss the code-0 strobe still lies 21 ps past the centre of that eye,
+so the full bin reads at code 0. Each set carries a tag of bin, temperature band and supply band, and
 a code reaches the blocks only after its read-back matches.
 
 ## Performance
@@ -101,18 +106,17 @@ still holds.
 
 ## Training time
 
-Boot training of the full bin takes 52.8 us at tt, 49.3 us at ss and 60.0 us at ff on the
-model (byte-lane run of the `blocks` bench, CI run of 2026-12-21 at commit 9fb543f, model). It
-covers ZQ pull-up and pull-down (straight and swapped), both slicer trims of every bit, the ring
-measurement, the read gate, the joint eye search and the Vref level sweep. A bin switch gives
-valid read data within 13 of the new bin's word clocks at tt and ss and 14 at ff, with no search.
+Boot training of the full bin takes 69.3 us at tt, 68.0 us at ss and 86.1 us at ff on the model
+(the byte-lane runs above, model). It covers ZQ pull-up and pull-down (straight and swapped), both
+slicer trims of every bit with 16 decisions at each code of the flip, the ring measurement, the
+read gate on the CK grid, the DCC, the joint eye search and the Vref level sweep. A bin switch
+gives valid read data within 14 of the new bin's word clocks at every corner, with no search.
 
 ## Limitations
 
 Every unmet row and every part not built yet is listed in `signoff/pending` with its reason. The
-main ones: the code-0 strobe at ss comes after the data eye's centre at the slicer gates
-(`code0_early_ps`) and the falling strobe reaches its slicer about 72 ps late, the OpenROAD flow,
-the budget script and the drawn sampler are not built, and CI takes 47 minutes and 235 CPU
-minutes on 8 cores against 35 and 170 (the lane 10.5 to 12.3 CPU s a bit against 8, `blocks`
-12.4 to 12.5 and `cases` 16.2 to 19.9 CPU minutes a corner against 8). A lane run
-of 128 bits proves no error rate, because ngspice's devices are silent in transient.
+main ones: the code-0 strobe at ss comes 21 ps after the data eye's centre at the slicer gates
+(`code0_early_ps`), the OpenROAD flow, the budget script and the drawn sampler are not built, and
+CI takes longer than its budget of 35 minutes and 170 CPU minutes on 8 cores (the lane, `blocks`
+and `cases` each miss their share). A lane run of 128 bits proves no error rate, because
+ngspice's devices are silent in transient.
