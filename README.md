@@ -26,8 +26,12 @@ code can be measured in picoseconds without traffic.
 
 Every figure below is from the schematic with estimated wire loads, or from the model where the
 last column says M. No block is drawn yet. The figures come from the CI run of 2026-12-21 at
-commit 9fb543f (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/lane.toml`
-and `signoff run signoff/cases.toml`), and the last column names the bench:
+commit ba837b2 (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/lane.toml`
+and `signoff run signoff/cases.toml`), except the model rows of the `blocks` bench at ss
+(training, bin switch, assertions, margin, training time). In that run the byte lane's DCC step
+at ss ran to code 0 and did not converge, so those rows are from the `blocks` bench at commit
+a6b6418, which mends the step (`python3 -m kabdq.bench blocks --corner ss`, doc/notes/dcc-step-both-out.md).
+The last column names the bench:
 
 - B: `blocks` bench (`python3 -m kabdq.bench blocks`), with the byte-lane run of the model inside it (M)
 - L: `lane` bench (`python3 -m kabdq.bench lane`), with the lane training of the model inside it (M)
@@ -39,63 +43,63 @@ and `signoff run signoff/cases.toml`), and the last column names the bench:
 |---|---|---|---|---|---|
 | PRBS7 bit errors, whole lane (`bit_errors`) | 0 | 0 | 0 | 0 | L |
 | bits compared (64 written, 64 read) | at least 127 | 128 | 128 | 128 | L |
-| read eye at the slicer gates, height (mV) | at least 150 (ss) | 415 | 385 | 449 | L |
+| read eye at the slicer gates, height (mV) | at least 150 (ss) | 409 | 386 | 448 | L |
 | read eye width (UI) | at least 0.6 (ss) | 0.93 | 0.92 | 0.94 | L |
-| model read eye height against the lane (%) | at most 20 | 0.7 | 0.4 | 1.4 | L, M |
-| clk_r against the centre of its eye (UI) |  | -0.02 | +0.08 | -0.03 | L |
-| clk_f against the centre of its eye (UI) |  | +0.06 | +0.17 | +0.05 | L |
-| clk_r setup, hold at the slicer gates (ps) |  | 346, 384 | 424, 296 | 341, 394 | L |
-| clk_f setup, hold at the slicer gates (ps) |  | 409, 319 | 488, 229 | 406, 327 | L |
-| write eye at the DRAM pin, height (mV) | stretch, at least 150 | 437 | 413 | 463 | L |
+| model read eye height against the lane (%) | at most 20 | 0.8 | 0.5 | 1.3 | L, M |
+| clk_f less clk_r less one UI, read burst (ps) | -25 to 25 | +13.2 | +7.5 | +12.5 | L |
+| clk_r against the centre of its eye (UI) | -0.1 to 0.1 | +0.013 | +0.080 | -0.010 | L |
+| clk_f against the centre of its eye (UI) | -0.1 to 0.1 | +0.035 | +0.096 | +0.006 | L |
+| trained DCC code, delay code |  | 5, 4 | 5, 0 | 9, 11 | L, M |
+| write eye at the DRAM pin, height (mV) | stretch, at least 150 | 437 | 412 | 463 | L |
 | write eye width (UI) | stretch, at least 0.6 | 0.90 | 0.89 | 0.91 | L |
-| energy per DQ bit (pJ) | at most 40 (tt) | 9.4 | 8.4 | 10.4 | L |
-| CPU seconds a bit of the transient | at most 8 (budget) | 10.8 | 10.5 | 12.3 | L |
+| energy per DQ bit (pJ) | at most 40 (tt) | 9.3 | 8.4 | 10.4 | L |
+| CPU seconds a bit of the transient | at most 8 (budget) | 10.3 | 10.0 | 11.5 | L |
 | driver pull-up after ZQ, seven slices (ohm) | 30.6 to 37.4 | 34.36 | 34.94 | 32.89 | B |
 | driver pull-down after ZQ (ohm) | 30.6 to 37.4 | 34.15 | 35.72 | 32.24 | B |
 | termination after ZQ, six slices (ohm) | 36 to 44 | 40.09 | 40.77 | 38.37 | B |
-| ZQ pull-up trip code, straight |  | 36 | 54 | 22 | B |
-| ZQ pull-up trip code, swapped |  | 36 | 56 | 22 | B |
 | training converged on the model | 1 | 1 | 1 | 1 | B, M |
-| bin switch, new-bin word clocks to valid data | at most 16 | 13 | 13 | 14 | B, M |
-| bin switch searches, errors | 0, 0 | 0 | 0 | 0 | B, M |
+| read-gate flight stored, both bins (ps) |  | 8594 | 8594 | 8594 | B, M |
+| read latency, full bin and half bin (CK) |  | 6, 3 | 6, 3 | 6, 3 | B, M |
+| bin switch, new-bin word clocks to valid data | at most 16 | 14 | 14 | 14 | B, M |
 | model assertion failures | 0 | 0 | 0 | 0 | B, M |
-| timing margin at 1e-12, 15 ps rms jitter (UI) | stretch, at least 0.25 | 0.493 | 0.260 | 0.500 | B, M |
-| boot training time, full bin (us) | stretch | 52.8 | 49.3 | 60.0 | B, M |
+| timing margin at 1e-12, 15 ps rms jitter (UI) | stretch, at least 0.25 | 0.561 | 0.413 | 0.580 | B, M |
+| boot training time, full bin (us) | stretch | 69.3 | 68.0 | 86.1 | B, M |
 | Vref step (mV) | at most 8 | 6.45 | 6.13 | 6.78 | B |
-| DQS delay range (ns) | at least 1.0 (ff) | 2.03 | 2.84 | 1.49 | B |
-| DQS delay step (ps) | at most 30 (ss) | 17.8 | 26.3 | 19.2 | B |
-| DQS pad to slicer clock at code 0 (ps) | stretch, at most 300 | 406 | 553 | 316 | B |
-| blocks bench CPU minutes | at most 8 (budget) | 12.5 | 12.5 | 12.4 | B |
-| data eye centre less code-0 slicer clock (ps) | at least 0 | 74.8 | -68.6 | 161.3 | C |
-| clk_r against clk_f over 20 Vref codes (ps) | at most 5 | 0.001 | 0.005 | 0.000 | C |
-| DQS receiver duty-cycle distortion (ps) | at most 25 | 7.7 | 13.1 | 3.2 | C |
-| slicer clock skew, rise against fall (ps) | at most 10 | 2.8 | 6.1 | 3.4 | C |
+| DQS delay range (ns) | at least 1.0 (ff) | 2.05 | 2.86 | 1.50 | B |
+| DQS delay step (ps) | at most 30 (ss) | 22.6 | 28.7 | 18.4 | B |
+| DQS pad to slicer clock at code 0 (ps) | stretch, at most 300 | 377 | 506 | 300 | B |
+| blocks bench CPU minutes | at most 8 (budget) | 16.4 | 16.0 | 16.7 | B |
+| data eye centre less code-0 slicer clock (ps) | at least 0 | 111.7 | -20.5 | 176.3 | C |
+| clk_r against clk_f over 20 Vref codes (ps) | at most 5 | 0.001 | 0.004 | 0.000 | C |
+| DQS receiver duty-cycle distortion (ps) | at most 25 | 16.2 | 5.8 | 23.6 | C |
+| slicer clock skew at DCC code 8 (ps) | at most 10 | 4.1 | 6.3 | 3.0 | C |
+| read gate, arm swept over a word and gapped reads, errors | 0 | 0 | 0 | 0 | C |
+| arm_ser edges off their CK edge, both bins | 0 | 0 | 0 | 0 | C |
+| arm_ser clock-to-q, worst (ps) |  | 223 | 316 | 161 | C |
 | deserialiser read margin (ns) | at least 6 | 6.75 | 6.58 | 7.00 | C |
-| slicer decisions at Vref 0.80 and 0.95 V, errors | 0 | 0 | 0 | 0 | C |
+| slicer decisions at Vref 0.80 and 0.95 V, trimmed, errors | 0 | 0 | 0 | 0 | C |
 | offset-trim decisions through ring mode, errors | 0 | 0 | 0 | 0 | C |
 | serialiser duty-cycle distortion (ps) | at most 20 | 2.7 | 4.3 | 4.9 | C |
-| cases bench CPU minutes | at most 8 (budget) | 18.0 | 16.2 | 19.9 | C |
+| cases bench CPU minutes | at most 8 (budget) | 22.3 | 19.9 | 24.5 | C |
 | slice resistance reversals over 64 codes | 0 | 0 | 0 | 0 | P |
-| merged against separate slices, pad edges (ps) | at most 0.5 | 1e-5 | 1e-6 | 3e-6 | P |
-| merged against separate slices, ohms | at most 0.01 | 0 | 0 | 0 | P |
 | slicer trim converged on the model | 1 | 1 | 1 | 1 | T, M |
 
-The lane's codes, arm cycle and word alignment are those the logic found on the model at the same
-corner (Vref 34, 33 and 35 and delay codes 3, 0 and 11 at tt, ss and ff in the lane's one-bit
-training). At ss the code-0 strobe comes 69 ps after the data eye's centre at the slicer gates
-(`code0_early_ps`, listed in `signoff/pending`), so the logic samples at code 0 there, still
-inside the eye. Each slicer's clock is measured against the centre of its own eye's width at the
-gates. The rise slicer lies within 0.08 UI of it at every corner, and the fall slicer samples
-0.17 UI late at ss, because the falling strobe reaches it about 72 ps late (listed as
-`read_fall_offset`). The lane runs 128 bits, and because ngspice's devices are silent in
-transient, that count is all its error figure says. No error rate is claimed; the timing margin
-is a model estimate with 15 ps rms of random jitter. The mismatch run (30 samples at tt) gives a
-slicer offset after trim of 11.88 mV at worst against 12, and drive, pull-down and termination of
-33.50 to 34.61, 32.91 to 34.84 and 39.01 to 40.42 ohm. The logic bench prints `failures = 0` and
-`reset_unknowns = 0`. Each of the three faults is caught: the driver's leg order gives 31
-resistance reversals in the `pin` bench, the slicer's trim node stops the logic's offset step in
-the `trim` bench (`offset_trim_converged = 0`) at every corner, and the read-gate rounding fails
-the logic bench (19 failures).
+The lane's codes, arm words and word alignment are those the logic found on the model at the
+same corner (Vref 35, 34, 35, delay codes 4, 0, 11 and DCC codes
+5, 5, 9 at tt, ss and ff in the lane's one-bit training). The stored flight is
+8594 ps at every corner in both bins, 6 CK of the full bin and 3 of the half bin, and the
+arm rises one full-bin CK before the preamble. At ss the code-0 strobe still comes
+21 ps after the data eye's centre at the slicer gates (`code0_early_ps`, listed in
+`signoff/pending`), so the logic samples at code 0 there. Each slicer's clock is measured against
+the centre of its own eye's width at the gates, and both lie within 0.1 UI at every corner, with
+the strobe evened by the trained DCC to +13.2, +7.5, +12.5 ps. The lane runs 128 bits, and
+because ngspice's devices are silent in transient, that count is all its error figure says. No
+error rate is claimed; the timing margin is a model estimate with 15 ps rms of random jitter. The
+mismatch run (30 samples at tt) gives a slicer offset after trim of 3.73 mV at worst against
+12 (5.98 mV had the trim ended on the upper code of the flip, 3.07 mV at the code nearer zero
+in read mode), and drive, pull-down and termination of 33.48 to 35.34, 32.05 to 34.79 and
+38.99 to 41.22 ohm. The logic bench prints `failures = 0` and `reset_unknowns = 0`. Each fault is caught: the driver's leg order in the `pin` bench, the
+slicer's trim node in the `trim` bench at every corner, and the read-gate rounding in the logic bench.
 
 The energy is 1.0 pJ a bit lower than in earlier runs because the lane's drivers now let go on
 the first word-clock edge after the write postamble, so the run no longer holds both lines low
