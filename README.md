@@ -103,9 +103,11 @@ slicer's trim node in the `trim` bench at every corner, and the read-gate roundi
 
 The energy is 1.0 pJ a bit lower than in earlier runs because the lane's drivers now let go on
 the first word-clock edge after the write postamble, so the run no longer holds both lines low
-for one more word (doc/notes/lane-cpu-time.md). That CI run took 47.2 minutes of wall time and
-234.6 CPU minutes on 8 cores, with every deck of every bench simulated, against the budget of 35
-and 170. The lane, `blocks` and `cases` each miss their share, and all four are listed in
+for one more word (doc/notes/lane-cpu-time.md). The CI run at ba837b2 took 54.7 minutes of wall
+time and 272.2 CPU minutes on 8 cores, with every deck of every bench simulated, against the
+budget of 35 and 170, and it ended in SIGNOFF FAIL on one row, `training_converged` at ss, which
+commit a6b6418 mends and which CI has not run on yet (`ci_after_dcc_fix` in `signoff/pending`).
+The lane, `blocks` and `cases` each miss their CPU share, and all four are listed in
 `signoff/pending` with their recorded attempts.
 
 `doc/plots/channel_loss.png` shows the channel's loss, and `doc/plots/read_eye_tt.png` the read
