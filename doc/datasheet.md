@@ -63,7 +63,7 @@ a code reaches the blocks only after its read-back matches.
 
 The full table of block and lane figures, with the run behind each, is in the README. The lane
 figures at the three corners are these (`lane` bench in the CI run of 2026-12-21 at commit
-9fb543f, schematic, on the codes the logic found on the model). Each slicer's clock is given
+ba837b2, schematic, on the codes the logic found on the model). Each slicer's clock is given
 against the centre of its own eye's width at the slicer gates, with the distances to the eye's
 edges.
 
@@ -71,17 +71,18 @@ edges.
 |---|---|---|---|
 | bit errors | 0 | 0 | 0 |
 | bits compared | 128 | 128 | 128 |
-| read eye height at the slicer gates (mV) | 415 | 385 | 449 |
+| read eye height at the slicer gates (mV) | 409 | 386 | 448 |
 | read eye width (UI) | 0.93 | 0.92 | 0.94 |
-| model read eye against the lane (%) | 0.7 | 0.4 | 1.4 |
-| clk_r against its eye's centre (UI) | -0.02 | +0.08 | -0.03 |
-| clk_r setup, hold (ps) | 346, 384 | 424, 296 | 341, 394 |
-| clk_f against its eye's centre (UI) | +0.06 | +0.17 | +0.05 |
-| clk_f setup, hold (ps) | 409, 319 | 488, 229 | 406, 327 |
-| write eye height (mV) | 437 | 413 | 463 |
+| model read eye against the lane (%) | 0.8 | 0.5 | 1.3 |
+| clk_f less clk_r less one UI, read burst (ps) | +13.2 | +7.5 | +12.5 |
+| clk_r against its eye's centre (UI) | +0.013 | +0.080 | -0.010 |
+| clk_r setup, hold (ps) | 372, 352 | 421, 296 | 360, 376 |
+| clk_f against its eye's centre (UI) | +0.035 | +0.096 | +0.006 |
+| clk_f setup, hold (ps) | 393, 338 | 438, 288 | 372, 361 |
+| write eye height (mV) | 437 | 412 | 463 |
 | write eye width (UI) | 0.90 | 0.89 | 0.91 |
-| energy per DQ bit (pJ) | 9.4 | 8.4 | 10.4 |
-| CPU s a bit of the transient | 10.8 | 10.5 | 12.3 |
+| energy per DQ bit (pJ) | 9.3 | 8.4 | 10.4 |
+| CPU s a bit of the transient | 10.3 | 10.0 | 11.5 |
 
 ## Energy
 
@@ -98,7 +99,7 @@ driver sinks from the DRAM's 40 ohm. The bench DRAM's own driver supply is not c
 | DQS pin, all supplies, at one eighth | 1.43 |
 | Total (row at most 40) | 10.28 |
 
-The CI run of 2026-12-21 at commit 9fb543f gives 9.4 pJ per DQ bit at tt in all (lane bench,
+The CI run of 2026-12-21 at commit ba837b2 gives 9.3 pJ per DQ bit at tt in all (lane bench,
 schematic). The read command goes out with the drivers' release, and the drivers let go on the
 first word-clock edge after the write postamble, so the window no longer counts the word in which
 they held both lines low against the DRAM's termination (1.0 pJ a bit), which the split above
