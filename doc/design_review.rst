@@ -215,9 +215,9 @@ reading of the revised plan added L11 to L15. Building the logic added L16.
      - The lane's read check was given the answer: arm and bank reads came from edges found in
        the simulation.
      - minor
-     - The lane runs on the codes, arm cycle and word alignment that the logic found on the model
+     - The lane runs on the codes, arm words and word alignment that the logic found on the model
        at the same corner, and reads the banks the logic names.
-     - ``lane`` (``bit_errors``, ``logic_arm_cycle``, ``logic_word0_edge``).
+     - ``lane`` (``bit_errors``, ``logic_arm_rise_step``, ``logic_word0_edge``).
    * - L8
      - The lane left out wire loads that the block benches carry.
      - minor

@@ -60,7 +60,7 @@ BIN_CODES = (["pu", "pd", "vref", "dqs_delay", "trim_rise0", "trim_fall0", "samp
              + [f"trim_{edge}{bit}" for bit in range(1, 8) for edge in ("rise", "fall")])
 BYTE_LANE_FIGURES += [f"{bin_name}_{code}" for bin_name in ("full", "half") for code in BIN_CODES]
 LANE_TRAIN_FIGURES = ["pu", "pd", "vref", "dqs_delay", "dqs_dcc", "trim_rise", "trim_fall", "tag_bin", "tag_temperature_band",
-                      "tag_supply_band", "arm_cycle", "arm_fall_cycle", "arm_rise_word", "arm_rise_bits", "arm_fall_word",
+                      "tag_supply_band", "arm_rise_word", "arm_rise_bits", "arm_fall_word",
                       "arm_fall_bits", "arm_half", "arm_rise_step", "arm_fall_step", "flight_ps", "latency_ck",
                       "word0_bank", "word0_edge", "sample_point_ps", "sample_k",
                       "model_eye_mv", "model_eye_left_ps", "model_eye_right_ps", "drift_ps", "read_errors",

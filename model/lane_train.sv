@@ -245,8 +245,6 @@ module lane_train;
     $display("tag_bin = %0d", tag[5]);
     $display("tag_temperature_band = %0d", tag[4:2]);
     $display("tag_supply_band = %0d", tag[1:0]);
-    $display("arm_cycle = %0d", arm_rise_word);
-    $display("arm_fall_cycle = %0d", arm_fall_word);
     $display("arm_rise_word = %0d", arm_rise_word);
     $display("arm_rise_bits = %0d", arm_rise_bits);
     $display("arm_fall_word = %0d", arm_fall_word);

@@ -117,11 +117,17 @@ if __name__ == "__main__":
     unittest.main()
 
 
+
 class LogicLatencyTest(unittest.TestCase):
-    def test_logic_and_model_carry_the_circuit_latency(self):
-        import re
-        from pathlib import Path
-        text = Path(__file__).resolve().parents[1].joinpath("rtl", "phy_pkg.sv").read_text()
-        found = re.findall(r"localparam int ARM_SER_CK = (\d+);", text)
-        self.assertEqual(len(found), 1)
-        self.assertEqual(int(found[0]), arm_path.ARM_SER_CK)
+    def test_latency_is_the_logic_localparam(self):
+        self.assertEqual(arm_path.ARM_SER_CK, 3)
+
+    def test_missing_or_doubled_localparam_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = f"{folder}/phy_pkg.sv"
+            for text in ("package phy_pkg; endpackage\n",
+                         "localparam int ARM_SER_CK = 3;\nlocalparam int ARM_SER_CK = 4;\n"):
+                with open(path, "w") as file:
+                    file.write(text)
+                with self.assertRaises(arm_path.SimulationError):
+                    arm_path.logic_latency(path)

@@ -2,7 +2,9 @@
 
 import argparse
 import concurrent.futures
+import re
 import sys
+from pathlib import Path
 
 from kabdq.interface import CK
 from kabdq.blocks.write_path import clock
@@ -12,9 +14,19 @@ from kabdq.measure.sampler import crossings
 from kabdq.measure.timing import unmatched_windows
 from kabdq.spice import Session, SimulationError, read_columns
 
+
+
+def logic_latency(path=Path(__file__).resolve().parents[2] / "rtl" / "phy_pkg.sv"):
+    """ARM_SER_CK as the logic and the model carry it, which the circuit must meet."""
+    found = re.findall(r"localparam int ARM_SER_CK = (\d+);", Path(path).read_text())
+    if len(found) != 1:
+        raise SimulationError(f"{path} holds {len(found)} ARM_SER_CK localparams, not one")
+    return int(found[0])
+
+
 # CK cycles of the bin from the word-clock edge after which a word is presented to its bit 0 at
 # arm: ck4 loads the word two cycles after that edge and ck_i retimes bit 0 one cycle later.
-ARM_SER_CK = 3
+ARM_SER_CK = logic_latency()
 # An arm edge must follow its CK edge by less than a quarter of the full-bin CK in both bins.
 LATEST = CK / 4
 BINS = {"full": 1, "half": 2}
