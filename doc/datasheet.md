@@ -27,7 +27,7 @@ drawn yet.
 | Read | `oe` low, `odt_en` high, `arm_word`, `arm_half` | Six pull-up slices terminate the pin at 40 ohm to VDDQ. `arm_ser` puts the arm words on the CK grid, 3 CK of the bin after their word-clock edge, and with `arm_half` half a CK later, so the arm moves 1562.5 ps a step in both bins. The gate opens in the preamble after `arm` rises, the delay line places the strobe, the DCC in `dqs_buf` evens the two slicer clocks, and the slicers and the deserialiser fill four 8-bit banks. |
 | Ring | `ring_en` high | The gate NAND closes the DQS path into an oscillator. The divide-by-16 output `ring_out` gives delay per code and the code-0 delay without traffic, and with `cal_en` the ring clocks the slicers during offset trimming. |
 | Offset trim | `cal_en` high | Both slicer inputs are tied to Vref. The decisions leave the deserialiser on `sr_rise` and `sr_fall`. |
-| Idle | `oe`, `odt_en` low, `en` low | Drivers and termination are off and the DQS receiver draws no current. |
+| Idle | `oe`, `odt_en` low, `en` low | Drivers and termination are off and the DQS receiver's tails draw no current. The DQS reference divider (`dqs_ref`, from VDD) and the Vref ladder (from VDDQ) have no enable and stay on, so both keep drawing current in idle. No bench of the project measures that current. |
 
 `oe` and `odt_en` must never be high together.
 
