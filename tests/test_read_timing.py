@@ -3,7 +3,7 @@ import unittest
 import numpy
 
 from kabdq.blocks.dqs_path import (boundary_steps, clock_skew, code0_early, dcc_figures_from, dcc_table,
-                                   static_summary)
+                                   held_steps, held_summary, static_summary)
 
 UI = 781.25e-12
 PS = 1e-12
@@ -115,6 +115,50 @@ class BoundaryStepTest(unittest.TestCase):
             boundary_steps({3: 100 * PS, 7: 200 * PS, 8: 220 * PS}, [3, 7, 8])
         with self.assertRaises(ValueError):
             boundary_steps({4: 100 * PS, 8: 200 * PS}, [4, 8])
+
+
+class HeldStepTest(unittest.TestCase):
+
+    def test_known_steps_over_adjacent_codes_only(self):
+        # 23 to 88 is no step, however large the gap
+        delays = {20: 960 * PS, 21: 985 * PS, 22: 1006 * PS, 23: 1033 * PS, 88: 2485 * PS, 89: 2510 * PS}
+        step, reversed_steps = held_steps(delays)
+        self.assertAlmostEqual(step, 27 * PS, delta=CLOSE)
+        self.assertEqual(reversed_steps, 0)
+
+    def test_larger_step_wins_in_either_order(self):
+        for first, second in ((25, 32), (32, 25)):
+            with self.subTest(first=first, second=second):
+                delays = {20: 0.0, 21: first * PS, 22: (first + second) * PS}
+                self.assertAlmostEqual(held_steps(delays)[0], 32 * PS, delta=CLOSE)
+
+    def test_reversal_is_counted(self):
+        step, reversed_steps = held_steps({20: 100 * PS, 21: 96 * PS, 22: 120 * PS})
+        self.assertAlmostEqual(step, 24 * PS, delta=CLOSE)
+        self.assertEqual(reversed_steps, 1)
+
+    def test_no_adjacent_codes_fails(self):
+        for delays in ({}, {20: 100 * PS}, {20: 100 * PS, 22: 130 * PS}):
+            with self.subTest(delays=delays), self.assertRaises(ValueError):
+                held_steps(delays)
+
+    @staticmethod
+    def group(rise, fall):
+        return {True: {code: value * PS for code, value in rise.items()},
+                False: {code: value * PS for code, value in fall.items()}}
+
+    def test_summary_takes_the_worse_clock_in_either_order(self):
+        even = {20: 960, 21: 986, 22: 1012}
+        uneven = {20: 948, 21: 981, 22: 1005}
+        for rise, fall in ((even, uneven), (uneven, even)):
+            with self.subTest(rise=rise[20]):
+                figures, _ = held_summary([self.group(rise, fall)])
+                self.assertAlmostEqual(figures["dqs_held_step_ps"], 33.0, delta=1e-6)
+        figures, delays = held_summary([self.group(even, uneven), self.group({88: 2485, 89: 2470}, {88: 2464, 89: 2491})])
+        self.assertAlmostEqual(figures["dqs_held_step_r_ps"], 26.0, delta=1e-6)
+        self.assertAlmostEqual(figures["dqs_held_step_f_ps"], 33.0, delta=1e-6)
+        self.assertEqual(figures["dqs_held_reversals"], 1)
+        self.assertEqual(sorted(delays[False]), [20, 21, 22, 88, 89])
 
 
 class StaticSummaryTest(unittest.TestCase):

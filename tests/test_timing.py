@@ -2,7 +2,7 @@ import unittest
 
 import numpy
 
-from kabdq.measure.timing import (bit_centre, complement_skew, delays_to_next, duty_cycle_distortion,
+from kabdq.measure.timing import (bit_centre, burst_delay, complement_skew, delays_to_next, duty_cycle_distortion,
                                   first_after, first_within, grid_offsets, hold_time, setup_time,
                                   signed_worst, single_edge, unmatched_windows, window_delays)
 
@@ -317,3 +317,48 @@ class UnmatchedWindowsTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class BurstDelayTest(unittest.TestCase):
+
+    CK = 2 * UI
+
+    def starts(self):
+        return 5e-9 + self.CK * numpy.arange(4)
+
+    def test_ends_later_than_the_next_start_pair_by_order(self):
+        # 2.5 ns lies past the next start, so the next end after a start is the wrong one
+        ends = self.starts() + numpy.array([2500, 2502, 2505, 2531]) * PS
+        self.assertAlmostEqual(burst_delay(self.starts(), ends, 3, UI / 2), 2531 * PS, delta=CLOSE)
+        self.assertAlmostEqual(burst_delay(self.starts(), ends, 0, UI / 2), 2500 * PS, delta=CLOSE)
+
+    def test_a_missing_or_extra_end_fails(self):
+        ends = self.starts() + 2500 * PS
+        with self.assertRaises(ValueError):
+            burst_delay(self.starts(), numpy.delete(ends, 1), 2, UI / 2)
+        with self.assertRaises(ValueError):
+            burst_delay(self.starts(), numpy.sort(numpy.append(ends, ends[0] + 400 * PS)), 3, UI / 2)
+
+    def test_an_end_before_its_start_fails(self):
+        with self.assertRaises(ValueError):
+            burst_delay(self.starts(), self.starts() - 10 * PS, 3, UI / 2)
+
+    def test_too_few_edges_or_a_bad_cycle_fail(self):
+        ends = self.starts() + 500 * PS
+        with self.assertRaises(ValueError):
+            burst_delay(self.starts()[:3], ends, 3, UI / 2)
+        with self.assertRaises(ValueError):
+            burst_delay(self.starts(), ends[:3], 3, UI / 2)
+        for cycle in (-1, 1.0, True, None):
+            with self.subTest(cycle=cycle), self.assertRaises(ValueError):
+                burst_delay(self.starts(), ends, cycle, UI / 2)
+        with self.assertRaises(ValueError):
+            burst_delay(self.starts(), ends, 3, 0.0)
+
+    def test_garbled_edges_fail(self):
+        for garbled in GARBLED_EDGES:
+            with self.subTest(edges=garbled):
+                with self.assertRaises(ValueError):
+                    burst_delay(garbled, self.starts() + 500 * PS, 0, UI / 2)
+                with self.assertRaises(ValueError):
+                    burst_delay(self.starts(), garbled, 0, UI / 2)

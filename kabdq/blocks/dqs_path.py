@@ -15,7 +15,7 @@ from kabdq.measure.prbs import prbs7
 from kabdq.measure.sampler import crossings
 from kabdq.measure.tables import largest_step, nearest_code, reversals, span
 from kabdq.measure.taps import assemble_codes, assembly_error
-from kabdq.measure.timing import delays_to_next, first_within, unmatched_windows, window_delays
+from kabdq.measure.timing import burst_delay, delays_to_next, first_within, unmatched_windows, window_delays
 from kabdq.sources import pwl_text, ramps
 from kabdq.spice import ROOT, Session, SimulationError, read_columns
 
@@ -559,8 +559,11 @@ def quick_start(session, title, cycles, first_rise=STATIC_FIRST_RISE):
     return deck
 
 
-def static_deck(session, codes, name, stop, first_rise):
-    deck = quick_start(session, f"dqs_path stage boundaries on static codes, {name}", 1, first_rise)
+def static_deck(session, codes, name, stop, first_rise, cycles=1, title="stage boundaries on static codes",
+                klu=False):
+    deck = quick_start(session, f"dqs_path {title}, {name}", cycles, first_rise)
+    if klu:
+        deck += ".option klu\n"
     names = []
     for code in codes:
         bits = " ".join("vdd" if (code >> bit) & 1 else "vss" for bit in range(7))
@@ -636,6 +639,77 @@ def static_figures(session, mean=None):
     with concurrent.futures.ThreadPoolExecutor(max_workers=DECK_WORKERS) as pool:
         groups = [pool.submit(static_group, session, index, mean) for index in range(len(STATIC_GROUPS))]
         return static_summary([group.result() for group in groups])
+
+
+# held codes on a running strobe
+
+
+# Whole coarse groups held from power-up, one path copy a code, timed on the fourth cycle of a
+# one-word burst. By then clk_r has come back round to the gate, and at ss its rise passes the
+# falling strobe's crossing of the gate within these groups.
+HELD_GROUPS = [list(range(20, 24)), list(range(88, 96))]
+HELD_CYCLES = 4
+HELD_CORNERS = ("ss",)
+
+
+def held_group(session, index):
+    """Pad-to-clock delays in s on the last burst cycle of one group's held codes, {rising: {code: delay}}."""
+    vdd = session.corner.vdd
+    level = (vdd + POD_LOW) / 2
+    codes = HELD_GROUPS[index]
+    line = estimate_delay_ps(max(codes)) * 1e-12
+    # edges launched while ring_en clears the gate leave the line before the preamble
+    first_rise = max(STATIC_FIRST_RISE, STATIC_CLEAR + line + 1e-9)
+    stop = first_rise + (HELD_CYCLES - 1) * CK + UI + line + 0.6e-9
+    name = f"dqs_held{index}"
+    deck, vectors = static_deck(session, codes, name, stop, first_rise, HELD_CYCLES, "held codes on a running strobe",
+                                klu=True)
+    session.run(name, deck, expect=["done"])
+    data = read_columns(wave_path(session, name), ["time"] + vectors)
+    start = first_rise - UI / 2
+    delays = {True: {}, False: {}}
+    for rising in (True, False):
+        pads = edges(data, "v(pad)", level, rising)
+        pads = pads[pads > start]
+        for code in codes:
+            clocks = edges(data, f"v(clk_{'r' if rising else 'f'}{code})", vdd / 2, True)
+            delays[rising][code] = burst_delay(pads, clocks[clocks > start], HELD_CYCLES - 1, UI / 2)
+    return delays
+
+
+def held_steps(delays):
+    """Largest step and reversal count over the adjacent codes of {code: delay}."""
+    if not delays:
+        raise ValueError("no held code")
+    pairs = [(code, code + 1) for code in sorted(delays) if code + 1 in delays]
+    if not pairs:
+        raise ValueError("no two adjacent codes among the held ones")
+    steps = numpy.array([delays[high] - delays[low] for low, high in pairs])
+    return float(numpy.abs(steps).max()), int(numpy.count_nonzero(steps <= 0))
+
+
+def held_summary(groups):
+    delays = {True: {}, False: {}}
+    for group in groups:
+        for rising in (True, False):
+            delays[rising].update(group[rising])
+    figures = {}
+    for rising, clock in ((True, "r"), (False, "f")):
+        step, count = held_steps(delays[rising])
+        figures[f"dqs_held_step_{clock}_ps"] = step * 1e12
+        figures[f"dqs_held_reversals_{clock}"] = count
+    figures["dqs_held_step_ps"] = max(figures["dqs_held_step_r_ps"], figures["dqs_held_step_f_ps"])
+    figures["dqs_held_reversals"] = figures["dqs_held_reversals_r"] + figures["dqs_held_reversals_f"]
+    return figures, delays
+
+
+def held_figures(session):
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(HELD_GROUPS)) as pool:
+        groups = [pool.submit(held_group, session, index) for index in range(len(HELD_GROUPS))]
+        figures, delays = held_summary([group.result() for group in groups])
+    for rising, clock in ((True, "r"), (False, "f")):
+        session.tables[f"dqs_held_{clock}_ps"] = {code: value * 1e12 for code, value in sorted(delays[rising].items())}
+    return figures
 
 
 # DQ Vref against the strobe
@@ -1118,15 +1192,17 @@ def static_run(session):
 
 
 def cases(session):
-    """The design-review cases: receiver duty cycle at both Vref ends, read gate and clock skew."""
+    """The design-review cases: receiver duty cycle at both Vref ends, read gate, clock skew, code-0
+    timing, Vref skew, and at ss the held codes on a running strobe."""
     figures = {}
     try:
         # longest decks first, so the short ones fill in beside them
-        order = [rx_figures, gate_figures, skew_figures, code0_figures, vref_figures]
+        started = [code0_figures, vref_figures, skew_figures, gate_figures, rx_figures]
+        if session.corner.name in HELD_CORNERS:
+            started.insert(0, held_figures)
         with concurrent.futures.ThreadPoolExecutor(max_workers=DECK_WORKERS) as pool:
-            parts = {bench: pool.submit(bench, session) for bench in
-                     (code0_figures, vref_figures, skew_figures, gate_figures, rx_figures)}
-            for bench in order:
+            parts = {bench: pool.submit(bench, session) for bench in started}
+            for bench in started:
                 figures.update(parts[bench].result())
     except ValueError as error:
         raise SimulationError(f"dqs_path cases: {error}") from error
@@ -1193,7 +1269,8 @@ def sweep_dev(session):
 
 
 DEV_DECKS = {"sweep": sweep_dev, "ring": ring_figures, "code0": code0_figures, "skew": skew_figures,
-             "vref": vref_figures, "rx": rx_figures, "gate": gate_figures, "dcc": dcc_figures}
+             "vref": vref_figures, "rx": rx_figures, "gate": gate_figures, "dcc": dcc_figures,
+             "held": held_figures}
 
 
 def main(argv=None):

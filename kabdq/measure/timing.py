@@ -119,6 +119,28 @@ def first_within(times, start, stop):
     return float(times[index])
 
 
+def burst_delay(starts, ends, cycle, spread):
+    """Return the time from start number `cycle` to end number `cycle`, both counted from the burst's first.
+
+    Ends may lag their starts by more than the start spacing, so they pair by order, not by the
+    next end. Every pair up to `cycle` must lie within `spread` of the first pair's delay, or an
+    end was missing or extra, and ValueError is raised.
+    """
+    starts = edge_times("starts", starts)
+    ends = edge_times("ends", ends)
+    spread = positive_scalar("spread", spread)
+    if isinstance(cycle, bool) or not isinstance(cycle, int) or cycle < 0:
+        raise ValueError(f"cycle must be a whole number from 0, got {cycle!r}")
+    if starts.size <= cycle or ends.size <= cycle:
+        raise ValueError(f"{starts.size} starts and {ends.size} ends give no cycle {cycle}")
+    delays = ends[:cycle + 1] - starts[:cycle + 1]
+    if delays.min() <= 0.0:
+        raise ValueError("an end comes before its own start")
+    if numpy.abs(delays - delays[0]).max() >= spread:
+        raise ValueError("the ends do not follow the starts one for one")
+    return float(delays[cycle])
+
+
 def window_delays(starts, ends, windows):
     """Return for each (open, close) window the time from its first start to the first end after that start.
 
