@@ -121,7 +121,14 @@ xkeep keep_d dqs_b dqs open keep vdd vss dqs_gate_flop_preset
 * One gate on the DQS path. It passes DQS while open and holds its output low while closed.
 * With ring_en it passes the inverse of ring_in and blocks DQS, so the ring closes from clk_r.
 xblock open ring_en_b block vdd vss dqs_gate_nand2
+
+* Outside ring mode the path gate's ring input is cut off from clk_r and held high. Otherwise
+* every clk_r edge moves the falling strobe's drive through the gate, and with it the delay step.
+xring_pass_n ring_in ring_en ring vss sg13_lv_nmos w=1.2u l=0.13u ng=2
+xring_pass_p ring_in ring_en_b ring vdd sg13_lv_pmos w=2.4u l=0.13u ng=2
+xring_hold ring ring_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+
 * drives the first forward and turn NANDs of the delay line, about 20 fF
-xpath dqs_in block ring_in ring_en_b dqs_gated vdd vss dqs_gate_oai22 w=2.4
+xpath dqs_in block ring ring_en_b dqs_gated vdd vss dqs_gate_oai22 w=2.4
 
 .ends dqs_gate

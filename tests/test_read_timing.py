@@ -3,7 +3,7 @@ import unittest
 import numpy
 
 from kabdq.blocks.dqs_path import (boundary_steps, clock_skew, code0_early, dcc_figures_from, dcc_table,
-                                   held_steps, held_summary, static_summary)
+                                   gate_delays, held_steps, held_summary, static_summary)
 
 UI = 781.25e-12
 PS = 1e-12
@@ -159,6 +159,38 @@ class HeldStepTest(unittest.TestCase):
         self.assertAlmostEqual(figures["dqs_held_step_f_ps"], 33.0, delta=1e-6)
         self.assertEqual(figures["dqs_held_reversals"], 1)
         self.assertEqual(sorted(delays[False]), [20, 21, 22, 88, 89])
+
+
+class GateDelayTest(unittest.TestCase):
+
+    # dqs_in falls on a rising DQS edge; the gate output rises 58 ps later and falls 72 ps after
+    # each dqs_in rise
+    FALLS = START + 2 * UI * numpy.arange(4)
+    RISES = FALLS + UI
+
+    def edges(self):
+        return ({"rise": self.RISES, "fall": self.FALLS},
+                {"rise": self.FALLS + 58 * PS, "fall": self.RISES + 72 * PS})
+
+    def test_known_delays_of_each_edge(self):
+        dqs_in, gated = self.edges()
+        self.assertAlmostEqual(gate_delays(dqs_in, gated, True), 58 * PS, delta=CLOSE)
+        self.assertAlmostEqual(gate_delays(dqs_in, gated, False), 72 * PS, delta=CLOSE)
+
+    def test_mean_over_the_burst(self):
+        dqs_in, gated = self.edges()
+        gated["rise"] = self.FALLS + numpy.array([56, 58, 60, 62]) * PS
+        self.assertAlmostEqual(gate_delays(dqs_in, gated, True), 59 * PS, delta=CLOSE)
+
+    def test_missing_or_garbled_edges_fail(self):
+        dqs_in, gated = self.edges()
+        with self.assertRaises(ValueError):
+            gate_delays(dqs_in, {"rise": self.FALLS[:2] + 58 * PS, "fall": gated["fall"]}, True)
+        for garbled in (None, [], [1e-9, float("nan")], [2e-9, 1e-9]):
+            with self.subTest(edges=garbled), self.assertRaises(ValueError):
+                gate_delays({"rise": self.RISES, "fall": garbled}, gated, True)
+        with self.assertRaises(KeyError):
+            gate_delays({"rise": self.RISES}, gated, True)
 
 
 class StaticSummaryTest(unittest.TestCase):

@@ -13,9 +13,9 @@ xbuf line_out clk_r clk_f dcc0 dcc1 dcc2 dcc3 vdd vss dqs_buf
 xcw_dqs_rx_out dqs_rx_out vss cparasitic c=3f
 xcw_dqs_gated dqs_gated vss cparasitic c=3f
 xcw_line_out line_out vss cparasitic c=3f
-* ring return from clk_r to the gate, 30 um, and on clk_f the same wire plus about 8.5 fF for
-* the 4.8 um of gate the ring input presents, so both slicer clocks keep equal loads
+* ring return from clk_r to the gate, 30 um, and on clk_f the same wire plus the 2.1 fF that the
+* gate's ring pass gate presents while it is off, so both slicer clocks keep equal loads
 xcw_ring clk_r vss cparasitic c=4.5f
-xcw_ring_match clk_f vss cparasitic c=13f
+xcw_ring_match clk_f vss cparasitic c=6.6f
 
 .ends dqs_path

@@ -712,6 +712,93 @@ def held_figures(session):
     return figures
 
 
+# read gate against its ring input, outside CI
+
+
+RING_INPUT_CYCLES = 4
+RING_INPUT_FIRST_RISE = 3e-9
+
+
+def ring_input_deck(session):
+    """Two gates open on one strobe, ring_en low, one with its ring input held high and one low,
+    and a third whose ring input takes a full clk_r swing while the gate is closed."""
+    vdd = session.corner.vdd
+    levels = [(0.0, 1), (RING_INPUT_FIRST_RISE - CK, 0)]
+    for cycle in range(RING_INPUT_CYCLES):
+        start = RING_INPUT_FIRST_RISE + cycle * CK
+        levels += [(start, 1), (start + UI, 0)]
+    stop = RING_INPUT_FIRST_RISE + RING_INPUT_CYCLES * CK
+    levels.append((stop, 1))
+    points = [(t, vdd if level else 0.0) for t, level in levels]
+    deck = session.deck_prelude("dqs_gate against its ring input")
+    deck += (".option trtol=1\n"
+             f"vdd vdd 0 pwl(0 0 {STATIC_SUPPLY:.3e} {{vdd}})\n"
+             "vss vss 0 0\n"
+             # the receiver's output inverter makes the strobe's edges at the gate input
+             f"vstrobe strobe 0 {pwl(points, 80e-12)}\n"
+             "xstrobe strobe dqs_in vdd vss dqs_rx_inv wn=2.6 wp=5.7\n"
+             "xcw_dqs_in dqs_in vss cparasitic c=3f\n"
+             f"varm arm 0 {pwl([(0.0, 0.0), (STATIC_ARM, vdd)], 100e-12)}\n"
+             f"vring ring_src 0 {pwl([(0.0, vdd), (STATIC_CLEAR, 0.0)], 100e-12)}\n"
+             "rring ring_src ring_en 500\n"
+             "vring_high ring_high 0 {vdd}\n"
+             "vring_low ring_low 0 0\n")
+    for name in ("high", "low"):
+        # each gate drives stage 0 of a line at code 0, as in the path
+        deck += (f"xgate_{name} dqs_in arm ring_en ring_{name} gated_{name} vdd vss dqs_gate\n"
+                 f"xcw_gated_{name} gated_{name} vss cparasitic c=3f\n"
+                 f"xline_{name} gated_{name} line_f1_{name} vdd line_r0_{name} vdd vdd vss vdd vss "
+                 "delay_line_stage\n")
+    swing = [(0.0, 0.0), (RING_INPUT_FIRST_RISE, vdd)]
+    deck += ("xgate_load vdd vss ring_en ring_load gated_load vdd vss dqs_gate\n"
+             f"vring_load ring_load 0 {pwl(swing, 100e-12)}\n")
+    settled = RING_INPUT_FIRST_RISE - 0.5e-9
+    vectors = ["v(dqs_in)", "v(gated_high)", "v(gated_low)"]
+    deck += (f".save {' '.join(vectors)} i(vring_load)\n"
+             ".control\n"
+             f"tran 2p {stop + 1e-9:.4e} uic\n"
+             f"meas tran ring_charge integ i(vring_load) from={settled - 1e-9:.4e} to={stop:.4e}\n"
+             "set wr_singlescale\n"
+             "set wr_vecnames\n"
+             f"wrdata dqs_ring_input.txt {' '.join(vectors)}\n"
+             "echo \"RESULT ring_charge $&ring_charge\"\n"
+             "echo \"RESULT done 1\"\n"
+             ".endc\n.end\n")
+    return deck, vectors
+
+
+def gate_delays(dqs_in, gated, rising):
+    """Mean time in s from each dqs_in edge to the gated edge it makes, for the DQS edge `rising`.
+
+    The gate inverts, so a rising DQS edge is a falling dqs_in edge and a rising gated edge."""
+    starts = dqs_in["fall" if rising else "rise"]
+    return float(numpy.mean(delays_to_next(starts, gated["rise" if rising else "fall"])))
+
+
+def ring_input_figures(session):
+    deck, vectors = ring_input_deck(session)
+    results = session.run("dqs_ring_input", deck, expect=["ring_charge", "done"])
+    data = read_columns(wave_path(session, "dqs_ring_input"), ["time"] + vectors)
+    vdd = session.corner.vdd
+    first = RING_INPUT_FIRST_RISE - UI / 2
+    found = {}
+    for node in vectors:
+        found[node] = {}
+        for direction in ("rise", "fall"):
+            times = crossings(data["time"], data[node], vdd / 2, direction)
+            found[node][direction] = times[times > first]
+    figures = {}
+    for rising, edge in ((True, "rise"), (False, "fall")):
+        for name in ("high", "low"):
+            figures[f"gate_{edge}_ring_{name}_ps"] = gate_delays(found["v(dqs_in)"], found[f"v(gated_{name})"],
+                                                                  rising) * 1e12
+    figures["gate_ring_dependence_ps"] = max(
+        abs(figures[f"gate_{edge}_ring_low_ps"] - figures[f"gate_{edge}_ring_high_ps"]) for edge in ("rise", "fall"))
+    # the source delivers the ring input's charge, so its current is negative
+    figures["ring_input_ff"] = -results["ring_charge"] / vdd * 1e15
+    return figures
+
+
 # DQ Vref against the strobe
 
 
@@ -1270,7 +1357,7 @@ def sweep_dev(session):
 
 DEV_DECKS = {"sweep": sweep_dev, "ring": ring_figures, "code0": code0_figures, "skew": skew_figures,
              "vref": vref_figures, "rx": rx_figures, "gate": gate_figures, "dcc": dcc_figures,
-             "held": held_figures}
+             "held": held_figures, "ring_input": ring_input_figures}
 
 
 def main(argv=None):
