@@ -27,6 +27,8 @@ CASES = {
     "boot_half": (NO_MISMATCH + ["+offset_bit=6", "+extra_offset_mv=-12"], False),
     "zq_open_pin": (NO_MISMATCH, False),
     "offset_out_of_range": (NO_MISMATCH + ["+offset_bit=5", "+extra_offset_mv=150"], False),
+    # mismatch on: at the model's seed 2 several slicers dither at their flip during the search
+    "trim_on_flip": (["+seed=2"], False),
     "r6_near_zero_full": (NO_MISMATCH + ["+flight_ps=9390"], False),
     "r6_near_one_full": (NO_MISMATCH + ["+flight_ps=9360"], False),
     "r6_near_zero_half": (NO_MISMATCH + ["+flight_ps=9390"], False),

@@ -851,9 +851,13 @@ module phy_sequencer #(
             end
           end
 
-          // three reads in a row must agree before a decision counts
+          // Three reads in a row must agree before a decision counts. A searching slicer whose
+          // reads disagree sits on its flip, where only noise decides it, so it is done at that
+          // code and the count step weighs it against the code below. Left searching, it could
+          // hold every other slicer's decision back until the limit.
           S_TRIM_DECIDE: begin
             if (trim_unsettled) begin
+              trim_done <= trim_done | (decision_second ^ decision_held);
               decision_held <= decision_second;
               decision_agree <= '0;
               decisions <= decisions + 1'b1;

@@ -612,6 +612,15 @@ module logic_tb;
     check_counts(case_name);
   endtask
 
+  // Mismatch on, so slicers that sit on their flip dither from read to read while others still
+  // search, and every trim must converge. The bench's trip codes leave mismatch out, so the codes
+  // are not checked.
+  task automatic case_trim_on_flip();
+    boot(1'b0, case_name);
+    check_converged(case_name);
+    check_counts(case_name);
+  endtask
+
   // Boot in one bin, then the other bin by conversion, and back
   task automatic case_switch_both_ways();
     boot(1'b0, case_name);
@@ -1018,6 +1027,7 @@ module logic_tb;
       "boot_half": case_boot(1'b1);
       "zq_open_pin": case_zq_open_pin();
       "offset_out_of_range": case_offset_out_of_range();
+      "trim_on_flip": case_trim_on_flip();
       "r6_near_zero_full", "r6_near_one_full": case_boot(1'b0);
       "r6_near_zero_half", "r6_near_one_half": case_flight_half();
       "r1_range_1050ps": case_short_range();
