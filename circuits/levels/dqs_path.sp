@@ -13,9 +13,10 @@ xbuf line_out clk_r clk_f dcc0 dcc1 dcc2 dcc3 vdd vss dqs_buf
 xcw_dqs_rx_out dqs_rx_out vss cparasitic c=3f
 xcw_dqs_gated dqs_gated vss cparasitic c=3f
 xcw_line_out line_out vss cparasitic c=3f
-* ring return from clk_r to the gate, 30 um, and on clk_f the same wire plus the 2.1 fF that the
-* gate's ring pass gate presents while it is off, so both slicer clocks keep equal loads
+* Ring return from clk_r to the gate, 30 um; the gate's ring pass gate adds 2.1 fF while it is off.
+* clk_f carries the same wire and 5.2 fF, 3.1 fF more than clk_r, where the trained DCC leaves the
+* lane's strobe most even (doc/notes/dqs-gate-ring-input.md).
 xcw_ring clk_r vss cparasitic c=4.5f
-xcw_ring_match clk_f vss cparasitic c=6.6f
+xcw_ring_match clk_f vss cparasitic c=9.7f
 
 .ends dqs_path

@@ -297,8 +297,9 @@ def gate_deck(session):
     # The arm comes from arm_ser on clkdiv's clocks, the words a logic delay after each word-clock
     # edge. With behavioural clocks, Sparse 1.3 or a 1 ns first step stopped this deck on a
     # timestep too small at tt and ff, at a different time in each run, so it takes KLU and a 2 ps
-    # first step.
-    deck += ".option klu\n"
+    # first step. The trapezoidal rule still stopped it on a timestep too small at ff, in a quiet
+    # stretch after a read, so it integrates with Gear.
+    deck += ".option klu\n.option method=gear\n"
     deck += "\n".join(arm_path.source_lines(vdd, CK, words, first_edge=GATE_FIRST_EDGE)
                       + arm_path.CLOCK_LINES) + "\n"
     stop = stop_ps * 1e-12
