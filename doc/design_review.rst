@@ -180,8 +180,8 @@ reading of the revised plan added L11 to L15. Building the logic added L16.
      - major
      - Stage-boundary codes are simulated with codes held static in parallel copies, and the step
        is the larger of the direct and assembled steps.
-     - ``make dqs-static CORNER=ss`` prints the static step beside the assembled one (20.7 ps
-       against 26.3 ps at ss, ``doc/notes/dqs-static-steps.md``). It runs outside CI for its CPU
+     - ``make dqs-static CORNER=ss`` prints the static step beside the assembled one (29.2 ps
+       against 29.2 ps at ss, ``doc/notes/dqs-static-steps.md``). It runs outside CI for its CPU
        time, listed in ``signoff/pending``; ``blocks`` prints the assembled step.
    * - L3
      - The DQS receiver compared against the trained DQ Vref, so each Vref code of the search
@@ -450,3 +450,9 @@ the revised plan added T12 to T16. T8 to T14 were taken up by the read-timing wo
      - Lane at most 8 CPU s a bit, ``blocks`` and ``cases`` at most 8 CPU minutes a corner each,
        the trim fault on the short ``trim`` bench.
      - ``blocks_cpu_min`` and ``cases_cpu_min`` at every corner; ``/usr/bin/time`` on ``.ci/run``.
+   * - T17
+     - Outside ring mode the gate's ring input followed clk_r, so a held-code step reached 33.5 ps
+       at ss.
+     - major
+     - A pass gate holds that input high outside ring mode.
+     - ``dqs_held_step_ps`` at ss in ``cases``.
